@@ -1,0 +1,81 @@
+meishift phase shift from -30 dBm to 0 dBm at 16.8 GHz, every state
+.include cir/meishift_core.sp
+.include cir/meishift_rf.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param amp=63.2m ftone=16.8g
+
+* SUPPLY
+vdd vdd 0 {vdd}
+
+* CONTROL LINES
+* at DC through kit buffers, trims at code 100
+vhp3 in_hp3 0 0
+vhp2 in_hp2 0 0
+vhp1 in_hp1 0 0
+vhp0 in_hp0 0 0
+vlp3 in_lp3 0 {vdd}
+vlp2 in_lp2 0 {vdd}
+vlp1 in_lp1 0 {vdd}
+vlp0 in_lp0 0 {vdd}
+xbhp3 sel_hp3 in_hp3 vdd 0 sg13g2_buf_1
+xbhp2 sel_hp2 in_hp2 vdd 0 sg13g2_buf_1
+xbhp1 sel_hp1 in_hp1 vdd 0 sg13g2_buf_1
+xbhp0 sel_hp0 in_hp0 vdd 0 sg13g2_buf_1
+xblp3 sel_lp3 in_lp3 vdd 0 sg13g2_buf_1
+xblp2 sel_lp2 in_lp2 vdd 0 sg13g2_buf_1
+xblp1 sel_lp1 in_lp1 vdd 0 sg13g2_buf_1
+xblp0 sel_lp0 in_lp0 vdd 0 sg13g2_buf_1
+xbt180 trim180_2 vdd vdd 0 sg13g2_buf_1
+xbt90 trim90_2 vdd vdd 0 sg13g2_buf_1
+xbsteady steady_n 0 vdd 0 sg13g2_buf_1
+xbboost boost_n vdd vdd 0 sg13g2_buf_1
+xbsink sink 0 vdd 0 sg13g2_buf_1
+
+* RF PORTS
+* the tone ramps up over 0.3 ns to keep the start quiet
+btone tone 0 v = {amp} * min(time / 0.3n, 1) * sin(2 * pi * {ftone} * time)
+rsrc tone rf_in 50
+rload rf_out 0 50
+
+xdut rf_in rf_out sel_hp3 sel_hp2 sel_hp1 sel_hp0 sel_lp3 sel_lp2 sel_lp1 sel_lp0
++ trim180_2 0 0 trim90_2 0 0 steady_n boost_n sink vdd 0 meishift_rf
+
+.control
+set num_threads=1
+save tone rf_out
+let supply = @vdd[dc]
+let state = 0
+while state < 16
+  let b3 = floor(state / 8)
+  let b2 = floor(state / 4) - 2 * b3
+  let b1 = floor(state / 2) - 4 * b3 - 2 * b2
+  let b0 = state - 8 * b3 - 4 * b2 - 2 * b1
+  let level = b3 * supply
+  alter vhp3 dc = $&level
+  let level = (1 - b3) * supply
+  alter vlp3 dc = $&level
+  let level = b2 * supply
+  alter vhp2 dc = $&level
+  let level = (1 - b2) * supply
+  alter vlp2 dc = $&level
+  let level = b1 * supply
+  alter vhp1 dc = $&level
+  let level = (1 - b1) * supply
+  alter vlp1 dc = $&level
+  let level = b0 * supply
+  alter vhp0 dc = $&level
+  let level = (1 - b0) * supply
+  alter vlp0 dc = $&level
+  alterparam amp = 63.2m
+  reset
+  tran 1p 1.4n 0 1p
+  wrdata small_$&state tone rf_out
+  alterparam amp = 632m
+  reset
+  tran 1p 1.4n 0 1p
+  wrdata large_$&state tone rf_out
+  let state = state + 1
+end
+.endc
+.end

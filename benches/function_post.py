@@ -1,0 +1,187 @@
+#!/usr/bin/env python3
+"""Figures of the function bench from its waveforms."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from meishift import measure  # noqa: E402
+
+TONE_HZ = 16.8e9
+BAND = 0.02
+MEASURE_DELAY = 1.0e-9      # after a window opens, for the ramp and the network to settle
+STEADY = 1.0e-6             # active current is averaged over this much steady code
+PD_SETTLE = 150e-9          # power-down current and level are read after this
+
+
+class PostError(RuntimeError):
+    pass
+
+
+# WAVEFORMS
+
+def wrdata_names(deck_text):
+    """Vector names of the 'wrdata waves.txt' line of the deck, continuations joined."""
+    joined = re.sub(r"\n\+", " ", deck_text)
+    match = re.search(r"^wrdata\s+waves\.txt\s+(.+)$", joined, re.MULTILINE)
+    if not match:
+        raise PostError("deck has no 'wrdata waves.txt' line")
+    return match.group(1).split()
+
+
+def load(run_dir):
+    deck = run_dir / "run.sp"
+    if not deck.is_file():
+        raise PostError(f"{deck} does not exist")
+    names = wrdata_names(deck.read_text())
+    data = measure.read_wrdata(run_dir / "waves.txt", 2 * len(names))
+    time = data[:, 0]
+    waves = {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
+    return time, waves
+
+
+def crossings(t, v, level, rising):
+    """Every crossing of level in one direction, interpolated."""
+    above = v >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    return [t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]) for k in index]
+
+
+def mean_between(t, v, t0, t1):
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise PostError(f"average window {t0:g} to {t1:g} is outside the record")
+    grid = np.union1d(t[(t > t0) & (t < t1)], [t0, t1])
+    return float(np.trapezoid(np.interp(grid, t, v), grid) / (t1 - t0))
+
+
+def hold_through(t, v, windows):
+    """Hold each node at its value where a tone window opens until the window ends."""
+    held = v.copy()
+    for start, end in windows:
+        inside = (t >= start) & (t <= end)
+        held[inside] = np.interp(start, t, v)
+    return held
+
+
+# FIGURES
+
+def figures(t, waves, vdd):
+    half = vdd / 2
+    en_rise = crossings(t, waves["en"], half, True)
+    en_fall = crossings(t, waves["en"], half, False)
+    if len(en_rise) != 1 or len(en_fall) != 1:
+        raise PostError("expected one enable pulse")
+    t_en, t_off = en_rise[0], en_fall[0]
+
+    opens = crossings(t, waves["win"], 0.5, True)
+    shuts = crossings(t, waves["win"], 0.5, False)
+    if len(opens) != len(shuts) or len(opens) < 2:
+        raise PostError("tone windows are not paired")
+    windows = list(zip(opens, shuts))
+
+    code_names = [f"code{bit}" for bit in range(4)]
+    changes = sorted({round(c, 12) for name in code_names
+                      for rising in (True, False) for c in crossings(t, waves[name], half, rising)})
+    events = [t_en] + [c for c in changes if t_en < c < t_off]
+
+    def code_at(time):
+        return sum(int(np.interp(time, t, waves[f"code{bit}"]) > half) << bit for bit in range(4))
+
+    # settling nodes: mid-bias, islands and gates
+    mid = [n for n in waves if n.endswith(".mid")]
+    gates = [n for n in waves if n.endswith(".gate")]
+    islands = [n for n in waves if n not in mid + gates and n.startswith("xdut.")]
+    if not mid or not gates or not islands:
+        raise PostError("waveforms lack the mid-bias, an island or a gate")
+
+    margins, wakeup = [], None
+    ends = events[1:] + [t_off]
+    for start, end in zip(events, ends):
+        quiet = end - 2e-9
+        settles = {}
+        for name in mid + islands + gates:
+            v = hold_through(t, waves[name], windows)
+            final = float(np.interp(quiet, t, v))
+            if name in gates:
+                tol = BAND * vdd
+            else:
+                tol = BAND * float(np.interp(quiet, t, waves[mid[0]]))
+            settles[name] = measure.settle_time(t[t <= quiet], v[t <= quiet], final, tol, start)
+        last = max(settles.values())
+        rises = [r for r in crossings(t, waves["ready"], half, True) if start < r < end]
+        ready_at = rises[-1] if rises else start
+        if np.interp(end - 1e-9, t, waves["ready"]) < half:
+            raise PostError(f"ready is low before the event at {end * 1e9:.1f} ns")
+        margins.append(ready_at - last)
+        if start == t_en:
+            wakeup = max(settles[n] for n in mid + gates) - t_en
+
+    # phase of each applied code against the reference window before Apply
+    def window_phase(start, end):
+        return measure.phase_shift_deg(t, waves["tone"], waves["rf_out"], TONE_HZ,
+                                       start + MEASURE_DELAY, end)
+
+    reference = [w for w in windows if t_en < w[1] < events[0] + 90e-9]
+    if len(reference) != 1:
+        raise PostError("expected one tone window between enable and Apply")
+    reference_phase = window_phase(*reference[0])
+    errors = {}
+    for start, end in windows:
+        if start <= reference[0][0]:
+            continue
+        code = code_at(start)
+        shift = measure.wrap_deg(window_phase(start, end) - reference_phase)
+        errors[f"{code:04b}"] = abs(measure.wrap_deg(shift - measure.STEP_DEG * code))
+    _, phase_error = measure.worst_of(errors, "max")
+
+    supply = -waves["i(vdd)"]
+    steady_end = t_off - 10e-9
+    if any(steady_end - STEADY < c for c in changes if c < t_off) or \
+            any(steady_end - STEADY < w[1] for w in windows):
+        raise PostError("less than 1 us of steady code before power-down")
+    idd_active = mean_between(t, supply, steady_end - STEADY, steady_end)
+    if t[-1] - t_off < PD_SETTLE + 50e-9:
+        raise PostError("power-down window too short")
+    idd_pd = mean_between(t, supply, t_off + PD_SETTLE, t[-1])
+
+    level = 0.0
+    for name in mid + islands + gates:
+        tail = t >= t_off + PD_SETTLE
+        head = (t >= t_en - 50e-9) & (t < t_en)
+        level = max(level, float(np.max(np.abs(waves[name][tail]))),
+                    float(np.max(np.abs(waves[name][head]))))
+
+    return {
+        "wakeup_ns": wakeup * 1e9,
+        "ready_margin_ns": min(margins) * 1e9,
+        "phase_error_deg": phase_error,
+        "idd_active_ua": idd_active * 1e6,
+        "idd_pd_ua": idd_pd * 1e6,
+        "pd_level_mv": level * 1e3,
+    } | {f"phase_error_{code}_deg": value for code, value in errors.items()}
+
+
+def main():
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not run_dir or not vdd:
+        raise PostError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
+    t, waves = load(Path(run_dir))
+    for name, value in figures(t, waves, float(vdd)).items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (PostError, ValueError, OSError) as error:
+        print(f"function post failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,288 @@
+#!/usr/bin/env python3
+"""S-parameters of meishift_rf over the 16 states, after a trim search at typical."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from meishift import measure  # noqa: E402
+from meishift.network import cascade  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+SWEEP = "sp lin 31 15.3g 18.3g"
+F0_INDEX = 15
+TRIM_NOMINAL = 4
+BITS = {"bit180": (3, 180.0), "bit90": (2, 90.0)}
+
+# control pins of meishift_rf, in order, after rf_in rf_out
+CONTROLS = ["sel_hp3", "sel_hp2", "sel_hp1", "sel_hp0", "sel_lp3", "sel_lp2", "sel_lp1", "sel_lp0",
+            "trim180_2", "trim180_1", "trim180_0", "trim90_2", "trim90_1", "trim90_0",
+            "steady_n", "boost_n", "sink"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# HEADERS
+
+TYPICAL = [
+    (r"(cornerMOS(?:lv|hv)\.lib\s+)mos_(?:ss|ff|sf|fs|tt)", r"\1mos_tt"),
+    (r"(cornerRES\.lib\s+)res_(?:wcs|bcs|typ)", r"\1res_typ"),
+    (r"(cornerCAP\.lib\s+)cap_(?:wcs|bcs|typ)", r"\1cap_typ"),
+    (r"(cornerHBT\.lib\s+)hbt_(?:wcs|bcs|typ)", r"\1hbt_typ"),
+    (r"(cornerDIO\.lib\s+)dio_(?:ss|ff|sf|fs|tt)", r"\1dio_tt"),
+    (r"^\.temp\s+\S+", ".temp 27"),
+    (r"^\.param\s+vdd\s*=\s*\S+", ".param vdd=1.2"),
+]
+
+
+def typical_header(text):
+    """The run's header with typical process, 1.2 V and 27 C, mismatch kept."""
+    for pattern, replacement in TYPICAL:
+        text, count = re.subn(pattern, replacement, text, flags=re.MULTILINE)
+        if count == 0:
+            raise BenchError(f"header has no line matching {pattern!r}")
+    return text
+
+
+# STATE DRIVE
+
+def control_levels(state, trim180, trim90):
+    levels = {}
+    for bit in range(4):
+        shifted = bool(state >> bit & 1)
+        levels[f"sel_hp{bit}"] = shifted
+        levels[f"sel_lp{bit}"] = not shifted
+    for name, code in (("trim180", trim180), ("trim90", trim90)):
+        for bit in range(3):
+            levels[f"{name}_{bit}"] = bool(code >> bit & 1)
+    levels.update(steady_n=False, boost_n=True, sink=False)
+    return levels
+
+
+def header_vdd(text):
+    match = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", text, re.MULTILINE)
+    if not match:
+        raise BenchError("header sets no vdd")
+    return float(match.group(1))
+
+
+def rf_deck(header, netlist, runs):
+    """One deck that runs an sp sweep for each (tag, state, trim180, trim90)."""
+    lines = ["meishift_rf s-parameters", f".include {header}", f".include {netlist}",
+             f".include {ROOT}/cir/meishift_rf.sp", f".include {STDCELLS}", ".option method=gear reltol=1e-4", "",
+             "vdd vdd 0 {vdd}", "vss vss 0 0"]
+    for pin in CONTROLS:
+        # control lines at DC through a kit buffer, as the sequencer drives them
+        lines.append(f"v{pin} in_{pin} 0 0")
+        lines.append(f"xbuf_{pin} {pin} in_{pin} vdd vss sg13g2_buf_1")
+    lines += ["xdut rf_in rf_out " + " ".join(CONTROLS) + " vdd vss meishift_rf",
+              "vp1 rf_in 0 dc 0 ac 1 portnum=1 z0=50",
+              "vp2 rf_out 0 dc 0 ac 1 portnum=2 z0=50", "", ".control", "set num_threads=1"]
+    vdd = header_vdd(Path(header).read_text())
+    for tag, state, trim180, trim90 in runs:
+        for pin, high in control_levels(state, trim180, trim90).items():
+            lines.append(f"alter v{pin} dc = {vdd if high else 0}")
+        lines.append(SWEEP)
+        lines.append(f"wrdata {tag}.txt S_1_1 S_2_1 S_1_2 S_2_2")
+    lines += ["quit 0", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(deck_text, name, workdir):
+    deck = workdir / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = workdir / f"{name}.log"
+    with open(log, "w") as out:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=out,
+                                stderr=subprocess.STDOUT, timeout=1800).returncode
+    text = log.read_text()
+    if status != 0 or re.search(r"^\s*Error|fatal|singular|timestep too small", text, re.I | re.M):
+        raise BenchError(f"ngspice failed on {deck.name}, see {log}")
+
+
+def read_sweep(path):
+    """Frequencies and S (nfreq, 2, 2) from a wrdata file of S11 S21 S12 S22."""
+    data = measure.read_wrdata(path, 12)
+    s = np.empty((data.shape[0], 2, 2), dtype=complex)
+    for column, (i, j) in enumerate(((0, 0), (1, 0), (0, 1), (1, 1))):
+        s[:, i, j] = data[:, 3 * column + 1] + 1j * data[:, 3 * column + 2]
+    return data[:, 0], s
+
+
+# FIGURES
+
+def phase_step_error_rms(s_ref, s_shifted, step_deg):
+    step = np.degrees(np.angle(s_shifted[:, 1, 0] / s_ref[:, 1, 0]))
+    error = measure.wrap_deg(step - step_deg)
+    return float(np.sqrt(np.mean(error ** 2)))
+
+
+def choose_trims(workdir, header, netlist):
+    runs = []
+    for name, (bit, _) in BITS.items():
+        for code in range(8):
+            trims = (code, TRIM_NOMINAL) if name == "bit180" else (TRIM_NOMINAL, code)
+            runs.append((f"trim_{name}_{code}_ref", 0, *trims))
+            runs.append((f"trim_{name}_{code}_shift", 1 << bit, *trims))
+    run_ngspice(rf_deck(header, netlist, runs), "trim", workdir)
+    chosen = {}
+    for name, (bit, step) in BITS.items():
+        errors = []
+        for code in range(8):
+            _, ref = read_sweep(workdir / f"trim_{name}_{code}_ref.txt")
+            _, shifted = read_sweep(workdir / f"trim_{name}_{code}_shift.txt")
+            errors.append(phase_step_error_rms(ref, shifted, step))
+        chosen[name] = int(np.argmin(errors))
+        print(f"# {name} trim search rms error by code: " + " ".join(f"{e:.2f}" for e in errors))
+    return chosen
+
+
+def state_figures(sweeps):
+    """Figures over the 16 states from S (16, nfreq, 2, 2)."""
+    s21 = sweeps[:, :, 1, 0]
+    phase = np.degrees(np.angle(s21))
+    s21_db = 20 * np.log10(np.abs(s21))
+    rms, _ = measure.phase_rms_deg(phase)
+    loss, _ = measure.worst_loss_db(s21_db[:, F0_INDEX])
+    s11, _, _ = measure.worst_match_db(20 * np.log10(np.abs(sweeps[:, :, 0, 0])))
+    s22, _, _ = measure.worst_match_db(20 * np.log10(np.abs(sweeps[:, :, 1, 1])))
+    return dict(phase_rms=rms, il_worst=loss, gain_rms=measure.gain_rms_db(s21_db[:, F0_INDEX]),
+                s11_worst=s11, s22_worst=s22)
+
+
+def corner_sweeps(workdir, header, netlist, trims):
+    runs = []
+    for state in range(16):
+        runs.append((f"state{state:02d}", state, trims["bit180"], trims["bit90"]))
+        runs.append((f"untrimmed{state:02d}", state, TRIM_NOMINAL, TRIM_NOMINAL))
+    run_ngspice(rf_deck(header, netlist, runs), "states", workdir)
+    trimmed = np.array([read_sweep(workdir / f"state{s:02d}.txt")[1] for s in range(16)])
+    untrimmed = np.array([read_sweep(workdir / f"untrimmed{s:02d}.txt")[1] for s in range(16)])
+    return trimmed, untrimmed
+
+
+# BITS ALONE
+
+BIT_FIXTURES = {
+    # instance between its two ports, and its inductors as (a, b, value parameter)
+    "bit22": ("xbit22 a1 b1 c1 t1 hp0 lp0 vss bit22",
+              [("a1", "c1", "l22_1"), ("c1", "b1", "l22_1"), ("c1", "t1", "l22_2")]),
+    "bit180": ("xbit180 a2 b2 h2 la2 lm2 lb2 hp3 lp3 t180_2 t180_1 t180_0 mid vss bit180",
+               [("h2", "vss", "l180_hp"), ("la2", "lm2", "l180_lp"), ("lm2", "lb2", "l180_lp")]),
+    "bit90": ("xbit90 a3 b3 h3 la3 lm3 lb3 hp2 lp2 t90_2 t90_1 t90_0 mid vss bit90",
+              [("h3", "vss", "l90_hp"), ("la3", "lm3", "l90_lp"), ("lm3", "lb3", "l90_lp")]),
+    "bit45": ("xbit45 a4 b4 c4 t4 hp1 lp1 vss bit45",
+              [("a4", "c4", "l45_1"), ("c4", "b4", "l45_1"), ("c4", "t4", "l45_2")]),
+}
+
+
+def bits_alone(workdir, header, trims):
+    """Each bit between its own two ports, both states, with its island feeds."""
+    lines = ["meishift bits alone", f".include {header}", f".include {ROOT}/cir/rfsw.sp",
+             f".include {ROOT}/cir/trimcap.sp",
+             f".include {ROOT}/cir/meishift_rf.sp"]
+    lines += [f".include {ROOT}/cir/{name}.sp" for name in BIT_FIXTURES]
+    lines += [".option method=gear reltol=1e-4", "vss vss 0 0", "vmid mid 0 {vdd/4}"]
+    for bit in range(4):
+        lines += [f"vhp{bit} hp{bit} 0 0", f"vlp{bit} lp{bit} 0 {{vdd}}"]
+    for name, code in (("180", trims["bit180"]), ("90", trims["bit90"])):
+        for bit in range(3):
+            lines.append(f"vt{name}_{bit} t{name}_{bit} 0 {'{vdd}' if code >> bit & 1 else '0'}")
+    for index, (name, (instance, inductors)) in enumerate(BIT_FIXTURES.items(), start=1):
+        port = 2 * index - 1
+        a, b = instance.split()[1:3]
+        lines.append(instance)
+        for k, (na, nb, value) in enumerate(inductors):
+            lines.append(f"xl{name}_{k} {na} {nb} vss ind_wired l={{{value}}} wire=1")
+        # port islands are fed in the core, so the fixture feeds them here
+        lines.append(f"xri{name}a {a} mid vss rppd w=0.5u l=20u")
+        lines.append(f"xri{name}b {b} mid vss rppd w=0.5u l=20u")
+        lines.append(f"vp{port} {a} 0 dc 0 ac 1 portnum={port} z0=50")
+        lines.append(f"vp{port + 1} {b} 0 dc 0 ac 1 portnum={port + 1} z0=50")
+    lines += [".control", "set num_threads=1"]
+    vdd = header_vdd(Path(header).read_text())
+    for tag, shifted in (("ref", False), ("shift", True)):
+        for bit in range(4):
+            lines.append(f"alter vhp{bit} dc = {vdd if shifted else 0}")
+            lines.append(f"alter vlp{bit} dc = {0 if shifted else vdd}")
+        lines.append(SWEEP)
+        for index, name in enumerate(BIT_FIXTURES, start=1):
+            p, q = 2 * index - 1, 2 * index
+            lines.append(f"wrdata {name}_{tag}.txt S_{p}_{p} S_{q}_{p} S_{p}_{q} S_{q}_{q}")
+    lines += ["quit 0", ".endc", ".end"]
+    run_ngspice("\n".join(lines) + "\n", "bits", workdir)
+    result = {}
+    for name in BIT_FIXTURES:
+        result[name] = {tag: read_sweep(workdir / f"{name}_{tag}.txt")[1] for tag in ("ref", "shift")}
+    return result
+
+
+def cascade_figures(bits):
+    """Cascade of the bits alone in macro order, over the 16 states."""
+    order = [("bit22", 0), ("bit180", 3), ("bit90", 2), ("bit45", 1)]
+    sweeps = []
+    for state in range(16):
+        parts = [bits[name]["shift" if state >> bit & 1 else "ref"] for name, bit in order]
+        sweeps.append(cascade(parts))
+    return state_figures(np.array(sweeps))
+
+
+# MAIN
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def main():
+    workdir = Path(environment("SIGNOFF_DIR")).resolve()
+    header_path = Path(environment("SIGNOFF_HEADER")).resolve()
+    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+    for path in (header_path, netlist, Path(STDCELLS)):
+        if not path.is_file():
+            raise BenchError(f"{path} does not exist")
+    header_text = header_path.read_text()
+    typical = workdir / "typical_header.sp"
+    typical.write_text(typical_header(header_text))
+
+    trims = choose_trims(workdir, typical, netlist)
+    trimmed, untrimmed = corner_sweeps(workdir, header_path, netlist, trims)
+    after = state_figures(trimmed)
+    before = state_figures(untrimmed)
+    bits = bits_alone(workdir, header_path, trims)
+    chain = cascade_figures(bits)
+
+    print(f"phase_rms_deg = {after['phase_rms']:.3f}")
+    print(f"phase_rms_untrimmed_deg = {before['phase_rms']:.3f}")
+    print(f"il_worst_db = {after['il_worst']:.3f}")
+    print(f"gain_rms_db = {after['gain_rms']:.3f}")
+    print(f"s11_worst_db = {after['s11_worst']:.3f}")
+    print(f"s22_worst_db = {after['s22_worst']:.3f}")
+    print(f"trim180_code = {trims['bit180']}")
+    print(f"trim90_code = {trims['bit90']}")
+    for name, sweeps in bits.items():
+        reflections = np.array([sweeps[tag][:, i, i] for tag in ("ref", "shift") for i in (0, 1)])
+        worst = float(np.max(20 * np.log10(np.abs(reflections))))
+        print(f"{name}_match_worst_db = {worst:.3f}")
+    print(f"cascade_phase_rms_deg = {chain['phase_rms']:.3f}")
+    print(f"cascade_s11_worst_db = {chain['s11_worst']:.3f}")
+    print(f"cascade_s22_worst_db = {chain['s22_worst']:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ValueError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"rf bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

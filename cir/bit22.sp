@@ -1,0 +1,8 @@
+* 22.5 deg bit: tee of L1 with shunt C1, tank L2 in series with C1
+.subckt bit22 a b c t sel_hp sel_lp vss
+* M1 bypasses the tee in the shifted state
+xm1 a b sel_hp vss rfsw w=15u ng=6 ; small, its Coff sits across the tee in the reference state
+* M2 shorts the tank in the reference state; its off capacitance is the whole tank C2
+xm2 c t sel_lp vss rfsw w=75u ng=30 ; 39 fF off with junctions, resonates with L2 at 16.8 GHz
+xc1 t vss cap_cmim w=4.57u l=4.57u ; 32 fF shunt of the tee
+.ends bit22

@@ -1,0 +1,24 @@
+* switch mid-bias at a quarter of vdd
+.subckt midbias mid steady_n boost_n sink vdd vss
+
+* STEADY DIVIDER
+* body on its own source at vdd, so no body effect
+xps top_steady steady_n vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ; 200 ohm, 0.3% of the divider
+xrs1 top_steady steady1 vss rppd w=1u l=58.1u ; 15 kohm unit
+xrs2 steady1 steady2 vss rppd w=1u l=58.1u ; 15 kohm unit
+xrs3 steady2 mid vss rppd w=1u l=58.1u ; 15 kohm unit
+xrs4 mid vss vss rppd w=1u l=58.1u ; 15 kohm unit
+
+* START-UP DIVIDER
+* The top pmos is sized to a tenth of the steady switch plus three times the
+* bottom nmos, so its ratio matches the steady divider at every corner.
+xpb top_boost boost_n vdd vdd sg13_lv_pmos w=30u l=0.13u ng=6 ; 67 ohm, 20 for the steady switch and 47 for the clamp
+xrb1 top_boost boost1 vss rppd w=2u l=11.34u ; 1.5 kohm unit
+xrb2 boost1 boost2 vss rppd w=2u l=11.34u ; 1.5 kohm unit
+xrb3 boost2 mid vss rppd w=2u l=11.34u ; 1.5 kohm unit
+xrb4 mid bottom_boost vss rppd w=2u l=11.34u ; 1.5 kohm unit
+xns bottom_boost sink vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ; 16 ohm, also clamps mid in power-down
+
+* DECOUPLING
+xcd mid vss cap_cmim w=36.5u l=36.5u ; 2 pF
+.ends midbias

@@ -1,0 +1,249 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+STATES = 16
+STEP_DEG = 22.5
+MIN_PERIODS = 2.0
+MIN_SAMPLES_PER_PERIOD = 8
+
+
+# INPUT CHECKS
+
+def _finite(x, name, ndim=None):
+    try:
+        array = np.asarray(x, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name}: not numeric ({error})") from None
+    if ndim is not None and array.ndim != ndim:
+        raise ValueError(f"{name}: expected {ndim}-D array, got shape {array.shape}")
+    if array.size == 0:
+        raise ValueError(f"{name}: empty array")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name}: contains NaN or infinity")
+    return array
+
+
+def _scalar(x, name):
+    try:
+        value = float(x)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name}: expected a number, got {x!r}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{name}: not finite ({value})")
+    return value
+
+
+def _states(x, name, ndim):
+    array = _finite(x, name, ndim)
+    if array.shape[0] != STATES:
+        raise ValueError(f"{name}: expected {STATES} states in the first axis, got shape {array.shape}")
+    return array
+
+
+def _waveform(t, v, name="v"):
+    time = _finite(t, "t", 1)
+    values = _finite(v, name, 1)
+    if time.shape != values.shape:
+        raise ValueError(f"t and {name} differ in length ({time.size} and {values.size})")
+    if time.size < 2:
+        raise ValueError("waveform needs at least 2 samples")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("t is not monotonically non-decreasing")
+    return time, values
+
+
+def _from(time, values, t_start):
+    """Samples at and after t_start, with an interpolated first point at t_start."""
+    if not time[0] <= t_start <= time[-1]:
+        raise ValueError(f"t_start {t_start:g} is outside the record [{time[0]:g}, {time[-1]:g}]")
+    first = np.searchsorted(time, t_start, side="right")
+    start = np.interp(t_start, time, values)
+    return np.concatenate(([t_start], time[first:])), np.concatenate(([start], values[first:]))
+
+
+def _crossing(t0, v0, t1, v1, level):
+    if v1 == v0:
+        return t1
+    return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+
+
+# PHASE AND GAIN FIGURES
+
+def wrap_deg(x):
+    array = _finite(x, "angle")
+    wrapped = np.mod(array + 180.0, 360.0) - 180.0
+
+    # np.mod can round a value just below -180 up to +180
+    wrapped = np.where(wrapped >= 180.0, wrapped - 360.0, wrapped)
+    return float(wrapped) if wrapped.ndim == 0 else wrapped
+
+
+def phase_errors_deg(phase_deg):
+    phase = _states(phase_deg, "phase_deg", 2)
+    ideal = STEP_DEG * np.arange(STATES)[:, None]
+    return wrap_deg(phase - phase[0] - ideal)
+
+
+def phase_rms_deg(phase_deg):
+    errors = phase_errors_deg(phase_deg)
+    rms = np.sqrt(np.mean(errors**2, axis=0))
+    worst = int(np.argmax(rms))
+    return float(rms[worst]), worst
+
+
+def gain_rms_db(s21_db):
+    gain = _states(s21_db, "s21_db", 1)
+    return float(np.std(gain, ddof=0))
+
+
+def worst_loss_db(s21_db):
+    loss = -_states(s21_db, "s21_db", 1)
+    state = int(np.argmax(loss))
+    return float(loss[state]), state
+
+
+def worst_match_db(s_db):
+    reflection = _states(s_db, "s_db", 2)
+    state, frequency = np.unravel_index(np.argmax(reflection), reflection.shape)
+    return float(reflection[state, frequency]), int(state), int(frequency)
+
+
+# NGSPICE WRDATA FILES
+
+def read_wrdata(path, ncols_expected):
+    """Read an ngspice wrdata file written without wr_vecnames.
+
+    Complex vectors take two columns (real, imaginary), and the scale column is
+    repeated before every vector unless wr_singlescale is set.
+    """
+    if int(ncols_expected) != ncols_expected or ncols_expected < 1:
+        raise ValueError(f"ncols_expected must be a positive integer, got {ncols_expected!r}")
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+
+    rows = []
+    with path.open() as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                row = [float(field) for field in fields]
+            except ValueError:
+                raise ValueError(f"{path}:{number}: not a row of numbers: {line.strip()[:80]!r}") from None
+            if len(row) != ncols_expected:
+                raise ValueError(f"{path}:{number}: {len(row)} columns, expected {ncols_expected}")
+            if not all(math.isfinite(value) for value in row):
+                raise ValueError(f"{path}:{number}: NaN or infinity in data")
+            rows.append(row)
+
+    if not rows:
+        raise ValueError(f"{path}: no data rows")
+    return np.array(rows, dtype=float)
+
+
+# TRANSIENT TONES
+
+def tone_phase_deg(t, v, f, t0, t1):
+    """Amplitude and phase of v ~ A*cos(2*pi*f*t + phase) + offset within [t0, t1]."""
+    time, values = _waveform(t, v)
+    frequency = _scalar(f, "f")
+    t0 = _scalar(t0, "t0")
+    t1 = _scalar(t1, "t1")
+    if frequency <= 0:
+        raise ValueError(f"f must be positive, got {frequency:g}")
+    if t1 <= t0:
+        raise ValueError(f"window end {t1:g} is not after its start {t0:g}")
+    if t0 < time[0] or t1 > time[-1]:
+        raise ValueError(f"window [{t0:g}, {t1:g}] is outside the record [{time[0]:g}, {time[-1]:g}]")
+
+    periods = (t1 - t0) * frequency
+    if periods < MIN_PERIODS:
+        raise ValueError(f"window holds {periods:.3g} periods, at least {MIN_PERIODS:g} needed")
+    inside = (time >= t0) & (time <= t1)
+    window_time = time[inside]
+    window_values = values[inside]
+    if window_time.size < MIN_SAMPLES_PER_PERIOD * periods:
+        raise ValueError(
+            f"window holds {window_time.size} samples over {periods:.3g} periods, "
+            f"at least {MIN_SAMPLES_PER_PERIOD} per period needed")
+    largest_step = np.max(np.diff(window_time))
+    if largest_step * frequency > 0.25:
+        raise ValueError(f"time step of {largest_step:g} in the window exceeds a quarter period")
+
+    # Weight each sample by its share of the window so that dense stretches of a
+    # non-uniform record do not dominate the fit.
+    spacing = np.diff(window_time)
+    weight = np.zeros_like(window_time)
+    weight[:-1] += spacing / 2
+    weight[1:] += spacing / 2
+    root = np.sqrt(weight)
+
+    angle = 2 * np.pi * frequency * (window_time - t0)
+    basis = np.column_stack((np.cos(angle), np.sin(angle), np.ones_like(angle)))
+    (a, b, _), *_ = np.linalg.lstsq(basis * root[:, None], window_values * root, rcond=None)
+
+    # refer the phase back to t = 0
+    amplitude = math.hypot(a, b)
+    phase = math.degrees(math.atan2(-b, a)) - 360.0 * math.fmod(frequency * t0, 1.0)
+    return amplitude, wrap_deg(phase)
+
+
+def phase_shift_deg(t, vin, vout, f, t0, t1):
+    _waveform(t, vin, "vin")
+    _waveform(t, vout, "vout")
+    _, phase_in = tone_phase_deg(t, vin, f, t0, t1)
+    _, phase_out = tone_phase_deg(t, vout, f, t0, t1)
+    return wrap_deg(phase_out - phase_in)
+
+
+# EDGES AND SETTLING
+
+def settle_time(t, v, final, tol, t_start):
+    time, values = _waveform(t, v)
+    final = _scalar(final, "final")
+    tol = _scalar(tol, "tol")
+    t_start = _scalar(t_start, "t_start")
+    if tol <= 0:
+        raise ValueError(f"tol must be positive, got {tol:g}")
+    time, values = _from(time, values, t_start)
+
+    outside = np.abs(values - final) > tol
+    if outside[-1]:
+        raise ValueError(
+            f"record ends at {values[-1]:g}, outside {final:g} +/- {tol:g}")
+    if not np.any(outside):
+        return t_start
+
+    last = int(np.flatnonzero(outside)[-1])
+    edge = final + tol if values[last] > final else final - tol
+    return float(_crossing(time[last], values[last], time[last + 1], values[last + 1], edge))
+
+
+def rise_time(t, v, level, t_start):
+    time, values = _waveform(t, v)
+    level = _scalar(level, "level")
+    t_start = _scalar(t_start, "t_start")
+    time, values = _from(time, values, t_start)
+
+    rising = np.flatnonzero((values[:-1] < level) & (values[1:] >= level))
+    if rising.size == 0:
+        raise ValueError(f"signal never rises through {level:g} after {t_start:g}")
+    k = int(rising[0])
+    return float(_crossing(time[k], values[k], time[k + 1], values[k + 1], level))
+
+
+# SELECTION
+
+def worst_of(values_by_name, mode):
+    if mode not in ("max", "min"):
+        raise ValueError(f"mode must be 'max' or 'min', got {mode!r}")
+    if not values_by_name:
+        raise ValueError("no values to choose from")
+    checked = {name: _scalar(value, f"value of {name}") for name, value in values_by_name.items()}
+    pick = max if mode == "max" else min
+    name = pick(checked, key=checked.get)
+    return name, checked[name]

@@ -1,0 +1,269 @@
+`timescale 1ns/1ps
+module meishift_ctrl_tb;
+
+  localparam int N_APPLY = 7;
+  localparam int N_BOOST = 11;
+  localparam int N_READY = 13;
+  localparam int N_KICK  = 4;
+  localparam int SYNC    = 2;
+  localparam int PERIOD  = 10;
+
+  typedef enum {POWER_DOWN, START_UP, APPLY, SETTLE, ACTIVE, RESETTLE} state_t;
+
+  logic       clk = 1'b0;
+  logic       en = 1'b1;
+  logic [3:0] code = 4'b1010;
+  logic [2:0] trim180_in = 3'b100;
+  logic [2:0] trim90_in = 3'b100;
+  wire  [3:0] sel_hp;
+  wire  [3:0] sel_lp;
+  wire  [2:0] trim180;
+  wire  [2:0] trim90;
+  wire        ready;
+  wire        steady_n;
+  wire        boost_n;
+  wire        sink;
+
+  int         failures = 0;
+  int         unknowns = 0;
+  bit         checking = 0;
+  int         edges = 0;          // clock edges since en rose
+  int         last_change = -100; // edge that sampled the last code change
+  logic [3:0] code_seen = 4'bxxxx;
+  int         seq_clocks = 0;
+  int         code_clocks = 0;
+
+  meishift_ctrl dut (.*);
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // REFERENCE
+  always @(posedge clk or negedge en)
+    if (!en) begin
+      edges = 0;
+      last_change = -100;
+    end else begin
+      edges = edges + 1;
+      if (code !== code_seen) last_change = edges;
+      code_seen = code;
+    end
+
+  always @(posedge dut.clk_seq)  seq_clocks++;
+  always @(posedge dut.clk_code) code_clocks++;
+
+  function automatic state_t expected_state();
+    int count;
+    if (!en || edges < SYNC) return POWER_DOWN;
+    count = edges - SYNC < N_READY ? edges - SYNC : N_READY;
+    if (count < N_APPLY) return START_UP;
+    if (count < N_BOOST) return APPLY;
+    if (edges - last_change < N_KICK) return RESETTLE;
+    if (count < N_READY) return SETTLE;
+    return ACTIVE;
+  endfunction
+
+  // CHECKS
+  task automatic fail(string message);
+    failures++;
+    if (failures <= 30) $display("FAIL %0t ns: %s", $time, message);
+  endtask
+
+  task automatic check_outputs(string label);
+    state_t     state = expected_state();
+    logic [3:0] hp = 4'b0000;
+    logic [3:0] lp = 4'b0000;
+    logic [2:0] t180 = 3'b000;
+    logic [2:0] t90 = 3'b000;
+    logic       rdy = state == ACTIVE;
+    logic       boost = state == START_UP || state == APPLY || state == RESETTLE;
+    logic [33:0] observed = {sel_hp, sel_lp, trim180, trim90, ready, steady_n, boost_n, sink};
+
+    if (!checking) return;
+    foreach (observed[i]) if ($isunknown(observed[i])) unknowns++;
+
+    if (state != POWER_DOWN) begin
+      t180 = trim180_in;
+      t90 = trim90_in;
+      lp = 4'b1111;
+    end
+    if (state != POWER_DOWN && state != START_UP) begin
+      hp = code_seen;
+      lp = ~code_seen;
+    end
+
+    if (sel_hp !== hp || sel_lp !== lp)
+      fail($sformatf("%s %s edge %0d: sel_hp %b sel_lp %b, expected %b %b",
+                     label, state.name(), edges, sel_hp, sel_lp, hp, lp));
+    if (trim180 !== t180 || trim90 !== t90)
+      fail($sformatf("%s %s edge %0d: trims %b %b, expected %b %b",
+                     label, state.name(), edges, trim180, trim90, t180, t90));
+    if (ready !== rdy)
+      fail($sformatf("%s %s edge %0d: ready %b", label, state.name(), edges, ready));
+    if (steady_n !== (state == POWER_DOWN) || boost_n !== !boost || sink !== (state == POWER_DOWN || boost))
+      fail($sformatf("%s %s edge %0d: steady_n %b boost_n %b sink %b",
+                     label, state.name(), edges, steady_n, boost_n, sink));
+  endtask
+
+  string phase = "reset";
+
+  always @(posedge clk) begin
+    #(PERIOD / 5);
+    check_outputs(phase);
+  end
+
+  always @(negedge clk) begin
+    #(PERIOD / 5);
+    check_outputs(phase);
+  end
+
+  // STIMULUS HELPERS
+  task automatic cycles(int n);
+    repeat (n) @(negedge clk);
+  endtask
+
+  task automatic power_down(int n);
+    en = 1'b0;
+    cycles(n);
+    en = 1'b1;
+  endtask
+
+  task automatic until_edge(int k);
+    while (edges < k) @(negedge clk);
+  endtask
+
+  task automatic expect_ready_at(int k);
+    while (edges < k - 1) begin
+      @(negedge clk);
+      if (ready !== 1'b0) fail($sformatf("%s: ready high at edge %0d, before %0d", phase, edges, k));
+    end
+    @(negedge clk);
+    if (ready !== 1'b1) fail($sformatf("%s: ready %b at edge %0d", phase, ready, edges));
+  endtask
+
+  logic [3:0] held;
+  int         clocks;
+
+  initial begin
+    // RESET FROM UNKNOWN STATE
+    // en is high from time zero, so every register starts unknown.
+    cycles(5);
+    en = 1'b0;
+    cycles(1);
+    #3 checking = 1;
+    en = 1'b1;
+    expect_ready_at(SYNC + N_READY);
+    code = 4'b0110;
+    cycles(12);
+
+    // RECOVERY FROM EVERY COUNTER VALUE
+    phase = "recovery";
+    for (int value = 0; value < 16; value++) begin
+      checking = 0;
+      dut.count = 4'(value);
+      dut.kick = 3'(value);
+      dut.ready = value[0];
+      @(negedge clk);
+      cycles(3);
+      power_down(1);
+      checking = 1;
+      expect_ready_at(SYNC + N_READY);
+    end
+
+    // WAKE-UP, CODE 1111
+    phase = "wake-up";
+    power_down(10);
+    code = 4'b1111;
+    expect_ready_at(SYNC + N_READY);
+    cycles(5);
+
+    // STEADY CODE KEEPS BOTH CLOCK GATES SHUT
+    phase = "steady";
+    seq_clocks = 0;
+    code_clocks = 0;
+    cycles(20);
+    if (seq_clocks != 0 || code_clocks != 0)
+      fail($sformatf("steady Active: %0d sequencer and %0d code clocks", seq_clocks, code_clocks));
+
+    // SINGLE CHANGE IN ACTIVE
+    phase = "change";
+    code = 4'b1001;
+    @(negedge clk);
+    if (ready !== 1'b0 || sel_hp !== 4'b1001 || boost_n !== 1'b0)
+      fail("change in Active not applied with ready low and start-up divider on");
+    expect_ready_at(edges + N_KICK);
+    cycles(3);
+
+    // CHANGE DURING RE-SETTLE
+    phase = "re-settle";
+    code = 4'b1010;
+    cycles(2);
+    code = 4'b1100;
+    @(negedge clk);
+    expect_ready_at(edges + N_KICK);
+    cycles(3);
+
+    // POWER-DOWN KEEPS THE CODE
+    phase = "power-down";
+    held = dut.code_q;
+    @(posedge clk);
+    #3 en = 1'b0;
+    #1;
+    if (sel_hp !== 0 || sel_lp !== 0 || trim180 !== 0 || trim90 !== 0 || ready !== 0
+        || steady_n !== 1 || boost_n !== 1 || sink !== 1)
+      fail("outputs not cleared at once by en low");
+    seq_clocks = 0;
+    code_clocks = 0;
+    for (int i = 0; i < 10; i++) begin
+      @(negedge clk);
+      code = 4'(i);
+    end
+    if (dut.code_q !== held) fail($sformatf("code_q %b after power-down, expected %b", dut.code_q, held));
+    if (seq_clocks != 0 || code_clocks != 0)
+      fail($sformatf("power-down: %0d sequencer and %0d code clocks", seq_clocks, code_clocks));
+
+    // CODE CHANGE ON EVERY CLOCK FROM APPLY
+    phase = "every clock";
+    code = 4'b0011;
+    en = 1'b1;
+    until_edge(SYNC + N_APPLY - 1);
+    for (int i = 0; i < 20; i++) begin
+      code = code ^ 4'(i % 15 + 1);
+      @(negedge clk);
+      if (ready !== 1'b0) fail($sformatf("every clock: ready high at edge %0d", edges));
+    end
+    expect_ready_at(edges + N_KICK);
+    cycles(3);
+
+    // LATE CHANGES
+    for (int late = N_READY - 2; late <= N_READY + 1; late++) begin
+      phase = $sformatf("late change at count %0d", late);
+      power_down(2);
+      code = 4'b1111;
+      until_edge(SYNC + late - 1);
+      code = 4'b0101;
+      @(negedge clk);
+      expect_ready_at(SYNC + late + N_KICK);
+      cycles(3);
+    end
+
+    // TRIMS FOLLOW THEIR PINS
+    phase = "trims";
+    trim180_in = 3'b011;
+    trim90_in = 3'b110;
+    cycles(2);
+    power_down(3);
+    trim180_in = 3'b111;
+    cycles(25);
+
+    $display("failures = %0d", failures);
+    $display("reset_unknowns = %0d", unknowns);
+    $finish;
+  end
+
+  initial begin
+    #100us;
+    $display("timeout");
+    $fatal(1);
+  end
+
+endmodule

@@ -1,0 +1,260 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from meishift.measure import (
+    gain_rms_db,
+    phase_errors_deg,
+    phase_rms_deg,
+    phase_shift_deg,
+    read_wrdata,
+    rise_time,
+    settle_time,
+    tone_phase_deg,
+    worst_loss_db,
+    worst_match_db,
+    worst_of,
+    wrap_deg,
+)
+
+CASES = Path(__file__).parent / "cases"
+STATES = np.arange(16)
+
+
+def ideal_phase(offset, nfreq=1):
+    return np.tile((offset + 22.5 * STATES)[:, None], (1, nfreq))
+
+
+def rc_step(tau, stop, rising=True):
+    # non-uniform steps, fine near the start and coarse later
+    t = np.concatenate((np.linspace(0, tau, 400), np.linspace(tau, stop, 3000)[1:]))
+    v = np.exp(-t / tau)
+    return t, (1 - v if rising else v)
+
+
+# WRAP
+
+def test_wrap_range():
+    assert wrap_deg(180.0) == -180.0
+    assert wrap_deg(-180.0) == -180.0
+    assert wrap_deg(190.0) == pytest.approx(-170.0)
+    assert wrap_deg(-190.0) == pytest.approx(170.0)
+    assert wrap_deg(np.nextafter(-180.0, -181.0)) == -180.0
+    assert np.allclose(wrap_deg(np.array([359.0, -359.0, 720.5])), [-1.0, 1.0, 0.5])
+
+
+def test_wrap_rejects_nan():
+    with pytest.raises(ValueError):
+        wrap_deg(np.array([1.0, np.nan]))
+
+
+# PHASE ERROR
+
+def test_phase_error_planted_lead():
+    phase = ideal_phase(10.0)
+    phase[5] += 3.0
+    errors = phase_errors_deg(phase)
+    assert errors[5, 0] == pytest.approx(3.0)
+    assert np.allclose(np.delete(errors[:, 0], 5), 0.0)
+    assert phase_rms_deg(phase) == pytest.approx((0.75, 0))
+
+
+def test_phase_error_lag_is_not_ideal():
+    lag = -ideal_phase(0.0)
+    assert phase_rms_deg(lag)[0] > 50.0
+
+
+def test_phase_error_wraps_near_180():
+    phase = ideal_phase(170.0)
+    phase = wrap_deg(phase)
+    phase[8] -= 2.0
+    errors = phase_errors_deg(phase)
+    assert errors[8, 0] == pytest.approx(-2.0)
+    assert np.all(np.abs(errors) < 2.1)
+
+
+def test_phase_rms_worst_frequency_both_orders():
+    phase = ideal_phase(-40.0, nfreq=3)
+    phase[3, 0] += 4.0
+    phase[7, 2] -= 8.0
+    assert phase_rms_deg(phase) == pytest.approx((2.0, 2))
+    assert phase_rms_deg(phase[:, ::-1]) == pytest.approx((2.0, 0))
+
+
+def test_phase_error_bad_shape():
+    with pytest.raises(ValueError):
+        phase_errors_deg(np.zeros((15, 3)))
+    with pytest.raises(ValueError):
+        phase_errors_deg(np.zeros(16))
+    with pytest.raises(ValueError):
+        phase_errors_deg(np.zeros((16, 0)))
+    phase = ideal_phase(0.0)
+    phase[2, 0] = np.nan
+    with pytest.raises(ValueError):
+        phase_rms_deg(phase)
+
+
+# GAIN, LOSS AND MATCH
+
+def test_gain_rms_population():
+    gain = np.where(STATES < 8, -3.0, -5.0)
+    assert gain_rms_db(gain) == pytest.approx(1.0)
+    with pytest.raises(ValueError):
+        gain_rms_db(gain[:15])
+
+
+def test_worst_loss_both_orders():
+    s21 = np.full(16, -4.0)
+    s21[3] = -5.0
+    s21[9] = -7.0
+    assert worst_loss_db(s21) == (7.0, 9)
+    assert worst_loss_db(s21[::-1]) == (7.0, 6)
+
+
+def test_worst_match_both_orders():
+    s = np.full((16, 4), -20.0)
+    s[4, 2] = -9.0
+    s[11, 0] = -12.0
+    assert worst_match_db(s) == (-9.0, 4, 2)
+    assert worst_match_db(s[::-1, ::-1]) == (-9.0, 11, 1)
+    with pytest.raises(ValueError):
+        worst_match_db(np.full((16, 4), np.nan))
+
+
+# WRDATA FILES
+
+def test_read_sp_pairs():
+    data = read_wrdata(CASES / "sp_s11_s21.txt", 6)
+    assert data.shape == (4, 6)
+    assert np.array_equal(data[:, 0], data[:, 3])
+
+    # series 10 ohm, shunt 1 pF, series 10 ohm between 50 ohm ports
+    omega = 2 * np.pi * data[:, 0]
+    a = 1 + 10j * omega * 1e-12
+    b = 10 + 10 * a
+    c = 1j * omega * 1e-12
+    total = a + b / 50 + c * 50 + a
+    s11 = (b / 50 - c * 50) / total
+    s21 = 2 / total
+    assert np.allclose(data[:, 1] + 1j * data[:, 2], s11, atol=1e-6)
+    assert np.allclose(data[:, 4] + 1j * data[:, 5], s21, atol=1e-6)
+
+
+@pytest.mark.parametrize("name, ncols", [
+    ("missing.txt", 6),
+    ("empty.txt", 6),
+    ("sp_garbled.txt", 6),
+    ("sp_short_row.txt", 6),
+    ("sp_s11_s21.txt", 3),
+    ("tran_nan.txt", 2),
+])
+def test_read_bad_files(name, ncols):
+    with pytest.raises(ValueError):
+        read_wrdata(CASES / name, ncols)
+
+
+# TONES
+
+def test_tone_non_uniform():
+    rng = np.random.default_rng(7)
+    f = 16.8e9
+    t = np.sort(rng.uniform(0, 1e-9, 600))
+    v = 0.3 * np.cos(2 * np.pi * f * t + math.radians(40.0)) + 0.05
+    amplitude, phase = tone_phase_deg(t, v, f, 0.2e-9, 0.9e-9)
+    assert amplitude == pytest.approx(0.3, rel=1e-6)
+    assert phase == pytest.approx(40.0, abs=1e-4)
+
+    amplitude, phase = tone_phase_deg(t, np.sin(2 * np.pi * f * t), f, 0.1e-9, 0.5e-9)
+    assert amplitude == pytest.approx(1.0, rel=1e-6)
+    assert phase == pytest.approx(-90.0, abs=1e-4)
+
+
+def test_tone_window_limits():
+    f = 1e9
+    t = np.linspace(0, 10e-9, 1001)
+    v = np.cos(2 * np.pi * f * t)
+    with pytest.raises(ValueError):
+        tone_phase_deg(t, v, f, 1e-9, 2.5e-9)
+    sparse = np.linspace(0, 10e-9, 51)
+    with pytest.raises(ValueError):
+        tone_phase_deg(sparse, np.cos(2 * np.pi * f * sparse), f, 1e-9, 9e-9)
+    with pytest.raises(ValueError):
+        tone_phase_deg(t, v, f, 5e-9, 12e-9)
+
+
+def test_phase_shift_rc_lowpass():
+    data = read_wrdata(CASES / "rc_tone.txt", 4)
+    t, vin, vout = data[:, 0], data[:, 1], data[:, 3]
+    assert np.any(np.abs(np.diff(np.diff(t))) > 1e-12)
+
+    # 1 kohm and 100 pF at 1 MHz
+    x = 2 * np.pi * 1e6 * 1e-7
+    assert phase_shift_deg(t, vin, vout, 1e6, 1e-6, 3e-6) == pytest.approx(-math.degrees(math.atan(x)), abs=0.3)
+    assert tone_phase_deg(t, vout, 1e6, 1e-6, 3e-6)[0] == pytest.approx(1 / math.hypot(1, x), abs=0.005)
+
+
+def test_phase_shift_wraps_and_sign():
+    f = 1e9
+    t = np.linspace(0, 4e-9, 801)
+    vin = np.cos(2 * np.pi * f * t + math.radians(170.0))
+    vout = 2 * np.cos(2 * np.pi * f * t + math.radians(-160.0))
+    assert phase_shift_deg(t, vin, vout, f, 0, 4e-9) == pytest.approx(30.0, abs=1e-6)
+    assert phase_shift_deg(t, vout, vin, f, 0, 4e-9) == pytest.approx(-30.0, abs=1e-6)
+
+
+# SETTLING AND EDGES
+
+def test_settle_rc_rising_and_falling():
+    tau = 10e-9
+    expected = tau * math.log(50)
+    t, v = rc_step(tau, 100e-9)
+    assert settle_time(t, v, 1.0, 0.02, 0.0) == pytest.approx(expected, rel=1e-3)
+    t, v = rc_step(tau, 100e-9, rising=False)
+    assert settle_time(t, v, 0.0, 0.02, 0.0) == pytest.approx(expected, rel=1e-3)
+
+
+def test_settle_last_exit_and_limits():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    v = np.array([0.0, 1.0, 1.0, 1.2, 1.0, 1.0])
+    assert settle_time(t, v, 1.0, 0.1, 0.0) == pytest.approx(3.5)
+    assert settle_time(t, np.ones(6), 1.0, 0.1, 2.0) == 2.0
+    with pytest.raises(ValueError):
+        settle_time(t, v[::-1], 1.0, 0.1, 0.0)
+    with pytest.raises(ValueError):
+        settle_time(t, v, 1.0, 0.1, 6.0)
+
+
+def test_rise_rc_and_edge_direction():
+    tau = 10e-9
+    t, v = rc_step(tau, 100e-9)
+    assert rise_time(t, v, 0.5, 0.0) == pytest.approx(tau * math.log(2), rel=1e-3)
+    t, v = rc_step(tau, 100e-9, rising=False)
+    with pytest.raises(ValueError):
+        rise_time(t, v, 0.5, 0.0)
+
+
+def test_rise_skips_falling_edge():
+    t = np.linspace(0, 2, 2001)
+    v = np.cos(2 * np.pi * t)
+    assert rise_time(t, v, 0.0, 0.0) == pytest.approx(0.75, abs=1e-6)
+    assert rise_time(t, v, 0.0, 0.8) == pytest.approx(1.75, abs=1e-6)
+
+
+# SELECTION
+
+def test_worst_of_both_orders():
+    assert worst_of({"ss_cold": 3.0, "ff_hot": 5.0}, "max") == ("ff_hot", 5.0)
+    assert worst_of({"ff_hot": 5.0, "ss_cold": 3.0}, "max") == ("ff_hot", 5.0)
+    assert worst_of({"ss_cold": 3.0, "ff_hot": 5.0}, "min") == ("ss_cold", 3.0)
+    assert worst_of({"ff_hot": 5.0, "ss_cold": 3.0}, "min") == ("ss_cold", 3.0)
+
+
+def test_worst_of_bad_input():
+    with pytest.raises(ValueError):
+        worst_of({}, "max")
+    with pytest.raises(ValueError):
+        worst_of({"tt": 1.0, "ss": float("nan")}, "max")
+    with pytest.raises(ValueError):
+        worst_of({"tt": 1.0}, "largest")
