@@ -38,8 +38,8 @@ rt90_0 0 t90_0 100
 
 * RF PORTS
 * -30 dBm available, on only inside the windows and never in power-down
-vwin win 0 pwl(0 0 170n 0 170.5n 1 173n 1 173.5n 0 300n 0 300.5n 1 303n 1 303.5n 0
-+ 500n 0 500.5n 1 503n 1 503.5n 0 700n 0 700.5n 1 703n 1 703.5n 0 900n 0 900.5n 1 903n 1 903.5n 0)
+vwin win 0 pwl(0 0 170n 0 170.4n 1 171.4n 1 171.5n 0 300n 0 300.4n 1 301.4n 1 301.5n 0
++ 500n 0 500.4n 1 501.4n 1 501.5n 0 700n 0 700.4n 1 701.4n 1 701.5n 0 900n 0 900.4n 1 901.4n 1 901.5n 0)
 btone tone 0 v = {famp} * v(win) * sin(2 * pi * {ftone} * time)
 rsrc tone rf_in 50
 rload rf_out 0 50
@@ -62,7 +62,7 @@ save tone win rf_out ready en code3 code2 code1 code0 i(vdd)
 + xdut.xrf.xcore.xb22.xm1.gate xdut.xrf.xcore.xb22.xm2.gate
 + xdut.xrf.xcore.xb180.xtrim.xs0.gate xdut.xrf.xcore.xb180.xtrim.xs1.gate xdut.xrf.xcore.xb180.xtrim.xs2.gate
 + xdut.xrf.xcore.xb90.xtrim.xs0.gate xdut.xrf.xcore.xb90.xtrim.xs1.gate xdut.xrf.xcore.xb90.xtrim.xs2.gate
-tran 2p 2400n 0 0.5n
+tran 10p 2400n 0 1n
 wrdata waves.txt tone win rf_out ready en code3 code2 code1 code0 i(vdd)
 + xdut.xrf.xcore.mid xdut.xrf.xcore.n1 xdut.xrf.xcore.n2 xdut.xrf.xcore.n3
 + xdut.xrf.xcore.xb180.hp_a xdut.xrf.xcore.xb180.hp_b xdut.xrf.xcore.b180_lpm

@@ -13,7 +13,8 @@ from meishift import measure  # noqa: E402
 
 TONE_HZ = 16.8e9
 BAND = 0.02
-MEASURE_DELAY = 1.0e-9      # after a window opens, for the ramp and the network to settle
+MEASURE_DELAY = 0.4e-9      # after a window opens, for the ramp and the network to settle
+MEASURE_GUARD = 0.1e-9      # before it shuts
 STEADY = 1.0e-6             # active current is averaged over this much steady code
 PD_SETTLE = 150e-9          # power-down current and level are read after this
 
@@ -126,7 +127,7 @@ def figures(t, waves, vdd):
     # phase of each applied code against the reference window before Apply
     def window_phase(start, end):
         return measure.phase_shift_deg(t, waves["tone"], waves["rf_out"], TONE_HZ,
-                                       start + MEASURE_DELAY, end)
+                                       start + MEASURE_DELAY, end - MEASURE_GUARD)
 
     reference = [w for w in windows if t_en < w[1] < events[0] + 90e-9]
     if len(reference) != 1:

@@ -172,14 +172,16 @@ def corner_sweeps(workdir, header, netlist, trims):
 # BITS ALONE
 
 BIT_FIXTURES = {
-    # instance between its two ports, and its inductors as (a, b, value parameter)
-    "bit22": ("xbit22 a1 b1 c1 t1 hp0 lp0 vss bit22",
+    # ports, instance, and inductors as (a, b, value parameter)
+    "bit22": ("a1 b1", "xbit22 a1 b1 c1 t1 hp0 lp0 vss bit22",
               [("a1", "c1", "l22_1"), ("c1", "b1", "l22_1"), ("c1", "t1", "l22_2")]),
-    "bit180": ("xbit180 a2 b2 h2 la2 lm2 lb2 hp3 lp3 t180_2 t180_1 t180_0 mid vss bit180",
-               [("h2", "vss", "l180_hp"), ("la2", "lm2", "l180_lp"), ("lm2", "lb2", "l180_lp")]),
-    "bit90": ("xbit90 a3 b3 h3 la3 lm3 lb3 hp2 lp2 t90_2 t90_1 t90_0 mid vss bit90",
-              [("h3", "vss", "l90_hp"), ("la3", "lm3", "l90_lp"), ("lm3", "lb3", "l90_lp")]),
-    "bit45": ("xbit45 a4 b4 c4 t4 hp1 lp1 vss bit45",
+    "bit180": ("a2 b2", "xbit180 ca2 cb2 h2 la2 lm2 lb2 hp3 lp3 t180_2 t180_1 t180_0 mid vss bit180",
+               [("a2", "ca2", "l180_port"), ("cb2", "b2", "l180_port"), ("h2", "vss", "l180_hp"),
+                ("la2", "lm2", "l180_lp"), ("lm2", "lb2", "l180_lp")]),
+    "bit90": ("a3 b3", "xbit90 ca3 cb3 h3 la3 lm3 lb3 hp2 lp2 t90_2 t90_1 t90_0 mid vss bit90",
+              [("a3", "ca3", "l90_port"), ("cb3", "b3", "l90_port"), ("h3", "vss", "l90_hp"),
+               ("la3", "lm3", "l90_lp"), ("lm3", "lb3", "l90_lp")]),
+    "bit45": ("a4 b4", "xbit45 a4 b4 c4 t4 hp1 lp1 vss bit45",
               [("a4", "c4", "l45_1"), ("c4", "b4", "l45_1"), ("c4", "t4", "l45_2")]),
 }
 
@@ -196,17 +198,18 @@ def bits_alone(workdir, header, trims):
     for name, code in (("180", trims["bit180"]), ("90", trims["bit90"])):
         for bit in range(3):
             lines.append(f"vt{name}_{bit} t{name}_{bit} 0 {'{vdd}' if code >> bit & 1 else '0'}")
-    for index, (name, (instance, inductors)) in enumerate(BIT_FIXTURES.items(), start=1):
+    for index, (name, (ports, instance, inductors)) in enumerate(BIT_FIXTURES.items(), start=1):
         port = 2 * index - 1
-        a, b = instance.split()[1:3]
+        a, b = ports.split()
         lines.append(instance)
         for k, (na, nb, value) in enumerate(inductors):
             lines.append(f"xl{name}_{k} {na} {nb} vss ind_wired l={{{value}}} wire=1")
         # port islands are fed in the core, so the fixture feeds them here
         lines.append(f"xri{name}a {a} mid vss rppd w=0.5u l=20u")
         lines.append(f"xri{name}b {b} mid vss rppd w=0.5u l=20u")
-        lines.append(f"vp{port} {a} 0 dc 0 ac 1 portnum={port} z0=50")
-        lines.append(f"vp{port + 1} {b} 0 dc 0 ac 1 portnum={port + 1} z0=50")
+        # ports sit at the mid-bias, as the DC blocks of the macro let them
+        lines.append(f"vp{port} {a} 0 dc {{vdd/4}} ac 1 portnum={port} z0=50")
+        lines.append(f"vp{port + 1} {b} 0 dc {{vdd/4}} ac 1 portnum={port + 1} z0=50")
     lines += [".control", "set num_threads=1"]
     vdd = header_vdd(Path(header).read_text())
     for tag, shifted in (("ref", False), ("shift", True)):

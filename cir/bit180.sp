@@ -1,22 +1,22 @@
 * 180 deg bit: high-pass tee against low-pass double pi, SPDT at both ends
-.subckt bit180 a b hp_m lp_a lp_m lp_b sel_hp sel_lp trim2 trim1 trim0 mid vss
+.subckt bit180 ca cb hp_m lp_a lp_m lp_b sel_hp sel_lp trim2 trim1 trim0 mid vss
 
 * SPDT
-xs_hpa a hp_a sel_hp vss rfsw w=72.5u ng=29 ; 18 ohm on, 12 fF off
-xs_hpb hp_b b sel_hp vss rfsw w=72.5u ng=29
-xs_lpa a lp_a sel_lp vss rfsw w=75u ng=30 ; 17 ohm on
-xs_lpb lp_b b sel_lp vss rfsw w=75u ng=30
+* The common nodes ca and cb meet the port through series inductors outside
+* the core, which turn the junction load of the four switches into a line section.
+xs_hpa ca hp_a sel_hp vss rfsw w=110u ng=44 ; 11.7 ohm on
+xs_hpb hp_b cb sel_hp vss rfsw w=110u ng=44
+xs_lpa ca lp_a sel_lp vss rfsw w=145u ng=58 ; 8.9 ohm on, the low-pass arm carries the reference state
+xs_lpb lp_b cb sel_lp vss rfsw w=145u ng=58
 
 * HIGH-PASS TEE
-xc_hpa hp_a hp_m cap_cmim w=16.99u l=16.99u ; 436 fF
-xc_hpb hp_m hp_b cap_cmim w=16.99u l=16.99u
+xc_hpa hp_a hp_m cap_cmim w=12.72u l=12.72u ; 245 fF
+xc_hpb hp_m hp_b cap_cmim w=12.72u l=12.72u
 
 * LOW-PASS DOUBLE PI
-* The end capacitors are small because the junctions and the off arm already
-* load the common nodes with about 35 fF.
-xc_lpa lp_a vss cap_cmim w=3.01u l=3.01u ; 14 fF
-xc_lpm lp_m vss cap_cmim w=11.49u l=11.49u ; 200 fF, trim bank adds about 16 fF at code 4
-xc_lpb lp_b vss cap_cmim w=3.01u l=3.01u
+xc_lpa lp_a vss cap_cmim w=3.65u l=3.65u ; 21 fF, the switch junctions make up the rest
+xc_lpm lp_m vss cap_cmim w=8.55u l=8.55u ; 111 fF, centres the trim on code 4 at tt
+xc_lpb lp_b vss cap_cmim w=3.65u l=3.65u
 xtrim lp_m trim2 trim1 trim0 mid vss trimcap
 
 * ISLAND FEEDS

@@ -7,8 +7,9 @@
 .include cir/bit45.sp
 .include cir/midbias.sp
 
-.subckt meishift_core rf_in rf_out n_in n1 b22_c b22_t b180_hpm b180_lpa b180_lpm b180_lpb
-+ b90_hpm b90_lpa b90_lpm b90_lpb n3 n_out b45_c b45_t
+.subckt meishift_core rf_in rf_out n_in n1 b22_c b22_t
++ b180_ca b180_cb b180_hpm b180_lpa b180_lpm b180_lpb n2
++ b90_ca b90_cb b90_hpm b90_lpa b90_lpm b90_lpb n3 n_out b45_c b45_t
 + sel_hp3 sel_hp2 sel_hp1 sel_hp0 sel_lp3 sel_lp2 sel_lp1 sel_lp0
 + trim180_2 trim180_1 trim180_0 trim90_2 trim90_1 trim90_0 steady_n boost_n sink vdd vss
 
@@ -18,8 +19,8 @@ xcb_out n_out rf_out cap_cmim w=36.5u l=36.5u ; 2 pF
 
 * BITS
 xb22 n_in n1 b22_c b22_t sel_hp0 sel_lp0 vss bit22
-xb180 n1 n2 b180_hpm b180_lpa b180_lpm b180_lpb sel_hp3 sel_lp3 trim180_2 trim180_1 trim180_0 mid vss bit180
-xb90 n2 n3 b90_hpm b90_lpa b90_lpm b90_lpb sel_hp2 sel_lp2 trim90_2 trim90_1 trim90_0 mid vss bit90
+xb180 b180_ca b180_cb b180_hpm b180_lpa b180_lpm b180_lpb sel_hp3 sel_lp3 trim180_2 trim180_1 trim180_0 mid vss bit180
+xb90 b90_ca b90_cb b90_hpm b90_lpa b90_lpm b90_lpb sel_hp2 sel_lp2 trim90_2 trim90_1 trim90_0 mid vss bit90
 xb45 n3 n_out b45_c b45_t sel_hp1 sel_lp1 vss bit45
 
 * ISLAND FEEDS

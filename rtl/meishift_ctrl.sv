@@ -21,16 +21,16 @@ module meishift_ctrl #(
 );
 
   logic       clk_en;
-  logic       clk_seq;
-  logic       clk_code;
+  logic       clk_gated;
   logic [1:0] sync;
   logic [3:0] count;
   logic [2:0] kick;
+  logic       ready_q;
   logic [3:0] code_q;
+  logic [3:0] code_q_prev;
   logic       enabled;
-  logic       change;
-  logic       gate_seq;
-  logic       gate_code;
+  logic       moved;        // code_q changed on the last gated edge
+  logic       gate;
   logic [3:0] count_next;
   logic [2:0] kick_next;
   logic       applied;
@@ -38,54 +38,57 @@ module meishift_ctrl #(
 
   // CLOCK GATING
   // clk reaches nothing but this AND2, so nothing toggles past it in power-down.
+  // One gate clocks every flop. The pin compare only opens it, so a code edge
+  // that races the latch either clocks the whole state or none of it.
   sg13g2_and2_1 u_clk_and (.X(clk_en), .A(clk), .B(en));
 
-  assign change    = code != code_q;
-  assign gate_seq  = !ready || kick != 0 || change;
-  assign gate_code = count < N_READY || change;
+  assign moved = code_q != code_q_prev;
+  assign gate  = !ready_q || kick != 0 || code != code_q || moved;
 
-  sg13g2_lgcp_1 u_gate_seq  (.GCLK(clk_seq),  .CLK(clk_en), .GATE(gate_seq));
-  sg13g2_lgcp_1 u_gate_code (.GCLK(clk_code), .CLK(clk_en), .GATE(gate_code));
+  sg13g2_lgcp_1 u_gate (.GCLK(clk_gated), .CLK(clk_en), .GATE(gate));
 
   // SYNCHRONISER
-  always_ff @(posedge clk_seq or negedge en)
+  always_ff @(posedge clk_gated or negedge en)
     if (!en) sync <= '0;
     else     sync <= {sync[0], 1'b1};
 
   assign enabled = sync[1];
 
   // COUNTER, KICK AND READY
+  // The kick is loaded from the two code registers and never from the pin,
+  // because a pin edge at the clock edge can move code_q without reaching
+  // the kick flops.
   always_comb begin
     if (!enabled)              count_next = '0;
     else if (count < N_READY)  count_next = count + 4'd1;
     else                       count_next = 4'(N_READY);
 
-    // A code change restarts the full kick count, so ready stays low for
-    // N_KICK clocks after the last change, whatever the state.
-    if (change)         kick_next = 3'(N_KICK);
+    if (moved)          kick_next = 3'(N_KICK);
     else if (kick != 0) kick_next = kick - 3'd1;
     else                kick_next = '0;
   end
 
-  always_ff @(posedge clk_seq or negedge en)
+  always_ff @(posedge clk_gated or negedge en)
     if (!en) begin
-      count <= '0;
-      kick  <= '0;
-      ready <= 1'b0;
+      count   <= '0;
+      kick    <= '0;
+      ready_q <= 1'b0;
     end else begin
-      count <= count_next;
-      kick  <= kick_next;
-      ready <= count_next >= N_READY && kick_next == 0;
+      count   <= count_next;
+      kick    <= kick_next;
+      ready_q <= count_next >= N_READY && kick_next == 0;
     end
 
-  // CODE REGISTER
+  // CODE REGISTERS
   // No reset: the latched code survives power-down.
-  always_ff @(posedge clk_code)
-    code_q <= code;
+  always_ff @(posedge clk_gated) begin
+    code_q      <= code;
+    code_q_prev <= code_q;
+  end
 
   // OUTPUTS
   assign applied = enabled && count >= N_APPLY;
-  assign boost   = enabled && (count < N_BOOST || kick != 0);
+  assign boost   = enabled && (count < N_BOOST || kick != 0 || moved);
 
   assign sel_hp   = applied ? code_q : 4'b0000;
   assign sel_lp   = applied ? ~code_q : {4{enabled}};
@@ -94,5 +97,10 @@ module meishift_ctrl #(
   assign steady_n = !enabled;
   assign boost_n  = !boost;
   assign sink     = !enabled || boost;
+
+  // ready drops one clock-to-Q after code_q moves. On the next edge the
+  // compare settles while ready_q falls, and ready_q reaches the AND through
+  // fewer gates than the compare, so ready does not pulse high there.
+  assign ready = ready_q && kick == 0 && !moved;
 
 endmodule

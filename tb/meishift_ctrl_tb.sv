@@ -7,8 +7,10 @@ module meishift_ctrl_tb;
   localparam int N_KICK  = 4;
   localparam int SYNC    = 2;
   localparam int PERIOD  = 10;
+  localparam int N_RESETTLE = N_KICK + 1; // kick loads one clock after code_q moves
 
   typedef enum {POWER_DOWN, START_UP, APPLY, SETTLE, ACTIVE, RESETTLE} state_t;
+  typedef enum {NONE, CODE_FIRST, CLOCK_FIRST, AT_GATE} order_t;
 
   logic       clk = 1'b0;
   logic       en = 1'b1;
@@ -30,12 +32,38 @@ module meishift_ctrl_tb;
   int         edges = 0;          // clock edges since en rose
   int         last_change = -100; // edge that sampled the last code change
   logic [3:0] code_seen = 4'bxxxx;
-  int         seq_clocks = 0;
-  int         code_clocks = 0;
+  int         gated_clocks = 0;
+  bit         watching = 0;
+  int         moved_edge = -100;  // edge on which code_q last moved
+  logic [3:0] code_q_seen = 4'bxxxx;
+  order_t     edge_order = NONE;
+  logic [3:0] edge_code;
 
   meishift_ctrl dut (.*);
 
-  always #(PERIOD / 2) clk = ~clk;
+  // CLOCK
+  // edge_order moves code in the same time step as the next rising edge,
+  // ahead of the clock event or right behind it.
+  always #(PERIOD / 2)
+    if (clk || edge_order == NONE || edge_order == AT_GATE) begin
+      clk = ~clk;
+    end else if (edge_order == CODE_FIRST) begin
+      code = edge_code;
+      clk = 1'b1;
+      edge_order = NONE;
+    end else begin
+      clk = 1'b1;
+      code = edge_code;
+      edge_order = NONE;
+    end
+
+  // AT_GATE moves code when the AND2 output rises, racing the gate latch
+  // and the flops.
+  always @(posedge dut.clk_en)
+    if (edge_order == AT_GATE) begin
+      code = edge_code;
+      edge_order = NONE;
+    end
 
   // REFERENCE
   always @(posedge clk or negedge en)
@@ -48,8 +76,7 @@ module meishift_ctrl_tb;
       code_seen = code;
     end
 
-  always @(posedge dut.clk_seq)  seq_clocks++;
-  always @(posedge dut.clk_code) code_clocks++;
+  always @(posedge dut.clk_gated) gated_clocks++;
 
   function automatic state_t expected_state();
     int count;
@@ -57,7 +84,7 @@ module meishift_ctrl_tb;
     count = edges - SYNC < N_READY ? edges - SYNC : N_READY;
     if (count < N_APPLY) return START_UP;
     if (count < N_BOOST) return APPLY;
-    if (edges - last_change < N_KICK) return RESETTLE;
+    if (edges - last_change < N_RESETTLE) return RESETTLE;
     if (count < N_READY) return SETTLE;
     return ACTIVE;
   endfunction
@@ -104,16 +131,35 @@ module meishift_ctrl_tb;
                      label, state.name(), edges, steady_n, boost_n, sink));
   endtask
 
+  // Edge races may latch the new code on the racing edge or one clock later,
+  // so these checks follow code_q itself. The counter is saturated here.
+  task automatic check_race(string label);
+    bit kicked = edges - moved_edge < N_RESETTLE;
+
+    if (!watching) return;
+    if (sel_hp !== code_q_seen || sel_lp !== ~code_q_seen)
+      fail($sformatf("%s edge %0d: sel_hp %b sel_lp %b with code_q %b",
+                     label, edges, sel_hp, sel_lp, code_q_seen));
+    if (ready !== !kicked || boost_n !== !kicked || sink !== kicked)
+      fail($sformatf("%s edge %0d, %0d after code_q moved: ready %b boost_n %b sink %b",
+                     label, edges, edges - moved_edge, ready, boost_n, sink));
+  endtask
+
   string phase = "reset";
 
   always @(posedge clk) begin
     #(PERIOD / 5);
+    if (dut.code_q !== code_q_seen) moved_edge = edges;
+    code_q_seen = dut.code_q;
     check_outputs(phase);
+    check_race(phase);
   end
 
   always @(negedge clk) begin
     #(PERIOD / 5);
+    if (dut.code_q !== code_q_seen) fail($sformatf("%s: code_q moved between rising edges", phase));
     check_outputs(phase);
+    check_race(phase);
   end
 
   // STIMULUS HELPERS
@@ -141,7 +187,8 @@ module meishift_ctrl_tb;
   endtask
 
   logic [3:0] held;
-  int         clocks;
+  order_t     race_orders[3] = '{CODE_FIRST, CLOCK_FIRST, AT_GATE};
+  string      race_names[3] = '{"code first", "clock first", "code at gate"};
 
   initial begin
     // RESET FROM UNKNOWN STATE
@@ -161,7 +208,8 @@ module meishift_ctrl_tb;
       checking = 0;
       dut.count = 4'(value);
       dut.kick = 3'(value);
-      dut.ready = value[0];
+      dut.ready_q = value[0];
+      dut.code_q_prev = dut.code_q ^ 4'(value);
       @(negedge clk);
       cycles(3);
       power_down(1);
@@ -176,22 +224,24 @@ module meishift_ctrl_tb;
     expect_ready_at(SYNC + N_READY);
     cycles(5);
 
-    // STEADY CODE KEEPS BOTH CLOCK GATES SHUT
+    // STEADY CODE KEEPS THE CLOCK GATE SHUT
     phase = "steady";
-    seq_clocks = 0;
-    code_clocks = 0;
+    gated_clocks = 0;
     cycles(20);
-    if (seq_clocks != 0 || code_clocks != 0)
-      fail($sformatf("steady Active: %0d sequencer and %0d code clocks", seq_clocks, code_clocks));
+    if (gated_clocks != 0) fail($sformatf("steady Active: %0d gated clocks", gated_clocks));
 
     // SINGLE CHANGE IN ACTIVE
+    // The gate opens for the loading edge and the whole Re-settle.
     phase = "change";
+    gated_clocks = 0;
     code = 4'b1001;
     @(negedge clk);
     if (ready !== 1'b0 || sel_hp !== 4'b1001 || boost_n !== 1'b0)
       fail("change in Active not applied with ready low and start-up divider on");
-    expect_ready_at(edges + N_KICK);
-    cycles(3);
+    expect_ready_at(edges + N_RESETTLE);
+    cycles(10);
+    if (gated_clocks != N_RESETTLE + 1)
+      fail($sformatf("change: %0d gated clocks, expected %0d", gated_clocks, N_RESETTLE + 1));
 
     // CHANGE DURING RE-SETTLE
     phase = "re-settle";
@@ -199,8 +249,31 @@ module meishift_ctrl_tb;
     cycles(2);
     code = 4'b1100;
     @(negedge clk);
-    expect_ready_at(edges + N_KICK);
+    expect_ready_at(edges + N_RESETTLE);
     cycles(3);
+
+    // CODE CHANGE AT A CLOCK EDGE
+    // Each order of pin and clock events is tried from steady Active and
+    // again two clocks into a Re-settle.
+    for (int resettle = 0; resettle < 2; resettle++)
+      foreach (race_orders[i]) begin
+        phase = {"edge race, ", race_names[i]};
+        checking = 0;
+        watching = 1;
+        if (resettle) begin
+          phase = {phase, " in Re-settle"};
+          code = ~code;
+          cycles(2);
+        end
+        edge_code = code ^ 4'(4 * i + 3);
+        edge_order = race_orders[i];
+        cycles(N_RESETTLE + 4);
+        if (dut.code_q !== code || ready !== 1'b1)
+          fail($sformatf("%s: code_q %b ready %b with code %b", phase, dut.code_q, ready, code));
+        watching = 0;
+        checking = 1;
+        cycles(1);
+      end
 
     // POWER-DOWN KEEPS THE CODE
     phase = "power-down";
@@ -211,15 +284,13 @@ module meishift_ctrl_tb;
     if (sel_hp !== 0 || sel_lp !== 0 || trim180 !== 0 || trim90 !== 0 || ready !== 0
         || steady_n !== 1 || boost_n !== 1 || sink !== 1)
       fail("outputs not cleared at once by en low");
-    seq_clocks = 0;
-    code_clocks = 0;
+    gated_clocks = 0;
     for (int i = 0; i < 10; i++) begin
       @(negedge clk);
       code = 4'(i);
     end
     if (dut.code_q !== held) fail($sformatf("code_q %b after power-down, expected %b", dut.code_q, held));
-    if (seq_clocks != 0 || code_clocks != 0)
-      fail($sformatf("power-down: %0d sequencer and %0d code clocks", seq_clocks, code_clocks));
+    if (gated_clocks != 0) fail($sformatf("power-down: %0d gated clocks", gated_clocks));
 
     // CODE CHANGE ON EVERY CLOCK FROM APPLY
     phase = "every clock";
@@ -231,7 +302,7 @@ module meishift_ctrl_tb;
       @(negedge clk);
       if (ready !== 1'b0) fail($sformatf("every clock: ready high at edge %0d", edges));
     end
-    expect_ready_at(edges + N_KICK);
+    expect_ready_at(edges + N_RESETTLE);
     cycles(3);
 
     // LATE CHANGES
@@ -242,7 +313,7 @@ module meishift_ctrl_tb;
       until_edge(SYNC + late - 1);
       code = 4'b0101;
       @(negedge clk);
-      expect_ready_at(SYNC + late + N_KICK);
+      expect_ready_at(SYNC + late + N_RESETTLE);
       cycles(3);
     end
 
