@@ -21,8 +21,10 @@ is not built yet, the finding is on ``signoff/pending``.
        33 uA at tt, so the macro exceeds the 40 uA active limit. In power-down
        a clock buffer ahead of the gates would pass 2 uA at ff_hot.
      - blocks idd_active, thins idd_pd
-     - clk drives one AND2 with en, followed by a hand-placed sg13g2_lgcp_1;
-       flops are clocked only during wake-up, Re-settle and a code change.
+     - clk drives one AND2 with en, followed by one hand-placed
+       sg13g2_lgcp_1 for every flop. It opens only during wake-up, Re-settle
+       and a code change. One gate rather than two draws 1.9 uA less and
+       removes a race between two latches that sample the same compare.
      - function bench, idd_active_ua at tt and idd_pd_ua at ff_hot
    * - R2
      - At ss_cold the code and ready changed on the same edge, while the
@@ -88,9 +90,12 @@ is not built yet, the finding is on ``signoff/pending``.
        settling time.
      - misses a requirement
      - every change of code_q from Apply onwards holds ready low and restarts
-       a full Re-settle, with the clock gate open.
-     - Icarus bench, a code change on every clock from Apply and late
-       changes at counts 11 to 14
+       a full Re-settle, with the clock gate open. The kick is loaded from
+       code_q against its previous value, never from the asynchronous pin,
+       and ready is masked while the two differ, so Re-settle lasts 5 clocks.
+     - Icarus bench, a code change on every clock from Apply, late
+       changes at counts 11 to 14, and pin changes in the same time step as
+       a clock edge
    * - C2
      - Capacitance-only extraction leaves out wiring and via resistance. At
        0.087 dB per ohm in series, 1.6 ohm per switch uses the whole margin
