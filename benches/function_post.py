@@ -17,6 +17,7 @@ MEASURE_DELAY = 0.4e-9      # after a window opens, for the ramp and the network
 MEASURE_GUARD = 0.1e-9      # before it shuts
 STEADY = 1.0e-6             # active current is averaged over this much steady code
 PD_SETTLE = 150e-9          # power-down current and level are read after this
+WINDOW_GUARD = 0.5e-9       # the tone ramps before a window's mid-point and rings after it shuts
 
 
 class PostError(RuntimeError):
@@ -63,11 +64,11 @@ def mean_between(t, v, t0, t1):
 
 
 def hold_through(t, v, windows):
-    """Hold each node at its value where a tone window opens until the window ends."""
+    """Hold each node at its value before a tone window until the tone has died."""
     held = v.copy()
     for start, end in windows:
-        inside = (t >= start) & (t <= end)
-        held[inside] = np.interp(start, t, v)
+        inside = (t >= start - WINDOW_GUARD) & (t <= end + WINDOW_GUARD)
+        held[inside] = np.interp(start - WINDOW_GUARD, t, v)
     return held
 
 
@@ -88,8 +89,11 @@ def figures(t, waves, vdd):
     windows = list(zip(opens, shuts))
 
     code_names = [f"code{bit}" for bit in range(4)]
-    changes = sorted({round(c, 12) for name in code_names
-                      for rising in (True, False) for c in crossings(t, waves[name], half, rising)})
+    # Bits that change together cross a fraction of a picosecond apart, so edges
+    # within 1 ns of each other count as one change.
+    edges = sorted(c for name in code_names
+                   for rising in (True, False) for c in crossings(t, waves[name], half, rising))
+    changes = [c for k, c in enumerate(edges) if k == 0 or c - edges[k - 1] > 1e-9]
     events = [t_en] + [c for c in changes if t_en < c < t_off]
 
     def code_at(time):
@@ -117,7 +121,7 @@ def figures(t, waves, vdd):
             settles[name] = measure.settle_time(t[t <= quiet], v[t <= quiet], final, tol, start)
         last = max(settles.values())
         rises = [r for r in crossings(t, waves["ready"], half, True) if start < r < end]
-        ready_at = rises[-1] if rises else start
+        ready_at = rises[0] if rises else start
         if np.interp(end - 1e-9, t, waves["ready"]) < half:
             raise PostError(f"ready is low before the event at {end * 1e9:.1f} ns")
         margins.append(ready_at - last)

@@ -77,3 +77,39 @@ Bits-alone fixture biased at 0 V
    50 ohm port sources, so its switches had 1.2 V of drive and the cascade
    lost 1.6 dB less than the macro. The fixture ports now sit at the
    mid-bias, and the cascade agrees with the macro within 0.5 deg RMS.
+
+Two clock gates race on an asynchronous code change
+   With one clock gate for the counter and one for the code register, both
+   latches sample the same compare of the code pin against code_q. A change
+   at the latch closing time can clock code_q without loading the kick
+   counter, so ready stays high while the gates move. Each closed lgcp_1 also
+   draws about 1.9 uA at 100 MHz. One gate now clocks every flop, the kick is
+   loaded when code_q differs from its previous value (code_q_prev), and ready
+   is masked while the two differ. The logic draws 2.9 uA in Active at tt
+   (ngspice, the sequencer alone).
+
+Ready rose with the start-up divider's hand-over kick
+   In the first function run at tt, ready rose on the same edge that turned
+   the start-up divider off after a code change, and the charge of its
+   switches pushed the mid-bias and the trim islands out of the 2% band for
+   another 1.5 to 2.4 ns (ready_margin_ns = -2.5). The start-up divider now
+   lets go one clock before ready, so Re-settle is 4 clocks of start-up
+   divider and one of the steady divider alone, as Settle is at wake-up.
+
+Tone ring-down counted as settling
+   The first post-processing held each node only between the mid-points of
+   a tone window's ramps, so the tail of the tone and the charge it leaves on
+   the DC blocks read as a node out of its band at the end of each window.
+   Each node is now held from 0.5 ns before a window opens to 0.5 ns after it
+   shuts, at its value before the window.
+
+Function bench run time
+   The sequencer maps to 71 cells and 957 transistors, and every time point
+   of the whole macro costs about 60 ms of CPU in ngspice, almost all of it in
+   the PSP models of the logic. The first deck (2.4 us, 3.5 ns tone windows,
+   2 ps first step, 0.5 ns largest step, reltol 1e-4) took 23,373 points and
+   24 minutes at tt. A slice of the first 340 ns took 7.8 minutes with
+   reltol 1e-4 and 3.0 minutes with the default 1e-3, at about 4 ps a step
+   inside the tone windows in both. The deck now runs 1.8 us with 1.5 ns
+   windows and the default tolerance. KLU gave no gain (170 s against 169 s
+   for 130 ns).

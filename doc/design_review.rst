@@ -92,7 +92,8 @@ is not built yet, the finding is on ``signoff/pending``.
      - every change of code_q from Apply onwards holds ready low and restarts
        a full Re-settle, with the clock gate open. The kick is loaded from
        code_q against its previous value, never from the asynchronous pin,
-       and ready is masked while the two differ, so Re-settle lasts 5 clocks.
+       and ready is masked while the two differ. The start-up divider is on
+       for 4 clocks after code_q moves and ready rises one clock later.
      - Icarus bench, a code change on every clock from Apply, late
        changes at counts 11 to 14, and pin changes in the same time step as
        a clock edge

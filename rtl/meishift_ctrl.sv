@@ -88,7 +88,9 @@ module meishift_ctrl #(
 
   // OUTPUTS
   assign applied = enabled && count >= N_APPLY;
-  assign boost   = enabled && (count < N_BOOST || kick != 0 || moved);
+  // The start-up divider lets go one clock before ready, so the charge that
+  // its switches drop on the mid-bias is gone when ready rises.
+  assign boost   = enabled && (count < N_BOOST || kick > 1 || moved);
 
   assign sel_hp   = applied ? code_q : 4'b0000;
   assign sel_lp   = applied ? ~code_q : {4{enabled}};

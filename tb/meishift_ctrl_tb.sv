@@ -7,7 +7,7 @@ module meishift_ctrl_tb;
   localparam int N_KICK  = 4;
   localparam int SYNC    = 2;
   localparam int PERIOD  = 10;
-  localparam int N_RESETTLE = N_KICK + 1; // kick loads one clock after code_q moves
+  localparam int N_RESETTLE = N_KICK + 1; // ready waits one clock with the steady divider alone
 
   typedef enum {POWER_DOWN, START_UP, APPLY, SETTLE, ACTIVE, RESETTLE} state_t;
   typedef enum {NONE, CODE_FIRST, CLOCK_FIRST, AT_GATE} order_t;
@@ -84,7 +84,8 @@ module meishift_ctrl_tb;
     count = edges - SYNC < N_READY ? edges - SYNC : N_READY;
     if (count < N_APPLY) return START_UP;
     if (count < N_BOOST) return APPLY;
-    if (edges - last_change < N_RESETTLE) return RESETTLE;
+    if (edges - last_change < N_KICK) return RESETTLE;
+    if (edges - last_change < N_RESETTLE) return SETTLE;
     if (count < N_READY) return SETTLE;
     return ACTIVE;
   endfunction
@@ -135,12 +136,13 @@ module meishift_ctrl_tb;
   // so these checks follow code_q itself. The counter is saturated here.
   task automatic check_race(string label);
     bit kicked = edges - moved_edge < N_RESETTLE;
+    bit boosted = edges - moved_edge < N_KICK;
 
     if (!watching) return;
     if (sel_hp !== code_q_seen || sel_lp !== ~code_q_seen)
       fail($sformatf("%s edge %0d: sel_hp %b sel_lp %b with code_q %b",
                      label, edges, sel_hp, sel_lp, code_q_seen));
-    if (ready !== !kicked || boost_n !== !kicked || sink !== kicked)
+    if (ready !== !kicked || boost_n !== !boosted || sink !== boosted)
       fail($sformatf("%s edge %0d, %0d after code_q moved: ready %b boost_n %b sink %b",
                      label, edges, edges - moved_edge, ready, boost_n, sink));
   endtask

@@ -1,0 +1,259 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+sys.path.insert(0, str(BENCHES))
+import function_post  # noqa: E402
+from function_post import PostError, figures, load, wrdata_names  # noqa: E402
+
+VDD = 1.2
+TONE_HZ = 16.8e9
+WINDOWS_NS = (127, 210, 320, 440, 560)
+CODES = (0b1111, 0b1001, 0b1010, 0b1100)
+EN_NS, OFF_NS = 52.05, 1582.05
+APPLY_NS = 142.05
+CLOCK_NS = (255.05, 375.05, 495.05)     # code register edges after the three changes
+READY_NS = (202.05, 295.05, 415.05, 535.05)
+REFERENCE_DEG = 30.0
+MID_V = 0.3
+
+MID = "xdut.xrf.xcore.mid"
+ISLAND = "xdut.xrf.n1"
+GATE_A = "xdut.xrf.xcore.xb180.xs_hpa.gate"
+GATE_B = "xdut.xrf.xcore.xb90.xs_hpa.gate"
+GATE_C = "xdut.xrf.xcore.xb45.xm1.gate"
+
+# segments as (start ns, value there, final value, time constant ns)
+SEGMENTS = {
+    MID: [(EN_NS, 0.0, MID_V, 10.0)],
+    ISLAND: [(EN_NS, 0.0, MID_V, 10.0), (APPLY_NS, 0.36, MID_V, 10.0),
+             (CLOCK_NS[0], 0.324, MID_V, 20.0), (OFF_NS, MID_V, 0.001, 5.0)],
+    GATE_A: [(APPLY_NS, 0.0, VDD, 2.5), (OFF_NS, VDD, 0.0, 2.0)],
+    GATE_B: [(APPLY_NS, 0.0, VDD, 3.0), (CLOCK_NS[0], VDD, 0.0, 4.0),
+             (CLOCK_NS[2], 0.0, VDD, 3.0), (OFF_NS, VDD, 0.0, 2.0)],
+    GATE_C: [(APPLY_NS, 0.0, VDD, 2.0), (CLOCK_NS[0], VDD, 0.0, 3.0),
+             (CLOCK_NS[1], 0.0, VDD, 6.0), (CLOCK_NS[2], VDD, 0.0, 3.0)],
+}
+HEAD_V = {GATE_C: -0.004}     # power-down level before enable
+
+
+# SYNTHETIC RECORD
+
+def grid():
+    coarse = np.arange(0, 1800001, 100)
+    fine = [np.arange(1000 * start, 1000 * start + 1501, 4) for start in WINDOWS_NS]
+    return np.union1d(coarse, np.concatenate(fine)) * 1e-12
+
+
+def relax(tn, initial, segments):
+    v = np.full_like(tn, initial)
+    for start, value, final, tau in segments:
+        after = tn >= start
+        v[after] = final + (value - final) * np.exp(-(tn[after] - start) / tau)
+    return v
+
+
+def record(ready=READY_NS, planted=None, mid_residual=0.002, code1_lag_ns=0.0):
+    t = grid()
+    tn = t * 1e9
+
+    def ramp(at, width=0.1):
+        return np.clip((tn - at) / width, 0.0, 1.0)
+
+    waves = {
+        "en": VDD * (ramp(52) - ramp(1582)),
+        "code3": np.full_like(t, VDD),
+        "code2": VDD * (1 - ramp(252) + ramp(492)),
+        "code1": VDD * (1 - ramp(252 + code1_lag_ns) + ramp(372) - ramp(492)),
+        "code0": VDD * (1 - ramp(372)),
+    }
+    edges = [ramp(rise - 0.05) - ramp(fall) for rise, fall in zip(ready, (255, 375, 495, 1582.2))]
+    waves["ready"] = VDD * sum(edges)
+
+    # tone windows, rf_out leads the tone by the reference phase plus 22.5 deg a step
+    planted = planted or {}
+    omega = 2 * math.pi * TONE_HZ
+    phases = [REFERENCE_DEG] + [REFERENCE_DEG + 22.5 * code + planted.get(code, 0.0) for code in CODES]
+    gates = [ramp(start, 0.4) - ramp(start + 1.4) for start in WINDOWS_NS]
+    waves["win"] = sum(gates)
+    waves["tone"] = 63.2e-3 * waves["win"] * np.sin(omega * t)
+    waves["rf_out"] = sum(31.6e-3 * gate * np.sin(omega * t + math.radians(phase))
+                          for gate, phase in zip(gates, phases))
+
+    # 20 uA with a 100 uA pulse of 1 ns every 10 ns averages 30 uA
+    supply = np.full_like(t, 0.3e-6)
+    supply[(tn >= 52.1) & (tn < 570)] = 150e-6
+    steady = (tn >= 570) & (tn < 1575)
+    slot = np.mod(np.round(tn * 10).astype(int), 100)
+    supply[steady] = 20e-6 + 100e-6 * ((slot >= 1) & (slot <= 10))[steady]
+    supply[(tn >= 1575) & (tn < OFF_NS)] = 500e-6
+    supply[(tn >= OFF_NS) & (tn < 1700)] = 40e-6
+    supply[tn >= 1700] = 0.75e-6
+    waves["i(vdd)"] = -supply
+
+    segments = dict(SEGMENTS)
+    segments[MID] = SEGMENTS[MID] + [(OFF_NS, MID_V, mid_residual, 5.0)]
+    for name, parts in segments.items():
+        waves[name] = relax(tn, HEAD_V.get(name, 0.0), parts)
+    return t, waves
+
+
+def settle_ns(start, value, final, tau, quiet, tol):
+    """Last exit from final +/- tol, with final taken at the quiet time."""
+    return start - tau * math.log(tol / abs(value - final) + math.exp(-(quiet - start) / tau))
+
+
+@pytest.fixture(scope="module")
+def nominal():
+    t, waves = record(planted={0b1010: 4.0, 0b1001: -2.5})
+    return figures(t, waves, VDD)
+
+
+# FIGURES
+
+def test_wakeup_counts_mid_and_gates_but_not_islands(nominal):
+    quiet = 252.05 - 2
+    gate_b = settle_ns(*SEGMENTS[GATE_B][0], quiet, 0.02 * VDD)
+    assert nominal["wakeup_ns"] == pytest.approx(gate_b - EN_NS, abs=0.01)
+    assert nominal["wakeup_ns"] == pytest.approx(90 + 3 * math.log(50), abs=0.01)
+
+
+def test_ready_margin_is_the_worst_event(nominal):
+    island_kick = settle_ns(*SEGMENTS[ISLAND][2], 372.05 - 2, 0.02 * MID_V)
+    assert island_kick == pytest.approx(282.5, abs=0.5)
+    assert nominal["ready_margin_ns"] == pytest.approx(READY_NS[1] - island_kick, abs=0.01)
+
+
+def test_ready_before_gate_settles_is_negative():
+    t, waves = record(ready=(202.05, 295.05, 390.05, 535.05), planted={0b1001: -5.0, 0b1010: 4.0},
+                      mid_residual=0.006)
+    result = figures(t, waves, VDD)
+    gate_c = CLOCK_NS[1] + 6 * math.log(50)
+    assert result["ready_margin_ns"] == pytest.approx(390.05 - gate_c, abs=0.01)
+    assert result["ready_margin_ns"] < -8
+    assert result["phase_error_deg"] == pytest.approx(5.0, abs=1e-3)
+    assert result["phase_error_1001_deg"] == pytest.approx(5.0, abs=1e-3)
+    assert result["pd_level_mv"] == pytest.approx(6.0, abs=1e-3)
+
+
+def test_ready_pulse_before_settling_counts():
+    t, waves = record()
+    tn = t * 1e9
+    waves["ready"] = waves["ready"] + VDD * ((tn >= 262) & (tn <= 264))
+    island_kick = settle_ns(*SEGMENTS[ISLAND][2], 370.05, 0.02 * MID_V)
+    result = figures(t, waves, VDD)
+    assert result["ready_margin_ns"] == pytest.approx(261.95 - island_kick, abs=0.01)
+
+
+def test_phase_error_names_the_planted_code(nominal):
+    assert nominal["phase_error_deg"] == pytest.approx(4.0, abs=1e-3)
+    assert nominal["phase_error_1010_deg"] == pytest.approx(4.0, abs=1e-3)
+    assert nominal["phase_error_1001_deg"] == pytest.approx(2.5, abs=1e-3)
+    assert nominal["phase_error_1111_deg"] == pytest.approx(0.0, abs=1e-3)
+    assert nominal["phase_error_1100_deg"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_phase_lag_is_not_a_match():
+    t, waves = record()
+    waves["tone"], waves["rf_out"] = waves["rf_out"], waves["tone"]
+    result = figures(t, waves, VDD)
+    assert result["phase_error_1001_deg"] == pytest.approx(45.0, abs=1e-3)
+    assert result["phase_error_1010_deg"] == pytest.approx(90.0, abs=1e-3)
+
+
+def test_currents_and_power_down_level(nominal):
+    assert nominal["idd_active_ua"] == pytest.approx(30.0, abs=1e-3)
+    assert nominal["idd_pd_ua"] == pytest.approx(0.75, abs=1e-4)
+    assert nominal["pd_level_mv"] == pytest.approx(4.0, abs=1e-3)
+
+
+def test_figure_names(nominal):
+    assert set(nominal) == {"wakeup_ns", "ready_margin_ns", "phase_error_deg", "idd_active_ua",
+                            "idd_pd_ua", "pd_level_mv", "phase_error_1111_deg",
+                            "phase_error_1001_deg", "phase_error_1010_deg", "phase_error_1100_deg"}
+
+
+def test_code_bits_a_fraction_of_a_picosecond_apart():
+    t, waves = record(code1_lag_ns=0.0012, planted={0b1010: 4.0, 0b1001: -2.5})
+    both = [function_post.crossings(t, waves[name], VDD / 2, False)[0] for name in ("code2", "code1")]
+    assert abs(both[1] - both[0]) < 1e-12
+    assert round(both[0], 12) != round(both[1], 12)
+    result = figures(t, waves, VDD)
+    assert result["ready_margin_ns"] == pytest.approx(
+        READY_NS[1] - settle_ns(*SEGMENTS[ISLAND][2], 370.05, 0.02 * MID_V), abs=0.01)
+
+
+# BAD RECORDS
+
+def test_second_enable_pulse_fails():
+    t, waves = record()
+    tn = t * 1e9
+    waves["en"] = waves["en"] + VDD * ((tn >= 1700) & (tn <= 1710))
+    with pytest.raises(PostError, match="enable"):
+        figures(t, waves, VDD)
+
+
+def test_missing_window_node_fails():
+    t, waves = record()
+    del waves["win"]
+    with pytest.raises((PostError, KeyError), match="win"):
+        figures(t, waves, VDD)
+
+
+def test_missing_gate_fails():
+    t, waves = record()
+    del waves[GATE_A], waves[GATE_B], waves[GATE_C]
+    with pytest.raises(PostError, match="gate"):
+        figures(t, waves, VDD)
+
+
+# WRDATA LINE AND LOADING
+
+def test_wrdata_names_of_the_deck():
+    names = wrdata_names((BENCHES / "function.sp").read_text())
+    assert names[:10] == ["tone", "win", "rf_out", "ready", "en", "code3", "code2", "code1", "code0", "i(vdd)"]
+    assert names[10] == MID
+    assert names[-1] == "xdut.xrf.xcore.xb90.xtrim.xs2.gate"
+    assert len(names) == 44
+
+
+def test_wrdata_names_joins_continuations_only_of_its_line():
+    deck = "save a b\n+ c\n.control\nwrdata waves.txt x y\n+ z\n+ w(1)\nwrdata other.txt q\n.endc\n"
+    assert wrdata_names(deck) == ["x", "y", "z", "w(1)"]
+
+
+def test_deck_without_wrdata_fails():
+    with pytest.raises(PostError, match="wrdata"):
+        wrdata_names("title\n.control\ntran 1n 1u\nwrdata other.txt a b\n.endc\n")
+
+
+def test_load_maps_names_to_columns(tmp_path):
+    (tmp_path / "run.sp").write_text("bench\n.control\nwrdata waves.txt en\n+ i(vdd) ready\n.endc\n")
+    (tmp_path / "waves.txt").write_text("0 0.1 0 -2e-6 0 1.2\n1e-9 0.2 1e-9 -3e-6 1e-9 0\n")
+    t, waves = load(tmp_path)
+    assert list(t) == [0, 1e-9]
+    assert list(waves["en"]) == [0.1, 0.2]
+    assert list(waves["i(vdd)"]) == [-2e-6, -3e-6]
+    assert list(waves["ready"]) == [1.2, 0]
+
+
+def test_load_fails_on_missing_or_short_files(tmp_path):
+    with pytest.raises(PostError, match="run.sp"):
+        load(tmp_path)
+    (tmp_path / "run.sp").write_text("bench\n.control\nwrdata waves.txt en ready\n.endc\n")
+    with pytest.raises(ValueError, match="no such file"):
+        load(tmp_path)
+    (tmp_path / "waves.txt").write_text("0 0.1 0 1.2\n1e-9 0.2 1e-9\n")
+    with pytest.raises(ValueError, match="3 columns"):
+        load(tmp_path)
+
+
+def test_main_needs_its_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", "/nonexistent")
+    with pytest.raises(PostError, match="SIGNOFF_VDD"):
+        function_post.main()
