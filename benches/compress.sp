@@ -3,7 +3,7 @@ meishift phase shift from -30 dBm to 0 dBm at 16.8 GHz, every state
 .include cir/meishift_rf.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param amp=63.2m ftone=16.8g
+.param ftone=16.8g
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -33,8 +33,9 @@ xbboost boost_n vdd vdd 0 sg13g2_buf_1
 xbsink sink 0 vdd 0 sg13g2_buf_1
 
 * RF PORTS
-* the tone ramps up over 0.3 ns to keep the start quiet
-btone tone 0 v = {amp} * min(time / 0.3n, 1) * sin(2 * pi * {ftone} * time)
+* the tone ramps up over 0.3 ns to keep the start quiet; vamp sets its EMF
+vamp amp 0 63.2m
+btone tone 0 v = v(amp) * min(time / 0.3n, 1) * sin(2 * pi * {ftone} * time)
 rsrc tone rf_in 50
 rload rf_out 0 50
 
@@ -67,12 +68,10 @@ while state < 16
   alter vhp0 dc = $&level
   let level = (1 - b0) * supply
   alter vlp0 dc = $&level
-  alterparam amp = 63.2m
-  reset
+  alter vamp dc = 63.2m
   tran 1p 1.4n 0 1p
   wrdata small_$&state tone rf_out
-  alterparam amp = 632m
-  reset
+  alter vamp dc = 632m
   tran 1p 1.4n 0 1p
   wrdata large_$&state tone rf_out
   let state = state + 1

@@ -22,11 +22,16 @@ def main():
     if not run_dir:
         print("compress post failed: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
-    moves = {}
+    moves, small = {}, {}
     for state in range(16):
-        small = state_phase(Path(run_dir) / f"small_{state}")
+        small[state] = state_phase(Path(run_dir) / f"small_{state}")
         large = state_phase(Path(run_dir) / f"large_{state}")
-        moves[state] = abs(measure.wrap_deg(large - small))
+        moves[state] = abs(measure.wrap_deg(large - small[state]))
+    for state in range(1, 16):
+        # a state whose code did not reach the switches sits a whole step off
+        error = measure.wrap_deg(small[state] - small[0] - measure.STEP_DEG * state)
+        if abs(error) > measure.STEP_DEG / 2:
+            raise ValueError(f"state {state} is {error:.1f} deg from its step, so its code was not applied")
     state, worst = measure.worst_of(moves, "max")
     print(f"phase_shift_deg = {worst:.4f}")
     print(f"phase_shift_state = {state}")

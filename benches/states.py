@@ -47,7 +47,7 @@ def plot(freqs, sweeps, path):
     bottom.set_xlabel("frequency (GHz)")
     top.grid(alpha=0.3)
     bottom.grid(alpha=0.3)
-    top.set_title("meishift_rf schematic, tt, 27 C, trims at 100")
+    top.set_title("meishift_rf schematic, tt, 27 C, trims at 100 (make states)")
     figure.tight_layout()
     figure.savefig(path, dpi=80)
 
@@ -77,8 +77,8 @@ def main():
     figures = rf.state_figures(sweeps)
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
-    plot(freqs, sweeps, rf.ROOT / "build" / "states" / "phase_loss.png")
-    print(f"plot: {workdir / 'phase_loss.png'}")
+    plot(freqs, sweeps, rf.ROOT / "doc" / "phase_loss.png")
+    print(f"plot: {rf.ROOT / 'doc' / 'phase_loss.png'}")
     return 0
 
 

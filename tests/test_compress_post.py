@@ -68,3 +68,11 @@ def test_main_needs_its_folder(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert compress_post.main() == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_state_left_in_reference_fails(tmp_path, monkeypatch):
+    write_run(tmp_path, {})
+    write_state(tmp_path / "small_6", 170.0, 63.2e-3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(ValueError, match="state 6"):
+        compress_post.main()
