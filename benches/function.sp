@@ -8,9 +8,12 @@ meishift whole macro: power-down, wake-up, code changes, power-down
 * tone windows open at 127 (reference, before Apply), 210, 320, 440 and 560
 .param tedge=0.3n tin=0.1n famp=63.2m ftone=16.8g
 
-* The default tolerance takes 2.5 times fewer steps than the reltol of the
-* other benches, and the tone windows still run at about 4 ps a step.
-.option reltol=1e-3
+* A looser reltol than the other benches takes far fewer steps, and the tone
+* windows still run at about 4 ps a step. 1e-3 stopped at ss_cold with
+* timestep too small on clk under KLU, so 3e-4 is used. KLU, because
+* Sparse 1.3 spends three quarters of a run at -40 C in the matrix solve
+* (254 s against 65 s for the first 130 ns at ss_cold).
+.option reltol=3e-4 klu
 
 * SUPPLIES
 vdd vdd 0 {vdd}

@@ -111,5 +111,8 @@ Function bench run time
    24 minutes at tt. A slice of the first 340 ns took 7.8 minutes with
    reltol 1e-4 and 3.0 minutes with the default 1e-3, at about 4 ps a step
    inside the tone windows in both. The deck now runs 1.8 us with 1.5 ns
-   windows and the default tolerance. KLU gave no gain (170 s against 169 s
-   for 130 ns).
+   windows and the default tolerance, and takes about 9 minutes at tt.
+   At ss_cold the same slice took 3.4 times as long with the same number of
+   points and iterations, because Sparse 1.3 spent most of the run in the
+   matrix solve at -40 C. With KLU the first 130 ns at ss_cold took 65 s
+   against 254 s, and at tt KLU makes no difference, so the deck uses KLU.
