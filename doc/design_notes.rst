@@ -111,8 +111,13 @@ Function bench run time
    24 minutes at tt. A slice of the first 340 ns took 7.8 minutes with
    reltol 1e-4 and 3.0 minutes with the default 1e-3, at about 4 ps a step
    inside the tone windows in both. The deck now runs 1.8 us with 1.5 ns
-   windows and the default tolerance, and takes about 9 minutes at tt.
+   windows.
    At ss_cold the same slice took 3.4 times as long with the same number of
    points and iterations, because Sparse 1.3 spent most of the run in the
-   matrix solve at -40 C. With KLU the first 130 ns at ss_cold took 65 s
-   against 254 s, and at tt KLU makes no difference, so the deck uses KLU.
+   matrix solve at -40 C, and the whole run at ss_cold did not finish in
+   30 minutes. With KLU the first 130 ns at ss_cold took 65 s against 254 s,
+   and at tt KLU makes no difference, so the deck uses KLU. With KLU and
+   reltol 1e-3 the ss_cold run stopped at 376 ns with timestep too small on
+   clk, so the deck uses reltol 3e-4. One run then takes 15.0 minutes of CPU
+   at tt and 14.4 at ss_cold (``signoff sim``, one run at a time), and the
+   whole ``signoff run`` took 15.6 minutes on 8 cores (86 CPU-minutes).

@@ -41,7 +41,33 @@ with a Q of 12, placed outside the drawn core.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic of meishift_core with estimated wire
+loads, not from an extracted layout, which is not drawn yet. They come from the
+run `signoff run signoff/meishift.toml` (SIGNOFF OPEN) at the five corners tt,
+ss_cold, ss_hot, ff_cold and ff_hot, with six mismatch samples a corner for the
+phase error. The worst case is given with where it occurred.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| RMS phase error, 16 states, 15.3 to 18.3 GHz, after trim | 9 deg | 5.38 deg | ff_cold sample 4 | met |
+| RMS phase error before trim (reported) | none | 5.15 deg | ff_cold sample 1 | measured |
+| Insertion loss, worst state, 16.8 GHz | 13 dB | 10.75 dB | ss_cold | met |
+| RMS gain error across states, 16.8 GHz | 1.0 dB | 0.73 dB | ff_hot | met |
+| S11, all states, band | -9 dB | -10.05 dB | ff_cold | met |
+| S22, all states, band | -9 dB | -9.94 dB | ff_cold | met |
+| Wake-up to 2% of final | 200 ns | 127 ns | ss_cold | met |
+| Active supply current | 40 uA | 22.8 uA | tt | met |
+| Power-down current, code latched, clock running | 2 uA | 0.76 uA | ff_hot | met |
+| Whole macro, phase of each applied code | 11.25 deg | 5.92 deg | ss_hot | met |
+| Ready after bias, islands and gates settle (margin) | 0 ns | 7.6 ns | ff_hot | met |
+| Power-down level on gates and channels | 10 mV | 1.23 mV | ss_hot | met |
+| RMS phase error after trim at tt (stretch) | 5.6 deg | 3.64 deg | tt | met |
+| Phase shift from -30 to 0 dBm (stretch) | 1 deg | 0.95 deg | ss_hot | met |
+| Sequencer RTL bench failures and reset unknowns | 0 | 0 | Icarus | met |
+| Model against transistors | 1.5 deg | | | model not built |
+| Sequencer through the OpenROAD flow | | | | flow not built |
+
+The open items are listed in `signoff/pending`.
 
 ## Set-up
 
