@@ -25,7 +25,8 @@ xb45 n3 n_out b45_c b45_t sel_hp1 sel_lp1 vss bit45
 
 * ISLAND FEEDS
 * The two port islands carry the DC blocks, so they get 2.6 kohm to charge
-* within the start-up window. Every other island gets 10 kohm or more.
+* within the start-up window. The other islands get 10 kohm, but for the
+* high-pass islands of bit90 (5 kohm, in cir/bit90.sp).
 xri_in n1 mid vss rppd w=1u l=10u
 xri_2 n2 mid vss rppd w=0.5u l=20u
 xri_out n3 mid vss rppd w=1u l=10u

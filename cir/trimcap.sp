@@ -1,9 +1,9 @@
 * 3-bit binary capacitor trim bank
 .subckt trimcap top ctl2 ctl1 ctl0 mid vss wu=4u
 * BIT 0
-xs0 top n0 ctl0 vss rfsw w={wu} ng=2
-xc0a n0 vss cap_cmim w=1.75u l=1.75u
-xr0 n0 mid vss rppd w=0.5u l=20u
+xs0 top n0 ctl0 vss rfsw w={wu} ng=2 ; 4 um a unit, its junctions add less than the unit's step
+xc0a n0 vss cap_cmim w=1.75u l=1.75u ; 4.9 fF unit, about 1 deg of bit180 a step
+xr0 n0 mid vss rppd w=0.5u l=20u ; 10 kohm
 
 * BIT 1
 xs1 top n1 ctl1 vss rfsw w={2*wu} ng=4
