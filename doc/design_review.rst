@@ -53,7 +53,9 @@ is not built yet, the finding is on ``signoff/pending``.
      - blocks s11 and s22
      - -16 dB for each bit alone at the worst corner as the design target,
        with series port inductors that absorb the common-node capacitance of
-       bits 180 and 90.
+       bits 180 and 90. The bits alone reach -12.5 to -15.3 dB at their worst
+       corner, so the target is still on the pending list, while the macro
+       meets -9 dB at every corner.
      - rf bench, each bit alone and their cascade over 16 states, printed at
        every corner
    * - R6
@@ -112,5 +114,6 @@ is not built yet, the finding is on ``signoff/pending``.
      - the model's capacitor and switch parameters are fitted per sample at
        typical before the trim search, and a planted capacitor deviation
        must change the chosen code.
-     - not built yet (model); the rf bench now trims on the sample's own
-       transistors
+     - not built yet (model), on the pending list. Until then the rf bench
+       trims each sample on its own transistors at typical, and in the
+       sign-off run sample 1 chose trim180 code 3 where the others chose 4
