@@ -50,6 +50,37 @@ switch figures in turn). The solver (``meishift/solve.py``) minimises the loss
 at tt and ss_hot while it holds the worst phase-step error over the band and
 the three corners and the -16 dB match of each bit alone in both states.
 
+Run cost
+--------
+
+CPU time of one run of each bench, measured with ``signoff sim`` one run at a
+time on this machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - CPU time
+   * - rf (trim search, 16 states trimmed and untrimmed, bits alone)
+     - tt
+     - 28 s
+   * - compress (16 states at two levels)
+     - tt
+     - 2 min 33 s
+   * - function
+     - tt
+     - 15.0 min
+   * - function
+     - ss_cold
+     - 14.4 min
+   * - logic (Icarus)
+     - none
+     - under 5 s
+
+The whole ``signoff run signoff/meishift.toml`` (35 rf runs, 5 function runs,
+5 compress runs, the logic bench and both faults) took 15.6 minutes on 8 cores.
+
 Failures and fixes
 ------------------
 
