@@ -8,7 +8,7 @@ xs_lpa ca lp_a sel_lp vss rfsw w=122.5u ng=49 ; 10.5 ohm on
 xs_lpb lp_b cb sel_lp vss rfsw w=122.5u ng=49
 
 * HIGH-PASS TEE
-xc_hpa hp_a hp_m cap_cmim w=32.91u l=32.91u ; 1.63 pF, nearly a short, the shunt inductor sets the lead
+xc_hpa hp_a hp_m cap_cmim w=32.91u l=32.91u ; 1.63 pF, nearly a short, so the shunt inductor sets the phase advance
 xc_hpb hp_m hp_b cap_cmim w=32.91u l=32.91u
 
 * LOW-PASS TEE
