@@ -15,7 +15,7 @@ build/meishift_ctrl.sp: rtl/meishift_ctrl.sv syn/map.ys syn/map.sh syn/json2spic
 	sh syn/map.sh
 
 # main job: 16 states at typical, table and plot
-states: ctrl
+states:
 	$(PYTHON) benches/states.py
 
 test: deps ctrl unit signoff

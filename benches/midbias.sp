@@ -23,10 +23,11 @@ xinv_sink sink sink_in vcells 0 sg13g2_inv_1
 xdut mid steady_n boost_n sink vdd 0 midbias
 
 * ISLAND LOAD
-* 8.5 pF in all, the two DC-block islands and three lumped bit islands
-xri1 mid island1 0 rppd w=1u l=38.65u
+* 8.5 pF in all, the two DC-block islands behind 2.6 kohm as in the core,
+* and three lumped bit islands behind 10 kohm
+xri1 mid island1 0 rppd w=1u l=10u
 xci1 island1 0 cap_cmim w=36.5u l=36.5u
-xri2 mid island2 0 rppd w=1u l=38.65u
+xri2 mid island2 0 rppd w=1u l=10u
 xci2 island2 0 cap_cmim w=36.5u l=36.5u
 xri3 mid island3 0 rppd w=1u l=38.65u
 xci3 island3 0 cap_cmim w=31.6u l=31.6u

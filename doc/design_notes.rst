@@ -101,7 +101,11 @@ Port islands settle too slowly behind 10 kohm
    feed it has a 20 ns time constant and needs about 80 ns to reach 2%, longer
    than the start-up window. The mid-bias bench (``benches/midbias.sp``) gave
    111 to 208 ns of settling with such a load. The two port islands are now fed
-   through 2.6 kohm each, at a cost of about 0.08 dB of shunt loss each.
+   through 2.6 kohm each, at a cost of about 0.08 dB of shunt loss each. With
+   these feeds the same bench settles in 111 ns at tt and 130 ns at ss_cold,
+   set now by its three lumped 1.5 pF bit islands behind 10 kohm, which are
+   heavier than any island of the core. The function bench measures the
+   core's own islands (ready margin +7.9 ns at ss_cold).
 
 Bits-alone fixture biased at 0 V
    The first fixture for each bit alone held its ports at 0 V through the
