@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps ctrl states test unit signoff clean
+.PHONY: all deps ctrl states test unit signoff clean mismatch crossed crossed-function layout layout-png
 
 all: deps ctrl states
 
@@ -14,6 +14,16 @@ ctrl: build/meishift_ctrl.sp
 build/meishift_ctrl.sp: rtl/meishift_ctrl.sv syn/map.ys syn/map.sh syn/json2spice.py
 	sh syn/map.sh
 
+# drawn core (KLayout's Python) and its series track report
+PYTHON_EXE ?= python3
+
+layout:
+	$(PYTHON_EXE) layout/meishift_core.py build/gds/meishift_core.gds build/meishift_core_tracks.csv
+
+# picture of the drawn core for the datasheet
+layout-png: layout
+	klayout -zz -r layout/snapshot.py -rd gds=build/gds/meishift_core.gds -rd png=doc/meishift_core_layout.png
+
 # main job: 16 states at typical, table and plot
 states:
 	$(PYTHON) benches/states.py
@@ -23,7 +33,7 @@ test: deps ctrl unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: ctrl
+signoff: ctrl layout
 	@set -e; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config; \
@@ -31,3 +41,36 @@ signoff: ctrl
 
 clean:
 	rm -rf build
+
+# RECORDS OUTSIDE CI
+# Each target runs every simulation and writes its summary before it exits,
+# so a missed row is recorded and still fails the target.
+CROSSINGS := ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot,ff_1v14_hot,ss_1v26_cold
+RECORD_JOBS ?= 3
+
+mismatch:
+	@status=0; \
+	for corner in tt ss_hot; do \
+	  signoff sim signoff/meishift.toml rf --corner $$corner --samples 30 -j $(RECORD_JOBS) \
+	    --out build/mismatch/$$corner || status=1; \
+	done; \
+	$(PYTHON) benches/run_summary.py mismatch --samples 30 build/mismatch/tt build/mismatch/ss_hot \
+	  > build/mismatch/summary.txt || status=1; \
+	cat build/mismatch/summary.txt; exit $$status
+
+crossed:
+	@status=0; \
+	signoff sim crossed/crossed.toml rfsw midbias rf --corner $(CROSSINGS) --samples 0 -j $(RECORD_JOBS) \
+	  --out build/crossed/benches || status=1; \
+	$(PYTHON) benches/run_summary.py crossed --corners $(CROSSINGS) build/crossed/benches \
+	  > build/crossed/benches.txt || status=1; \
+	cat build/crossed/benches.txt; exit $$status
+
+# about 15 CPU-minutes a crossing
+crossed-function:
+	@status=0; \
+	signoff sim crossed/crossed.toml function --corner $(CROSSINGS) --samples 0 -j $(RECORD_JOBS) \
+	  --out build/crossed/function || status=1; \
+	$(PYTHON) benches/run_summary.py crossed --corners $(CROSSINGS) build/crossed/function \
+	  > build/crossed/function.txt || status=1; \
+	cat build/crossed/function.txt; exit $$status

@@ -5,6 +5,13 @@ meishift phase shift from -30 dBm to 0 dBm at 16.8 GHz, every state
 
 .param ftone=16.8g
 
+* TONE LEVELS
+* available power into rport, in dBm, and the EMF amplitude that gives it
+.param pin_dbm=-30 plarge_dbm=0 rport=50
+.func emf(dbm) {sqrt(8 * rport * pow(10, (dbm - 30) / 10))}
+.csparam emf_small={emf(pin_dbm)}
+.csparam emf_large={emf(plarge_dbm)}
+
 * SUPPLY
 vdd vdd 0 {vdd}
 
@@ -34,10 +41,10 @@ xbsink sink 0 vdd 0 sg13g2_buf_1
 
 * RF PORTS
 * the tone ramps up over 0.3 ns to keep the start quiet; vamp sets its EMF
-vamp amp 0 63.2m
+vamp amp 0 {emf(pin_dbm)}
 btone tone 0 v = v(amp) * min(time / 0.3n, 1) * sin(2 * pi * {ftone} * time)
-rsrc tone rf_in 50
-rload rf_out 0 50
+rsrc tone rf_in {rport}
+rload rf_out 0 {rport}
 
 xdut rf_in rf_out sel_hp3 sel_hp2 sel_hp1 sel_hp0 sel_lp3 sel_lp2 sel_lp1 sel_lp0
 + trim180_2 0 0 trim90_2 0 0 steady_n boost_n sink vdd 0 meishift_rf
@@ -68,10 +75,10 @@ while state < 16
   alter vhp0 dc = $&level
   let level = (1 - b0) * supply
   alter vlp0 dc = $&level
-  alter vamp dc = 63.2m
+  alter vamp dc = $&emf_small
   tran 1p 1.4n 0 1p
   wrdata small_$&state tone rf_out
-  alter vamp dc = 632m
+  alter vamp dc = $&emf_large
   tran 1p 1.4n 0 1p
   wrdata large_$&state tone rf_out
   let state = state + 1

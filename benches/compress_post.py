@@ -10,11 +10,24 @@ from meishift import measure  # noqa: E402
 
 TONE_HZ = 16.8e9
 WINDOW = (0.6e-9, 1.4e-9)
+LEVEL_TOL_DB = 0.05
 
 
-def state_phase(path):
+def read_state(path, rport):
+    """Phase from tone to output, and the tone's available power in dBm."""
     data = measure.read_wrdata(path, 4)
-    return measure.phase_shift_deg(data[:, 0], data[:, 1], data[:, 3], TONE_HZ, *WINDOW)
+    t, tone, out = data[:, 0], data[:, 1], data[:, 3]
+    phase = measure.phase_shift_deg(t, tone, out, TONE_HZ, *WINDOW)
+    return phase, measure.tone_dbm(t, tone, TONE_HZ, *WINDOW, r=rport)
+
+
+def deck_levels(run_dir):
+    deck = Path(run_dir) / "run.sp"
+    if not deck.is_file():
+        raise ValueError(f"{deck}: no such file")
+    text = deck.read_text()
+    levels = {"small": measure.deck_param(text, "pin_dbm"), "large": measure.deck_param(text, "plarge_dbm")}
+    return levels, measure.deck_param(text, "rport")
 
 
 def main():
@@ -22,17 +35,27 @@ def main():
     if not run_dir:
         print("compress post failed: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
-    moves, small = {}, {}
+    levels, rport = deck_levels(run_dir)
+
+    # every state at both levels, each tone checked against the deck's level
+    phases, drive = {}, {"small": [], "large": []}
     for state in range(16):
-        small[state] = state_phase(Path(run_dir) / f"small_{state}")
-        large = state_phase(Path(run_dir) / f"large_{state}")
-        moves[state] = abs(measure.wrap_deg(large - small[state]))
+        for tag, stated in levels.items():
+            phase, dbm = read_state(Path(run_dir) / f"{tag}_{state}", rport)
+            if abs(dbm - stated) > LEVEL_TOL_DB:
+                raise ValueError(f"{tag}_{state} drives {dbm:.2f} dBm where the deck states {stated:g} dBm")
+            phases[tag, state] = phase
+            drive[tag].append(dbm)
+
     for state in range(1, 16):
         # a state whose code did not reach the switches sits a whole step off
-        error = measure.wrap_deg(small[state] - small[0] - measure.STEP_DEG * state)
+        error = measure.wrap_deg(phases["small", state] - phases["small", 0] - measure.STEP_DEG * state)
         if abs(error) > measure.STEP_DEG / 2:
             raise ValueError(f"state {state} is {error:.1f} deg from its step, so its code was not applied")
+    moves = {state: abs(measure.wrap_deg(phases["large", state] - phases["small", state])) for state in range(16)}
     state, worst = measure.worst_of(moves, "max")
+    print(f"tone_dbm = {min(drive['small']):.2f}")
+    print(f"large_dbm = {min(drive['large']):.2f}")
     print(f"phase_shift_deg = {worst:.4f}")
     print(f"phase_shift_state = {state}")
     return 0

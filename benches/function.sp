@@ -6,14 +6,19 @@ meishift whole macro: power-down, wake-up, code changes, power-down
 * EVENTS (ns)
 * en 52 to 1582, while clk is low, codes 1001 at 252, 1010 at 372, 1100 at 492
 * tone windows open at 127 (reference, before Apply), 210, 320, 440 and 560
-.param tedge=0.3n tin=0.1n famp=63.2m ftone=16.8g
+.param tedge=0.3n tin=0.1n ftone=16.8g
 
-* A looser reltol than the other benches takes far fewer steps, and the tone
-* windows still run at about 4 ps a step. 1e-3 stopped at ss_cold with
-* timestep too small on clk under KLU, so 3e-4 is used. KLU, because
-* Sparse 1.3 spends three quarters of a run at -40 C in the matrix solve
-* (254 s against 65 s for the first 130 ns at ss_cold).
-.option reltol=3e-4 klu
+* TONE LEVEL
+* available power into rport, in dBm, and the EMF amplitude that gives it
+.param pin_dbm=-30 rport=50
+.param famp={sqrt(8 * rport * pow(10, (pin_dbm - 30) / 10))}
+
+* A looser reltol than the other benches takes far fewer steps. 1e-3 stopped
+* at ss_cold with timestep too small on clk under KLU, so 3e-4 is used. KLU,
+* because Sparse 1.3 spends three quarters of a run at -40 C in the matrix
+* solve (254 s against 65 s for the first 130 ns at ss_cold). With the default
+* gmin the ss_cold run also stopped, at 146 ns on clk, so gmin is 1e-11.
+.option reltol=3e-4 klu gmin=1e-11
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -44,14 +49,25 @@ rt90_1 0 t90_1 100
 rt90_0 0 t90_0 100
 
 * RF PORTS
-* -30 dBm available, on only inside the windows and never in power-down
-vwin win 0 pwl(0 0 127n 0 127.4n 1 128.4n 1 128.5n 0 210n 0 210.4n 1 211.4n 1 211.5n 0
-+ 320n 0 320.4n 1 321.4n 1 321.5n 0 440n 0 440.4n 1 441.4n 1 441.5n 0 560n 0 560.4n 1 561.4n 1 561.5n 0)
+* on only inside the windows and never in power-down
+vwin win 0 pwl(0 0 127n 0 127.3n 1 127.9n 1 128n 0 210n 0 210.3n 1 210.9n 1 211n 0
++ 320n 0 320.3n 1 320.9n 1 321n 0 440n 0 440.3n 1 440.9n 1 441n 0 560n 0 560.3n 1 560.9n 1 561n 0)
 btone tone 0 v = {famp} * v(win) * sin(2 * pi * {ftone} * time)
-rsrc tone rf_in 50
-rload rf_out 0 50
+rsrc tone rf_in {rport}
+rload rf_out 0 {rport}
+
+* STEP PACER
+* A tone at four times ftone on a node of its own holds the step near 1 ps inside
+* the windows. The tone alone lets gear take 2.4 ps steps, which put 10 deg of
+* phase error on rf_out and up to 1 deg on the phase per code.
+bpace pace 0 v = v(win) * sin(2 * pi * 4 * {ftone} * time)
+cpace pace 0 10f
 
 xdut rf_in rf_out code3 code2 code1 code0 en clk t180_2 t180_1 t180_0 t90_2 t90_1 t90_0 ready vdd 0 meishift
+
+* READY LOAD
+* one standard-cell input as the next stage, on vio to keep its current out of idd
+xready_load ready_next ready vio 0 sg13g2_inv_1
 
 .control
 set num_threads=1

@@ -13,11 +13,13 @@ from meishift import measure  # noqa: E402
 
 TONE_HZ = 16.8e9
 BAND = 0.02
-MEASURE_DELAY = 0.4e-9      # after a window opens, for the ramp and the network to settle
+MEASURE_DELAY = 0.35e-9     # after mid-ramp, so the fit starts 0.2 ns after the ramp ends
 MEASURE_GUARD = 0.1e-9      # before it shuts
+FIT_STEP = 1.5e-12          # largest median time step in a fit
 STEADY = 1.0e-6             # active current is averaged over this much steady code
 PD_SETTLE = 150e-9          # power-down current and level are read after this
 WINDOW_GUARD = 0.5e-9       # the tone ramps before a window's mid-point and rings after it shuts
+LEVEL_TOL_DB = 0.05
 
 
 class PostError(RuntimeError):
@@ -44,6 +46,12 @@ def load(run_dir):
     time = data[:, 0]
     waves = {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
     return time, waves
+
+
+def deck_level(run_dir):
+    """The tone level in dBm and the source resistance that the deck states."""
+    text = (run_dir / "run.sp").read_text()
+    return measure.deck_param(text, "pin_dbm"), measure.deck_param(text, "rport")
 
 
 def crossings(t, v, level, rising):
@@ -74,7 +82,33 @@ def hold_through(t, v, windows):
 
 # FIGURES
 
-def figures(t, waves, vdd):
+def tone_windows(t, waves):
+    opens = crossings(t, waves["win"], 0.5, True)
+    shuts = crossings(t, waves["win"], 0.5, False)
+    if len(opens) != len(shuts) or len(opens) < 2:
+        raise PostError("tone windows are not paired")
+    return list(zip(opens, shuts))
+
+
+def window_tones(t, waves, rport=50.0):
+    """Phase from tone to rf_out and the tone's available power, for each window."""
+    result = []
+    for start, end in tone_windows(t, waves):
+        fit = (start + MEASURE_DELAY, end - MEASURE_GUARD)
+
+        # At the 2.4 ps steps that the tone alone gives, gear puts up to 1 deg of
+        # error on the phase per code, so a coarse record is refused.
+        inside = t[(t >= fit[0]) & (t <= fit[1])]
+        step = float(np.median(np.diff(inside))) if inside.size > 1 else fit[1] - fit[0]
+        if step > FIT_STEP:
+            raise PostError(f"the window at {start * 1e9:.1f} ns is sampled every {step * 1e12:.2f} ps, "
+                            f"more than {FIT_STEP * 1e12:g} ps")
+        phase = measure.phase_shift_deg(t, waves["tone"], waves["rf_out"], TONE_HZ, *fit)
+        result.append((start, end, phase, measure.tone_dbm(t, waves["tone"], TONE_HZ, *fit, r=rport)))
+    return result
+
+
+def figures(t, waves, vdd, rport=50.0):
     half = vdd / 2
     en_rise = crossings(t, waves["en"], half, True)
     en_fall = crossings(t, waves["en"], half, False)
@@ -82,11 +116,12 @@ def figures(t, waves, vdd):
         raise PostError("expected one enable pulse")
     t_en, t_off = en_rise[0], en_fall[0]
 
-    opens = crossings(t, waves["win"], 0.5, True)
-    shuts = crossings(t, waves["win"], 0.5, False)
-    if len(opens) != len(shuts) or len(opens) < 2:
-        raise PostError("tone windows are not paired")
-    windows = list(zip(opens, shuts))
+    tones = window_tones(t, waves, rport)
+    windows = [(start, end) for start, end, _, _ in tones]
+    levels = [dbm for _, _, _, dbm in tones]
+    if max(levels) - min(levels) > LEVEL_TOL_DB:
+        raise PostError("the tone level differs between windows: "
+                        + ", ".join(f"{dbm:.2f}" for dbm in levels) + " dBm")
 
     code_names = [f"code{bit}" for bit in range(4)]
     # Bits that change together cross a fraction of a picosecond apart, so edges
@@ -129,20 +164,16 @@ def figures(t, waves, vdd):
             wakeup = max(settles[n] for n in mid + gates) - t_en
 
     # phase of each applied code against the reference window before Apply
-    def window_phase(start, end):
-        return measure.phase_shift_deg(t, waves["tone"], waves["rf_out"], TONE_HZ,
-                                       start + MEASURE_DELAY, end - MEASURE_GUARD)
-
-    reference = [w for w in windows if t_en < w[1] < events[0] + 90e-9]
+    reference = [tone for tone in tones if t_en < tone[1] < events[0] + 90e-9]
     if len(reference) != 1:
         raise PostError("expected one tone window between enable and Apply")
-    reference_phase = window_phase(*reference[0])
+    reference_start, _, reference_phase, _ = reference[0]
     errors = {}
-    for start, end in windows:
-        if start <= reference[0][0]:
+    for start, end, phase, _ in tones:
+        if start <= reference_start:
             continue
         code = code_at(start)
-        shift = measure.wrap_deg(window_phase(start, end) - reference_phase)
+        shift = measure.wrap_deg(phase - reference_phase)
         errors[f"{code:04b}"] = abs(measure.wrap_deg(shift - measure.STEP_DEG * code))
     _, phase_error = measure.worst_of(errors, "max")
 
@@ -170,6 +201,7 @@ def figures(t, waves, vdd):
         "idd_active_ua": idd_active * 1e6,
         "idd_pd_ua": idd_pd * 1e6,
         "pd_level_mv": level * 1e3,
+        "tone_dbm": levels[0],
     } | {f"phase_error_{code}_deg": value for code, value in errors.items()}
 
 
@@ -178,8 +210,15 @@ def main():
     vdd = os.environ.get("SIGNOFF_VDD")
     if not run_dir or not vdd:
         raise PostError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
-    t, waves = load(Path(run_dir))
-    for name, value in figures(t, waves, float(vdd)).items():
+    run_dir = Path(run_dir)
+    t, waves = load(run_dir)
+    stated, rport = deck_level(run_dir)
+    result = figures(t, waves, float(vdd), rport)
+    if abs(result["tone_dbm"] - stated) > LEVEL_TOL_DB:
+        raise PostError(f"the tone is {result['tone_dbm']:.2f} dBm where the deck states {stated:g} dBm")
+    for start, _, phase, dbm in window_tones(t, waves, rport):
+        print(f"# window at {start * 1e9:.1f} ns: {phase:.2f} deg from tone to rf_out, {dbm:.2f} dBm")
+    for name, value in result.items():
         print(f"{name} = {value:.4g}")
     return 0
 

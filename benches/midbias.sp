@@ -1,6 +1,6 @@
 midbias wake-up, start-up hand-over and power-down with the island load
 .include cir/midbias.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
 
 .param ten=100n tboost_on=120n tboost_off=230n tpd=1230n tedge=100p

@@ -10,15 +10,19 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from meishift import measure  # noqa: E402
+from meishift import centre, measure  # noqa: E402
 from meishift.network import cascade  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-SWEEP = "sp lin 31 15.3g 18.3g"
+BAND_START, BAND_STOP, BAND_POINTS = 15.3e9, 18.3e9, 31
+SWEEP = f"sp lin {BAND_POINTS} {BAND_START / 1e9:g}g {BAND_STOP / 1e9:g}g"
 F0_INDEX = 15
 TRIM_NOMINAL = 4
-BITS = {"bit180": (3, 180.0), "bit90": (2, 90.0)}
+TRIM_CODES = 8
+TIE_DEG = 1e-6      # far above the round-off of the search
+TRIMMED_BITS = ("bit180", "bit90")
+MACRO_ORDER = [("bit22", 0), ("bit180", 3), ("bit90", 2), ("bit45", 1)]  # (bit, state bit)
 
 # control pins of meishift_rf, in order, after rf_in rf_out
 CONTROLS = ["sel_hp3", "sel_hp2", "sel_hp1", "sel_hp0", "sel_lp3", "sel_lp2", "sel_lp1", "sel_lp0",
@@ -117,32 +121,30 @@ def read_sweep(path):
     return data[:, 0], s
 
 
+def read_band(path):
+    """S (nfreq, 2, 2) of a sweep over exactly the bench's band."""
+    freqs, s = read_sweep(path)
+    expected = np.linspace(BAND_START, BAND_STOP, BAND_POINTS)
+    if freqs.shape != expected.shape or not np.allclose(freqs, expected, rtol=1e-9, atol=0):
+        raise BenchError(f"{path}: {freqs.size} points from {freqs[0]:g} Hz, expected "
+                         f"{BAND_POINTS} from {BAND_START:g} to {BAND_STOP:g} Hz")
+    return s
+
+
 # FIGURES
 
-def phase_step_error_rms(s_ref, s_shifted, step_deg):
-    step = np.degrees(np.angle(s_shifted[:, 1, 0] / s_ref[:, 1, 0]))
-    error = measure.wrap_deg(step - step_deg)
-    return float(np.sqrt(np.mean(error ** 2)))
+def phase_rms_by_freq(sweeps):
+    """RMS over the 16 states of the phase error at each frequency, from S (16, nfreq, 2, 2)."""
+    errors = measure.phase_errors_deg(np.degrees(np.angle(sweeps[:, :, 1, 0])))
+    return np.sqrt(np.mean(errors ** 2, axis=0))
 
 
-def choose_trims(workdir, header, netlist):
-    runs = []
-    for name, (bit, _) in BITS.items():
-        for code in range(8):
-            trims = (code, TRIM_NOMINAL) if name == "bit180" else (TRIM_NOMINAL, code)
-            runs.append((f"trim_{name}_{code}_ref", 0, *trims))
-            runs.append((f"trim_{name}_{code}_shift", 1 << bit, *trims))
-    run_ngspice(rf_deck(header, netlist, runs), "trim", workdir)
-    chosen = {}
-    for name, (bit, step) in BITS.items():
-        errors = []
-        for code in range(8):
-            _, ref = read_sweep(workdir / f"trim_{name}_{code}_ref.txt")
-            _, shifted = read_sweep(workdir / f"trim_{name}_{code}_shift.txt")
-            errors.append(phase_step_error_rms(ref, shifted, step))
-        chosen[name] = int(np.argmin(errors))
-        print(f"# {name} trim search rms error by code: " + " ".join(f"{e:.2f}" for e in errors))
-    return chosen
+def band_shape(rms):
+    """RMS at the centre and the excess of the worse band edge over it."""
+    rms = np.asarray(rms, dtype=float)
+    if rms.shape != (BAND_POINTS,) or not np.all(np.isfinite(rms)):
+        raise BenchError(f"RMS by frequency needs {BAND_POINTS} finite values, got shape {rms.shape}")
+    return float(rms[F0_INDEX]), float(max(rms[0], rms[-1]) - rms[F0_INDEX])
 
 
 def state_figures(sweeps):
@@ -164,8 +166,8 @@ def corner_sweeps(workdir, header, netlist, trims):
         runs.append((f"state{state:02d}", state, trims["bit180"], trims["bit90"]))
         runs.append((f"untrimmed{state:02d}", state, TRIM_NOMINAL, TRIM_NOMINAL))
     run_ngspice(rf_deck(header, netlist, runs), "states", workdir)
-    trimmed = np.array([read_sweep(workdir / f"state{s:02d}.txt")[1] for s in range(16)])
-    untrimmed = np.array([read_sweep(workdir / f"untrimmed{s:02d}.txt")[1] for s in range(16)])
+    trimmed = np.array([read_band(workdir / f"state{s:02d}.txt") for s in range(16)])
+    untrimmed = np.array([read_band(workdir / f"untrimmed{s:02d}.txt") for s in range(16)])
     return trimmed, untrimmed
 
 
@@ -186,19 +188,24 @@ BIT_FIXTURES = {
 }
 
 
-def bits_alone(workdir, header, trims):
-    """Each bit between its own two ports, both states, with its island feeds."""
+def bits_deck(header, names, sweeps):
+    """The named bits, each between its own two ports with its island feeds.
+
+    sweeps are (trim180, trim90, shifted, {bit: file}). ngspice solves every port of the deck at every
+    frequency, so a deck holds few bits to keep the cost of a sweep down.
+    """
+    fixtures = {name: BIT_FIXTURES[name] for name in names}
     lines = ["meishift bits alone", f".include {header}", f".include {ROOT}/cir/rfsw.sp",
              f".include {ROOT}/cir/trimcap.sp",
              f".include {ROOT}/cir/meishift_rf.sp"]
-    lines += [f".include {ROOT}/cir/{name}.sp" for name in BIT_FIXTURES]
+    lines += [f".include {ROOT}/cir/{name}.sp" for name in fixtures]
     lines += [".option method=gear reltol=1e-4", "vss vss 0 0", "vmid mid 0 {vdd/4}"]
     for bit in range(4):
         lines += [f"vhp{bit} hp{bit} 0 0", f"vlp{bit} lp{bit} 0 {{vdd}}"]
-    for name, code in (("180", trims["bit180"]), ("90", trims["bit90"])):
+    for name in ("180", "90"):
         for bit in range(3):
-            lines.append(f"vt{name}_{bit} t{name}_{bit} 0 {'{vdd}' if code >> bit & 1 else '0'}")
-    for index, (name, (ports, instance, inductors)) in enumerate(BIT_FIXTURES.items(), start=1):
+            lines.append(f"vt{name}_{bit} t{name}_{bit} 0 0")
+    for index, (name, (ports, instance, inductors)) in enumerate(fixtures.items(), start=1):
         port = 2 * index - 1
         a, b = ports.split()
         lines.append(instance)
@@ -212,30 +219,76 @@ def bits_alone(workdir, header, trims):
         lines.append(f"vp{port + 1} {b} 0 dc {{vdd/4}} ac 1 portnum={port + 1} z0=50")
     lines += [".control", "set num_threads=1"]
     vdd = header_vdd(Path(header).read_text())
-    for tag, shifted in (("ref", False), ("shift", True)):
+    ports = {name: (2 * index - 1, 2 * index) for index, name in enumerate(fixtures, start=1)}
+    for trim180, trim90, shifted, files in sweeps:
+        for name, code in (("180", trim180), ("90", trim90)):
+            for bit in range(3):
+                lines.append(f"alter vt{name}_{bit} dc = {vdd if code >> bit & 1 else 0}")
         for bit in range(4):
             lines.append(f"alter vhp{bit} dc = {vdd if shifted else 0}")
             lines.append(f"alter vlp{bit} dc = {0 if shifted else vdd}")
         lines.append(SWEEP)
-        for index, name in enumerate(BIT_FIXTURES, start=1):
-            p, q = 2 * index - 1, 2 * index
-            lines.append(f"wrdata {name}_{tag}.txt S_{p}_{p} S_{q}_{p} S_{p}_{q} S_{q}_{q}")
+        for name, file in files.items():
+            p, q = ports[name]
+            lines.append(f"wrdata {file} S_{p}_{p} S_{q}_{p} S_{p}_{q} S_{q}_{q}")
     lines += ["quit 0", ".endc", ".end"]
-    run_ngspice("\n".join(lines) + "\n", "bits", workdir)
-    result = {}
+    return "\n".join(lines) + "\n"
+
+
+def bits_alone(workdir, header, trims):
+    """Each bit alone at the run's corner and the chosen trims, both states."""
     for name in BIT_FIXTURES:
-        result[name] = {tag: read_sweep(workdir / f"{name}_{tag}.txt")[1] for tag in ("ref", "shift")}
-    return result
+        sweeps = [(trims["bit180"], trims["bit90"], tag == "shift", {name: f"{name}_{tag}.txt"})
+                  for tag in ("ref", "shift")]
+        run_ngspice(bits_deck(header, [name], sweeps), f"bits_{name}", workdir)
+    return {name: {tag: read_band(workdir / f"{name}_{tag}.txt") for tag in ("ref", "shift")}
+            for name in BIT_FIXTURES}
+
+
+def cascade_states(bits):
+    """The 16 states (16, nfreq, 2, 2) of the bits alone in macro order."""
+    sweeps = []
+    for state in range(16):
+        parts = [bits[name]["shift" if state >> bit & 1 else "ref"] for name, bit in MACRO_ORDER]
+        sweeps.append(cascade(parts))
+    return np.array(sweeps)
 
 
 def cascade_figures(bits):
-    """Cascade of the bits alone in macro order, over the 16 states."""
-    order = [("bit22", 0), ("bit180", 3), ("bit90", 2), ("bit45", 1)]
-    sweeps = []
-    for state in range(16):
-        parts = [bits[name]["shift" if state >> bit & 1 else "ref"] for name, bit in order]
-        sweeps.append(cascade(parts))
-    return state_figures(np.array(sweeps))
+    return state_figures(cascade_states(bits))
+
+
+# JOINT TRIM SEARCH
+
+def search_table(core, outside):
+    """Macro RMS phase error for every (trim180, trim90) pair, as an 8 x 8 array."""
+    table = np.empty((TRIM_CODES, TRIM_CODES))
+    for code180 in range(TRIM_CODES):
+        for code90 in range(TRIM_CODES):
+            table[code180, code90] = centre.figures(centre.sweeps(core, outside, code180, code90))["rms"]
+    return table
+
+
+def trim_table(workdir, header, netlist):
+    """The search table of this sample's core at the header's corner.
+
+    The core is simulated as a 23-port, each state bit and trim bit alone, and
+    meishift_rf's inductors and loads are added around it by nodal analysis, so
+    the table is the macro's own figure at every pair.
+    """
+    core = centre.core_set(workdir, header, netlist, header_vdd(Path(header).read_text()), "trim")
+    return search_table(core, centre.outside_elements(centre.read_rf_netlist()))
+
+
+def best_pair(table):
+    """The pair of least RMS. Within TIE_DEG of it the pair nearest (4, 4) wins, then the lower codes."""
+    table = np.asarray(table, dtype=float)
+    if table.shape != (TRIM_CODES, TRIM_CODES) or not np.all(np.isfinite(table)):
+        raise BenchError(f"trim table needs {TRIM_CODES} x {TRIM_CODES} finite values, got shape {table.shape}")
+    least = table.min()
+    tied = [(code180, code90) for code180 in range(TRIM_CODES) for code90 in range(TRIM_CODES)
+            if table[code180, code90] <= least + TIE_DEG]
+    return min(tied, key=lambda pair: ((pair[0] - TRIM_NOMINAL) ** 2 + (pair[1] - TRIM_NOMINAL) ** 2, pair))
 
 
 # MAIN
@@ -258,21 +311,35 @@ def main():
     typical = workdir / "typical_header.sp"
     typical.write_text(typical_header(header_text))
 
-    trims = choose_trims(workdir, typical, netlist)
+    table = trim_table(workdir, typical, netlist)
+    code180, code90 = best_pair(table)
+    trims = {"bit180": code180, "bit90": code90}
+    for code in range(TRIM_CODES):
+        print(f"# trim search, macro rms at trim180 {code}, trim90 0 to 7: " + " ".join(f"{x:.3f}" for x in table[code]))
+
     trimmed, untrimmed = corner_sweeps(workdir, header_path, netlist, trims)
     after = state_figures(trimmed)
     before = state_figures(untrimmed)
+    by_freq = phase_rms_by_freq(trimmed)
+    center_rms, edge_excess = band_shape(by_freq)
     bits = bits_alone(workdir, header_path, trims)
     chain = cascade_figures(bits)
 
     print(f"phase_rms_deg = {after['phase_rms']:.3f}")
     print(f"phase_rms_untrimmed_deg = {before['phase_rms']:.3f}")
+    print(f"trim_delta_deg = {after['phase_rms'] - before['phase_rms']:.3f}")
+    print("# phase_rms_by_freq_deg " + " ".join(f"{f / 1e9:.1f}:{x:.2f}" for f, x in
+                                                  zip(np.linspace(BAND_START, BAND_STOP, BAND_POINTS), by_freq)))
+    print(f"phase_rms_center_deg = {center_rms:.3f}")
+    print(f"phase_rms_edge_excess_deg = {edge_excess:.3f}")
     print(f"il_worst_db = {after['il_worst']:.3f}")
     print(f"gain_rms_db = {after['gain_rms']:.3f}")
     print(f"s11_worst_db = {after['s11_worst']:.3f}")
     print(f"s22_worst_db = {after['s22_worst']:.3f}")
-    print(f"trim180_code = {trims['bit180']}")
-    print(f"trim90_code = {trims['bit90']}")
+    print(f"trim180_code = {code180}")
+    print(f"trim90_code = {code90}")
+    print(f"trim_search_rms_deg = {table[code180, code90]:.3f}")
+    print(f"trim_search_nominal_rms_deg = {table[TRIM_NOMINAL, TRIM_NOMINAL]:.3f}")
     for name, sweeps in bits.items():
         reflections = np.array([sweeps[tag][:, i, i] for tag in ("ref", "shift") for i in (0, 1)])
         worst = float(np.max(20 * np.log10(np.abs(reflections))))
@@ -286,6 +353,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, ValueError, OSError, subprocess.TimeoutExpired) as error:
+    except (BenchError, centre.CentreError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         print(f"rf bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -4,5 +4,5 @@
 xm1 a b sel_hp vss rfsw w=15u ng=6 ; small, its Coff sits across the tee in the reference state
 * M2 shorts the tank in the reference state; its off capacitance is the whole tank C2
 xm2 c t sel_lp vss rfsw w=75u ng=30 ; 39 fF off with junctions, resonates with L2 at 16.8 GHz
-xc1 t vss cap_cmim w=4.57u l=4.57u ; 32 fF shunt of the tee
+xc1 t vss cap_cmim w=5.33u l=5.33u ; 44 fF shunt of the tee
 .ends bit22

@@ -9,11 +9,13 @@ xs_lpb lp_b cb sel_lp vss rfsw w=122.5u ng=49
 
 * HIGH-PASS TEE
 xc_hpa hp_a hp_m cap_cmim w=32.91u l=32.91u ; 1.63 pF, nearly a short, so the shunt inductor sets the phase advance
-xc_hpb hp_m hp_b cap_cmim w=32.91u l=32.91u
+xc_hpb hp_b hp_m cap_cmim w=32.91u l=32.91u
 
 * LOW-PASS TEE
-* The switch junctions are the end capacitors and the trim bank at code 4 is
-* the whole shunt capacitor, so none is drawn.
+* The switch junctions and combs carry most of each end capacitor, and the
+* trim bank is the whole shunt capacitor.
+xc_lpa lp_a vss cap_cmim w=2.34u l=2.34u ; 8.6 fF
+xc_lpb lp_b vss cap_cmim w=2.34u l=2.34u
 xtrim lp_m trim2 trim1 trim0 mid vss trimcap
 
 * ISLAND FEEDS

@@ -15,7 +15,7 @@
 
 * DC BLOCKS
 xcb_in rf_in n_in cap_cmim w=36.5u l=36.5u ; 2 pF, 4.7 ohm at 16.8 GHz
-xcb_out n_out rf_out cap_cmim w=36.5u l=36.5u ; 2 pF
+xcb_out rf_out n_out cap_cmim w=36.5u l=36.5u ; 2 pF
 
 * BITS
 xb22 n_in n1 b22_c b22_t sel_hp0 sel_lp0 vss bit22

@@ -1,20 +1,45 @@
-* core with its inductors and estimated wire loads
+* core with its inductors, their estimated leads and the core's series tracks
 .include cir/ind_q12.sp
 
 * INDUCTANCES
-.param l22_1=143p l22_2=2313p
-.param l180_port=394p l180_hp=525p l180_lp=592p
-.param l90_port=227p l90_hp=415p l90_lp=190p
-.param l45_1=168p l45_2=1648p
+.param l22_1=142p l22_2=1619p
+.param l180_port=296p l180_hp=391p l180_lp=471p
+.param l90_port=486p l90_hp=734p l90_lp=462p
+.param l45_1=137p l45_2=1231p
 
 .subckt meishift_rf rf_in rf_out sel_hp3 sel_hp2 sel_hp1 sel_hp0 sel_lp3 sel_lp2 sel_lp1 sel_lp0
 + trim180_2 trim180_1 trim180_0 trim90_2 trim90_1 trim90_0 steady_n boost_n sink vdd vss wire=1
 
-xcore rf_in rf_out n_in n1 b22_c b22_t
-+ b180_ca b180_cb b180_hpm b180_lpa b180_lpm b180_lpb n2
-+ b90_ca b90_cb b90_hpm b90_lpa b90_lpm b90_lpb n3 n_out b45_c b45_t
+xcore rf_in_pin rf_out_pin n_in_pin n1_pin b22_c_pin b22_t_pin
++ b180_ca_pin b180_cb_pin b180_hpm_pin b180_lpa_pin b180_lpm_pin b180_lpb_pin n2
++ b90_ca_pin b90_cb_pin b90_hpm_pin b90_lpa_pin b90_lpm_pin b90_lpb_pin n3_pin n_out_pin b45_c_pin b45_t_pin
 + sel_hp3 sel_hp2 sel_hp1 sel_hp0 sel_lp3 sel_lp2 sel_lp1 sel_lp0
 + trim180_2 trim180_1 trim180_0 trim90_2 trim90_1 trim90_0 steady_n boost_n sink vdd vss meishift_core
+
+* SERIES TRACKS
+* stub from each core pin to its device, from the layout's track report, rounded up
+xt_rf_in rf_in_pin rf_in track r=0.1 l=1p
+xt_rf_out rf_out_pin rf_out track r=0.1 l=1p
+xt_n_in n_in_pin n_in track r=1.8 l=2p
+xt_n1 n1_pin n1 track r=1.7 l=2p
+xt_b22_c b22_c_pin b22_c track r=0.6 l=5p
+xt_b22_t b22_t_pin b22_t track r=0.6 l=6p
+xt_b180_ca b180_ca_pin b180_ca track r=0.3 l=1p
+xt_b180_cb b180_cb_pin b180_cb track r=0.3 l=1p
+xt_b180_hpm b180_hpm_pin b180_hpm track r=0.4 l=7p
+xt_b180_lpa b180_lpa_pin b180_lpa track r=0.4 l=7p
+xt_b180_lpm b180_lpm_pin b180_lpm track r=0.4 l=1p
+xt_b180_lpb b180_lpb_pin b180_lpb track r=0.4 l=7p
+xt_b90_ca b90_ca_pin b90_ca track r=0.3 l=1p
+xt_b90_cb b90_cb_pin b90_cb track r=0.3 l=1p
+xt_b90_hpm b90_hpm_pin b90_hpm track r=0.4 l=7p
+xt_b90_lpa b90_lpa_pin b90_lpa track r=0.4 l=7p
+xt_b90_lpm b90_lpm_pin b90_lpm track r=0.4 l=1p
+xt_b90_lpb b90_lpb_pin b90_lpb track r=0.4 l=7p
+xt_n3 n3_pin n3 track r=0.8 l=3p
+xt_n_out n_out_pin n_out track r=0.9 l=3p
+xt_b45_c b45_c_pin b45_c track r=0.7 l=4p
+xt_b45_t b45_t_pin b45_t track r=0.8 l=5p
 
 * INDUCTORS
 xl22a n_in b22_c vss ind_wired l={l22_1} wire={wire}
@@ -34,28 +59,6 @@ xl45a n3 b45_c vss ind_wired l={l45_1} wire={wire}
 xl45b b45_c n_out vss ind_wired l={l45_1} wire={wire}
 xl45t b45_c b45_t vss ind_wired l={l45_2} wire={wire}
 
-* RF ISLAND LOADS
-cw_in n_in vss {wire*5f}
-cw_1 n1 vss {wire*5f}
-cw_2 n2 vss {wire*5f}
-cw_3 n3 vss {wire*5f}
-cw_180ca b180_ca vss {wire*5f}
-cw_180cb b180_cb vss {wire*5f}
-cw_90ca b90_ca vss {wire*5f}
-cw_90cb b90_cb vss {wire*5f}
-cw_out n_out vss {wire*5f}
-cw_22c b22_c vss {wire*5f}
-cw_22t b22_t vss {wire*5f}
-cw_45c b45_c vss {wire*5f}
-cw_45t b45_t vss {wire*5f}
-cw_180h b180_hpm vss {wire*5f}
-cw_90h b90_hpm vss {wire*5f}
-cw_180a b180_lpa vss {wire*5f}
-cw_180m b180_lpm vss {wire*5f}
-cw_180b b180_lpb vss {wire*5f}
-cw_90a b90_lpa vss {wire*5f}
-cw_90m b90_lpm vss {wire*5f}
-cw_90b b90_lpb vss {wire*5f}
 .ends meishift_rf
 
 * inductor with its two estimated connections
@@ -66,3 +69,9 @@ xl a1 b1 ind_q12 l={l}
 lwb b1 b {wire*20p+1f}
 cwb b vss {wire*15f}
 .ends ind_wired
+
+* series track inside the core, which a capacitance-only extraction leaves out
+.subckt track a b r=0.1 l=1p
+r1 a mid {r}
+l1 mid b {l}
+.ends track

@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -198,6 +199,54 @@ def phase_shift_deg(t, vin, vout, f, t0, t1):
     _, phase_in = tone_phase_deg(t, vin, f, t0, t1)
     _, phase_out = tone_phase_deg(t, vout, f, t0, t1)
     return wrap_deg(phase_out - phase_in)
+
+
+# TONE LEVELS
+
+def emf_amplitude(dbm, r=50.0):
+    """EMF amplitude of a sine source that makes dbm of available power into r."""
+    power = _scalar(dbm, "dbm")
+    resistance = _scalar(r, "r")
+    if resistance <= 0:
+        raise ValueError(f"r must be positive, got {resistance:g}")
+    return math.sqrt(8 * resistance * 10 ** ((power - 30) / 10))
+
+
+def available_dbm(emf, r=50.0):
+    """Available power in dBm of a sine source of EMF amplitude emf behind r."""
+    amplitude = _scalar(emf, "emf")
+    resistance = _scalar(r, "r")
+    if amplitude <= 0:
+        raise ValueError(f"emf amplitude must be positive, got {amplitude:g}")
+    if resistance <= 0:
+        raise ValueError(f"r must be positive, got {resistance:g}")
+    return 10 * math.log10(amplitude ** 2 / (8 * resistance)) + 30
+
+
+def tone_dbm(t, emf, f, t0, t1, r=50.0):
+    """Available power of the tone of a source's EMF waveform within [t0, t1]."""
+    amplitude, _ = tone_phase_deg(t, emf, f, t0, t1)
+    return available_dbm(amplitude, r)
+
+
+def deck_param(deck_text, name):
+    """Value of a .param of a SPICE deck that is set to a plain number."""
+    joined = re.sub(r"\n\+", " ", deck_text)
+    values = []
+    for line in joined.splitlines():
+        match = re.match(r"\s*\.param\s(.*)", line, re.IGNORECASE)
+        if match:
+            values += [value for key, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", match.group(1))
+                       if key.lower() == name.lower()]
+    if not values:
+        raise ValueError(f"deck has no .param {name}")
+    if len(values) > 1:
+        raise ValueError(f"deck sets .param {name} {len(values)} times")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise ValueError(f".param {name} is {values[0]!r}, not a plain number") from None
+    return _scalar(value, f".param {name}")
 
 
 # EDGES AND SETTLING

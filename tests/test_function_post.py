@@ -8,7 +8,8 @@ import pytest
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 sys.path.insert(0, str(BENCHES))
 import function_post  # noqa: E402
-from function_post import PostError, figures, load, wrdata_names  # noqa: E402
+from meishift import measure  # noqa: E402
+from function_post import PostError, figures, load, window_tones, wrdata_names  # noqa: E402
 
 VDD = 1.2
 TONE_HZ = 16.8e9
@@ -20,6 +21,7 @@ CLOCK_NS = (255.05, 375.05, 495.05)     # code register edges after the three ch
 READY_NS = (202.05, 295.05, 415.05, 535.05)
 REFERENCE_DEG = 30.0
 MID_V = 0.3
+TONE_V = 20e-3      # EMF amplitude of -30 dBm behind 50 ohm
 
 MID = "xdut.xrf.xcore.mid"
 ISLAND = "xdut.xrf.n1"
@@ -43,9 +45,9 @@ HEAD_V = {GATE_C: -0.004}     # power-down level before enable
 
 # SYNTHETIC RECORD
 
-def grid():
+def grid(window_step_ps=1):
     coarse = np.arange(0, 1800001, 100)
-    fine = [np.arange(1000 * start, 1000 * start + 1501, 4) for start in WINDOWS_NS]
+    fine = [np.arange(1000 * start, 1000 * start + 1001, window_step_ps) for start in WINDOWS_NS]
     return np.union1d(coarse, np.concatenate(fine)) * 1e-12
 
 
@@ -57,8 +59,8 @@ def relax(tn, initial, segments):
     return v
 
 
-def record(ready=READY_NS, planted=None, mid_residual=0.002, code1_lag_ns=0.0):
-    t = grid()
+def record(ready=READY_NS, planted=None, mid_residual=0.002, code1_lag_ns=0.0, tone_v=TONE_V, window_step_ps=1):
+    t = grid(window_step_ps)
     tn = t * 1e9
 
     def ramp(at, width=0.1):
@@ -78,11 +80,12 @@ def record(ready=READY_NS, planted=None, mid_residual=0.002, code1_lag_ns=0.0):
     planted = planted or {}
     omega = 2 * math.pi * TONE_HZ
     phases = [REFERENCE_DEG] + [REFERENCE_DEG + 22.5 * code + planted.get(code, 0.0) for code in CODES]
-    gates = [ramp(start, 0.4) - ramp(start + 1.4) for start in WINDOWS_NS]
+    gates = [ramp(start, 0.3) - ramp(start + 0.9) for start in WINDOWS_NS]
     waves["win"] = sum(gates)
-    waves["tone"] = 63.2e-3 * waves["win"] * np.sin(omega * t)
-    waves["rf_out"] = sum(31.6e-3 * gate * np.sin(omega * t + math.radians(phase))
-                          for gate, phase in zip(gates, phases))
+    levels = tone_v if np.ndim(tone_v) else [tone_v] * len(WINDOWS_NS)
+    waves["tone"] = sum(level * gate for level, gate in zip(levels, gates)) * np.sin(omega * t)
+    waves["rf_out"] = sum(0.4 * level * gate * np.sin(omega * t + math.radians(phase))
+                          for level, gate, phase in zip(levels, gates, phases))
 
     # 20 uA with a 100 uA pulse of 1 ns every 10 ns averages 30 uA
     supply = np.full_like(t, 0.3e-6)
@@ -173,8 +176,39 @@ def test_currents_and_power_down_level(nominal):
 
 def test_figure_names(nominal):
     assert set(nominal) == {"wakeup_ns", "ready_margin_ns", "phase_error_deg", "idd_active_ua",
-                            "idd_pd_ua", "pd_level_mv", "phase_error_1111_deg",
+                            "idd_pd_ua", "pd_level_mv", "tone_dbm", "phase_error_1111_deg",
                             "phase_error_1001_deg", "phase_error_1010_deg", "phase_error_1100_deg"}
+
+
+# TONE LEVEL
+
+def test_tone_level_known_answers(nominal):
+    assert nominal["tone_dbm"] == pytest.approx(-30.0, abs=0.01)
+    t, waves = record(tone_v=63.2e-3)
+    assert figures(t, waves, VDD)["tone_dbm"] == pytest.approx(-20.0, abs=0.01)
+
+
+def test_window_tones_phase_and_level():
+    t, waves = record(planted={0b1010: 4.0})
+    tones = window_tones(t, waves)
+    assert [start * 1e9 for start, *_ in tones] == pytest.approx([w + 0.15 for w in WINDOWS_NS], abs=1e-6)
+    assert [end * 1e9 for _, end, *_ in tones] == pytest.approx([w + 0.95 for w in WINDOWS_NS], abs=1e-6)
+    phases = [phase for _, _, phase, _ in tones]
+    assert phases[0] == pytest.approx(REFERENCE_DEG, abs=1e-3)
+    assert phases[3] == pytest.approx(measure.wrap_deg(REFERENCE_DEG + 22.5 * 0b1010 + 4.0), abs=1e-3)
+    assert all(dbm == pytest.approx(-30.0, abs=0.01) for *_, dbm in tones)
+
+
+def test_tone_level_that_moves_between_windows_fails():
+    t, waves = record(tone_v=[20e-3, 20e-3, 63.2e-3, 20e-3, 20e-3])
+    with pytest.raises(PostError, match="differs between windows"):
+        figures(t, waves, VDD)
+
+
+def test_coarse_window_steps_fail():
+    t, waves = record(window_step_ps=4)
+    with pytest.raises(PostError, match=r"window at 127\.\d ns is sampled every 4\.00 ps"):
+        figures(t, waves, VDD)
 
 
 def test_code_bits_a_fraction_of_a_picosecond_apart():
@@ -250,6 +284,41 @@ def test_load_fails_on_missing_or_short_files(tmp_path):
     (tmp_path / "waves.txt").write_text("0 0.1 0 1.2\n1e-9 0.2 1e-9\n")
     with pytest.raises(ValueError, match="3 columns"):
         load(tmp_path)
+
+
+def write_run(folder, deck_params, waves_of=None):
+    t, waves = waves_of or record()
+    names = list(waves)
+    (folder / "run.sp").write_text(f"bench\n.param {deck_params}\n.control\nwrdata waves.txt "
+                                   + " ".join(names) + "\n.endc\n.end\n")
+    np.savetxt(folder / "waves.txt", np.column_stack([column for name in names for column in (t, waves[name])]),
+               fmt="%.9e")
+
+
+def test_main_prints_the_level_and_figures(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, "pin_dbm=-30 rport=50")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert function_post.main() == 0
+    lines = capsys.readouterr().out.splitlines()
+    printed = dict(line.split(" = ") for line in lines if not line.startswith("#"))
+    assert float(printed["tone_dbm"]) == pytest.approx(-30.0, abs=0.01)
+    assert float(printed["phase_error_1010_deg"]) == pytest.approx(0.0, abs=1e-3)
+    assert sum(line.startswith("# window at") for line in lines) == len(WINDOWS_NS)
+
+
+@pytest.mark.parametrize("params, message", [
+    ("pin_dbm=-20 rport=50", "the tone is -30.00 dBm where the deck states -20 dBm"),
+    ("pin_dbm=-30 rport=5", "the tone is -20.00 dBm where the deck states -30 dBm"),
+    ("rport=50", "no .param pin_dbm"),
+    ("pin_dbm=minus30 rport=50", "not a plain number"),
+])
+def test_main_fails_on_a_wrong_missing_or_garbled_level(tmp_path, monkeypatch, params, message):
+    write_run(tmp_path, params)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises((PostError, ValueError), match=message):
+        function_post.main()
 
 
 def test_main_needs_its_environment(monkeypatch):

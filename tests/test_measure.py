@@ -5,6 +5,9 @@ import numpy as np
 import pytest
 
 from meishift.measure import (
+    available_dbm,
+    deck_param,
+    emf_amplitude,
     gain_rms_db,
     phase_errors_deg,
     phase_rms_deg,
@@ -12,6 +15,7 @@ from meishift.measure import (
     read_wrdata,
     rise_time,
     settle_time,
+    tone_dbm,
     tone_phase_deg,
     worst_loss_db,
     worst_match_db,
@@ -202,6 +206,76 @@ def test_phase_shift_wraps_and_sign():
     vout = 2 * np.cos(2 * np.pi * f * t + math.radians(-160.0))
     assert phase_shift_deg(t, vin, vout, f, 0, 4e-9) == pytest.approx(30.0, abs=1e-6)
     assert phase_shift_deg(t, vout, vin, f, 0, 4e-9) == pytest.approx(-30.0, abs=1e-6)
+
+
+# TONE LEVELS
+
+def test_available_power_known_answers():
+    assert available_dbm(63.2e-3) == pytest.approx(-20.0, abs=0.01)
+    assert available_dbm(20e-3) == pytest.approx(-30.0, abs=0.01)
+    assert available_dbm(632.456e-3) == pytest.approx(0.0, abs=0.01)
+    assert available_dbm(20e-3, r=25.0) == pytest.approx(-26.99, abs=0.01)
+
+
+def test_emf_amplitude_known_answers():
+    assert emf_amplitude(-30.0) == pytest.approx(20e-3, rel=1e-6)
+    assert emf_amplitude(-20.0) == pytest.approx(63.246e-3, rel=1e-4)
+    assert emf_amplitude(0.0) == pytest.approx(632.456e-3, rel=1e-5)
+    assert emf_amplitude(-30.0, r=200.0) == pytest.approx(40e-3, rel=1e-6)
+    for dbm in (-30.0, -20.0, 0.0, 7.5):
+        assert available_dbm(emf_amplitude(dbm)) == pytest.approx(dbm, abs=1e-9)
+
+
+def test_tone_level_of_a_waveform():
+    f = 16.8e9
+    t = np.arange(0, 1.4e-9, 2e-12)
+    for amplitude, dbm in ((20e-3, -30.0), (63.2e-3, -20.0)):
+        emf = amplitude * np.sin(2 * np.pi * f * t + 0.3) + 5e-3
+        assert tone_dbm(t, emf, f, 0.4e-9, 1.3e-9) == pytest.approx(dbm, abs=0.01)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: available_dbm(0.0),
+    lambda: available_dbm(-20e-3),
+    lambda: available_dbm(float("nan")),
+    lambda: available_dbm("20m"),
+    lambda: available_dbm(20e-3, r=0.0),
+    lambda: emf_amplitude(float("inf")),
+    lambda: emf_amplitude(-30.0, r=-50.0),
+])
+def test_tone_levels_bad_input(call):
+    with pytest.raises(ValueError):
+        call()
+
+
+DECK = """tone deck
+.param tedge=0.3n ftone=16.8g
+.param pin_dbm=-30 plarge_dbm = 0
++ rport=50
+.param famp={sqrt(8 * rport * pow(10, (pin_dbm - 30) / 10))} twin=1.1n
+vamp amp 0 {famp}
+.end
+"""
+
+
+def test_deck_param_reads_plain_numbers():
+    assert deck_param(DECK, "pin_dbm") == -30.0
+    assert deck_param(DECK, "plarge_dbm") == 0.0
+    assert deck_param(DECK, "RPORT") == 50.0
+
+
+@pytest.mark.parametrize("deck, name, message", [
+    (DECK, "pout_dbm", "no .param pout_dbm"),
+    (DECK, "famp", "not a plain number"),
+    (DECK, "tedge", "not a plain number"),
+    (DECK + ".param pin_dbm=-20\n", "pin_dbm", "2 times"),
+    (DECK.replace("-30", "-3O"), "pin_dbm", "not a plain number"),
+    (DECK.replace("-30", "nan"), "pin_dbm", "not finite"),
+    ("* .param pin_dbm=-30\nvamp amp 0 pin_dbm=-30\n", "pin_dbm", "no .param"),
+])
+def test_deck_param_missing_or_garbled(deck, name, message):
+    with pytest.raises(ValueError, match=message):
+        deck_param(deck, name)
 
 
 # SETTLING AND EDGES

@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import rf  # noqa: E402
 from rf import BenchError  # noqa: E402
+from meishift import centre  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 NFREQ = 31
@@ -111,38 +112,15 @@ def test_read_sweep_fails_on_short_row_or_missing_file(tmp_path):
         rf.read_sweep(tmp_path / "state01.txt")
 
 
-# TRIM ERROR
-
-def bit_pair(step_deg, error_deg):
-    slope = -np.linspace(0, 60, NFREQ)
-    ref = two_port(0.01, from_db(-3, slope), 0.0, 0.01)
-    shifted = two_port(0.01, from_db(-4, slope + step_deg + error_deg), 0.0, 0.01)
-    return ref, shifted
-
-
-@pytest.mark.parametrize("error", [3.0, -3.0])
-def test_phase_step_error_constant(error):
-    ref, shifted = bit_pair(90.0, error)
-    assert rf.phase_step_error_rms(ref, shifted, 90.0) == pytest.approx(3.0, abs=1e-9)
-
-
-def test_phase_step_error_rms_of_mixed_errors():
-    ref, shifted = bit_pair(180.0, np.where(np.arange(NFREQ) % 2, -4.0, 2.0))
-    assert rf.phase_step_error_rms(ref, shifted, 180.0) == pytest.approx(math.sqrt((16 * 4 + 15 * 16) / 31))
-
-
-def test_phase_step_error_of_swapped_states():
-    ref, shifted = bit_pair(90.0, 1.0)
-    assert rf.phase_step_error_rms(shifted, ref, 90.0) == pytest.approx(179.0)
-
-
 # STATE FIGURES
 
 def test_tone_index_of_the_sweep():
+    assert rf.SWEEP == "sp lin 31 15.3g 18.3g"
     _, _, points, start, stop = rf.SWEEP.split()
     freqs = np.linspace(float(start.rstrip("g")), float(stop.rstrip("g")), int(points))
     assert freqs[rf.F0_INDEX] == pytest.approx(16.8)
     assert int(points) == NFREQ
+
 
 def states(loss_state, spare_state, match_first, match_second):
     """S21 at 22.5 deg a state with planted errors, known losses and known matches."""
@@ -197,3 +175,124 @@ def test_cascade_figures():
     assert figures["s22_worst"] == pytest.approx(20 * math.log10(0.05), abs=0.01)
     assert figures["il_worst"] == pytest.approx(4.0, abs=1e-3)
     assert figures["gain_rms"] == pytest.approx(0.0, abs=1e-3)
+
+
+# BAND SHAPE
+
+def test_phase_rms_by_freq():
+    rms = rf.phase_rms_by_freq(states(2, 13, 4, 9))
+    expected = np.ones(NFREQ)
+    expected[20] = math.sqrt(5.0)
+    assert rms == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("low, high, excess", [(3.0, 2.5, 2.0), (2.5, 3.0, 2.0), (0.5, 0.8, -0.2)])
+def test_band_shape(low, high, excess):
+    rms = np.full(NFREQ, 1.5)
+    rms[rf.F0_INDEX] = 1.0
+    rms[0], rms[-1] = low, high
+    centre, edge = rf.band_shape(rms)
+    assert centre == 1.0
+    assert edge == pytest.approx(excess)
+
+
+@pytest.mark.parametrize("rms", [np.ones(30), np.where(np.arange(NFREQ) == 3, np.nan, 1.0)])
+def test_band_shape_fails_on_garbled_input(rms):
+    with pytest.raises(BenchError, match="31 finite"):
+        rf.band_shape(rms)
+
+
+def test_read_band_fails_on_another_grid(tmp_path):
+    row = "{f} 0.1 0.2 {f} 0.3 -0.4 {f} 0.5 0.6 {f} -0.7 0.8"
+    path = tmp_path / "bit90_ref.txt"
+    path.write_text("\n".join(row.format(f=f) for f in np.linspace(15.3e9, 18.3e9, NFREQ)) + "\n")
+    assert rf.read_band(path).shape == (NFREQ, 2, 2)
+    path.write_text("\n".join(row.format(f=f) for f in np.linspace(15.3e9, 18.3e9, 21)) + "\n")
+    with pytest.raises(BenchError, match="21 points"):
+        rf.read_band(path)
+    path.write_text("\n".join(row.format(f=f) for f in np.linspace(15.0e9, 18.0e9, NFREQ)) + "\n")
+    with pytest.raises(BenchError, match="expected 31"):
+        rf.read_band(path)
+
+
+# JOINT TRIM SEARCH
+
+PINS = len(centre.PINS)
+BARE = dict(pins=centre.PINS, elements=[])
+
+
+def planted_core(best180, best90):
+    """A core whose 16 states step by exactly 22.5 deg, each bank loading one port away from its best code."""
+    states = np.zeros((16, NFREQ, PINS, PINS), dtype=complex)
+    for k in range(PINS):
+        states[:, :, k, k] = 1.0
+    for state in range(16):
+        s21 = 0.5 * np.exp(1j * np.radians(22.5 * state - 10))
+        y = s21 / (1 - s21) / 100
+        states[state, :, 0, 0] = states[state, :, 1, 1] = y
+        states[state, :, 0, 1] = states[state, :, 1, 0] = -y
+
+    def bank(pin, best):
+        deltas = {}
+        for code in range(8):
+            delta = np.zeros((NFREQ, PINS, PINS), dtype=complex)
+            delta[:, pin, pin] = 2e-3j * (code - best)
+            deltas[code] = delta
+        return deltas
+
+    return dict(states=states, trim180=bank(0, best180), trim90=bank(1, best90))
+
+
+@pytest.mark.parametrize("best", [(1, 6), (6, 1), (0, 7), (7, 0), (4, 4)])
+def test_joint_search_finds_a_planted_pair(best):
+    table = rf.search_table(planted_core(*best), BARE)
+    assert rf.best_pair(table) == best
+    assert table[best] == pytest.approx(0.0, abs=1e-6)
+    others = np.delete(table.ravel(), best[0] * 8 + best[1])
+    assert others.min() > 0.05
+
+
+def test_search_table_fails_on_a_garbled_core():
+    core = planted_core(4, 4)
+    core["states"][3, 7, 0, 0] = np.nan
+    with pytest.raises((ValueError, np.linalg.LinAlgError)):
+        rf.search_table(core, BARE)
+    core = planted_core(4, 4)
+    del core["trim90"][5]
+    with pytest.raises(KeyError):
+        rf.search_table(core, BARE)
+
+
+def test_best_pair_tie_in_both_banks():
+    table = np.full((8, 8), 5.0)
+    table[2, 6] = table[6, 2] = table[3, 3] = table[5, 7] = 1.0
+    assert rf.best_pair(table) == (3, 3)
+    table[4, 5] = 1.0 + 1e-3
+    assert rf.best_pair(table) == (3, 3)
+    table[4, 5] = 1.0 - 1e-3
+    assert rf.best_pair(table) == (4, 5)
+
+
+@pytest.mark.parametrize("bad", ["nan", "short", "shape"])
+def test_best_pair_fails_on_garbled_table(bad):
+    table = np.ones((8, 8))
+    if bad == "nan":
+        table[3, 3] = np.nan
+    elif bad == "short":
+        table = table[:7]
+    else:
+        table = table.ravel()
+    with pytest.raises(BenchError, match="8 x 8"):
+        rf.best_pair(table)
+
+
+def test_bits_deck_of_one_bit(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text((CASES / "rf_header_ss_cold.spice").read_text())
+    deck = rf.bits_deck(header, ["bit90"], [(4, 5, True, {"bit90": "search_bit90_5_shift.txt"})]).splitlines()
+    assert [line.split()[0] for line in deck if "portnum" in line] == ["vp1", "vp2"]
+    assert sum(line.startswith("xbit") for line in deck) == 1
+    assert "alter vt90_0 dc = 1.14" in deck and "alter vt90_1 dc = 0" in deck and "alter vt90_2 dc = 1.14" in deck
+    assert "alter vt180_2 dc = 1.14" in deck and "alter vt180_0 dc = 0" in deck
+    assert "alter vhp2 dc = 1.14" in deck and "alter vlp2 dc = 0" in deck
+    assert deck[deck.index(rf.SWEEP) + 1] == "wrdata search_bit90_5_shift.txt S_1_1 S_2_1 S_1_2 S_2_2"
