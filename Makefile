@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps ctrl states test unit signoff clean mismatch crossed crossed-function layout layout-png
+.PHONY: all deps ctrl extract states centre test unit signoff clean mismatch crossed crossed-function layout layout-png
 
 all: deps ctrl states
 
@@ -24,8 +24,17 @@ layout:
 layout-png: layout
 	klayout -zz -r layout/snapshot.py -rd gds=build/gds/meishift_core.gds -rd png=doc/meishift_core_layout.png
 
-# main job: 16 states at typical, table and plot
-states:
+# extracted core, flat, with the schematic's port order
+extract: layout
+	signoff extract signoff/meishift_core.toml meishift_core
+
+# inductors re-solved against the extracted core at the five corners (about 3 minutes)
+centre: extract
+	$(PYTHON) -m meishift.centre build/extracted/meishift_core.spice \
+	  --solve l22_1,l22_2,l180_port,l180_hp,l180_lp,l90_port,l90_hp,l90_lp,l45_1,l45_2
+
+# main job: 16 states of the extracted core at typical, table and plot
+states: extract
 	$(PYTHON) benches/states.py
 
 test: deps ctrl unit signoff

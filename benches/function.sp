@@ -71,34 +71,37 @@ xready_load ready_next ready vio 0 sg13g2_inv_1
 
 .control
 set num_threads=1
+
+* Probes inside the core use the extracted netlist's flat names (xb180/hp_a
+* becomes xb180_hp_a), because the sign-off simulates the drawn core.
 save tone win rf_out ready en code3 code2 code1 code0 i(vdd)
 + xdut.xrf.xcore.mid xdut.xrf.n1 xdut.xrf.n2 xdut.xrf.n3
-+ xdut.xrf.xcore.xb180.hp_a xdut.xrf.xcore.xb180.hp_b xdut.xrf.b180_lpm
-+ xdut.xrf.xcore.xb90.hp_a xdut.xrf.xcore.xb90.hp_b xdut.xrf.b90_lpm
-+ xdut.xrf.xcore.xb180.xtrim.n0 xdut.xrf.xcore.xb180.xtrim.n1 xdut.xrf.xcore.xb180.xtrim.n2
-+ xdut.xrf.xcore.xb90.xtrim.n0 xdut.xrf.xcore.xb90.xtrim.n1 xdut.xrf.xcore.xb90.xtrim.n2
-+ xdut.xrf.xcore.xb180.xs_hpa.gate xdut.xrf.xcore.xb180.xs_hpb.gate
-+ xdut.xrf.xcore.xb180.xs_lpa.gate xdut.xrf.xcore.xb180.xs_lpb.gate
-+ xdut.xrf.xcore.xb90.xs_hpa.gate xdut.xrf.xcore.xb90.xs_hpb.gate
-+ xdut.xrf.xcore.xb90.xs_lpa.gate xdut.xrf.xcore.xb90.xs_lpb.gate
-+ xdut.xrf.xcore.xb45.xm1.gate xdut.xrf.xcore.xb45.xm2.gate
-+ xdut.xrf.xcore.xb22.xm1.gate xdut.xrf.xcore.xb22.xm2.gate
-+ xdut.xrf.xcore.xb180.xtrim.xs0.gate xdut.xrf.xcore.xb180.xtrim.xs1.gate xdut.xrf.xcore.xb180.xtrim.xs2.gate
-+ xdut.xrf.xcore.xb90.xtrim.xs0.gate xdut.xrf.xcore.xb90.xtrim.xs1.gate xdut.xrf.xcore.xb90.xtrim.xs2.gate
++ xdut.xrf.xcore.xb180_hp_a xdut.xrf.xcore.xb180_hp_b xdut.xrf.b180_lpm
++ xdut.xrf.xcore.xb90_hp_a xdut.xrf.xcore.xb90_hp_b xdut.xrf.b90_lpm
++ xdut.xrf.xcore.xb180_xtrim_n0 xdut.xrf.xcore.xb180_xtrim_n1 xdut.xrf.xcore.xb180_xtrim_n2
++ xdut.xrf.xcore.xb90_xtrim_n0 xdut.xrf.xcore.xb90_xtrim_n1 xdut.xrf.xcore.xb90_xtrim_n2
++ xdut.xrf.xcore.xb180_xs_hpa_gate xdut.xrf.xcore.xb180_xs_hpb_gate
++ xdut.xrf.xcore.xb180_xs_lpa_gate xdut.xrf.xcore.xb180_xs_lpb_gate
++ xdut.xrf.xcore.xb90_xs_hpa_gate xdut.xrf.xcore.xb90_xs_hpb_gate
++ xdut.xrf.xcore.xb90_xs_lpa_gate xdut.xrf.xcore.xb90_xs_lpb_gate
++ xdut.xrf.xcore.xb45_xm1_gate xdut.xrf.xcore.xb45_xm2_gate
++ xdut.xrf.xcore.xb22_xm1_gate xdut.xrf.xcore.xb22_xm2_gate
++ xdut.xrf.xcore.xb180_xtrim_xs0_gate xdut.xrf.xcore.xb180_xtrim_xs1_gate xdut.xrf.xcore.xb180_xtrim_xs2_gate
++ xdut.xrf.xcore.xb90_xtrim_xs0_gate xdut.xrf.xcore.xb90_xtrim_xs1_gate xdut.xrf.xcore.xb90_xtrim_xs2_gate
 tran 10p 1800n 0 1n
 wrdata waves.txt tone win rf_out ready en code3 code2 code1 code0 i(vdd)
 + xdut.xrf.xcore.mid xdut.xrf.n1 xdut.xrf.n2 xdut.xrf.n3
-+ xdut.xrf.xcore.xb180.hp_a xdut.xrf.xcore.xb180.hp_b xdut.xrf.b180_lpm
-+ xdut.xrf.xcore.xb90.hp_a xdut.xrf.xcore.xb90.hp_b xdut.xrf.b90_lpm
-+ xdut.xrf.xcore.xb180.xtrim.n0 xdut.xrf.xcore.xb180.xtrim.n1 xdut.xrf.xcore.xb180.xtrim.n2
-+ xdut.xrf.xcore.xb90.xtrim.n0 xdut.xrf.xcore.xb90.xtrim.n1 xdut.xrf.xcore.xb90.xtrim.n2
-+ xdut.xrf.xcore.xb180.xs_hpa.gate xdut.xrf.xcore.xb180.xs_hpb.gate
-+ xdut.xrf.xcore.xb180.xs_lpa.gate xdut.xrf.xcore.xb180.xs_lpb.gate
-+ xdut.xrf.xcore.xb90.xs_hpa.gate xdut.xrf.xcore.xb90.xs_hpb.gate
-+ xdut.xrf.xcore.xb90.xs_lpa.gate xdut.xrf.xcore.xb90.xs_lpb.gate
-+ xdut.xrf.xcore.xb45.xm1.gate xdut.xrf.xcore.xb45.xm2.gate
-+ xdut.xrf.xcore.xb22.xm1.gate xdut.xrf.xcore.xb22.xm2.gate
-+ xdut.xrf.xcore.xb180.xtrim.xs0.gate xdut.xrf.xcore.xb180.xtrim.xs1.gate xdut.xrf.xcore.xb180.xtrim.xs2.gate
-+ xdut.xrf.xcore.xb90.xtrim.xs0.gate xdut.xrf.xcore.xb90.xtrim.xs1.gate xdut.xrf.xcore.xb90.xtrim.xs2.gate
++ xdut.xrf.xcore.xb180_hp_a xdut.xrf.xcore.xb180_hp_b xdut.xrf.b180_lpm
++ xdut.xrf.xcore.xb90_hp_a xdut.xrf.xcore.xb90_hp_b xdut.xrf.b90_lpm
++ xdut.xrf.xcore.xb180_xtrim_n0 xdut.xrf.xcore.xb180_xtrim_n1 xdut.xrf.xcore.xb180_xtrim_n2
++ xdut.xrf.xcore.xb90_xtrim_n0 xdut.xrf.xcore.xb90_xtrim_n1 xdut.xrf.xcore.xb90_xtrim_n2
++ xdut.xrf.xcore.xb180_xs_hpa_gate xdut.xrf.xcore.xb180_xs_hpb_gate
++ xdut.xrf.xcore.xb180_xs_lpa_gate xdut.xrf.xcore.xb180_xs_lpb_gate
++ xdut.xrf.xcore.xb90_xs_hpa_gate xdut.xrf.xcore.xb90_xs_hpb_gate
++ xdut.xrf.xcore.xb90_xs_lpa_gate xdut.xrf.xcore.xb90_xs_lpb_gate
++ xdut.xrf.xcore.xb45_xm1_gate xdut.xrf.xcore.xb45_xm2_gate
++ xdut.xrf.xcore.xb22_xm1_gate xdut.xrf.xcore.xb22_xm2_gate
++ xdut.xrf.xcore.xb180_xtrim_xs0_gate xdut.xrf.xcore.xb180_xtrim_xs1_gate xdut.xrf.xcore.xb180_xtrim_xs2_gate
++ xdut.xrf.xcore.xb90_xtrim_xs0_gate xdut.xrf.xcore.xb90_xtrim_xs1_gate xdut.xrf.xcore.xb90_xtrim_xs2_gate
 .endc
 .end

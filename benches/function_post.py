@@ -136,7 +136,7 @@ def figures(t, waves, vdd, rport=50.0):
 
     # settling nodes: mid-bias, islands and gates
     mid = [n for n in waves if n.endswith(".mid")]
-    gates = [n for n in waves if n.endswith(".gate")]
+    gates = [n for n in waves if re.search(r"[._]gate$", n)]
     islands = [n for n in waves if n not in mid + gates and n.startswith("xdut.")]
     if not mid or not gates or not islands:
         raise PostError("waveforms lack the mid-bias, an island or a gate")

@@ -11,7 +11,6 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meishift import centre, measure  # noqa: E402
-from meishift.network import cascade  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
@@ -21,8 +20,6 @@ F0_INDEX = 15
 TRIM_NOMINAL = 4
 TRIM_CODES = 8
 TIE_DEG = 1e-6      # far above the round-off of the search
-TRIMMED_BITS = ("bit180", "bit90")
-MACRO_ORDER = [("bit22", 0), ("bit180", 3), ("bit90", 2), ("bit45", 1)]  # (bit, state bit)
 
 # control pins of meishift_rf, in order, after rf_in rf_out
 CONTROLS = ["sel_hp3", "sel_hp2", "sel_hp1", "sel_hp0", "sel_lp3", "sel_lp2", "sel_lp1", "sel_lp0",
@@ -171,93 +168,6 @@ def corner_sweeps(workdir, header, netlist, trims):
     return trimmed, untrimmed
 
 
-# BITS ALONE
-
-BIT_FIXTURES = {
-    # ports, instance, and inductors as (a, b, value parameter)
-    "bit22": ("a1 b1", "xbit22 a1 b1 c1 t1 hp0 lp0 vss bit22",
-              [("a1", "c1", "l22_1"), ("c1", "b1", "l22_1"), ("c1", "t1", "l22_2")]),
-    "bit180": ("a2 b2", "xbit180 ca2 cb2 h2 la2 lm2 lb2 hp3 lp3 t180_2 t180_1 t180_0 mid vss bit180",
-               [("a2", "ca2", "l180_port"), ("cb2", "b2", "l180_port"), ("h2", "vss", "l180_hp"),
-                ("la2", "lm2", "l180_lp"), ("lm2", "lb2", "l180_lp")]),
-    "bit90": ("a3 b3", "xbit90 ca3 cb3 h3 la3 lm3 lb3 hp2 lp2 t90_2 t90_1 t90_0 mid vss bit90",
-              [("a3", "ca3", "l90_port"), ("cb3", "b3", "l90_port"), ("h3", "vss", "l90_hp"),
-               ("la3", "lm3", "l90_lp"), ("lm3", "lb3", "l90_lp")]),
-    "bit45": ("a4 b4", "xbit45 a4 b4 c4 t4 hp1 lp1 vss bit45",
-              [("a4", "c4", "l45_1"), ("c4", "b4", "l45_1"), ("c4", "t4", "l45_2")]),
-}
-
-
-def bits_deck(header, names, sweeps):
-    """The named bits, each between its own two ports with its island feeds.
-
-    sweeps are (trim180, trim90, shifted, {bit: file}). ngspice solves every port of the deck at every
-    frequency, so a deck holds few bits to keep the cost of a sweep down.
-    """
-    fixtures = {name: BIT_FIXTURES[name] for name in names}
-    lines = ["meishift bits alone", f".include {header}", f".include {ROOT}/cir/rfsw.sp",
-             f".include {ROOT}/cir/trimcap.sp",
-             f".include {ROOT}/cir/meishift_rf.sp"]
-    lines += [f".include {ROOT}/cir/{name}.sp" for name in fixtures]
-    lines += [".option method=gear reltol=1e-4", "vss vss 0 0", "vmid mid 0 {vdd/4}"]
-    for bit in range(4):
-        lines += [f"vhp{bit} hp{bit} 0 0", f"vlp{bit} lp{bit} 0 {{vdd}}"]
-    for name in ("180", "90"):
-        for bit in range(3):
-            lines.append(f"vt{name}_{bit} t{name}_{bit} 0 0")
-    for index, (name, (ports, instance, inductors)) in enumerate(fixtures.items(), start=1):
-        port = 2 * index - 1
-        a, b = ports.split()
-        lines.append(instance)
-        for k, (na, nb, value) in enumerate(inductors):
-            lines.append(f"xl{name}_{k} {na} {nb} vss ind_wired l={{{value}}} wire=1")
-        # port islands are fed in the core, so the fixture feeds them here
-        lines.append(f"xri{name}a {a} mid vss rppd w=0.5u l=20u")
-        lines.append(f"xri{name}b {b} mid vss rppd w=0.5u l=20u")
-        # ports sit at the mid-bias, as the DC blocks of the macro let them
-        lines.append(f"vp{port} {a} 0 dc {{vdd/4}} ac 1 portnum={port} z0=50")
-        lines.append(f"vp{port + 1} {b} 0 dc {{vdd/4}} ac 1 portnum={port + 1} z0=50")
-    lines += [".control", "set num_threads=1"]
-    vdd = header_vdd(Path(header).read_text())
-    ports = {name: (2 * index - 1, 2 * index) for index, name in enumerate(fixtures, start=1)}
-    for trim180, trim90, shifted, files in sweeps:
-        for name, code in (("180", trim180), ("90", trim90)):
-            for bit in range(3):
-                lines.append(f"alter vt{name}_{bit} dc = {vdd if code >> bit & 1 else 0}")
-        for bit in range(4):
-            lines.append(f"alter vhp{bit} dc = {vdd if shifted else 0}")
-            lines.append(f"alter vlp{bit} dc = {0 if shifted else vdd}")
-        lines.append(SWEEP)
-        for name, file in files.items():
-            p, q = ports[name]
-            lines.append(f"wrdata {file} S_{p}_{p} S_{q}_{p} S_{p}_{q} S_{q}_{q}")
-    lines += ["quit 0", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def bits_alone(workdir, header, trims):
-    """Each bit alone at the run's corner and the chosen trims, both states."""
-    for name in BIT_FIXTURES:
-        sweeps = [(trims["bit180"], trims["bit90"], tag == "shift", {name: f"{name}_{tag}.txt"})
-                  for tag in ("ref", "shift")]
-        run_ngspice(bits_deck(header, [name], sweeps), f"bits_{name}", workdir)
-    return {name: {tag: read_band(workdir / f"{name}_{tag}.txt") for tag in ("ref", "shift")}
-            for name in BIT_FIXTURES}
-
-
-def cascade_states(bits):
-    """The 16 states (16, nfreq, 2, 2) of the bits alone in macro order."""
-    sweeps = []
-    for state in range(16):
-        parts = [bits[name]["shift" if state >> bit & 1 else "ref"] for name, bit in MACRO_ORDER]
-        sweeps.append(cascade(parts))
-    return np.array(sweeps)
-
-
-def cascade_figures(bits):
-    return state_figures(cascade_states(bits))
-
-
 # JOINT TRIM SEARCH
 
 def search_table(core, outside):
@@ -322,8 +232,6 @@ def main():
     before = state_figures(untrimmed)
     by_freq = phase_rms_by_freq(trimmed)
     center_rms, edge_excess = band_shape(by_freq)
-    bits = bits_alone(workdir, header_path, trims)
-    chain = cascade_figures(bits)
 
     print(f"phase_rms_deg = {after['phase_rms']:.3f}")
     print(f"phase_rms_untrimmed_deg = {before['phase_rms']:.3f}")
@@ -340,13 +248,6 @@ def main():
     print(f"trim90_code = {code90}")
     print(f"trim_search_rms_deg = {table[code180, code90]:.3f}")
     print(f"trim_search_nominal_rms_deg = {table[TRIM_NOMINAL, TRIM_NOMINAL]:.3f}")
-    for name, sweeps in bits.items():
-        reflections = np.array([sweeps[tag][:, i, i] for tag in ("ref", "shift") for i in (0, 1)])
-        worst = float(np.max(20 * np.log10(np.abs(reflections))))
-        print(f"{name}_match_worst_db = {worst:.3f}")
-    print(f"cascade_phase_rms_deg = {chain['phase_rms']:.3f}")
-    print(f"cascade_s11_worst_db = {chain['s11_worst']:.3f}")
-    print(f"cascade_s22_worst_db = {chain['s22_worst']:.3f}")
     return 0
 
 

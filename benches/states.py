@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The 16 states of meishift_rf at typical: table and plot of phase and loss."""
+"""The 16 states of meishift_rf on the extracted core at typical: table and plot of phase and loss."""
 
 import os
 import sys
@@ -29,7 +29,7 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\n" + "".join(
 ) + f"setcs sourcepath = ( $sourcepath {rf.ROOT} )\n"
 
 
-def plot(freqs, sweeps, path):
+def plot(freqs, sweeps, path, trims):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -47,7 +47,7 @@ def plot(freqs, sweeps, path):
     bottom.set_xlabel("frequency (GHz)")
     top.grid(alpha=0.3)
     bottom.grid(alpha=0.3)
-    top.set_title("meishift_rf schematic, tt, 27 C, trims at 100 (make states)")
+    top.set_title(f"extracted core, tt, 27 C, trims {trims} (make states)")
     figure.tight_layout()
     figure.savefig(path, dpi=80)
 
@@ -58,8 +58,12 @@ def main():
     header = workdir / "header.spice"
     header.write_text(HEADER)
     (workdir / ".spiceinit").write_text(SPICEINIT)
-    runs = [(f"state{s:02d}", s, rf.TRIM_NOMINAL, rf.TRIM_NOMINAL) for s in range(16)]
-    rf.run_ngspice(rf.rf_deck(header, rf.ROOT / "cir" / "meishift_core.sp", runs), "states", workdir)
+    netlist = rf.ROOT / "build" / "extracted" / "meishift_core.spice"
+    if not netlist.is_file():
+        raise rf.BenchError(f"{netlist} does not exist: run make extract first")
+    code180, code90 = rf.best_pair(rf.trim_table(workdir, header, netlist))
+    runs = [(f"state{s:02d}", s, code180, code90) for s in range(16)]
+    rf.run_ngspice(rf.rf_deck(header, netlist, runs), "states", workdir)
     sweeps, freqs = [], None
     for tag, *_ in runs:
         freqs, s = rf.read_sweep(workdir / f"{tag}.txt")
@@ -68,7 +72,8 @@ def main():
 
     s21 = sweeps[:, rf.F0_INDEX, 1, 0]
     relative = measure.wrap_deg(np.degrees(np.angle(s21 / s21[0])))
-    print(f"meishift_rf schematic, tt, 27 C, trims 100, {freqs[rf.F0_INDEX] / 1e9:.1f} GHz")
+    print(f"meishift_rf on the extracted core, tt, 27 C, trims {code180:03b} and {code90:03b}, "
+          f"{freqs[rf.F0_INDEX] / 1e9:.1f} GHz")
     print("state  code  phase_deg  error_deg  loss_db")
     for state in range(16):
         error = measure.wrap_deg(relative[state] - measure.STEP_DEG * state)
@@ -77,7 +82,7 @@ def main():
     figures = rf.state_figures(sweeps)
     for name, value in figures.items():
         print(f"{name} = {value:.3f}")
-    plot(freqs, sweeps, rf.ROOT / "doc" / "phase_loss.png")
+    plot(freqs, sweeps, rf.ROOT / "doc" / "phase_loss.png", f"{code180:03b} and {code90:03b}")
     print(f"plot: {rf.ROOT / 'doc' / 'phase_loss.png'}")
     return 0
 
@@ -85,6 +90,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (rf.BenchError, ValueError, OSError) as error:
+    except (rf.BenchError, rf.centre.CentreError, ValueError, OSError) as error:
         print(f"states failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -50,36 +50,487 @@ switch figures in turn). The solver (``meishift/solve.py``) minimises the loss
 at tt and ss_hot while it holds the worst phase-step error over the band and
 the three corners and the -16 dB match of each bit alone in both states.
 
+Those values were drawn, and the drawn core was then re-solved against its own
+extraction (see Re-centring below). The values in ``cir/`` and
+``cir/meishift_rf.sp`` are the re-solved ones.
+
+Drawn core
+----------
+
+``layout/meishift_core.py`` draws meishift_core from the kit's PCells, placed
+one at a time, and ``make layout`` writes ``build/gds/meishift_core.gds`` and
+the track report ``build/meishift_core_tracks.csv``. The core is 480 by
+182 um (87,618 um2). The RF path runs left to right in macro order on the
+upper half: the input DC block, bit22, bit180, bit90, bit45 and the output
+DC block. Every inductor pin, the n2 island and the single vss pin sit on
+the top edge, rf_in and rf_out on the side edges, and the controls, vdd and
+the mid-bias block on the bottom edge.
+
+- Each high-pass switch's bus lies on its capacitor's top plate, and the two
+  high-pass capacitors of a two-path bit share one Metal5 bottom plate, which
+  is the hp_m node. The SPDT arms are mirrored about the bit's centre.
+- Each trim bank is one row of 4.9 fF units with a dummy at each end, and
+  both banks are the same cell.
+- The divider units of each string are placed side by side in one
+  orientation, with a dummy at each end tied to vss.
+- Shunt capacitors hang their bottom plates on vss through a Metal4 rail
+  under the RF row.
+
+``signoff run signoff/meishift_core.toml`` ends SIGNOFF PASS on this layout
+in 4.5 minutes: DRC (35 s), LVS (10 s), extraction (8 s), the fault, and the
+core's loss row on the extracted core at the five corners (11.09 dB at tt,
+11.98 dB at ss_cold, 11.98 dB at ss_hot, 10.55 dB at ff_cold and 10.84 dB at
+ff_hot, against 13 dB). The layout fault ``hpm_stub_open`` starts the
+hp_m stub of bits 180 and 90 on TopMetal1, so it loses its Metal5 strip and
+TopVia1 array. LVS catches it, because the hp_m pins no longer reach the
+capacitors' bottom plates. The picture ``doc/meishift_core_layout.png`` is
+made by ``make layout-png``.
+
+Extracted capacitance
+---------------------
+
+The schematic estimated 5 fF on every RF node inside the core. The table
+gives the total capacitance that Magic extracts on each core pin's net
+(``signoff extract``, final layout), coupling included, and the part of it to
+vss. The largest terms are the switch combs: about 0.16 fF per um of switch
+width between drain and source, mostly Metal1 sidewall between the kit
+cell's contact stripes, as much again as the switch's own off capacitance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Total (fF)
+     - To vss (fF)
+     - Net
+     - Total (fF)
+     - To vss (fF)
+   * - rf_in, rf_out
+     - 9.7, 10.0
+     - 5.9, 5.8
+     - b90_ca, b90_cb
+     - 68.9, 68.9
+     - 21.8, 21.8
+   * - n_in, n_out
+     - 26.6, 32.7
+     - 19.2, 18.6
+     - b90_hpm
+     - 39.0
+     - 24.0
+   * - n1, n2, n3
+     - 13.4, 7.4, 20.1
+     - 7.4, 6.9, 8.2
+     - b90_lpa, b90_lpb
+     - 37.1, 37.4
+     - 10.2, 9.6
+   * - b22_c, b22_t
+     - 23.5, 23.8
+     - 7.2, 8.0
+     - b90_lpm
+     - 22.6
+     - 15.4
+   * - b180_ca, b180_cb
+     - 72.8, 72.7
+     - 22.9, 22.7
+     - b45_c, b45_t
+     - 17.6, 18.5
+     - 6.3, 5.4
+   * - b180_hpm
+     - 13.2
+     - 6.0
+     - b180_lpm
+     - 24.8
+     - 17.1
+   * - b180_lpa, b180_lpb
+     - 43.1, 43.3
+     - 12.2, 12.1
+     -
+     -
+     -
+
+The whole core carries 1474 fF of wiring capacitance.
+
+Series tracks
+-------------
+
+Extraction carries capacitance only, so the layout script reports every
+series RF track: its net, ends, layer, length, width, via cuts per level,
+resistance from the kit's typical sheet and via figures, and inductance at
+0.5 pH/um. Every track inside the core is a stub of at most 14 um from a pin
+to its device, or a joint from a switch bus onto the capacitor it abuts, so
+no long run crosses the core. ``cir/meishift_rf.sp`` carries one branch for
+each core pin, between the pin and the network outside, with the largest
+stub at that pin rounded up to 0.1 ohm and 1 pH.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pins
+     - Branch
+   * - rf_in, rf_out
+     - 0.1 ohm, 1 pH
+   * - n_in, n1 (bit22's 15 um bypass switch)
+     - 1.8 and 1.7 ohm, 2 pH
+   * - b22_c, b22_t
+     - 0.6 ohm, 5 and 6 pH
+   * - b180_ca, b180_cb, b90_ca, b90_cb
+     - 0.3 ohm, 1 pH
+   * - b180_lpa, b180_lpb, b180_hpm, b90_lpa, b90_lpb, b90_hpm
+     - 0.4 ohm, 7 pH
+   * - b180_lpm, b90_lpm
+     - 0.4 ohm, 1 pH
+   * - n3, n_out, b45_c, b45_t
+     - 0.7 to 0.9 ohm, 3 to 5 pH
+
+The big switches reach 0.20 to 0.38 ohm per terminal, and the small ones 0.5
+to 1.75 ohm, set by the kit cell's seven contacts per stripe (2 to 3% of
+their on-resistance). The high-pass joints from a switch bus to its capacitor
+(0.37 ohm and 1.3 pH in bits 180 and 90) lie between two devices inside the
+core and have no pin, so no branch carries them.
+
+A star pin such as n_in joins two stubs (the DC block and bit22's bypass
+switch). Its branch sits between the pin and the inductor, so the current
+that passes from one stub to the other inside the core does not see it.
+
+Re-centring on the extracted core
+---------------------------------
+
+``meishift/centre.py`` simulates the core (schematic or extracted) as a
+23-port: each RF pin is held by a voltage source and driven in turn, so each
+AC run gives one column of the core's admittance. States and trim codes are
+built by superposition of each state bit and each trim bit alone, which
+agrees with full runs at tt to 1e-4 deg. meishift_rf's inductors, leads and
+track branches are then added by nodal analysis in numpy. On the schematic
+at tt this reproduced the rf bench's RMS at every frequency within 0.03 deg.
+ngspice's own sp analysis was no use here, because its run time grows about
+tenfold for every port past eight.
+
+With the first cut's element values the extracted core gave 25 deg RMS and
+15.9 dB of loss at tt (as drawn, trims 100). The re-solve was done in three
+steps, each a least-squares fit of the squared RMS at every frequency and
+corner, with tt counted twice and steep penalties for loss over 12 dB, match
+over -10.5 dB and gain error over 0.85 dB:
+
+- the ten inductors alone, which reached 7 to 9.7 deg at the corners with the
+  trims at the ends of their range;
+- the inductors with added shunt capacitance at the low-pass and shunt pins,
+  which asked for 29 fF end capacitors in bit180 (21 fF before), new 8.6 fF
+  end capacitors in bit90, 77 fF in bit45 (70 fF) and 44 fF in bit22
+  (32 fF). These were drawn, bit180's centre capacitor was cut from 111 to
+  96 fF to bring its trim back towards the middle of its range, and the core
+  was extracted again;
+- the ten inductors once more on the final extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Inductor
+     - First cut (pH)
+     - Re-solved (pH)
+   * - l22_1, l22_2
+     - 143, 2313
+     - 142, 1619
+   * - l180_port, l180_hp, l180_lp
+     - 394, 525, 592
+     - 296, 391, 471
+   * - l90_port, l90_hp, l90_lp
+     - 227, 415, 190
+     - 486, 734, 462
+   * - l45_1, l45_2
+     - 168, 1648
+     - 137, 1231
+
+The nominal part then chooses trims 010 and 010 at tt. The numpy figures
+with those trims held were 4.31 deg at tt and 7.46 deg at ss_cold, and the
+rf bench on the extracted core gave 4.34 deg at tt (``signoff sim
+signoff/meishift.toml rf --corner tt``).
+
+Trim search
+-----------
+
+The rf bench chooses both banks together at tt and 27 C, with the sample's
+own mismatch, as the pair of least 16-state RMS phase error over the band.
+It builds the table from the sample's core admittance (11 AC decks of the 23
+pins, about 67 s on the extracted core) with meishift_rf's network added in
+numpy, so the table is the macro's own figure at every pair. Ties go to the
+pair nearest 100 and 100.
+
+A search on the cascade of the bits alone was tried first. On the schematic
+it still made sample 1 worse at tt (3.747 against 3.518 deg), because the
+bits-alone fixtures lack the core's node capacitance, so the cascade's best
+pair was (4, 4) while the macro's own was (2, 5).
+
+Mismatch record
+---------------
+
+``make mismatch`` runs the rf bench on 30 fixed-seed samples at tt and at
+ss_hot on the extracted core, each with its own trim search at tt, and
+``benches/run_summary.py`` summarises them. Worst is the largest value, with
+the sample that gave it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Figure
+     - Mean
+     - Sigma
+     - Worst (sample)
+   * - tt
+     - phase_rms_deg
+     - 4.355
+     - 0.021
+     - 4.399 (21)
+   * - tt
+     - phase_rms_untrimmed_deg
+     - 5.266
+     - 0.028
+     - 5.335 (10)
+   * - tt
+     - trim_delta_deg
+     - -0.911
+     - 0.030
+     - -0.847 (18)
+   * - tt
+     - il_worst_db
+     - 11.090
+     - 0.014
+     - 11.118 (3)
+   * - tt
+     - gain_rms_db
+     - 0.796
+     - 0.010
+     - 0.807 (24)
+   * - tt
+     - s11_worst_db, s22_worst_db
+     - -10.639, -11.463
+     - 0.014, 0.038
+     - -10.620 (8), -11.385 (6)
+   * - ss_hot
+     - phase_rms_deg
+     - 6.586
+     - 0.117
+     - 6.709 (16)
+   * - ss_hot
+     - phase_rms_untrimmed_deg
+     - 5.510
+     - 0.048
+     - 5.595 (18)
+   * - ss_hot
+     - trim_delta_deg
+     - 1.076
+     - 0.129
+     - 1.197 (25)
+   * - ss_hot
+     - il_worst_db
+     - 11.986
+     - 0.016
+     - 12.017 (3)
+   * - ss_hot
+     - gain_rms_db
+     - 0.676
+     - 0.011
+     - 0.689 (24)
+   * - ss_hot
+     - s11_worst_db, s22_worst_db
+     - -10.627, -12.162
+     - 0.041, 0.038
+     - -10.546 (29), -12.073 (21)
+
+Every sample meets the specification's limits. The search chose trim90 code
+010 on every sample and trim180 010 or 011. Mismatch moves the figures very
+little: the trim mostly removes the typical offset, as the review expected.
+At ss_hot the codes chosen at tt cost about 1.1 deg against no trim, because
+the capacitor corner moves the bits' flat regions, and the specification
+holds the tt codes at every corner. The target exits non-zero because
+``signoff sim`` holds every row at the corner it runs, so the tt-only rows
+(phase_rms_tt and trim_gain) read as missed at ss_hot. ``signoff run`` holds
+them at tt only. The run took 35 minutes on 8 cores, with other runs beside
+it.
+
+Crossed corners
+---------------
+
+``make crossed`` runs the short benches once, outside CI, at six corners that
+the sign-off corners never pair, configured in ``crossed/crossed.toml``:
+ss_bcs_cold and ss_bcs_hot (ss, 1.14 V, bcs passives, -40 and 85 C),
+ff_wcs_cold and ff_wcs_hot (ff, 1.26 V, wcs passives), ff_1v14_hot (ff,
+1.14 V, 85 C, bcs) and ss_1v26_cold (ss, 1.26 V, -40 C, wcs). ss and ff with
+the other passives run at both temperatures, because the phase is worst cold
+and the loss hot. The rf figures are from the extracted core, nominal part,
+trims chosen at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_bcs_cold
+     - ss_bcs_hot
+     - ff_wcs_cold
+     - ff_wcs_hot
+     - ff_1v14_hot
+     - ss_1v26_cold
+   * - RMS phase error after trim (deg)
+     - 6.98
+     - 6.30
+     - 6.29
+     - 5.75
+     - 4.63
+     - 5.60
+   * - before trim (deg)
+     - 6.32
+     - 5.75
+     - 7.58
+     - 7.04
+     - 4.68
+     - 6.87
+   * - loss, worst state (dB)
+     - 12.41
+     - 12.52
+     - 10.24
+     - 10.53
+     - 11.33
+     - 11.01
+   * - gain error (dB)
+     - 0.90
+     - 0.90
+     - 0.74
+     - 0.73
+     - 0.91
+     - 0.72
+   * - S11, S22 (dB)
+     - -11.2, -12.2
+     - -11.1, -11.9
+     - -10.3, -10.6
+     - -10.4, -10.9
+     - -10.7, -11.3
+     - -10.6, -11.5
+   * - switch Ron W, 40 um (ohm um)
+     - 1977
+     - 1901
+     - 947
+     - 1062
+     - 1374
+     - 1223
+   * - mid-bias settling (ns)
+     - 93.7
+     - 94.8
+     - 127.2
+     - 130.0
+     - 93.1
+     - 129.6
+   * - mid-bias steady current (uA)
+     - 21.2
+     - 20.8
+     - 19.2
+     - 18.9
+     - 20.9
+     - 19.2
+   * - power-down discharge (ns)
+     - 73.0
+     - 74.5
+     - 111.2
+     - 114.1
+     - 74.7
+     - 111.2
+
+No block stopped working and no limit of the specification is missed at any
+crossing, so no case was added to the configuration. The least margins are
+the loss at ss_bcs_hot (12.52 dB against 13 dB) and the gain error at
+ff_1v14_hot (0.91 dB against 1.0 dB). The mid-bias bench alone settles in
+127 to 130 ns at 1.26 V with wcs resistors, against 94 ns at 1.14 V.
+
+Whole macro on the extracted core
+---------------------------------
+
+The function bench on the extracted core (``signoff sim signoff/meishift.toml
+function --corner ...``, one run a corner, trim pins at 100). Phase error is
+the worst of codes 1111, 1001, 1010 and 1100 against the ideal step at
+16.8 GHz. The ready margin is the time from the last of the mid-bias, every
+island and every gate entering its 2% band to ready, at wake-up and after
+each code change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase error (deg)
+     - Wake-up (ns)
+     - Ready margin (ns)
+     - Active (uA)
+     - Power-down (uA)
+     - Power-down level (mV)
+   * - tt
+     - 3.40
+     - 126.4
+     - 7.64
+     - 22.77
+     - 0.00
+     - 0.54
+   * - ss_cold
+     - 7.58
+     - 127.5
+     - 7.03
+     - 19.93
+     - -0.02
+     - 1.34
+   * - ss_hot
+     - 7.09
+     - 127.7
+     - 6.65
+     - 19.61
+     - 0.00
+     - 1.50
+   * - ff_cold
+     - 6.93
+     - 125.9
+     - 7.78
+     - 26.69
+     - 0.01
+     - 0.14
+   * - ff_hot
+     - 5.35
+     - 126.4
+     - 6.26
+     - 27.36
+     - 0.76
+     - 0.33
+
+Wake-up stays within the 130 ns budget and the ready margin above 5 ns at
+every corner, so Settle was not lengthened. The phase errors are larger than
+on the schematic because the function bench runs with the trim pins at 100,
+while a typical part's chosen codes are 010 and 010.
+
 Run cost
 --------
 
-CPU time of one run of each bench, measured with ``signoff sim`` one run at a
-time on this machine.
+Time of one run of each bench on the extracted core, measured in ``signoff
+sim`` runs on this machine with 8 to 10 runs sharing its 8 cores, so a run
+alone is faster. The extracted core holds every finger of a switch as its own
+device (about 600 MOS against about 30 on the schematic), which makes the
+transient benches several times slower than on the schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Corner
-     - CPU time
-   * - rf (trim search, 16 states trimmed and untrimmed, bits alone)
+     - Time
+   * - rf (trim search on the core's admittance, 16 states trimmed and
+       untrimmed)
      - tt
-     - 28 s
+     - 94 s of CPU, of which about 67 s is the admittance deck
    * - compress (16 states at two levels)
      - tt
-     - 2 min 33 s
+     - about 18 minutes (2.5 minutes on the schematic)
    * - function
-     - tt
-     - 15.0 min
-   * - function
-     - ss_cold
-     - 14.4 min
+     - tt, ss_cold, ss_hot, ff_cold, ff_hot
+     - 21.7, 20.7, 20.4, 23.4 and 24.3 minutes
    * - logic (Icarus)
      - none
      - under 5 s
 
-The whole ``signoff run signoff/meishift.toml`` (35 rf runs, 5 function runs,
-5 compress runs, the logic bench and both faults) took 15.6 minutes on 8 cores.
+The function and compress benches are allowed 45 and 40 minutes a run.
 
 Failures and fixes
 ------------------
@@ -156,3 +607,85 @@ Function bench run time
    clk, so the deck uses reltol 3e-4. One run then takes 15.0 minutes of CPU
    at tt and 14.4 at ss_cold (``signoff sim``, one run at a time), and the
    whole ``signoff run`` took 15.6 minutes on 8 cores (86 CPU-minutes).
+
+Tone level 10 dB above its stated -30 dBm
+   The compress and function decks drove 63.2 mV of EMF through 50 ohm,
+   which is -20 dBm available, while both called it -30 dBm. Each deck now
+   states its level once in dBm (pin_dbm, and plarge_dbm in compress) and
+   converts it as EMF = sqrt(8 R 10^((P - 30)/10)) with R = 50 ohm. The post
+   scripts fit the EMF of every tone, print its available power (tone_dbm,
+   large_dbm) and fail if it is more than 0.05 dB from the deck's level. On
+   the schematic at tt, compression from -30 dBm was 0.765 deg against
+   0.755 deg from -20 dBm, and 0.961 deg at ss_hot.
+
+Function bench phase per code off by up to 1 deg from the S-parameters
+   The tone windows ran at 2.3 to 2.4 ps a step, where gear's integration
+   error puts about 10 deg on rf_out and up to 1.0 deg on the phase per
+   code. meishift_rf alone gave -9.9 to -11.3 deg against sp at these
+   steps, -1.6 to -1.9 deg at 1 ps and -0.12 deg at 0.25 ps. Starting the
+   fit anywhere from 0.1 to 4.6 ns after the ramp moved the phase by less
+   than 0.03 deg, so bit22's ring-down is not the cause. A 67.2 GHz source
+   on its own 10 fF capacitor, on only inside the windows, now holds the
+   step at 0.92 ps, and the windows are 1.0 ns with a 0.35 ns fit. The post
+   script refuses a fit whose median step exceeds 1.5 ps. On the schematic
+   at tt the phase per code then agreed with sp within 0.47 deg. Most of the
+   rest comes from the reference window at 127 ns, which is taken before the
+   islands settle (0.291 V against 0.298 V).
+
+Function run at ss_cold stopped at 146 ns
+   With the new windows the ss_cold run stopped at 145.8 ns with timestep
+   too small on clk, with or without the step pacer and the ready load.
+   gmin of 1e-11 passes (reltol 2e-4 also passes but is slower), so the
+   deck uses it. It adds at most about 25 nA of leakage at ff_hot.
+
+Trim made the macro worse where it was chosen
+   The per-bit search picked each bank by its own bit's step error, which
+   made the 16-state RMS worse at tt in five of six samples. A joint search
+   on the cascade of the bits alone still made sample 1 worse (see Trim
+   search). The search now runs on the sample's own core admittance with
+   meishift_rf's network around it, and after-trim minus before-trim was
+   -0.93 to -0.85 deg on the nominal run and the six samples at tt on the
+   extracted core.
+
+Switch combs double the off capacitance after extraction
+   Magic extracts about 0.16 fF per um of switch width between drain and
+   source (24.3 fF on a 145 um switch alone, 56 fF before the upper terminal
+   moved to bare Metal1). With the first cut's values the extracted core
+   lost 15.2 to 17.1 dB at the five corners, and bit90's reference state
+   alone lost 4.6 dB more than on the schematic. We re-solved the
+   inductors and the low-pass and shunt capacitors against the extracted
+   core (see Re-centring).
+
+Trim deck ran out of memory on the extracted core
+   The admittance deck keeps every node's vector of every AC run, which on
+   the extracted core grew to about 12 GB and stopped three corners. It now
+   saves only the port currents and drops each plot once written.
+
+Via cuts 5 nm off size
+   DRC found V2.a, V3.a, V4.a and TV1.a errors, because each cut edge was
+   snapped to the 5 nm grid on its own from an array origin on a 2.5 nm
+   step. The array origin is now snapped and the cut sizes are exact.
+
+Top-plate slivers at the MIM capacitors
+   The cmim PCell's TopMetal1 plate inset depends on the capacitor size
+   (0.245 um on a 1.75 um unit, 0.565 um at 3.65 um, 0.06 um at 12.72 um),
+   so straps drawn for a fixed inset left slivers (TM1.a, TM1.b). The
+   script now reads the plate from the PCell, and straps cover a small
+   capacitor's whole plate, which on bit90's 2.34 um end capacitors is
+   narrower than TopMetal1's 1.64 um minimum.
+
+Devices that reached vss only through the substrate
+   LVS refused the divider dummies, the sink nmos source and the shunt
+   capacitors' bottom plates, each of which reached vss only through the
+   substrate. A Metal4 rail under the RF row now carries every shunt
+   capacitor and the vss pin, with a Metal4 loop through the mid-bias ties.
+
+Circuit fault that no longer reached the simulation
+   The first circuit fault shrank the input DC block in
+   ``cir/meishift_core.sp``. Once signoff simulates the extracted core, a
+   change to the core's schematic no longer reaches any bench, and the patch
+   no longer applied after the output block's plates were swapped. The
+   circuit fault is now a slipped decimal point in bit90's port inductors in
+   ``cir/meishift_rf.sp`` (48.6 pH for 486 pH), which stays outside the core.
+   The numpy network of the extracted core gives -4 dB of S22 with it at
+   every corner, so it is aimed at the s22 row.

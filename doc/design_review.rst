@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design by reading and hand calculation, with the
 requirements and the plan as the only inputs. A second reading of the plan
-added three cases (C1 to C3). Each finding below is stated as the failing case,
+added three cases (C1 to C3). The first cut was then reviewed from a whole
+sign-off run and its netlists (D1 to D5), and the plan for the drawn core and
+the model by reading and hand calculation (L1 to L4). Each finding below is stated as the failing case,
 with its severity, the fix and the run or test that covers it. Where the test
 is not built yet, the finding is on ``signoff/pending``.
 
@@ -53,11 +55,13 @@ is not built yet, the finding is on ``signoff/pending``.
      - blocks s11 and s22
      - -16 dB for each bit alone at the worst corner as the design target,
        with series port inductors that absorb the common-node capacitance of
-       bits 180 and 90. The bits alone reach -12.5 to -15.3 dB at their worst
-       corner, so the target is still on the pending list, while the macro
-       meets -9 dB at every corner.
-     - rf bench, each bit alone and their cascade over 16 states, printed at
-       every corner
+       bits 180 and 90. Before layout the bits alone reached -12.5 to
+       -15.3 dB at their worst corner, so the target is still on the pending
+       list, while the macro meets -9 dB at every corner.
+     - before layout, the rf bench's bits alone and their cascade over 16
+       states at every corner. On the drawn core no bench takes a bit
+       alone, and the per-bit target is on the pending list. The rf bench's
+       s11 and s22 hold the macro at every corner and sample
    * - R6
      - If vdd ramps with en high, the synchroniser and counter start in any
        state, so ready may be high with no bias.
@@ -85,7 +89,8 @@ is not built yet, the finding is on ``signoff/pending``.
      - the tank sits between the centre node and C1, and C1 returns to vss,
        so no inductor of these bits reaches vss. M2's off capacitance is
        the whole tank capacitance.
-     - rf bench, bits alone and cascade
+     - rf bench on the macro (before layout also each bit alone and the
+       cascade)
    * - C1
      - A code change at count 12, or in the last clock of Re-settle, changes
        code_q on the edge that raises ready, so ready is high for the whole
@@ -104,9 +109,12 @@ is not built yet, the finding is on ``signoff/pending``.
        0.087 dB per ohm in series, 1.6 ohm per switch uses the whole margin
        of the loss limit at ss_hot.
      - blocks il after extraction
-     - the extracted RF path must carry wiring and via resistance, or the rf
-       bench adds it in series from the drawn geometry.
-     - not built yet (layout), on the pending list
+     - every switch terminal reaches top metal through via arrays, and the
+       layout script reports each series track with its resistance from the
+       kit's sheet and via figures. meishift_rf carries each pin's track,
+       rounded up, in its own branch (0.1 to 1.8 ohm).
+     - ``tests/test_layout.py`` (known strip and via array), the rf bench
+       on the extracted core with the track branches
    * - C3
      - A model with typical elements gives every mismatch sample the same
        trim codes, so "after trim" would report untrimmed samples.
@@ -117,3 +125,79 @@ is not built yet, the finding is on ``signoff/pending``.
      - not built yet (model), on the pending list. Until then the rf bench
        trims each sample on its own transistors at typical, and in the
        sign-off run sample 1 chose trim180 code 3 where the others chose 4
+   * - D1
+     - The compress and function decks drove 63.2 mV of EMF through 50 ohm,
+       which is -20 dBm available, while both called it -30 dBm.
+     - hides a miss (compression row, function drive)
+     - each deck states its level once in dBm and converts it by one
+       formula. The post scripts print the available power they fit from the
+       source and fail if it differs from the deck's level.
+     - ``tests/test_measure.py`` (63.2 mV is -20 dBm, 20 mV is -30 dBm),
+       tone_dbm in every compress and function run
+   * - D2
+     - The trim search chose each bank by its own bit's step error, and the
+       chosen codes made the 16-state RMS worse at tt in five of six
+       samples.
+     - hides a miss (phase after trim)
+     - both banks are searched together (64 pairs) with the 16-state RMS
+       over the band as the objective, on the sample's own core at tt with
+       meishift_rf's network added around it. The cascade of the bits alone
+       was tried first and still made sample 1 worse, because its fixtures
+       lack the core's node capacitance.
+     - project row trim_gain (after-trim minus before-trim at most 0, tt,
+       six samples), ``tests/test_rf_bench.py`` (planted best pairs)
+   * - D3
+     - The 16 states were centred near 16.3 GHz and their worst RMS sat at
+       18.3 GHz at every corner.
+     - thins phase_rms at every corner
+     - inductors and the low-pass and shunt capacitors re-solved against the
+       extracted core by least squares over the five corners.
+     - the rf bench prints the RMS at every frequency and
+       phase_rms_edge_excess_deg. At tt the worse edge is still more than
+       1 deg over the centre, which is on the pending list
+   * - D4
+     - The function bench's phase per code differed from the S-parameters
+       by 1 to 3 deg.
+     - unexplained measurement error
+     - the cause was the transient step of about 2.4 ps in the tone windows,
+       where gear's integration error moves the phase of every state by
+       about 10 deg. A step pacer holds the step near 1 ps in the windows.
+     - function run at tt against the rf bench at 16.8 GHz, within 0.47 deg,
+       recorded in the design notes
+   * - D5
+     - benches/midbias.sp included the standard cells by a machine path, and
+       the function bench left ready unloaded.
+     - portability, realistic loads
+     - $PDK_ROOT in the include, and ready drives one sg13g2_inv_1 input.
+     - midbias and function benches
+   * - L1
+     - Series RF tracks inside the core have inductance that a
+       capacitance-only extraction drops. A 100 um run across bit90 would
+       take 6 deg from its high-pass arm.
+     - hides a miss (phase, match)
+     - every series track in the core is a stub of at most 14 um (7 pH) from
+       a pin or a bus abutting its capacitor. The layout script reports each
+       one, and meishift_rf carries each pin's stub in its own branch.
+     - ``tests/test_layout.py``, the track report of ``make layout``, the
+       rf bench on the extracted core
+   * - L2
+     - A wake-up budget of 140 ns would come after ready, so ready_order
+       would fail.
+     - blocks ready_order
+     - a budget of 130 ns with at least 5 ns of ready margin on the
+       extracted core. Settle is lengthened if extraction costs more.
+     - function bench, wakeup_ns and ready_margin_ns on the extracted core
+       at every corner
+   * - L3
+     - A bit model without the junctions of the switches that are on puts
+       bit90's step about 3 deg off.
+     - blocks the model row
+     - the model carries Cj at both terminals in both states.
+     - not built yet (model), on the pending list
+   * - L4
+     - Comparing two RMS figures lets opposite errors cancel, so a model
+       3.2 deg off per state can read 0.
+     - hides a miss (model row)
+     - the model row is the RMS of the per-state phase difference.
+     - not built yet (model), on the pending list
+

@@ -26,8 +26,8 @@ TONE_V = 20e-3      # EMF amplitude of -30 dBm behind 50 ohm
 MID = "xdut.xrf.xcore.mid"
 ISLAND = "xdut.xrf.n1"
 GATE_A = "xdut.xrf.xcore.xb180.xs_hpa.gate"
-GATE_B = "xdut.xrf.xcore.xb90.xs_hpa.gate"
-GATE_C = "xdut.xrf.xcore.xb45.xm1.gate"
+GATE_B = "xdut.xrf.xcore.xb90_xs_hpa_gate"     # extracted core names
+GATE_C = "xdut.xrf.xcore.xb45_xm1_gate"
 
 # segments as (start ns, value there, final value, time constant ns)
 SEGMENTS = {
@@ -251,7 +251,8 @@ def test_wrdata_names_of_the_deck():
     names = wrdata_names((BENCHES / "function.sp").read_text())
     assert names[:10] == ["tone", "win", "rf_out", "ready", "en", "code3", "code2", "code1", "code0", "i(vdd)"]
     assert names[10] == MID
-    assert names[-1] == "xdut.xrf.xcore.xb90.xtrim.xs2.gate"
+    assert "xdut.xrf.xcore.xb180_hp_a" in names
+    assert names[-1] == "xdut.xrf.xcore.xb90_xtrim_xs2_gate"
     assert len(names) == 44
 
 

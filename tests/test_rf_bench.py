@@ -160,23 +160,6 @@ def test_state_figures_fail_on_a_missing_state():
         rf.state_figures(states(2, 13, 4, 9)[:15])
 
 
-def test_cascade_figures():
-    steps = {"bit22": 22.5, "bit45": 45.0 + 2.0, "bit90": 90.0, "bit180": 180.0}
-    slope = -np.linspace(0, 40, NFREQ)
-    bits = {}
-    for name, step in steps.items():
-        s11 = 0.1 if name == "bit22" else 1e-6
-        s22 = 0.05 if name == "bit45" else 1e-6
-        bits[name] = {tag: two_port(s11, from_db(-1, slope + shift), from_db(-1, slope + shift), s22)
-                      for tag, shift in (("ref", 0.0), ("shift", step))}
-    figures = rf.cascade_figures(bits)
-    assert figures["phase_rms"] == pytest.approx(math.sqrt(2.0), abs=1e-3)
-    assert figures["s11_worst"] == pytest.approx(-20.0, abs=0.01)
-    assert figures["s22_worst"] == pytest.approx(20 * math.log10(0.05), abs=0.01)
-    assert figures["il_worst"] == pytest.approx(4.0, abs=1e-3)
-    assert figures["gain_rms"] == pytest.approx(0.0, abs=1e-3)
-
-
 # BAND SHAPE
 
 def test_phase_rms_by_freq():
@@ -284,15 +267,3 @@ def test_best_pair_fails_on_garbled_table(bad):
         table = table.ravel()
     with pytest.raises(BenchError, match="8 x 8"):
         rf.best_pair(table)
-
-
-def test_bits_deck_of_one_bit(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text((CASES / "rf_header_ss_cold.spice").read_text())
-    deck = rf.bits_deck(header, ["bit90"], [(4, 5, True, {"bit90": "search_bit90_5_shift.txt"})]).splitlines()
-    assert [line.split()[0] for line in deck if "portnum" in line] == ["vp1", "vp2"]
-    assert sum(line.startswith("xbit") for line in deck) == 1
-    assert "alter vt90_0 dc = 1.14" in deck and "alter vt90_1 dc = 0" in deck and "alter vt90_2 dc = 1.14" in deck
-    assert "alter vt180_2 dc = 1.14" in deck and "alter vt180_0 dc = 0" in deck
-    assert "alter vhp2 dc = 1.14" in deck and "alter vlp2 dc = 0" in deck
-    assert deck[deck.index(rf.SWEEP) + 1] == "wrdata search_bit90_5_shift.txt S_1_1 S_2_1 S_1_2 S_2_2"

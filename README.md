@@ -27,6 +27,16 @@ short section of line. The 45 and 22.5 degree bits are tees whose shunt branch
 holds a parallel L2-C2 tank in series with C1. Inductors are lumped models
 with a Q of 12, placed outside the drawn core.
 
+The core (every switch, capacitor and rppd of the four bits, both DC blocks
+and the mid-bias block) is drawn by `layout/meishift_core.py` from the kit's
+PCells and passes the kit's DRC and LVS. Every figure of the macro below is
+simulated on its extraction, with the series tracks that the layout script
+reports added outside it. The inductors and several capacitors were re-solved
+against the extracted core, because the switch combs add about 0.16 fF per um
+of width across every switch.
+
+![layout of meishift_core](doc/meishift_core_layout.png)
+
 ## Ports
 
 | Port | Direction | Function |
@@ -34,40 +44,50 @@ with a Q of 12, placed outside the drawn core.
 | rf_in, rf_out | RF | 50 ohm, DC-blocked inside |
 | code[3:0] | in | phase code, bit 3 is 180 deg |
 | en | in | high for active, low for power-down; must be low while vdd ramps |
-| trim180[2:0], trim90[2:0] | in | static capacitor trim, 100 nominal |
+| trim180[2:0], trim90[2:0] | in | static capacitor trim, chosen once per part at tt (010 and 010 on a typical part) |
 | clk | in | 100 MHz |
 | ready | out | phase state equals the latched code |
 | vdd, vss | supply | 1.2 V nominal, 0 V substrate |
 
 ## Results
 
-Every figure below is from the schematic of meishift_core with estimated wire
-loads, not from an extracted layout, which is not drawn yet. They come from the
-run `signoff run signoff/meishift.toml` (SIGNOFF OPEN) at the five corners tt,
-ss_cold, ss_hot, ff_cold and ff_hot, with six mismatch samples a corner for the
-phase error. The worst case is given with where it occurred.
+Every figure below is from the extracted layout of meishift_core, with the
+inductors, their estimated leads and the core's series tracks outside it. The
+rf figures come from `signoff sim signoff/meishift.toml rf` at the five
+corners tt, ss_cold, ss_hot, ff_cold and ff_hot with six mismatch samples a
+corner, the function and compress figures from `signoff sim
+signoff/meishift.toml function compress` at the same corners, and the logic
+rows from the Icarus bench. signoff labels the function and compress runs
+"schematic" because the sequencer's standard cells are the kit's transistor
+netlists, while the core in them is the extracted one. The worst case is
+given with where it occurred.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| RMS phase error, 16 states, 15.3 to 18.3 GHz, after trim | 9 deg | 5.38 deg | ff_cold sample 4 | met |
-| RMS phase error before trim (reported) | none | 5.15 deg | ff_cold sample 1 | measured |
-| Insertion loss, worst state, 16.8 GHz | 13 dB | 10.75 dB | ss_cold | met |
-| RMS gain error across states, 16.8 GHz | 1.0 dB | 0.73 dB | ff_hot | met |
-| S11, all states, band | -9 dB | -10.05 dB | ff_cold | met |
-| S22, all states, band | -9 dB | -9.94 dB | ff_cold | met |
-| Wake-up to 2% of final | 200 ns | 127 ns | ss_cold | met |
-| Active supply current | 40 uA | 22.8 uA | tt | met |
-| Power-down current, code latched, clock running | 2 uA | 0.76 uA | ff_hot | met |
-| Whole macro, phase of each applied code | 11.25 deg | 5.92 deg | ss_hot | met |
-| Ready after bias, islands and gates settle (margin) | 0 ns | 7.6 ns | ff_hot | met |
-| Power-down level on gates and channels | 10 mV | 1.23 mV | ss_hot | met |
-| RMS phase error after trim at tt (stretch) | 5.6 deg | 3.64 deg | tt | met |
+| RMS phase error, 16 states, 15.3 to 18.3 GHz, after trim | 9 deg | 7.37 deg | ss_cold sample 2 | met |
+| RMS phase error before trim (reported) | none | 6.21 deg | ss_cold sample 3 | measured |
+| Insertion loss, worst state, 16.8 GHz | 13 dB | 11.98 dB (12.02 dB on a sample) | ss_cold | met |
+| RMS gain error across states, 16.8 GHz | 1.0 dB | 0.90 dB | ff_hot | met |
+| S11, all states, band | -9 dB | -10.31 dB | ff_cold | met |
+| S22, all states, band | -9 dB | -10.57 dB | ff_cold | met |
+| Wake-up to 2% of final (row at ss_cold) | 200 ns | 127.5 ns | ss_cold | met |
+| Active supply current (row at tt) | 40 uA | 22.8 uA | tt | met |
+| Power-down current, code latched, clock running (row at ff_hot) | 2 uA | 0.76 uA | ff_hot | met |
+| Whole macro, phase of each applied code (trim pins at 100) | 11.25 deg | 7.58 deg | ss_cold | met |
+| Ready after bias, islands and gates settle (margin) | 0 ns | 6.26 ns | ff_hot | met |
+| Power-down level on gates and channels | 10 mV | 1.50 mV | ss_hot | met |
+| RMS phase error after trim at tt (stretch) | 5.6 deg | 4.34 deg | tt | met |
 | Phase shift from -30 to 0 dBm (stretch) | 1 deg | 0.95 deg | ss_hot | met |
+| Trim never worse than no trim at tt (project row, six samples) | 0 deg | -0.85 deg | tt sample 3 | met |
 | Sequencer RTL bench failures and reset unknowns | 0 | 0 | Icarus | met |
+| Drawn core: DRC, LVS, extraction, loss on the extracted core | 13 dB | 11.98 dB | ss_cold | SIGNOFF PASS |
 | Model against transistors | 1.5 deg | | | model not built |
 | Sequencer through the OpenROAD flow | | | | flow not built |
 
-The open items are listed in `signoff/pending`.
+The trim codes are chosen at tt and held at every corner, as the
+specification asks. At the slow corners they cost about 1 deg against no
+trim, so the worst phase error after trim (7.37 deg) is above the worst
+before trim (6.21 deg). The open items are listed in `signoff/pending`.
 
 ## Set-up
 
@@ -76,13 +96,21 @@ SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`. Two commands
 do all the set-up and work:
 
 ```
-make          # installs the Python packages, maps the sequencer, runs the 16 states at tt
+make          # installs the Python packages, maps the sequencer, draws and extracts the core, runs the 16 states at tt
 make test     # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make` prints the table of the 16 states at 16.8 GHz and writes the plot
-`doc/phase_loss.png`, which is committed as generated by `benches/states.py`.
-CI runs `bash .ci/run`, which also prints the open items of `signoff/pending`.
+`make` prints the table of the 16 states at 16.8 GHz on the extracted core
+with the trims chosen at tt, and writes the plot `doc/phase_loss.png`, which
+is committed as generated by `benches/states.py`. CI runs `bash .ci/run`,
+which also prints the open items of `signoff/pending`.
+
+Records too long for CI are make targets: `make mismatch` (30 samples at tt
+and ss_hot on the rf bench), `make crossed` and `make crossed-function` (the
+short benches and the function bench at six crossed corners, configured in
+`crossed/crossed.toml`), and `make centre` (the inductors re-solved against
+the extracted core by `meishift/centre.py`). Their results are in
+`doc/design_notes.rst`.
 
 ## Sign-off
 
@@ -97,8 +125,10 @@ means that every failing item is listed in `signoff/pending` with its reason.
 | cir/ | one block a file, hand-written SPICE |
 | rtl/meishift_ctrl.sv | sequencer, code register and clock gating |
 | syn/ | Yosys mapping of the sequencer to sg13g2 cells, written as SPICE into build/ |
-| benches/ | testbenches: rf (command), function, compress, rfsw, midbias (decks) |
-| meishift/ | measurement code, lumped network model and element solver |
+| layout/ | klayout.db script of the drawn core, and its picture |
+| benches/ | testbenches: rf (command), function, compress, rfsw, midbias (decks), and the record summaries |
+| meishift/ | measurement code, lumped network model, element solver and the core-admittance re-solve |
+| crossed/ | configuration of the crossed corners, outside CI |
 | tb/ | Icarus testbench of the sequencer |
-| signoff/ | configuration, locked limits and the pending list |
+| signoff/ | configurations of the macro and the drawn core, locked limits and the pending list |
 | doc/ | design review and design notes |
