@@ -250,9 +250,10 @@ Trim search
 
 The rf bench chooses both banks together at tt and 27 C, with the sample's
 own mismatch, as the pair of least 16-state RMS phase error over the band.
-It builds the table from the sample's core admittance (11 AC decks of the 23
-pins, about 67 s on the extracted core) with meishift_rf's network added in
-numpy, so the table is the macro's own figure at every pair. Ties go to the
+It builds the table from the sample's core admittance (one deck of 11 control
+settings with 23 AC runs each, about 67 s on the extracted core) with
+meishift_rf's network added in numpy, so the table is the macro's own figure
+at every pair. Ties go to the
 pair nearest 100 and 100.
 
 A search on the cascade of the bits alone was tried first. On the schematic

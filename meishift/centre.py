@@ -267,9 +267,9 @@ def corner_set(workdir, netlist, corner):
 
 # FIGURES
 
-def sweeps(core, elements, trim180=NOMINAL, trim90=NOMINAL):
+def sweeps(core, outside, trim180=NOMINAL, trim90=NOMINAL):
     delta = core["trim180"][trim180] + core["trim90"][trim90]
-    return macro_sparams(core["states"] + delta, elements)
+    return macro_sparams(core["states"] + delta, outside)
 
 
 def figures(s):
@@ -283,11 +283,11 @@ def figures(s):
                 - by_freq[center]), il=float(loss.max()), gain_rms=float(np.std(-loss)), match=float(match.max()))
 
 
-def best_trims(core, elements):
+def best_trims(core, outside):
     best = None
     for t180 in range(8):
         for t90 in range(8):
-            rms = figures(sweeps(core, elements, t180, t90))["rms"]
+            rms = figures(sweeps(core, outside, t180, t90))["rms"]
             key = (round(rms, 6), abs(t180 - NOMINAL) + abs(t90 - NOMINAL))
             if best is None or key < best[0]:
                 best = (key, t180, t90)
@@ -349,9 +349,9 @@ def search(cores, rf, names, loss_target=12.0, match_target=-10.5, gain_target=0
     return values, extra, network(result.x)
 
 
-def report(cores, elements, label):
+def report(cores, outside, label):
     for corner, core in cores.items():
-        fig = figures(sweeps(core, elements))
+        fig = figures(sweeps(core, outside))
         print(f"{label} {corner}: rms {fig['rms']:.2f} deg, edge excess {fig['edge_excess']:+.2f} deg, "
               f"IL {fig['il']:.2f} dB, gain rms {fig['gain_rms']:.2f} dB, match {fig['match']:.2f} dB")
         if corner == "tt":
