@@ -434,9 +434,48 @@ trims chosen at tt.
      - 114.1
      - 74.7
      - 111.2
+   * - function: phase error (deg)
+     - 5.98
+     - 5.53
+     - 7.09
+     - 5.40
+     - 3.29
+     - 3.68
+   * - function: wake-up (ns)
+     - 127.4
+     - 127.5
+     - 125.8
+     - 126.4
+     - 126.8
+     - 126.4
+   * - function: ready margin (ns)
+     - 5.55
+     - 5.34
+     - 8.12
+     - 7.18
+     - 5.31
+     - 7.95
+   * - function: active, power-down current (uA)
+     - 23.8, 0.00
+     - 23.4, 0.00
+     - 22.5, 0.01
+     - 23.2, 0.76
+     - 24.5, 0.68
+     - 22.1, -0.02
+   * - function: power-down level (mV)
+     - 0.14
+     - 0.16
+     - 1.41
+     - 1.75
+     - 0.30
+     - 1.46
 
-No block stopped working and no limit of the specification is missed at any
-crossing, so no case was added to the configuration. The least margins are
+The function rows come from ``make crossed-function`` (six runs, 28 minutes on
+8 cores beside other runs). No block stopped working and no limit of the
+specification is missed at any crossing, so no case was added to the
+configuration. The ready margin is least at ff_1v14_hot (5.31 ns) and the
+ss corners with bcs passives (5.34 and 5.55 ns), close to the 5 ns design
+margin. The least margins are
 the loss at ss_bcs_hot (12.52 dB against 13 dB) and the gain error at
 ff_1v14_hot (0.91 dB against 1.0 dB). The mid-bias bench alone settles in
 127 to 130 ns at 1.26 V with wcs resistors, against 94 ns at 1.14 V.
