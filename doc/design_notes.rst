@@ -572,6 +572,14 @@ transient benches several times slower than on the schematic.
 
 The function and compress benches are allowed 45 and 40 minutes a run.
 
+``bash .ci/run`` on a clean clone with an empty HOME took 48.8 minutes on 8
+cores (233 CPU-minutes), with ``make crossed-function`` running beside it for
+its first 20 minutes: 43 minutes for the spec runs of
+``signoff/meishift.toml``, 3 minutes for its two faults and 2.5 minutes for
+``signoff/meishift_core.toml``. That is over the 30-minute aim, mostly
+because the transient benches simulate every switch finger of the
+extracted core.
+
 Failures and fixes
 ------------------
 
