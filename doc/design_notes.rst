@@ -2,8 +2,10 @@ Design notes
 ============
 
 These notes keep the figures that sized the blocks and every design failure
-met so far, with its cause and fix. Figures are from the schematic unless a
-note says otherwise.
+met so far, with its cause and fix. The switch figures, the first element
+values and the failures met before layout are from the schematic. The drawn
+core, its re-solve, the mismatch and crossed-corner records and the run costs
+are from the extracted layout, as each section says.
 
 Switch figures
 --------------
