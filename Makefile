@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps ctrl extract states centre test unit signoff clean mismatch crossed crossed-function layout layout-png
+.PHONY: all deps ctrl model flow extract states centre test unit signoff clean mismatch crossed crossed-function layout layout-png trim-map wideband trim-stats
 
 all: deps ctrl states
 
@@ -13,6 +13,19 @@ ctrl: build/meishift_ctrl.sp
 
 build/meishift_ctrl.sp: rtl/meishift_ctrl.sv syn/map.ys syn/map.sh syn/json2spice.py
 	sh syn/map.sh
+
+# sequencer through the stock OpenROAD flow, two cores, about 2 minutes
+flow:
+	sh flow/run.sh build/flow
+
+# Verilog-A bit models, compiled for ngspice
+MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
+
+model: $(MODELS)
+
+build/model/%.osdi: model/%.va model/elements.vams
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # drawn core (KLayout's Python) and its series track report
 PYTHON_EXE ?= python3
@@ -33,16 +46,16 @@ centre: extract
 	$(PYTHON) -m meishift.centre build/extracted/meishift_core.spice \
 	  --solve l22_1,l22_2,l180_port,l180_hp,l180_lp,l90_port,l90_hp,l90_lp,l45_1,l45_2
 
-# main job: 16 states of the extracted core at typical, table and plot
-states: extract
+# main job: 16 states of the extracted core at tt and ss_cold, tables and plots
+states: extract model
 	$(PYTHON) benches/states.py
 
 test: deps ctrl unit signoff
 
-unit:
+unit: model extract
 	$(PYTHON) -m pytest -q tests
 
-signoff: ctrl layout
+signoff: ctrl model layout flow
 	@set -e; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config; \
@@ -83,3 +96,24 @@ crossed-function:
 	$(PYTHON) benches/run_summary.py crossed --corners $(CROSSINGS) build/crossed/function \
 	  > build/crossed/function.txt || status=1; \
 	cat build/crossed/function.txt; exit $$status
+
+# trim map of the nominal part on the model at every corner (about 5 minutes)
+trim-map: extract model
+	@mkdir -p build/records
+	$(PYTHON) benches/records.py trim-map | tee build/records/trim_map.txt
+
+# phase and loss from 14 to 20 GHz on the model (about 3 minutes)
+wideband: extract model
+	@mkdir -p build/records
+	$(PYTHON) benches/records.py wideband | tee build/records/wideband.txt
+
+# trim codes of 30 mismatch samples at tt, chosen on the model and by the
+# transistors' own table (about 2.5 CPU-minutes a sample)
+trim-stats: ctrl model layout
+	@status=0; \
+	signoff sim signoff/meishift.toml rf --corner tt --samples 30 -j $(RECORD_JOBS) \
+	  --out build/records/trim_stats || status=1; \
+	$(PYTHON) benches/records.py trim-stats build/records/trim_stats \
+	  > build/records/trim_stats.txt || status=1; \
+	cat build/records/trim_stats.txt; exit $$status
+

@@ -5,6 +5,10 @@ meishift phase shift from -30 dBm to 0 dBm at 16.8 GHz, every state
 
 .param ftone=16.8g
 
+* KLU, because Sparse 1.3 (the default here) takes two to three times as long
+* to factor the extracted core's matrix
+.option klu
+
 * TONE LEVELS
 * available power into rport, in dBm, and the EMF amplitude that gives it
 .param pin_dbm=-30 plarge_dbm=0 rport=50
@@ -16,7 +20,7 @@ meishift phase shift from -30 dBm to 0 dBm at 16.8 GHz, every state
 vdd vdd 0 {vdd}
 
 * CONTROL LINES
-* at DC through kit buffers, trims at code 100
+* at DC through kit buffers, trims at the nominal part's codes 011 and 010
 vhp3 in_hp3 0 0
 vhp2 in_hp2 0 0
 vhp1 in_hp1 0 0
@@ -33,8 +37,9 @@ xblp3 sel_lp3 in_lp3 vdd 0 sg13g2_buf_1
 xblp2 sel_lp2 in_lp2 vdd 0 sg13g2_buf_1
 xblp1 sel_lp1 in_lp1 vdd 0 sg13g2_buf_1
 xblp0 sel_lp0 in_lp0 vdd 0 sg13g2_buf_1
-xbt180 trim180_2 vdd vdd 0 sg13g2_buf_1
-xbt90 trim90_2 vdd vdd 0 sg13g2_buf_1
+xbt180_1 trim180_1 vdd vdd 0 sg13g2_buf_1
+xbt180_0 trim180_0 vdd vdd 0 sg13g2_buf_1
+xbt90_1 trim90_1 vdd vdd 0 sg13g2_buf_1
 xbsteady steady_n 0 vdd 0 sg13g2_buf_1
 xbboost boost_n vdd vdd 0 sg13g2_buf_1
 xbsink sink 0 vdd 0 sg13g2_buf_1
@@ -47,7 +52,7 @@ rsrc tone rf_in {rport}
 rload rf_out 0 {rport}
 
 xdut rf_in rf_out sel_hp3 sel_hp2 sel_hp1 sel_hp0 sel_lp3 sel_lp2 sel_lp1 sel_lp0
-+ trim180_2 0 0 trim90_2 0 0 steady_n boost_n sink vdd 0 meishift_rf
++ 0 trim180_1 trim180_0 0 trim90_1 0 steady_n boost_n sink vdd 0 meishift_rf
 
 .control
 set num_threads=1
@@ -76,10 +81,10 @@ while state < 16
   let level = (1 - b0) * supply
   alter vlp0 dc = $&level
   alter vamp dc = $&emf_small
-  tran 1p 1.4n 0 1p
+  tran 1p 1.2n 0 1p
   wrdata small_$&state tone rf_out
   alter vamp dc = $&emf_large
-  tran 1p 1.4n 0 1p
+  tran 1p 1.2n 0 1p
   wrdata large_$&state tone rf_out
   let state = state + 1
 end

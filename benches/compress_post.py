@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meishift import measure  # noqa: E402
 
 TONE_HZ = 16.8e9
-WINDOW = (0.6e-9, 1.4e-9)
+WINDOW = (0.6e-9, 1.2e-9)   # 0.3 ns after the tone's ramp to the end of the run
 LEVEL_TOL_DB = 0.05
 
 

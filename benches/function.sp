@@ -4,7 +4,7 @@ meishift whole macro: power-down, wake-up, code changes, power-down
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * EVENTS (ns)
-* en 52 to 1582, while clk is low, codes 1001 at 252, 1010 at 372, 1100 at 492
+* en 52 to 782, while clk is low, codes 1001 at 252, 1010 at 372, 1100 at 492
 * tone windows open at 127 (reference, before Apply), 210, 320, 440 and 560
 .param tedge=0.3n tin=0.1n ftone=16.8g
 
@@ -28,7 +28,7 @@ vio vio 0 {vdd}
 * 100 MHz with 0.3 ns edges through 50 ohm, first rising edge at 5 ns
 vclk clk_src 0 pulse(0 {vdd} 5n {tedge} {tedge} 4.7n 10n)
 rclk clk_src clk 50
-ven en_src 0 pwl(0 0 52n 0 {52n+tin} {vdd} 1582n {vdd} {1582n+tin} 0)
+ven en_src 0 pwl(0 0 52n 0 {52n+tin} {vdd} 782n {vdd} {782n+tin} 0)
 ren en_src en 100
 vc3 c3_src 0 pwl(0 {vdd} 492n {vdd} {492n+tin} {vdd})
 vc2 c2_src 0 pwl(0 {vdd} 252n {vdd} {252n+tin} 0 372n 0 {372n+tin} 0 492n 0 {492n+tin} {vdd})
@@ -40,12 +40,12 @@ rc1 c1_src code1 100
 rc0 c0_src code0 100
 
 * TRIMS
-* nominal code 100 on both banks
-rt180_2 vio t180_2 100
-rt180_1 0 t180_1 100
-rt180_0 0 t180_0 100
-rt90_2 vio t90_2 100
-rt90_1 0 t90_1 100
+* the nominal part's codes, 011 and 010, as the rf bench chooses them on the model at tt
+rt180_2 0 t180_2 100
+rt180_1 vio t180_1 100
+rt180_0 vio t180_0 100
+rt90_2 0 t90_2 100
+rt90_1 vio t90_1 100
 rt90_0 0 t90_0 100
 
 * RF PORTS
@@ -88,7 +88,7 @@ save tone win rf_out ready en code3 code2 code1 code0 i(vdd)
 + xdut.xrf.xcore.xb22_xm1_gate xdut.xrf.xcore.xb22_xm2_gate
 + xdut.xrf.xcore.xb180_xtrim_xs0_gate xdut.xrf.xcore.xb180_xtrim_xs1_gate xdut.xrf.xcore.xb180_xtrim_xs2_gate
 + xdut.xrf.xcore.xb90_xtrim_xs0_gate xdut.xrf.xcore.xb90_xtrim_xs1_gate xdut.xrf.xcore.xb90_xtrim_xs2_gate
-tran 10p 1800n 0 1n
+tran 10p 1000n 0 1n
 wrdata waves.txt tone win rf_out ready en code3 code2 code1 code0 i(vdd)
 + xdut.xrf.xcore.mid xdut.xrf.n1 xdut.xrf.n2 xdut.xrf.n3
 + xdut.xrf.xcore.xb180_hp_a xdut.xrf.xcore.xb180_hp_b xdut.xrf.b180_lpm

@@ -16,8 +16,10 @@ BAND = 0.02
 MEASURE_DELAY = 0.35e-9     # after mid-ramp, so the fit starts 0.2 ns after the ramp ends
 MEASURE_GUARD = 0.1e-9      # before it shuts
 FIT_STEP = 1.5e-12          # largest median time step in a fit
-STEADY = 1.0e-6             # active current is averaged over this much steady code
+STEADY = 200e-9             # active current is averaged over 20 clock periods of steady code
 PD_SETTLE = 150e-9          # power-down current and level are read after this
+PD_PERIODS = 5              # least whole clock periods in the power-down average
+CLOCK = 10e-9
 WINDOW_GUARD = 0.5e-9       # the tone ramps before a window's mid-point and rings after it shuts
 LEVEL_TOL_DB = 0.05
 
@@ -181,11 +183,14 @@ def figures(t, waves, vdd, rport=50.0):
     steady_end = t_off - 10e-9
     if any(steady_end - STEADY < c for c in changes if c < t_off) or \
             any(steady_end - STEADY < w[1] for w in windows):
-        raise PostError("less than 1 us of steady code before power-down")
+        raise PostError(f"less than {STEADY * 1e9:g} ns of steady code before power-down")
     idd_active = mean_between(t, supply, steady_end - STEADY, steady_end)
-    if t[-1] - t_off < PD_SETTLE + 50e-9:
+    # the clock keeps running in power-down and its edges spike the supply, so
+    # the average takes whole clock periods
+    periods = int((t[-1] - t_off - PD_SETTLE) / CLOCK)
+    if periods < PD_PERIODS:
         raise PostError("power-down window too short")
-    idd_pd = mean_between(t, supply, t_off + PD_SETTLE, t[-1])
+    idd_pd = mean_between(t, supply, t_off + PD_SETTLE, t_off + PD_SETTLE + periods * CLOCK)
 
     level = 0.0
     for name in mid + islands + gates:

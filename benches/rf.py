@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from meishift import centre, measure  # noqa: E402
+from meishift import centre, measure, model  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
@@ -18,8 +18,6 @@ BAND_START, BAND_STOP, BAND_POINTS = 15.3e9, 18.3e9, 31
 SWEEP = f"sp lin {BAND_POINTS} {BAND_START / 1e9:g}g {BAND_STOP / 1e9:g}g"
 F0_INDEX = 15
 TRIM_NOMINAL = 4
-TRIM_CODES = 8
-TIE_DEG = 1e-6      # far above the round-off of the search
 
 # control pins of meishift_rf, in order, after rf_in rf_out
 CONTROLS = ["sel_hp3", "sel_hp2", "sel_hp1", "sel_hp0", "sel_lp3", "sel_lp2", "sel_lp1", "sel_lp0",
@@ -168,37 +166,30 @@ def corner_sweeps(workdir, header, netlist, trims):
     return trimmed, untrimmed
 
 
-# JOINT TRIM SEARCH
+# TRIM SEARCH
 
-def search_table(core, outside):
-    """Macro RMS phase error for every (trim180, trim90) pair, as an 8 x 8 array."""
-    table = np.empty((TRIM_CODES, TRIM_CODES))
-    for code180 in range(TRIM_CODES):
-        for code90 in range(TRIM_CODES):
-            table[code180, code90] = centre.figures(centre.sweeps(core, outside, code180, code90))["rms"]
-    return table
+def nominal_header(text):
+    """A header with the same corner and no mismatch, for the model's primitive fits."""
+    return re.sub(r"^(\.lib\s+\S+\s+\w+?)_mismatch\b", r"\1", text, flags=re.MULTILINE)
 
 
-def trim_table(workdir, header, netlist):
-    """The search table of this sample's core at the header's corner.
+def trim_search(workdir, header, netlist):
+    """Trim codes of this sample on the model, and the transistors' own table for the record.
 
-    The core is simulated as a 23-port, each state bit and trim bit alone, and
-    meishift_rf's inductors and loads are added around it by nodal analysis, so
-    the table is the macro's own figure at every pair.
+    The sample's core is simulated at typical as a 23-port (centre.core_set),
+    its bits alone are fitted by the model, and the codes come from the
+    model's joint search. The transistors' table at every pair is built from
+    the same core by nodal analysis.
     """
-    core = centre.core_set(workdir, header, netlist, header_vdd(Path(header).read_text()), "trim")
-    return search_table(core, centre.outside_elements(centre.read_rf_netlist()))
-
-
-def best_pair(table):
-    """The pair of least RMS. Within TIE_DEG of it the pair nearest (4, 4) wins, then the lower codes."""
-    table = np.asarray(table, dtype=float)
-    if table.shape != (TRIM_CODES, TRIM_CODES) or not np.all(np.isfinite(table)):
-        raise BenchError(f"trim table needs {TRIM_CODES} x {TRIM_CODES} finite values, got shape {table.shape}")
-    least = table.min()
-    tied = [(code180, code90) for code180 in range(TRIM_CODES) for code90 in range(TRIM_CODES)
-            if table[code180, code90] <= least + TIE_DEG]
-    return min(tied, key=lambda pair: ((pair[0] - TRIM_NOMINAL) ** 2 + (pair[1] - TRIM_NOMINAL) ** 2, pair))
+    vdd = header_vdd(Path(header).read_text())
+    core = centre.core_set(workdir, header, netlist, vdd, "trim")
+    nominal = workdir / "typical_nominal_header.sp"
+    nominal.write_text(nominal_header(Path(header).read_text()))
+    parts = model.corner_parts(workdir, nominal, netlist, vdd)
+    trim = model.trim_on_model(workdir, parts, core)
+    trim["transistor_table"] = model.transistor_table(core, centre.outside_elements(centre.read_rf_netlist()))
+    trim.update(core=core, parts=parts)
+    return trim
 
 
 # MAIN
@@ -221,11 +212,19 @@ def main():
     typical = workdir / "typical_header.sp"
     typical.write_text(typical_header(header_text))
 
-    table = trim_table(workdir, typical, netlist)
-    code180, code90 = best_pair(table)
+    trim = trim_search(workdir, typical, netlist)
+    code180, code90 = trim["codes"]
+    table = trim["transistor_table"]
+    chosen180, chosen90 = measure.best_pair(table, (TRIM_NOMINAL, TRIM_NOMINAL))
     trims = {"bit180": code180, "bit90": code90}
-    for code in range(TRIM_CODES):
-        print(f"# trim search, macro rms at trim180 {code}, trim90 0 to 7: " + " ".join(f"{x:.3f}" for x in table[code]))
+    for code in range(8):
+        print(f"# trim search on the model, rms at trim180 {code}, trim90 0 to 7: "
+              + " ".join(f"{x:.3f}" for x in trim["table"][code]))
+    for code in range(8):
+        print(f"# transistors, rms at trim180 {code}, trim90 0 to 7: " + " ".join(f"{x:.3f}" for x in table[code]))
+    for bit, scales in trim["scales"].items():
+        print(f"# {bit} fitted " + " ".join(f"{k} {v:.4f}" for k, v in scales.items())
+              + f", step error left {trim['fit_errors'][bit]:.3f} deg")
 
     trimmed, untrimmed = corner_sweeps(workdir, header_path, netlist, trims)
     after = state_figures(trimmed)
@@ -246,7 +245,12 @@ def main():
     print(f"s22_worst_db = {after['s22_worst']:.3f}")
     print(f"trim180_code = {code180}")
     print(f"trim90_code = {code90}")
+    print(f"trim180_transistor_code = {chosen180}")
+    print(f"trim90_transistor_code = {chosen90}")
+    print(f"trim_codes_differ = {int((code180, code90) != (chosen180, chosen90))}")
+    print(f"trim_model_rms_deg = {trim['table'][code180, code90]:.3f}")
     print(f"trim_search_rms_deg = {table[code180, code90]:.3f}")
+    print(f"trim_choice_cost_deg = {table[code180, code90] - table[chosen180, chosen90]:.3f}")
     print(f"trim_search_nominal_rms_deg = {table[TRIM_NOMINAL, TRIM_NOMINAL]:.3f}")
     return 0
 
@@ -254,6 +258,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, centre.CentreError, ValueError, OSError, subprocess.TimeoutExpired) as error:
+    except (BenchError, centre.CentreError, model.ModelError, ValueError, OSError,
+            subprocess.TimeoutExpired) as error:
         print(f"rf bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
-"""The 16 states of meishift_rf on the extracted core at typical: table and plot of phase and loss."""
+"""The 16 states of meishift_rf on the extracted core at tt and ss_cold: table and datasheet plots."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -10,86 +9,97 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import rf  # noqa: E402
-from meishift import measure  # noqa: E402
+from meishift import centre, measure, model  # noqa: E402
 
-MODELS = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice")
-HEADER = f"""* typical, 1.2 V, 27 C
-.lib {MODELS}/models/cornerMOSlv.lib mos_tt
-.lib {MODELS}/models/cornerMOShv.lib mos_tt
-.lib {MODELS}/models/cornerRES.lib res_typ
-.lib {MODELS}/models/cornerCAP.lib cap_typ
-.lib {MODELS}/models/cornerHBT.lib hbt_typ
-.lib {MODELS}/models/cornerDIO.lib dio_tt
-.option seed=1 method=gear reltol=1e-4
-.temp 27
-.param vdd=1.2
-"""
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\n" + "".join(
-    f"osdi {MODELS}/osdi/{name}.osdi\n" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
-) + f"setcs sourcepath = ( $sourcepath {rf.ROOT} )\n"
+CORNERS = ["tt", "ss_cold"]
+FREQS = np.linspace(rf.BAND_START, rf.BAND_STOP, rf.BAND_POINTS)
 
 
-def plot(freqs, sweeps, path, trims):
+def plot_phase_loss(sweeps, path, trims):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    s21 = sweeps[:, :, 1, 0]
-    relative = measure.wrap_deg(np.degrees(np.angle(s21 / s21[0])))
-    relative[relative < -11.25] += 360
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 6), sharex=True)
-    for state in range(16):
-        top.plot(freqs / 1e9, relative[state], lw=1)
-        bottom.plot(freqs / 1e9, -20 * np.log10(np.abs(s21[state])), lw=1)
-    top.set_ylabel("phase relative to state 0 (deg)")
-    top.set_yticks(np.arange(0, 361, 45))
-    bottom.set_ylabel("insertion loss (dB)")
-    bottom.set_xlabel("frequency (GHz)")
-    top.grid(alpha=0.3)
-    bottom.grid(alpha=0.3)
-    top.set_title(f"extracted core, tt, 27 C, trims {trims} (make states)")
+    figure, axes = plt.subplots(2, len(sweeps), figsize=(4 * len(sweeps), 5.5), sharex=True, sharey="row")
+    for column, (corner, s) in enumerate(sweeps.items()):
+        errors = measure.phase_errors_deg(np.degrees(np.angle(s[:, :, 1, 0])))
+        for state in range(16):
+            axes[0, column].plot(FREQS / 1e9, errors[state], lw=1)
+            axes[1, column].plot(FREQS / 1e9, -20 * np.log10(np.abs(s[state, :, 1, 0])), lw=1)
+        axes[0, column].set_title(f"{corner}, trims {trims}", fontsize=9)
+        axes[1, column].set_xlabel("frequency (GHz)")
+        for axis in axes[:, column]:
+            axis.grid(alpha=0.3)
+    axes[0, 0].set_ylabel("phase error of each state (deg)")
+    axes[1, 0].set_ylabel("insertion loss (dB)")
+    figure.suptitle("extracted core, 16 states (make states)", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
 
 
+def plot_match(sweeps, path, trims):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
+    for axis, (index, name) in zip(axes, ((0, "S11"), (1, "S22"))):
+        for corner, s in sweeps.items():
+            worst = 20 * np.log10(np.abs(s[:, :, index, index])).max(axis=0)
+            axis.plot(FREQS / 1e9, worst, label=f"{corner}, worst state")
+        axis.axhline(-9, color="k", lw=0.8, ls="--")
+        axis.set_title(f"{name}, trims {trims}", fontsize=9)
+        axis.set_xlabel("frequency (GHz)")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("dB")
+    axes[0].legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
+def corner_header(workdir, corner):
+    folder = workdir / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    text, _ = centre.corner_header(corner)
+    (folder / "header.spice").write_text(text)
+    centre.write_spiceinit(folder)
+    return folder, folder / "header.spice"
+
+
 def main():
     workdir = rf.ROOT / "build" / "states"
-    workdir.mkdir(parents=True, exist_ok=True)
-    header = workdir / "header.spice"
-    header.write_text(HEADER)
-    (workdir / ".spiceinit").write_text(SPICEINIT)
     netlist = rf.ROOT / "build" / "extracted" / "meishift_core.spice"
     if not netlist.is_file():
         raise rf.BenchError(f"{netlist} does not exist: run make extract first")
-    code180, code90 = rf.best_pair(rf.trim_table(workdir, header, netlist))
-    runs = [(f"state{s:02d}", s, code180, code90) for s in range(16)]
-    rf.run_ngspice(rf.rf_deck(header, netlist, runs), "states", workdir)
-    sweeps, freqs = [], None
-    for tag, *_ in runs:
-        freqs, s = rf.read_sweep(workdir / f"{tag}.txt")
-        sweeps.append(s)
-    sweeps = np.array(sweeps)
+    folder, header = corner_header(workdir, "tt")
+    code180, code90 = rf.trim_search(folder, header, netlist)["codes"]
+    trims = f"{code180:03b} {code90:03b}"
+    sweeps = {}
+    for corner in CORNERS:
+        folder, header = corner_header(workdir, corner)
+        runs = [(f"state{s:02d}", s, code180, code90) for s in range(16)]
+        rf.run_ngspice(rf.rf_deck(header, netlist, runs), "states", folder)
+        sweeps[corner] = np.array([rf.read_band(folder / f"{tag}.txt") for tag, *_ in runs])
 
-    s21 = sweeps[:, rf.F0_INDEX, 1, 0]
-    relative = measure.wrap_deg(np.degrees(np.angle(s21 / s21[0])))
-    print(f"meishift_rf on the extracted core, tt, 27 C, trims {code180:03b} and {code90:03b}, "
-          f"{freqs[rf.F0_INDEX] / 1e9:.1f} GHz")
-    print("state  code  phase_deg  error_deg  loss_db")
-    for state in range(16):
-        error = measure.wrap_deg(relative[state] - measure.STEP_DEG * state)
-        print(f"{state:5d}  {state:04b}  {relative[state] % 360:9.1f}  {error:9.2f}  "
-              f"{-20 * np.log10(abs(s21[state])):7.2f}")
-    figures = rf.state_figures(sweeps)
-    for name, value in figures.items():
-        print(f"{name} = {value:.3f}")
-    plot(freqs, sweeps, rf.ROOT / "doc" / "phase_loss.png", f"{code180:03b} and {code90:03b}")
-    print(f"plot: {rf.ROOT / 'doc' / 'phase_loss.png'}")
+        s21 = sweeps[corner][:, rf.F0_INDEX, 1, 0]
+        relative = measure.wrap_deg(np.degrees(np.angle(s21 / s21[0])))
+        print(f"meishift_rf on the extracted core, {corner}, trims {trims}, {FREQS[rf.F0_INDEX] / 1e9:.1f} GHz")
+        print("state  code  phase_deg  error_deg  loss_db")
+        for state in range(16):
+            error = measure.wrap_deg(relative[state] - measure.STEP_DEG * state)
+            print(f"{state:5d}  {state:04b}  {relative[state] % 360:9.1f}  {error:9.2f}  "
+                  f"{-20 * np.log10(abs(s21[state])):7.2f}")
+        for name, value in rf.state_figures(sweeps[corner]).items():
+            print(f"{corner} {name} = {value:.3f}")
+    plot_phase_loss(sweeps, rf.ROOT / "doc" / "phase_loss.png", trims)
+    plot_match(sweeps, rf.ROOT / "doc" / "match.png", trims)
+    print(f"plots: {rf.ROOT / 'doc' / 'phase_loss.png'}, {rf.ROOT / 'doc' / 'match.png'}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (rf.BenchError, rf.centre.CentreError, ValueError, OSError) as error:
+    except (rf.BenchError, centre.CentreError, model.ModelError, ValueError, OSError) as error:
         print(f"states failed: {error}", file=sys.stderr)
         sys.exit(1)

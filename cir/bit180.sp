@@ -15,7 +15,7 @@ xc_hpb hp_b hp_m cap_cmim w=12.72u l=12.72u
 
 * LOW-PASS DOUBLE PI
 xc_lpa lp_a vss cap_cmim w=4.34u l=4.34u ; 29 fF, the switch junctions and their combs make up the rest
-xc_lpm lp_m vss cap_cmim w=7.96u l=7.96u ; 96 fF, centres the trim on code 4 at tt with the extracted core
+xc_lpm lp_m vss cap_cmim w=7.96u l=7.96u ; 96 fF, re-solved against the extracted core
 xc_lpb lp_b vss cap_cmim w=4.34u l=4.34u
 xtrim lp_m trim2 trim1 trim0 mid vss trimcap
 

@@ -247,28 +247,221 @@ with those trims held were 4.31 deg at tt and 7.46 deg at ss_cold, and the
 rf bench on the extracted core gave 4.34 deg at tt (``signoff sim
 signoff/meishift.toml rf --corner tt``).
 
-Trim search
------------
+Bit models
+----------
 
-The rf bench chooses both banks together at tt and 27 C, with the sample's
-own mismatch, as the pair of least 16-state RMS phase error over the band.
-It builds the table from the sample's core admittance (one deck of 11 control
-settings with 23 AC runs each, about 67 s on the extracted core) with
-meishift_rf's network added in numpy, so the table is the macro's own figure
-at every pair. Ties go to the
-pair nearest 100 and 100.
+Each bit is a Verilog-A module in ``model/``, compiled by OpenVAF into
+``build/model`` by ``make model``. A module holds the bit's inductors with
+their leads and the Q of 12, its series tracks, its cap_cmim capacitors and
+island feeds, and each switch as Ron when on or Coff when off between drain
+and source, a junction capacitance from each terminal to vss and a
+capacitance from each terminal to the switch's gate, all in both states. The
+gate is a port of the module, held at vss through its 80-square rppd feed, so
+that the wiring capacitance on the gate net reaches the channel as it does in
+the core. Sizes are read from the SPICE netlists (``cir/*.sp`` and
+``cir/meishift_rf.sp``) every time the model runs, so the model and the
+schematic cannot drift apart silently.
 
-A search on the cascade of the bits alone was tried first. On the schematic
-it still made sample 1 worse at tt (3.747 against 3.518 deg), because the
-bits-alone fixtures lack the core's node capacitance, so the cascade's best
-pair was (4, 4) while the macro's own was (2, 5).
+At each corner the model takes its device figures from three small runs:
+
+- bit180's low-pass switch as drawn, every one of its 58 fingers copied from
+  the extracted netlist with its gate feed, as a three-port (drain, source,
+  gate) in both states;
+- two cap_cmim of 10 and 30 um, which separate the area and edge
+  capacitance;
+- one rppd of 40 squares.
+
+The wiring capacitance of the drawn core is read from the extracted netlist
+and reduced onto the model's nodes. Resistor bodies, which float at the band,
+are eliminated from the capacitance matrix, and the control lines, vdd and
+the mid-bias merge into vss.
+
+At tt the drawn switch gives Ron times width of 1.26 mohm m (8.7 ohm on
+145 um), 0.22 fF/um of junction at each terminal when on and 0.20 fF/um when
+off, 0.72 and 0.47 fF/um from each terminal to the gate, and only 0.02 fF/um
+of direct drain-source capacitance when off. The schematic device gives the
+same Ron and junctions within 10%.
+
+The model bench (``benches/model_check.py``, bench ``model``) runs the 16
+states of the model and of the extracted transistors at the nominal part's
+trim codes. Its row is the RMS over states 1 to 15 and the band of model
+phase minus transistor phase, each state against its own state 0.
+``signoff sim signoff/meishift.toml model --corner tt,ss_cold,ff_hot``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model against transistors
+     - Model RMS
+     - Transistor RMS
+     - Each bit alone
+   * - tt
+     - 0.33 deg
+     - 4.54 deg
+     - 4.34 deg
+     - 0.06 to 0.42 deg
+   * - ss_cold
+     - 0.28 deg
+     - 7.45 deg
+     - 7.13 deg
+     - 0.06 to 0.38 deg
+   * - ff_hot
+     - 0.39 deg
+     - 5.31 deg
+     - 5.22 deg
+     - 0.06 to 0.46 deg
+
+bit90 alone is the worst bit at every corner (0.34 to 0.46 deg), and its
+error is flat across the band.
+
+Trim on the model
+-----------------
+
+The trim codes of each part are chosen at tt and 27 C on the model. The rf
+bench simulates the sample's own core at tt as a 23-port (one deck of 11
+control settings with 23 AC runs each, about 65 s on the extracted core) and
+takes each bit alone from it, with the bit's own inductors and tracks around
+its pins and every other pin shorted. Four scales of each bit model
+(high-pass capacitors, low-pass and shunt capacitors, Ron, and the switch
+capacitances) are then fitted to that bit alone by Gauss-Newton on the S21
+phase in both states, with S21 magnitude at 0.2 dB a degree and the
+reflections at 0.05 a degree, and a prior of 10% on each scale. The joint
+search over both banks (64 pairs, 16 states, 15.3 to 18.3 GHz) runs on the
+fitted model, and its objective is the row's own figure. The codes are then
+held at every corner.
+
+For the record, the bench also builds the transistors' own table from the
+same core by nodal analysis and prints the codes it would choose and the
+cost of the model's choice on the transistors (trim_choice_cost_deg). On the
+nominal part at tt the model chooses 011 and 010 and the transistors' table
+010 and 010, and the model's choice costs 0.03 deg (4.34 against 4.31 deg,
+``signoff sim signoff/meishift.toml rf --corner tt``).
+
+A planted deviation of bit180's centre capacitor in a copy of the extracted
+core (``tests/test_model.py``) moves the codes chosen on the model as
+follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Centre capacitor
+     - Chosen on the model
+     - Transistors' own table
+   * - 86 fF
+     - 101 010
+     - 100 010
+   * - 96 fF (drawn)
+     - 011 010
+     - 010 010
+   * - 107 fF
+     - 001 010
+     - 001 010
+
+A single capacitor scale for each bit did not see this deviation, because it
+also scales the 245 fF high-pass capacitors, and the fit put the change into
+the switch scales. The high-pass and low-pass capacitors now have a scale
+each.
+
+``make trim-map`` (``build/records/trim_map.txt``, ``doc/trim_map.png``)
+holds the nominal part's codes from tt and searches every pair on the model
+at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - At the tt codes (011 010)
+     - Least, at its codes
+     - At 100 100
+   * - tt
+     - 4.51 deg
+     - 4.51 deg (011 010)
+     - 5.43 deg
+   * - ss_cold
+     - 7.57 deg
+     - 5.39 deg (111 101)
+     - 5.98 deg
+   * - ss_hot
+     - 6.89 deg
+     - 5.16 deg (111 011)
+     - 5.40 deg
+   * - ff_cold
+     - 5.41 deg
+     - 4.97 deg (000 010)
+     - 5.62 deg
+   * - ff_hot
+     - 4.97 deg
+     - 4.70 deg (000 010)
+     - 5.27 deg
+
+Holding the tt codes costs up to 2.2 deg at the slow corners, where the
+capacitors are 10% larger, and at ss_cold and ss_hot the held codes are
+worse than 100 and 100. The specification holds the codes fixed, so this is
+the price of a one-time trim at typical.
+
+``make trim-stats`` ran the rf bench on the nominal part and 30 fixed-seed
+samples at tt (``build/records/trim_stats.txt``). The model chose 011 and 010
+for all 31. The transistors' own table would have chosen 010 and 010 for 24
+of them and 011 and 010 for 7, and the model's choice cost 0.029 deg on
+average and 0.067 deg at worst. The RMS phase error after trim was 4.40 deg
+on average and 4.45 deg at worst. Mismatch moves each bit by far less than a
+trim step, so every part gets the typical part's codes, as the plan
+expected.
+
+``make wideband`` (``build/records/wideband.txt``,
+``doc/model_wideband.png``) runs the model of the nominal part with its tt
+codes from 14 to 20 GHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - GHz
+     - 14.0
+     - 15.2
+     - 16.4
+     - 17.0
+     - 18.2
+     - 18.8
+     - 20.0
+   * - RMS phase error, tt (deg)
+     - 8.16
+     - 4.64
+     - 2.73
+     - 2.53
+     - 4.15
+     - 8.78
+     - 20.70
+   * - RMS phase error, ss_cold (deg)
+     - 7.17
+     - 7.62
+     - 6.81
+     - 6.66
+     - 4.55
+     - 6.80
+     - 18.48
+   * - Worst-state loss, tt (dB)
+     - 14.92
+     - 12.03
+     - 11.18
+     - 11.13
+     - 12.75
+     - 13.71
+     - 15.92
+
+Past 18.3 GHz the 180 and 90 degree bits leave their flat region quickly,
+so the usable band ends near 18.5 GHz at tt.
 
 Mismatch record
 ---------------
 
 ``make mismatch`` runs the rf bench on 30 fixed-seed samples at tt and at
 ss_hot on the extracted core, each with its own trim search at tt, and
-``benches/run_summary.py`` summarises them. Worst is the largest value, with
+``benches/run_summary.py`` summarises them. The figures below were recorded
+while the search still ran on the transistors' own table, before the model
+existed, and have not been run again with the codes chosen on the model.
+``make trim-stats`` holds the model's choice against that table at tt (see
+Trim on the model). Worst is the largest value, with
 the sample that gave it.
 
 .. list-table::
@@ -543,6 +736,46 @@ every corner, so Settle was not lengthened. The phase errors are larger than
 on the schematic because the function bench runs with the trim pins at 100,
 while a typical part's chosen codes are 010 and 010.
 
+Sequencer through the flow
+--------------------------
+
+``make flow`` runs the stock OpenROAD flow on ``rtl/meishift_ctrl.sv`` with
+``flow/config.mk`` (platform ihp-sg13g2, CORNERS = slow fast, a 100 MHz clock
+with 5% early and late derates on cells and nets), in about 2 minutes on two
+cores. ``flow/run.sh`` then loads the routed database with the slow, fast
+and typical Liberty and prints the figures that the ``flow`` bench judges.
+The hand-placed sg13g2_and2_1 and sg13g2_lgcp_1 reach the final netlist as
+they are, and the script fails if either is missing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Setup slack, slow / fast
+     - 5.40 / 5.63 ns
+   * - Hold slack, slow / fast
+     - 0.21 / 0.11 ns
+   * - Detailed-route violations
+     - 0
+   * - Cell area
+     - 1923 um2 (die about 105 by 105 um with the platform's ring margin)
+   * - Power at 100 MHz, typical Liberty, code steady
+     - 2.1 uW (1.7 uA)
+   * - The same with the clock gate open (wake-up and Re-settle only)
+     - 89.5 uW
+
+The steady figure agrees with the function bench, where the whole macro
+draws 22.8 uA at tt, almost all of it in the two dividers.
+
+The logic bench runs the same self-checking testbench on the RTL and on the
+flow's final netlist with the kit's cell models, with 0 failures and 0
+unknown outputs in both. On the netlist the two code registers, which have
+no reset, are given unequal values while en is low at power-up, because
+Icarus otherwise keeps the kick counter unknown through the X on their
+compare, which a real flop never holds. The RTL run starts every register
+unknown.
+
 Run cost
 --------
 
@@ -657,6 +890,15 @@ Function bench run time
    clk, so the deck uses reltol 3e-4. One run then takes 15.0 minutes of CPU
    at tt and 14.4 at ss_cold (``signoff sim``, one run at a time), and the
    whole ``signoff run`` took 15.6 minutes on 8 cores (86 CPU-minutes).
+   On the extracted core a run at tt took 1040 s, 91% of it in device
+   evaluation, and a third of its accepted points lay in the 1 us of steady
+   code before power-down, at about 48 points a clock period. Active current
+   averaged over windows from 100 ns to 1 us of that stretch agreed within
+   0.1%, so the deck now keeps 200 ns (20 clock periods) and ends at 1.0 us,
+   which took 742 s with every figure within 0.13 ns and 0.05% of the longer
+   deck. The compress deck moved from Sparse 1.3 to KLU (878 s against 709 s
+   with its runs cut from 1.4 to 1.2 ns, phase shift 0.8936 against
+   0.8950 deg at tt).
 
 Tone level 10 dB above its stated -30 dBm
    The compress and function decks drove 63.2 mV of EMF through 50 ohm,
@@ -691,11 +933,13 @@ Function run at ss_cold stopped at 146 ns
 Trim made the macro worse where it was chosen
    The per-bit search picked each bank by its own bit's step error, which
    made the 16-state RMS worse at tt in five of six samples. A joint search
-   on the cascade of the bits alone still made sample 1 worse (see Trim
-   search). The search now runs on the sample's own core admittance with
-   meishift_rf's network around it, and after-trim minus before-trim was
-   -0.93 to -0.85 deg on the nominal run and the six samples at tt on the
-   extracted core.
+   on the cascade of the schematic bits alone still made sample 1 worse at
+   tt (3.747 against 3.518 deg), because the bits-alone fixtures lack the
+   core's node capacitance. The search then ran on the transistors' own
+   table from the sample's core admittance, and it now runs on the bit
+   models fitted to the sample's bits alone (see Trim on the model). With
+   the model's codes, after-trim minus before-trim was -0.85 deg or better
+   on the nominal part and 30 samples at tt (``make trim-stats``).
 
 Switch combs double the off capacitance after extraction
    Magic extracts about 0.16 fF per um of switch width between drain and
@@ -729,6 +973,41 @@ Devices that reached vss only through the substrate
    capacitors' bottom plates, each of which reached vss only through the
    substrate. A Metal4 rail under the RF row now carries every shunt
    capacitor and the vss pin, with a Metal4 loop through the mid-bias ties.
+
+OpenVAF lost part of a branch fed by two statements
+   The first bit models put each lead, junction and capacitor on its own
+   contribution statement. A branch that two statements fed lost part of
+   its current: bit22 alone differed from the same network of SPICE elements
+   by 4.5 deg, and a resistor and a capacitor on one branch in two
+   statements gave the wrong admittance outright. Every shunt to vss is now
+   summed and stamped in one statement (``model/elements.vams``), and
+   ``tests/test_model.py`` holds bit22's module against its SPICE network.
+
+Gate wiring lost or doubled in the model
+   With the gate nets eliminated from the extracted capacitance as floating
+   nodes, the model was 1.70 deg from the transistors at tt, and bit90 alone
+   2.2 deg. Splitting each gate net's capacitance onto the two channel
+   terminals gave 1.29 deg, with the error of the opposite sign. The gate is
+   now a port of each switch in the model, coupled to both terminals by the
+   capacitance fitted from the drawn switch as a three-port, and the model
+   is within 0.33 deg at tt.
+
+Planted capacitor deviation that did not move the code
+   With one capacitor scale a bit, bit180's centre capacitor at 86 or
+   107 fF in the transistors left the model's choice at 011, because the
+   fit moved Ron and the switch capacitances instead. The high-pass and the
+   low-pass capacitors now have a scale each. On the schematic core the
+   planted test could not work at all, because the schematic lacks the
+   layout's capacitance and every copy chose trim180 000, so the test plants
+   the deviation in a copy of the extracted netlist.
+
+Enable at the clock AND
+   OpenSTA checks the AND of clk and en as a clock gate and failed hold
+   there by 3 to 4.5 ns, and the first flow padded en with delay cells. en
+   is the asynchronous power-down, and the clear and the two-flop
+   synchroniser absorb a short clock pulse, so that one check is cut in
+   ``flow/constraint.sdc`` with a false path through the AND's enable pin.
+   The recovery and removal checks on en stay timed.
 
 Circuit fault that no longer reached the simulation
    The first circuit fault shrank the input DC block in

@@ -6,8 +6,8 @@ requirements and the plan as the only inputs. A second reading of the plan
 added three cases (C1 to C3). The first cut was then reviewed from a whole
 sign-off run and its netlists (D1 to D5), and the plan for the drawn core and
 the model by reading and hand calculation (L1 to L4). Each finding below is stated as the failing case,
-with its severity, the fix and the run or test that covers it. Where the test
-is not built yet, the finding is on ``signoff/pending``.
+with its severity, the fix and the run or test that covers it. Where a test is
+still missing, the finding is on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -122,9 +122,10 @@ is not built yet, the finding is on ``signoff/pending``.
      - the model's capacitor and switch parameters are fitted per sample at
        typical before the trim search, and a planted capacitor deviation
        must change the chosen code.
-     - not built yet (model), on the pending list. Until then the rf bench
-       trims each sample on its own transistors at typical, and in the
-       sign-off run sample 1 chose trim180 code 3 where the others chose 4
+     - ``tests/test_model.py``: bit180's centre capacitor planted at 86 fF
+       and 107 fF in a copy of the extracted core moves the code chosen on
+       the model from 011 to 101 and 001. The rf bench prints the codes of
+       the model and of the transistors' own table for every sample
    * - D1
      - The compress and function decks drove 63.2 mV of EMF through 50 ohm,
        which is -20 dBm available, while both called it -30 dBm.
@@ -192,12 +193,20 @@ is not built yet, the finding is on ``signoff/pending``.
      - A bit model without the junctions of the switches that are on puts
        bit90's step about 3 deg off.
      - blocks the model row
-     - the model carries Cj at both terminals in both states.
-     - not built yet (model), on the pending list
+     - the model carries Cj at both terminals in both states, and each
+       terminal's capacitance to its switch gate, all fitted from the drawn
+       switch in both states at the corner.
+     - the model row at every corner, and the model bench's
+       bit22_alone_deg to bit90_alone_deg (each bit alone of the model
+       against the same bit of the extracted core)
    * - L4
      - Comparing two RMS figures lets opposite errors cancel, so a model
        3.2 deg off per state can read 0.
      - hides a miss (model row)
-     - the model row is the RMS of the per-state phase difference.
-     - not built yet (model), on the pending list
+     - the model row is the RMS over states 1 to 15 and the band of model
+       phase minus transistor phase, each state against its own state 0.
+       The plain difference of the two RMS figures is printed beside it.
+     - ``tests/test_model.py`` (every shifted state -1.6 deg on the
+       transistors and +1.6 deg on the model gives 3.2 deg, in both
+       orders), the model row
 

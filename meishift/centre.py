@@ -94,8 +94,12 @@ def outside_elements(rf, values=None):
 
 def macro_sparams(y_core, outside):
     """S (..., nfreq, 2, 2) at rf_in and rf_out of core admittances (..., nfreq, 23, 23) and the outside network."""
-    pins, elements = outside["pins"], outside["elements"]
-    nodes = ["rf_in", "rf_out"]
+    return nodal_sparams(y_core, outside["pins"], outside["elements"], ("rf_in", "rf_out"))
+
+
+def nodal_sparams(y_core, pins, elements, ports):
+    """S (..., nfreq, 2, 2) between two nodes of core admittances at pins and elements around them."""
+    nodes = list(ports)
     nodes += sorted(({n for e in elements for n in e[1:3]} | set(pins)) - set(nodes) - {"0"})
     index = {n: i for i, n in enumerate(nodes)}
     at = np.array([index[pin] for pin in pins])
@@ -245,14 +249,14 @@ def core_set(workdir, header, netlist, vdd, name="core"):
                 trim90={code: trim_delta(y, base, "trim90", code) for code in range(8)})
 
 
-def write_spiceinit(workdir):
+def write_spiceinit(workdir, root=ROOT):
     models = Path(os.path.expandvars(MODELS))
     osdi = [models / "osdi" / f"{name}.osdi" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
     missing = [str(path) for path in osdi if not path.is_file()]
     if missing:
         raise CentreError(f"kit models not found: {', '.join(missing)}")
     (Path(workdir) / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(
-        f"osdi {path}\n" for path in osdi) + f"setcs sourcepath = ( $sourcepath {ROOT} )\n")
+        f"osdi {path}\n" for path in osdi) + f"setcs sourcepath = ( $sourcepath {root} )\n")
 
 
 def corner_set(workdir, netlist, corner):
@@ -281,17 +285,6 @@ def figures(s):
     match = 20 * np.log10(np.maximum(np.abs(s[:, :, 0, 0]), np.abs(s[:, :, 1, 1])))
     return dict(rms=float(by_freq.max()), by_freq=by_freq, edge_excess=float(max(by_freq[0], by_freq[-1])
                 - by_freq[center]), il=float(loss.max()), gain_rms=float(np.std(-loss)), match=float(match.max()))
-
-
-def best_trims(core, outside):
-    best = None
-    for t180 in range(8):
-        for t90 in range(8):
-            rms = figures(sweeps(core, outside, t180, t90))["rms"]
-            key = (round(rms, 6), abs(t180 - NOMINAL) + abs(t90 - NOMINAL))
-            if best is None or key < best[0]:
-                best = (key, t180, t90)
-    return best[1], best[2]
 
 
 # SEARCH
@@ -378,7 +371,8 @@ def main(argv=None):
     outside = outside_elements(rf)
     report(cores, outside, "as drawn")
     if "tt" in cores:
-        print("trims chosen at tt (nominal part, no mismatch): %d %d" % best_trims(cores["tt"], outside))
+        table = [[figures(sweeps(cores["tt"], outside, a, b))["rms"] for b in range(8)] for a in range(8)]
+        print("trims chosen at tt (nominal part, no mismatch): %d %d" % measure.best_pair(table, (NOMINAL, NOMINAL)))
     if args.solve:
         names = args.solve.split(",")
         unknown = [n for n in names if n not in rf["values"] and not set(n[2:].split("/")) <= set(PINS)]

@@ -296,3 +296,14 @@ def worst_of(values_by_name, mode):
     pick = max if mode == "max" else min
     name = pick(checked, key=checked.get)
     return name, checked[name]
+
+
+def best_pair(table, nominal=(4, 4), tie=1e-6):
+    """(row, column) of the least value of a square table; within tie of it the pair nearest nominal wins, then the lower."""
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[0] != table.shape[1] or table.shape[0] < 2 or not np.all(np.isfinite(table)):
+        raise ValueError(f"trim table needs a square of finite values, got shape {table.shape}")
+    least = table.min()
+    size = table.shape[0]
+    tied = [(a, b) for a in range(size) for b in range(size) if table[a, b] <= least + tie]
+    return min(tied, key=lambda pair: ((pair[0] - nominal[0]) ** 2 + (pair[1] - nominal[1]) ** 2, pair))

@@ -59,7 +59,7 @@ module meishift_ctrl_tb;
 
   // AT_GATE moves code when the AND2 output rises, racing the gate latch
   // and the flops.
-  always @(posedge dut.clk_en)
+  always @(posedge dut.u_clk_and.X)
     if (edge_order == AT_GATE) begin
       code = edge_code;
       edge_order = NONE;
@@ -76,7 +76,7 @@ module meishift_ctrl_tb;
       code_seen = code;
     end
 
-  always @(posedge dut.clk_gated) gated_clocks++;
+  always @(posedge dut.u_gate.GCLK) gated_clocks++;
 
   function automatic state_t expected_state();
     int count;
@@ -89,6 +89,25 @@ module meishift_ctrl_tb;
     if (count < N_READY) return SETTLE;
     return ACTIVE;
   endfunction
+
+  // REGISTER ACCESS
+  // On the netlist every register is a kit flop, so run_logic.sh writes these
+  // two, and set_code, from the netlist's instances. A flop is set there by
+  // forcing its own delayed D and clock nets for 20 ps.
+`ifdef NETLIST
+  `include "netlist_state.svh"
+`else
+  function automatic logic [3:0] code_q_now();
+    return dut.code_q;
+  endfunction
+
+  task automatic set_state(logic [3:0] count, logic [2:0] kick, logic ready_q, logic [3:0] code_q_prev);
+    dut.count = count;
+    dut.kick = kick;
+    dut.ready_q = ready_q;
+    dut.code_q_prev = code_q_prev;
+  endtask
+`endif
 
   // CHECKS
   task automatic fail(string message);
@@ -151,15 +170,15 @@ module meishift_ctrl_tb;
 
   always @(posedge clk) begin
     #(PERIOD / 5);
-    if (dut.code_q !== code_q_seen) moved_edge = edges;
-    code_q_seen = dut.code_q;
+    if (code_q_now() !== code_q_seen) moved_edge = edges;
+    code_q_seen = code_q_now();
     check_outputs(phase);
     check_race(phase);
   end
 
   always @(negedge clk) begin
     #(PERIOD / 5);
-    if (dut.code_q !== code_q_seen) fail($sformatf("%s: code_q moved between rising edges", phase));
+    if (code_q_now() !== code_q_seen) fail($sformatf("%s: code_q moved between rising edges", phase));
     check_outputs(phase);
     check_race(phase);
   end
@@ -197,6 +216,14 @@ module meishift_ctrl_tb;
     // en is high from time zero, so every register starts unknown.
     cycles(5);
     en = 1'b0;
+`ifdef NETLIST
+    // The code registers have no clear. Left unknown on the netlist, they hold
+    // the kick counter unknown through the pessimism of its gates, which a
+    // real flop's arbitrary value does not, so they are given two differing
+    // values here and the first edge loads the kick.
+    set_code(4'b0101, 4'b1010);
+    code_q_seen = code_q_now();
+`endif
     cycles(1);
     #3 checking = 1;
     en = 1'b1;
@@ -208,10 +235,7 @@ module meishift_ctrl_tb;
     phase = "recovery";
     for (int value = 0; value < 16; value++) begin
       checking = 0;
-      dut.count = 4'(value);
-      dut.kick = 3'(value);
-      dut.ready_q = value[0];
-      dut.code_q_prev = dut.code_q ^ 4'(value);
+      set_state(4'(value), 3'(value), value[0], code_q_now() ^ 4'(value));
       @(negedge clk);
       cycles(3);
       power_down(1);
@@ -270,8 +294,8 @@ module meishift_ctrl_tb;
         edge_code = code ^ 4'(4 * i + 3);
         edge_order = race_orders[i];
         cycles(N_RESETTLE + 4);
-        if (dut.code_q !== code || ready !== 1'b1)
-          fail($sformatf("%s: code_q %b ready %b with code %b", phase, dut.code_q, ready, code));
+        if (code_q_now() !== code || ready !== 1'b1)
+          fail($sformatf("%s: code_q %b ready %b with code %b", phase, code_q_now(), ready, code));
         watching = 0;
         checking = 1;
         cycles(1);
@@ -279,7 +303,7 @@ module meishift_ctrl_tb;
 
     // POWER-DOWN KEEPS THE CODE
     phase = "power-down";
-    held = dut.code_q;
+    held = code_q_now();
     @(posedge clk);
     #3 en = 1'b0;
     #1;
@@ -291,7 +315,7 @@ module meishift_ctrl_tb;
       @(negedge clk);
       code = 4'(i);
     end
-    if (dut.code_q !== held) fail($sformatf("code_q %b after power-down, expected %b", dut.code_q, held));
+    if (code_q_now() !== held) fail($sformatf("code_q %b after power-down, expected %b", code_q_now(), held));
     if (gated_clocks != 0) fail($sformatf("power-down: %0d gated clocks", gated_clocks));
 
     // CODE CHANGE ON EVERY CLOCK FROM APPLY

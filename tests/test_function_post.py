@@ -174,6 +174,18 @@ def test_currents_and_power_down_level(nominal):
     assert nominal["pd_level_mv"] == pytest.approx(4.0, abs=1e-3)
 
 
+def test_power_down_current_takes_whole_clock_periods():
+    # 20 uA for 1 ns of every 10 ns clock period on 0.75 uA averages 2.75 uA
+    t, waves = record()
+    tn = t * 1e9
+    slot = np.mod(np.round(tn * 10).astype(int), 100)
+    supply = -waves["i(vdd)"]
+    tail = tn >= 1700
+    supply[tail] = 0.75e-6 + 20e-6 * ((slot >= 1) & (slot <= 10))[tail]
+    waves["i(vdd)"] = -supply
+    assert figures(t, waves, VDD)["idd_pd_ua"] == pytest.approx(2.75, abs=0.02)
+
+
 def test_figure_names(nominal):
     assert set(nominal) == {"wakeup_ns", "ready_margin_ns", "phase_error_deg", "idd_active_ua",
                             "idd_pd_ua", "pd_level_mv", "tone_dbm", "phase_error_1111_deg",

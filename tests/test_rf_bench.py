@@ -8,7 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import rf  # noqa: E402
 from rf import BenchError  # noqa: E402
-from meishift import centre  # noqa: E402
+from meishift import centre, measure, model  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 NFREQ = 31
@@ -228,8 +228,8 @@ def planted_core(best180, best90):
 
 @pytest.mark.parametrize("best", [(1, 6), (6, 1), (0, 7), (7, 0), (4, 4)])
 def test_joint_search_finds_a_planted_pair(best):
-    table = rf.search_table(planted_core(*best), BARE)
-    assert rf.best_pair(table) == best
+    table = model.transistor_table(planted_core(*best), BARE)
+    assert measure.best_pair(table) == best
     assert table[best] == pytest.approx(0.0, abs=1e-6)
     others = np.delete(table.ravel(), best[0] * 8 + best[1])
     assert others.min() > 0.05
@@ -239,21 +239,21 @@ def test_search_table_fails_on_a_garbled_core():
     core = planted_core(4, 4)
     core["states"][3, 7, 0, 0] = np.nan
     with pytest.raises((ValueError, np.linalg.LinAlgError)):
-        rf.search_table(core, BARE)
+        model.transistor_table(core, BARE)
     core = planted_core(4, 4)
     del core["trim90"][5]
     with pytest.raises(KeyError):
-        rf.search_table(core, BARE)
+        model.transistor_table(core, BARE)
 
 
 def test_best_pair_tie_in_both_banks():
     table = np.full((8, 8), 5.0)
     table[2, 6] = table[6, 2] = table[3, 3] = table[5, 7] = 1.0
-    assert rf.best_pair(table) == (3, 3)
+    assert measure.best_pair(table) == (3, 3)
     table[4, 5] = 1.0 + 1e-3
-    assert rf.best_pair(table) == (3, 3)
+    assert measure.best_pair(table) == (3, 3)
     table[4, 5] = 1.0 - 1e-3
-    assert rf.best_pair(table) == (4, 5)
+    assert measure.best_pair(table) == (4, 5)
 
 
 @pytest.mark.parametrize("bad", ["nan", "short", "shape"])
@@ -265,5 +265,15 @@ def test_best_pair_fails_on_garbled_table(bad):
         table = table[:7]
     else:
         table = table.ravel()
-    with pytest.raises(BenchError, match="8 x 8"):
-        rf.best_pair(table)
+    with pytest.raises(ValueError, match="square"):
+        measure.best_pair(table)
+
+
+def test_nominal_header_drops_mismatch_only():
+    text = (CASES / "rf_header_ss_mismatch.spice").read_text()
+    nominal = rf.nominal_header(text)
+    assert "_mismatch" not in nominal
+    assert "cornerMOSlv.lib mos_ss\n" in nominal and "cornerCAP.lib cap_wcs\n" in nominal
+    assert ".option seed=3" in nominal and ".temp 85" in nominal
+    plain = (CASES / "rf_header_ss_cold.spice").read_text()
+    assert rf.nominal_header(plain) == plain
