@@ -50,16 +50,23 @@ centre: extract
 states: extract model
 	$(PYTHON) benches/states.py
 
+# unit tests and the sign-off build run side by side under make -j
 test: deps ctrl unit signoff
 
-unit: model extract
+unit: deps model extract
 	$(PYTHON) -m pytest -q tests
 
-signoff: ctrl model layout flow
-	@set -e; for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config; \
-	done
+# every configuration at once, each into its own log, printed when all are done
+signoff: deps ctrl model layout flow
+	@mkdir -p build; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -207,6 +207,13 @@ at tt this reproduced the rf bench's RMS at every frequency within 0.03 deg.
 ngspice's own sp analysis was no use here, because its run time grows about
 tenfold for every port past eight.
 
+A state bit or a trim bit changes the core's admittance only among its own
+bit's pins: outside that block the change is below 1e-5 of the change inside
+it. The base setting drives all 23 pins, and every other setting drives only
+its bit's four or six pins, which takes the deck from 253 AC runs to 79 and
+from 65 s to 25 s at tt. The macro's phase at any trim pair moved by at most
+0.003 deg.
+
 With the first cut's element values the extracted core gave 25 deg RMS and
 15.9 dB of loss at tt (as drawn, trims 100). The re-solve was done in three
 steps, each a least-squares fit of the squared RMS at every frequency and
@@ -320,8 +327,8 @@ Trim on the model
 
 The trim codes of each part are chosen at tt and 27 C on the model. The rf
 bench simulates the sample's own core at tt as a 23-port (one deck of 11
-control settings with 23 AC runs each, about 65 s on the extracted core) and
-takes each bit alone from it, with the bit's own inductors and tracks around
+control settings, about 25 s on the extracted core) and takes each bit alone
+from it, with the bit's own inductors and tracks around
 its pins and every other pin shorted. Four scales of each bit model
 (high-pass capacitors, low-pass and shunt capacitors, Ron, and the switch
 capacitances) are then fitted to that bit alone by Gauss-Newton on the S21

@@ -40,6 +40,14 @@ PINS = ["rf_in", "rf_out", "n_in", "n1", "b22_c", "b22_t", "b180_ca", "b180_cb",
 CONTROLS = ["sel_hp3", "sel_hp2", "sel_hp1", "sel_hp0", "sel_lp3", "sel_lp2", "sel_lp1", "sel_lp0",
             "trim180_2", "trim180_1", "trim180_0", "trim90_2", "trim90_1", "trim90_0", "steady_n", "boost_n", "sink"]
 
+# core pins of each bit, by state bit; a switch or trim bank of a bit changes
+# the admittance among these pins alone
+BIT_PINS = {0: ["n_in", "n1", "b22_c", "b22_t"],
+            3: ["b180_ca", "b180_cb", "b180_hpm", "b180_lpa", "b180_lpm", "b180_lpb"],
+            2: ["b90_ca", "b90_cb", "b90_hpm", "b90_lpa", "b90_lpm", "b90_lpb"],
+            1: ["n3", "n_out", "b45_c", "b45_t"]}
+TRIM_PINS = {"trim180": BIT_PINS[3], "trim90": BIT_PINS[2]}
+
 # pins with no DC path inside the core: the ports outside the DC blocks and the
 # high-pass centres, which reach vss through their inductors
 AT_GROUND = {"rf_in", "rf_out", "b180_hpm", "b90_hpm"}
@@ -159,7 +167,7 @@ def control_levels(state, trim180, trim90):
 
 
 def core_deck(header, netlist, vdd, runs):
-    """One deck: for each (tag, state, trim180, trim90), one AC run per driven pin."""
+    """One deck: for each (tag, state, trim180, trim90, driven pins), one AC run per driven pin."""
     lines = ["meishift_core admittance", f".include {header}", f".include {netlist}",
              f".include {os.path.expandvars(STDCELLS)}", "vdd vdd 0 {vdd}", "vss vss 0 0"]
 
@@ -177,10 +185,10 @@ def core_deck(header, netlist, vdd, runs):
     lines += [".control", "set num_threads=1", "set wr_singlescale",
               "save " + " ".join(f"vp{k}#branch" for k in range(1, len(PINS) + 1))]
     currents = " ".join(f"i(vp{k})" for k in range(1, len(PINS) + 1))
-    for tag, state, trim180, trim90 in runs:
+    for tag, state, trim180, trim90, driven in runs:
         for pin, high in control_levels(state, trim180, trim90).items():
             lines.append(f"alter v{pin} dc = {vdd if high else 0}")
-        for number in range(1, len(PINS) + 1):
+        for number in [PINS.index(pin) + 1 for pin in driven]:
             lines.append(f"alter vp{number} ac = 1")
             lines.append(f"ac lin {len(FREQS)} {FREQS[0]:.4g} {FREQS[-1]:.4g}")
             lines.append(f"wrdata {tag}_{number}.txt {currents}")
@@ -190,11 +198,11 @@ def core_deck(header, netlist, vdd, runs):
     return "\n".join(lines) + "\n"
 
 
-def read_admittance(workdir, tag):
-    """Y (nfreq, 23, 23) from the current files of one run."""
+def read_admittance(workdir, tag, driven=PINS):
+    """Y (nfreq, 23, 23) from the current files of one run; columns of pins not driven are NaN."""
     n = len(PINS)
-    y = np.empty((len(FREQS), n, n), dtype=complex)
-    for column in range(n):
+    y = np.full((len(FREQS), n, n), np.nan, dtype=complex)
+    for column in [PINS.index(pin) for pin in driven]:
         data = measure.read_wrdata(workdir / f"{tag}_{column + 1}.txt", 1 + 2 * n)
         if data.shape[0] != len(FREQS) or not np.allclose(data[:, 0], FREQS, rtol=1e-6):
             raise CentreError(f"{tag}_{column + 1}.txt: frequencies differ from the sweep")
@@ -216,17 +224,21 @@ def trim_delta(y, base, bank, code):
 
 
 def core_set(workdir, header, netlist, vdd, name="core"):
-    """Core admittances of the 16 states and of every trim code, from 11 runs.
+    """Core admittances of the 16 states and of every trim code, from 11 settings.
 
     Switch states and trim bits stamp into separate parts of the core, so the
     states and codes are built by superposition of each state bit and each trim
-    bit alone (checked against full runs at tt to 1e-4 deg).
+    bit alone (checked against full runs at tt to 1e-4 deg). A state bit or a
+    trim bit changes the admittance among its own bit's pins alone (outside
+    them by less than 1e-5 of the change, on the extracted core at tt), so
+    only those pins are driven in its setting.
     """
     workdir = Path(workdir).resolve()
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
-    runs = [("base", 0, NOMINAL, NOMINAL)] + [(f"bit{bit}", 1 << bit, NOMINAL, NOMINAL) for bit in range(4)]
-    runs += [(f"trim180_{code}", 0, code, NOMINAL) for code in (5, 6, 0)]
-    runs += [(f"trim90_{code}", 0, NOMINAL, code) for code in (5, 6, 0)]
+    runs = [("base", 0, NOMINAL, NOMINAL, PINS)]
+    runs += [(f"bit{bit}", 1 << bit, NOMINAL, NOMINAL, BIT_PINS[bit]) for bit in range(4)]
+    runs += [(f"trim180_{code}", 0, code, NOMINAL, TRIM_PINS["trim180"]) for code in (5, 6, 0)]
+    runs += [(f"trim90_{code}", 0, NOMINAL, code, TRIM_PINS["trim90"]) for code in (5, 6, 0)]
     deck = workdir / f"{name}.sp"
     deck.write_text(core_deck(header, netlist, vdd, [(f"{name}_{tag}", *rest) for tag, *rest in runs]))
     status = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True,
@@ -235,8 +247,12 @@ def core_set(workdir, header, netlist, vdd, name="core"):
     (workdir / f"{name}.log").write_text(log)
     if status.returncode != 0 or re.search(r"^\s*Error|singular|fatal|timestep too small", log, re.I | re.M):
         raise CentreError(f"ngspice failed on {deck}, see {name}.log")
-    y = {tag: read_admittance(workdir, f"{name}_{tag}") for tag, *_ in runs}
-    base = y["base"]
+    base = read_admittance(workdir, f"{name}_base")
+    y = {"base": base}
+    for tag, _, _, _, driven in runs[1:]:
+        block = np.ix_([PINS.index(pin) for pin in driven], [PINS.index(pin) for pin in driven])
+        y[tag] = base.copy()
+        y[tag][:, block[0], block[1]] = read_admittance(workdir, f"{name}_{tag}", driven)[:, block[0], block[1]]
     states = []
     for state in range(16):
         total = base.copy()

@@ -98,7 +98,7 @@ command `signoff`. Two commands do all the set-up and work:
 
 ```
 make          # installs the Python packages, maps the sequencer, compiles the bit models, draws and extracts the core, runs the 16 states at tt and ss_cold
-make test     # unit tests, then signoff run on every configuration in signoff/
+make -j4 test # unit tests, then signoff run on every configuration in signoff/
 ```
 
 `make` prints the table of the 16 states at 16.8 GHz on the extracted core
