@@ -139,9 +139,153 @@ Times are clock periods of 10 ns after en rises, from the RTL
 
 The clock reaches only one AND gate with en and one clock gate, which opens
 during wake-up, after a code change and while the code pin differs from the
-latched code. With a steady code no flop is clocked.
+latched code. With a steady code no flop is clocked. The plot shows the
+wake-up at ss_cold from the function bench of the same CI run (extracted core
+with the sequencer).
 
 .. image:: wakeup.png
+
+Performance
+-----------
+
+Every figure below comes from ``signoff run signoff/meishift.toml`` in one
+run of ``bash .ci/run`` on a clean clone of commit daf8d01, at the five
+corners of the table after it, with six fixed-seed mismatch samples a corner
+where the row names samples. "Extracted" means the drawn core's extraction
+with the inductors, their leads and the core's series tracks outside it. The
+function, wake-up and current rows simulate that core with the sequencer
+mapped to the kit's cells as transistors. The trim codes are 011 and 010,
+chosen at tt and held.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - Worst
+     - Source
+   * - RMS phase error, 16 states, 15.3 to 18.3 GHz, after trim
+     - 9 deg
+     - 4.40 deg
+     - 7.10 deg (ss_cold sample 5)
+     - extracted
+   * - RMS phase error before trim
+     - none
+     - 5.27 deg
+     - 6.21 deg (ss_cold sample 3)
+     - extracted
+   * - Insertion loss, worst state, 16.8 GHz
+     - 13 dB
+     - 11.11 dB
+     - 12.02 dB (ss_cold sample 3)
+     - extracted
+   * - RMS gain error across states, 16.8 GHz
+     - 1.0 dB
+     - 0.78 dB
+     - 0.88 dB (ff_hot sample 1)
+     - extracted
+   * - S11, all states, band
+     - -9 dB
+     - -10.66 dB
+     - -10.42 dB (ff_cold sample 5)
+     - extracted
+   * - S22, all states, band
+     - -9 dB
+     - -11.41 dB
+     - -10.58 dB (ff_cold sample 1)
+     - extracted
+   * - Phase of each applied code against its ideal step, 16.8 GHz
+     - 11.25 deg
+     - 5.61 deg
+     - 8.25 deg (ss_cold)
+     - extracted, with the sequencer
+   * - Wake-up, en to mid-bias and every gate within 2%
+     - 200 ns
+     -
+     - 127.4 ns (ss_cold, the row's corner)
+     - extracted, with the sequencer
+   * - Margin from the last node within 2% to ready
+     - 0 ns
+     - 7.68 ns
+     - 6.71 ns (ff_hot)
+     - extracted, with the sequencer
+   * - Active supply current
+     - 40 uA
+     - 22.8 uA (the row's corner)
+     -
+     - extracted, with the sequencer
+   * - Power-down current, code latched, clock running
+     - 2 uA
+     -
+     - 0.79 uA (ff_hot, the row's corner)
+     - extracted, with the sequencer
+   * - Largest gate or channel voltage in power-down
+     - 10 mV
+     - 0.54 mV
+     - 1.50 mV (ss_hot)
+     - extracted, with the sequencer
+   * - S21 phase shift from -30 to 0 dBm
+     - 1 deg (goal)
+     - 0.87 deg
+     - 0.94 deg (ss_hot)
+     - extracted
+   * - Model against transistors, RMS of the per-state phase difference
+     - 1.5 deg
+     - 0.33 deg
+     - 0.42 deg (ff_cold)
+     - model against extracted
+   * - Sequencer bench failures and unknown outputs after reset
+     - 0
+     - 0
+     -
+     - RTL and flow netlist, Icarus
+   * - Setup and hold slack, slow and fast Liberty, 5% derate
+     - 0 ns
+     - 5.40 and 0.11 ns
+     -
+     - OpenROAD, routed sequencer
+   * - Detailed-route violations
+     - 0
+     - 0
+     -
+     - OpenROAD, routed sequencer
+
+The trim codes are held from tt, so at the slow corners the RMS phase error
+after trim (7.10 deg) exceeds the error with both banks at 100 (6.21 deg).
+At tt the trim takes 0.85 to 0.88 deg off the error on every sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd
+     - Temperature
+     - Passives
+   * - tt
+     - typical
+     - 1.20 V
+     - 27 C
+     - typical
+   * - ss_cold, ss_hot
+     - slow
+     - 1.14 V
+     - -40 C, 85 C
+     - resistors and capacitors at their upper corner
+   * - ff_cold, ff_hot
+     - fast
+     - 1.26 V
+     - -40 C, 85 C
+     - resistors and capacitors at their lower corner
+
+The phase error of each state against its ideal step, the loss and the
+worst-state match at tt and ss_cold come from ``make states`` (extracted,
+nominal part, trims 011 and 010).
+
+.. image:: phase_loss.png
+
+.. image:: match.png
 
 Bit models
 ----------
@@ -153,7 +297,10 @@ the kit's devices at the corner, and the drawn core's wiring capacitance
 from the extracted netlist (``meishift/model.py``). The state and trim
 inputs are voltages like the core's control lines. The model runs the 16
 states over the band in a fraction of a second, and is the basis of the
-trim codes, the trim map and the wide-band sweep below.
+trim codes, the trim map and the wide-band sweep below, both from the model
+of the nominal part with its tt codes (``make trim-map``, ``make wideband``).
+Past 18.3 GHz the RMS phase error rises quickly, to 8.8 deg at 18.8 GHz at
+tt.
 
 .. image:: trim_map.png
 

@@ -685,9 +685,10 @@ ff_1v14_hot (0.91 dB against 1.0 dB). The mid-bias bench alone settles in
 Whole macro on the extracted core
 ---------------------------------
 
-The function bench on the extracted core (``signoff sim signoff/meishift.toml
-function --corner ...``, one run a corner, trim pins at 100). Phase error is
-the worst of codes 1111, 1001, 1010 and 1100 against the ideal step at
+The function bench on the extracted core, one run a corner, with the trim
+pins at the nominal part's codes 011 and 010 (``signoff run
+signoff/meishift.toml`` in ``bash .ci/run`` on commit daf8d01). Phase error
+is the worst of codes 1111, 1001, 1010 and 1100 against the ideal step at
 16.8 GHz. The ready margin is the time from the last of the mid-bias, every
 island and every gate entering its 2% band to ready, at wake-up and after
 each code change.
@@ -703,45 +704,51 @@ each code change.
      - Power-down (uA)
      - Power-down level (mV)
    * - tt
-     - 3.40
+     - 5.61
      - 126.4
-     - 7.64
-     - 22.77
-     - 0.00
+     - 7.68
+     - 22.78
+     - 0.03
      - 0.54
    * - ss_cold
-     - 7.58
-     - 127.5
-     - 7.03
-     - 19.93
-     - -0.02
+     - 8.25
+     - 127.4
+     - 7.11
+     - 19.95
+     - 0.01
      - 1.34
    * - ss_hot
-     - 7.09
-     - 127.7
-     - 6.65
-     - 19.61
-     - 0.00
+     - 7.69
+     - 127.6
+     - 6.83
+     - 19.64
+     - 0.03
      - 1.50
    * - ff_cold
-     - 6.93
-     - 125.9
-     - 7.78
-     - 26.69
-     - 0.01
+     - 4.58
+     - 125.8
+     - 7.75
+     - 26.71
+     - 0.04
      - 0.14
    * - ff_hot
-     - 5.35
-     - 126.4
-     - 6.26
-     - 27.36
-     - 0.76
+     - 4.51
+     - 126.3
+     - 6.71
+     - 27.39
+     - 0.79
      - 0.33
 
 Wake-up stays within the 130 ns budget and the ready margin above 5 ns at
-every corner, so Settle was not lengthened. The phase errors are larger than
-on the schematic because the function bench runs with the trim pins at 100,
-while a typical part's chosen codes are 010 and 010.
+every corner, so Settle was not lengthened. With the trim pins at 100 the
+phase error was 3.40 deg at tt and 7.58 deg at ss_cold. The chosen codes
+minimise the RMS over the band, and at 16.8 GHz alone they leave code 1100
+5.8 deg off at tt (``make states``), which sets the worst code here.
+
+In the same run the rf bench chose 011 and 010 on the model for the nominal
+part and each of the six samples. The transistors' own table would have
+chosen the same for four of the seven parts and 010 and 010 for the other
+three, where the model's choice cost 0.006 to 0.039 deg.
 
 Sequencer through the flow
 --------------------------

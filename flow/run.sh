@@ -12,7 +12,8 @@ stage=ihp-sg13g2/meishift_ctrl/base
 for part in logs objects reports results; do
   rm -rf "$out/$part/ihp-sg13g2/meishift_ctrl"
 done
-if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" FLOW_HOME="$FLOW_HOME" \
+# ORFS's stages are not safe under a parallel make, so a caller's job server is dropped
+if ! env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" FLOW_HOME="$FLOW_HOME" \
     WORK_HOME="$out" NUM_CORES=2 finish > "$out/flow.log" 2>&1; then
   tail -n 20 "$out/flow.log" >&2
   echo "flow: the ORFS flow failed, see $out/flow.log" >&2
