@@ -104,7 +104,9 @@ Sequencer timing
 ----------------
 
 Times are clock periods of 10 ns after en rises, from the RTL
-(``rtl/meishift_ctrl.sv``).
+(``rtl/meishift_ctrl.sv``). Each event follows the clock edge, so it lands
+up to one period earlier than the table's time, depending on when en rises
+against the clock.
 
 .. list-table::
    :header-rows: 1
@@ -112,11 +114,11 @@ Times are clock periods of 10 ns after en rises, from the RTL
    * - Event
      - Clock
      - Time
-   * - en rises, both dividers and the reference state (every low-pass
-       switch on) start
+   * - en rises
      - 0
      - 0 ns
-   * - synchroniser releases the counter
+   * - the synchroniser releases the counter, both dividers start and every
+       low-pass switch turns on (the reference state)
      - 2
      - 20 ns
    * - the latched code is applied
@@ -140,8 +142,8 @@ Times are clock periods of 10 ns after en rises, from the RTL
 The clock reaches only one AND gate with en and one clock gate, which opens
 during wake-up, after a code change and while the code pin differs from the
 latched code. With a steady code no flop is clocked. The plot shows the
-wake-up at ss_cold from the function bench of the same CI run (extracted core
-with the sequencer).
+wake-up at ss_cold from the function bench of the CI run named under
+Performance (extracted core with the sequencer).
 
 .. image:: wakeup.png
 
@@ -149,7 +151,7 @@ Performance
 -----------
 
 Every figure below comes from ``signoff run signoff/meishift.toml`` in one
-run of ``bash .ci/run`` on a clean clone of commit daf8d01, at the five
+run of ``bash .ci/run`` on a clean clone of commit 8ea4fbb, at the five
 corners of the table after it, with six fixed-seed mismatch samples a corner
 where the row names samples. "Extracted" means the drawn core's extraction
 with the inductors, their leads and the core's series tracks outside it. The

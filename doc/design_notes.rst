@@ -561,7 +561,9 @@ ff_wcs_cold and ff_wcs_hot (ff, 1.26 V, wcs passives), ff_1v14_hot (ff,
 1.14 V, 85 C, bcs) and ss_1v26_cold (ss, 1.26 V, -40 C, wcs). ss and ff with
 the other passives run at both temperatures, because the phase is worst cold
 and the loss hot. The rf figures are from the extracted core, nominal part,
-trims chosen at tt.
+trims chosen at tt. They were recorded with the trims of the transistors'
+own table (010 and 010) and the function bench with the trim pins at 100,
+before the trim moved onto the model, and have not been run again.
 
 .. list-table::
    :header-rows: 1
@@ -687,7 +689,7 @@ Whole macro on the extracted core
 
 The function bench on the extracted core, one run a corner, with the trim
 pins at the nominal part's codes 011 and 010 (``signoff run
-signoff/meishift.toml`` in ``bash .ci/run`` on commit daf8d01). Phase error
+signoff/meishift.toml`` in ``bash .ci/run`` on commit 8ea4fbb). Phase error
 is the worst of codes 1111, 1001, 1010 and 1100 against the ideal step at
 16.8 GHz. The ready margin is the time from the last of the mid-bias, every
 island and every gate entering its 2% band to ready, at wake-up and after
@@ -788,46 +790,51 @@ unknown outputs in both. On the netlist the two code registers, which have
 no reset, are given unequal values while en is low at power-up, because
 Icarus otherwise keeps the kick counter unknown through the X on their
 compare, which a real flop never holds. The RTL run starts every register
-unknown.
+unknown. The planted logic fault (ready_unmasked) is a patch to the RTL, so
+the RTL run catches it (23 failures). The netlist run reads the netlist that
+``make flow`` built before the patch, and catches it only when the flow is
+run again on the patched copy.
 
 Run cost
 --------
 
-Time of one run of each bench on the extracted core, measured in ``signoff
-sim`` runs on this machine with 8 to 10 runs sharing its 8 cores, so a run
-alone is faster. The extracted core holds every finger of a switch as its own
-device (about 600 MOS against about 30 on the schematic), which makes the
-transient benches several times slower than on the schematic.
+Time of one run of each bench on the extracted core. The extracted core
+holds every finger of a switch as its own device (about 600 MOS against
+about 30 on the schematic), which makes the transient benches several times
+slower than on the schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Corner
-     - Time
-   * - rf (trim search on the core's admittance, 16 states trimmed and
-       untrimmed)
-     - tt
-     - 94 s of CPU, of which about 67 s is the admittance deck
-   * - compress (16 states at two levels)
-     - tt
-     - about 18 minutes (2.5 minutes on the schematic)
+     - Time of one run
+   * - rf (core admittance and model trim search at tt, 16 states trimmed
+       and untrimmed at the corner)
+     - 59 s at tt in CI, of which about 25 s is the admittance deck
+   * - model (admittance decks at tt and at the corner, model runs)
+     - 64 s at tt in CI
    * - function
-     - tt, ss_cold, ss_hot, ff_cold, ff_hot
-     - 21.7, 20.7, 20.4, 23.4 and 24.3 minutes
-   * - logic (Icarus)
-     - none
+     - 742 s at tt alone, 12 to 15 minutes in CI
+   * - compress (16 states at two levels)
+     - 709 s at tt alone, 10 to 13 minutes in CI
+   * - flow (stock OpenROAD flow and timing)
+     - about 2 minutes on two cores
+   * - logic (Icarus, RTL and netlist)
      - under 5 s
 
-The function and compress benches are allowed 45 and 40 minutes a run.
-
-``bash .ci/run`` on a clean clone with an empty HOME took 48.8 minutes on 8
-cores (233 CPU-minutes), with ``make crossed-function`` running beside it for
-its first 20 minutes: 43 minutes for the spec runs of
-``signoff/meishift.toml``, 3 minutes for its two faults and 2.5 minutes for
-``signoff/meishift_core.toml``. That is over the 30-minute aim, mostly
-because the transient benches simulate every switch finger of the
-extracted core.
+``bash .ci/run`` on a clean clone of commit 8ea4fbb with an empty HOME took
+36.7 minutes on 8 cores (190 CPU-minutes): about 2 minutes to build and test
+before sign-off, 31.6 minutes for the spec runs of ``signoff/meishift.toml``
+and 3 minutes for its three faults, with ``signoff/meishift_core.toml``
+running beside it. That is over the 30-minute aim. The ten transient runs
+start only after the rf runs, and ten runs of 12 to 15 minutes on 8 cores
+need two rounds, so the last two compress runs set the end. Three steps took
+the time from 48.8 minutes (commit 9d1c6e0): the shorter function deck and
+KLU in the compress deck, the core admittance that drives only the pins a
+setting changes, and the two configurations run side by side with the unit
+tests beside the flow (``make -j4 test``). Splitting the compress bench's 16
+states over two simulations in one run would halve its longest run, and has
+not been tried.
 
 Failures and fixes
 ------------------

@@ -59,8 +59,9 @@ still missing, the finding is on ``signoff/pending``.
        -15.3 dB at their worst corner, so the target is still on the pending
        list, while the macro meets -9 dB at every corner.
      - before layout, the rf bench's bits alone and their cascade over 16
-       states at every corner. On the drawn core no bench takes a bit
-       alone, and the per-bit target is on the pending list. The rf bench's
+       states at every corner. On the drawn core the model bench prints
+       each bit alone (bitN_match_db), and bit90 alone reaches only -5.2 to
+       -6.0 dB, so the per-bit target is on the pending list. The rf bench's
        s11 and s22 hold the macro at every corner and sample
    * - R6
      - If vdd ramps with en high, the synchroniser and counter start in any

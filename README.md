@@ -51,43 +51,49 @@ of width across every switch.
 
 ## Results
 
-Every figure below is from the extracted layout of meishift_core, with the
-inductors, their estimated leads and the core's series tracks outside it. The
-rf figures come from `signoff sim signoff/meishift.toml rf` at the five
-corners tt, ss_cold, ss_hot, ff_cold and ff_hot with six mismatch samples a
-corner, the function and compress figures from `signoff sim
-signoff/meishift.toml function compress` at the same corners, and the logic
-rows from the Icarus bench. signoff labels the function and compress runs
-"schematic" because the sequencer's standard cells are the kit's transistor
-netlists, while the core in them is the extracted one. The worst case is
-given with where it occurred.
+Every figure below comes from one `signoff run` of each configuration in
+`bash .ci/run` on a clean clone (commit 8ea4fbb). The rf, function, compress
+and model figures are simulated on the extracted layout of meishift_core,
+with the inductors, their estimated leads and the core's series tracks
+outside it, at the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot, and
+the rf rows with six fixed-seed mismatch samples a corner. signoff labels the
+function and compress runs "schematic" because the sequencer's standard cells
+are the kit's transistor netlists, while the core in them is the extracted
+one. The trim codes are chosen on the bit models at tt for each part (011
+and 010 on the nominal part and on every sample) and held at every corner.
+The worst case is given with where it occurred. The datasheet is
+`doc/datasheet.rst`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| RMS phase error, 16 states, 15.3 to 18.3 GHz, after trim | 9 deg | 7.37 deg | ss_cold sample 2 | met |
+| RMS phase error, 16 states, 15.3 to 18.3 GHz, after trim | 9 deg | 7.10 deg | ss_cold sample 5 | met |
 | RMS phase error before trim (reported) | none | 6.21 deg | ss_cold sample 3 | measured |
-| Insertion loss, worst state, 16.8 GHz | 13 dB | 11.98 dB (12.02 dB on a sample) | ss_cold | met |
-| RMS gain error across states, 16.8 GHz | 1.0 dB | 0.90 dB | ff_hot | met |
-| S11, all states, band | -9 dB | -10.31 dB | ff_cold | met |
-| S22, all states, band | -9 dB | -10.57 dB | ff_cold | met |
-| Wake-up to 2% of final (row at ss_cold) | 200 ns | 127.5 ns | ss_cold | met |
+| Insertion loss, worst state, 16.8 GHz | 13 dB | 12.01 dB (12.02 dB on a sample) | ss_cold | met |
+| RMS gain error across states, 16.8 GHz | 1.0 dB | 0.87 dB (0.88 dB on a sample) | ff_hot | met |
+| S11, all states, band | -9 dB | -10.43 dB | ff_cold | met |
+| S22, all states, band | -9 dB | -10.60 dB | ff_cold | met |
+| Wake-up to 2% of final (row at ss_cold) | 200 ns | 127.4 ns | ss_cold | met |
 | Active supply current (row at tt) | 40 uA | 22.8 uA | tt | met |
-| Power-down current, code latched, clock running (row at ff_hot) | 2 uA | 0.76 uA | ff_hot | met |
-| Whole macro, phase of each applied code (trim pins at 100) | 11.25 deg | 7.58 deg | ss_cold | met |
-| Ready after bias, islands and gates settle (margin) | 0 ns | 6.26 ns | ff_hot | met |
+| Power-down current, code latched, clock running (row at ff_hot) | 2 uA | 0.79 uA | ff_hot | met |
+| Whole macro, phase of each applied code | 11.25 deg | 8.25 deg (5.61 deg at tt) | ss_cold | met |
+| Ready after bias, islands and gates settle (margin) | 0 ns | 6.71 ns | ff_hot | met |
 | Power-down level on gates and channels | 10 mV | 1.50 mV | ss_hot | met |
-| RMS phase error after trim at tt (stretch) | 5.6 deg | 4.34 deg | tt | met |
-| Phase shift from -30 to 0 dBm (stretch) | 1 deg | 0.95 deg | ss_hot | met |
-| Trim never worse than no trim at tt (project row, six samples) | 0 deg | -0.85 deg | tt sample 3 | met |
-| Sequencer RTL bench failures and reset unknowns | 0 | 0 | Icarus | met |
-| Drawn core: DRC, LVS, extraction, loss on the extracted core | 13 dB | 11.98 dB | ss_cold | SIGNOFF PASS |
-| Model against transistors | 1.5 deg | | | model not built |
-| Sequencer through the OpenROAD flow | | | | flow not built |
+| Model against transistors, per-state phase | 1.5 deg | 0.42 deg | ff_cold | met |
+| RMS phase error after trim at tt (stretch) | 5.6 deg | 4.40 deg | tt | met |
+| Phase shift from -30 to 0 dBm (stretch) | 1 deg | 0.94 deg | ss_hot | met |
+| Sequencer bench on RTL and flow netlist: failures, reset unknowns | 0 | 0 | Icarus | met |
+| Sequencer flow: setup and hold slack, slow and fast Liberty, 5% derate | 0 ns | 5.40 and 0.11 ns | OpenROAD | met |
+| Sequencer flow: detailed-route violations | 0 | 0 | OpenROAD | met |
+| Trim never worse than no trim at tt (project row, six samples) | 0 deg | -0.85 deg | tt sample 1 | met |
+| Drawn core: DRC, LVS, extraction, loss on the extracted core | 13 dB | 12.01 dB | ss_cold | SIGNOFF PASS |
 
-The trim codes are chosen at tt and held at every corner, as the
-specification asks. At the slow corners they cost about 1 deg against no
-trim, so the worst phase error after trim (7.37 deg) is above the worst
-before trim (6.21 deg). The open items are listed in `signoff/pending`.
+Both configurations end SIGNOFF PASS, and both planted circuit faults, the
+layout fault and the logic fault are caught. The trim codes are chosen at tt
+and held at every corner, as the specification asks. At the slow corners
+they cost about 1 deg against both banks at 100, so the worst phase error
+after trim (7.10 deg) is above the worst before trim (6.21 deg). Two design
+targets beyond the specification are open in `signoff/pending`: the per-bit
+match and the band centring at tt.
 
 ## Set-up
 
