@@ -33,7 +33,10 @@ def main():
     nominal = workdir / "corner_nominal_header.sp"
     nominal.write_text(rf.nominal_header(text))
     parts = model.corner_parts(workdir, nominal, netlist, vdd)
-    core = centre.core_set(workdir, header, netlist, vdd, "corner")
+    if typical.read_text() == text:
+        core = trim["core"]
+    else:
+        core = centre.core_set(workdir, header, netlist, vdd, "corner")
     rf_netlist = centre.read_rf_netlist()
     runs = [(state, *codes) for state in range(16)]
     transistor = centre.sweeps(core, centre.outside_elements(rf_netlist), *codes)

@@ -11,7 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import rf  # noqa: E402
 from meishift import centre, measure, model  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,11 +36,9 @@ def corner_folder(base, corner):
 
 
 def nominal_trim(base):
-    """The nominal part's fit and codes at tt, as the rf bench makes them."""
-    folder, vdd = corner_folder(base, "tt")
-    core = centre.core_set(folder, folder / "header.spice", NETLIST, vdd, "trim")
-    parts = model.corner_parts(folder, folder / "header.spice", NETLIST, vdd)
-    return model.trim_on_model(folder, parts, core)
+    """The nominal part's fit and codes at tt, by the rf bench's own search."""
+    folder, _ = corner_folder(base, "tt")
+    return rf.trim_search(folder, folder / "header.spice", NETLIST)
 
 
 def corner_parts(base, corner):

@@ -95,18 +95,6 @@ def rf_deck(header, netlist, runs):
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(deck_text, name, workdir):
-    deck = workdir / f"{name}.sp"
-    deck.write_text(deck_text)
-    log = workdir / f"{name}.log"
-    with open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=out,
-                                stderr=subprocess.STDOUT, timeout=1800).returncode
-    text = log.read_text()
-    if status != 0 or re.search(r"^\s*Error|fatal|singular|timestep too small", text, re.I | re.M):
-        raise BenchError(f"ngspice failed on {deck.name}, see {log}")
-
-
 def read_sweep(path):
     """Frequencies and S (nfreq, 2, 2) from a wrdata file of S11 S21 S12 S22."""
     data = measure.read_wrdata(path, 12)
@@ -160,7 +148,7 @@ def corner_sweeps(workdir, header, netlist, trims):
     for state in range(16):
         runs.append((f"state{state:02d}", state, trims["bit180"], trims["bit90"]))
         runs.append((f"untrimmed{state:02d}", state, TRIM_NOMINAL, TRIM_NOMINAL))
-    run_ngspice(rf_deck(header, netlist, runs), "states", workdir)
+    centre.run_deck(rf_deck(header, netlist, runs), "states", workdir)
     trimmed = np.array([read_band(workdir / f"state{s:02d}.txt") for s in range(16)])
     untrimmed = np.array([read_band(workdir / f"untrimmed{s:02d}.txt") for s in range(16)])
     return trimmed, untrimmed

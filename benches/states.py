@@ -78,7 +78,7 @@ def main():
     for corner in CORNERS:
         folder, header = corner_header(workdir, corner)
         runs = [(f"state{s:02d}", s, code180, code90) for s in range(16)]
-        rf.run_ngspice(rf.rf_deck(header, netlist, runs), "states", folder)
+        centre.run_deck(rf.rf_deck(header, netlist, runs), "states", folder)
         sweeps[corner] = np.array([rf.read_band(folder / f"{tag}.txt") for tag, *_ in runs])
 
         s21 = sweeps[corner][:, rf.F0_INDEX, 1, 0]

@@ -166,6 +166,23 @@ def control_levels(state, trim180, trim90):
     return levels
 
 
+NGSPICE_ERRORS = r"^\s*Error|singular|fatal|timestep too small"
+
+
+def run_deck(deck_text, name, workdir, timeout=1800, errors=NGSPICE_ERRORS):
+    """Write name.sp in workdir, run ngspice on it and keep its output in name.log."""
+    workdir = Path(workdir)
+    deck = workdir / f"{name}.sp"
+    deck.write_text(deck_text)
+    status = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True,
+                            timeout=timeout)
+    log = status.stdout + status.stderr
+    (workdir / f"{name}.log").write_text(log)
+    if status.returncode != 0 or re.search(errors, log, re.I | re.M):
+        raise CentreError(f"ngspice failed on {deck}, see {name}.log")
+    return log
+
+
 def core_deck(header, netlist, vdd, runs):
     """One deck: for each (tag, state, trim180, trim90, driven pins), one AC run per driven pin."""
     lines = ["meishift_core admittance", f".include {header}", f".include {netlist}",
@@ -239,14 +256,8 @@ def core_set(workdir, header, netlist, vdd, name="core"):
     runs += [(f"bit{bit}", 1 << bit, NOMINAL, NOMINAL, BIT_PINS[bit]) for bit in range(4)]
     runs += [(f"trim180_{code}", 0, code, NOMINAL, TRIM_PINS["trim180"]) for code in (5, 6, 0)]
     runs += [(f"trim90_{code}", 0, NOMINAL, code, TRIM_PINS["trim90"]) for code in (5, 6, 0)]
-    deck = workdir / f"{name}.sp"
-    deck.write_text(core_deck(header, netlist, vdd, [(f"{name}_{tag}", *rest) for tag, *rest in runs]))
-    status = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True,
-                            timeout=1200)
-    log = status.stdout + status.stderr
-    (workdir / f"{name}.log").write_text(log)
-    if status.returncode != 0 or re.search(r"^\s*Error|singular|fatal|timestep too small", log, re.I | re.M):
-        raise CentreError(f"ngspice failed on {deck}, see {name}.log")
+    run_deck(core_deck(header, netlist, vdd, [(f"{name}_{tag}", *rest) for tag, *rest in runs]), name, workdir,
+             timeout=1200)
     base = read_admittance(workdir, f"{name}_base")
     y = {"base": base}
     for tag, _, _, _, driven in runs[1:]:

@@ -8,9 +8,7 @@ corner, and the drawn core's wiring capacitance is read from the extracted
 netlist and reduced onto the model's nodes.
 """
 
-import os
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -220,7 +218,7 @@ def design_parameters(cir=CIR, rf_netlist=centre.RF_NETLIST):
 
 
 def lead_values(rf_netlist=centre.RF_NETLIST):
-    """Lead capacitance and inductance of ind_wired, at wire=1."""
+    """Capacitance and inductance of the connections in ind_wired, at wire=1."""
     text = Path(rf_netlist).read_text()
     cap = re.search(r"^cwa\s+a\s+vss\s+\{wire\*([0-9.]+)f\}", text, re.M)
     ind = re.search(r"^lwa\s+a\s+a1\s+\{wire\*([0-9.]+)p\+([0-9.]+)f\}", text, re.M)
@@ -327,18 +325,12 @@ def gate_squares(cir=CIR):
     return squares(subckt_instances(Path(cir) / "rfsw.sp", "rfsw")["xrg"])
 
 
+# a model card that ngspice does not take is only a warning, so these fail too
+MODEL_ERRORS = centre.NGSPICE_ERRORS + r"|could not|unknown (model|subckt|parameter)|unrecognized parameter"
+
+
 def run(deck_text, name, workdir, timeout=600):
-    workdir = Path(workdir)
-    deck = workdir / f"{name}.sp"
-    deck.write_text(deck_text)
-    status = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True,
-                            timeout=timeout)
-    log = status.stdout + status.stderr
-    (workdir / f"{name}.log").write_text(log)
-    if status.returncode != 0 or re.search(r"^\s*Error|singular|fatal|timestep too small|could not|"
-                                           r"unknown (model|subckt|parameter)", log, re.I | re.M):
-        raise ModelError(f"ngspice failed on {deck}, see {name}.log")
-    return log
+    return centre.run_deck(deck_text, name, workdir, timeout, MODEL_ERRORS)
 
 
 def read_s(path, ports):
@@ -633,7 +625,6 @@ def fit_bits(workdir, design, primitives, layout, transistor, iterations=4, step
             out.append({bit: dict(base[bit], **{name: base[bit][name] * np.exp(step)}) for bit in BITS})
         return out
 
-    history = []
     for iteration in range(iterations):
         s = bits_alone(workdir, design, primitives, layout, variants(x), name=f"fit{iteration}")
         for k in range(len(BITS)):
@@ -646,7 +637,6 @@ def fit_bits(workdir, design, primitives, layout, transistor, iterations=4, step
             normal = jacobian.T @ jacobian
             delta = np.linalg.solve(normal + damping * np.trace(normal) * np.eye(len(SCALES)), -jacobian.T @ r0)
             x[k] += np.clip(delta, -0.3, 0.3)
-        history.append(s[0])
     final = bits_alone(workdir, design, primitives, layout, variants(x)[:1], name="fitted")[0]
     scales = {bit: dict(zip(SCALES, np.exp(x[k]))) for k, bit in enumerate(BITS)}
     return scales, final

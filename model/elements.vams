@@ -57,8 +57,8 @@
 `define SHUNT(x, c, g) \
   I(x, vss) <+ (g) * V(x, vss) + ddt((c) * V(x, vss));
 
-// lumped inductor with a Q of q at f0 and its two leads in series; the lead
-// capacitors go into the SHUNT of each end
+// lumped inductor with a Q of q at f0 and its two connection inductances in
+// series; their capacitors go into the SHUNT of each end
 `define COIL(p, n, l) \
   V(p, n) <+ 2 * `M_PI * f0 * (l) / q * I(p, n) + ddt(((l) + 2 * l_lead) * I(p, n));
 
