@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps ctrl model flow extract states centre test unit signoff clean mismatch crossed crossed-function layout layout-png trim-map wideband trim-stats
+.PHONY: all deps ctrl model flow extract merged states centre test unit signoff clean mismatch crossed crossed-function layout layout-png trim-map wideband trim-stats
 
 all: deps ctrl states
 
@@ -41,6 +41,10 @@ layout-png: layout
 extract: layout
 	signoff extract signoff/meishift_core.toml meishift_core
 
+# the same with each switch's fingers merged, which the sign-off simulates
+merged: extract
+	$(PYTHON) -m meishift.merge_fingers build/extracted/meishift_core.spice build/extracted/meishift_core_merged.spice
+
 # inductors re-solved against the extracted core at the five corners (about 3 minutes)
 centre: extract
 	$(PYTHON) -m meishift.centre build/extracted/meishift_core.spice \
@@ -57,7 +61,7 @@ unit: deps model extract
 	$(PYTHON) -m pytest -q tests
 
 # every configuration at once, each into its own log, printed when all are done
-signoff: deps ctrl model layout flow
+signoff: deps ctrl model merged flow
 	@mkdir -p build; status=0; pids=""; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \

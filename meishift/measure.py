@@ -249,6 +249,24 @@ def deck_param(deck_text, name):
     return _scalar(value, f".param {name}")
 
 
+# RUN COST
+
+def run_cost(log_text, runs):
+    """Accepted time points and analysis seconds of each transient in an ngspice log.
+
+    Each transient is followed by `rusage tranpoints trantime` in the deck,
+    which prints one line of each. The count of transients must equal runs.
+    """
+    points = [int(n) for n in re.findall(r"^Transient timepoints\s*=\s*(\d+)\s*$", log_text, re.M)]
+    seconds = [float(x) for x in re.findall(r"^Transient analysis time\s*=\s*(\S+)\s*$", log_text, re.M)]
+    if len(points) != runs or len(seconds) != runs:
+        raise ValueError(f"log reports {len(points)} point counts and {len(seconds)} analysis times, "
+                         f"expected {runs} of each")
+    if any(n <= 0 for n in points) or not all(math.isfinite(x) and x >= 0 for x in seconds):
+        raise ValueError("log reports a transient with no points or a bad analysis time")
+    return points, seconds
+
+
 # EDGES AND SETTLING
 
 def settle_time(t, v, final, tol, t_start):

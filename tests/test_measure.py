@@ -14,6 +14,7 @@ from meishift.measure import (
     phase_shift_deg,
     read_wrdata,
     rise_time,
+    run_cost,
     settle_time,
     tone_dbm,
     tone_phase_deg,
@@ -332,3 +333,36 @@ def test_worst_of_bad_input():
         worst_of({"tt": 1.0, "ss": float("nan")}, "max")
     with pytest.raises(ValueError):
         worst_of({"tt": 1.0}, "largest")
+
+
+# RUN COST
+
+COST_LOG = """No. of Data Rows : 2008
+Transient timepoints = 2008
+
+Transient analysis time = 12.5
+points = 2008
+Transient timepoints = 1004
+
+Transient analysis time = 3.25
+"""
+
+
+def test_run_cost_reads_each_transient():
+    points, seconds = run_cost(COST_LOG, 2)
+    assert points == [2008, 1004]
+    assert seconds == [12.5, 3.25]
+
+
+def test_run_cost_counts_must_match():
+    with pytest.raises(ValueError, match="expected 3"):
+        run_cost(COST_LOG, 3)
+    with pytest.raises(ValueError):
+        run_cost(COST_LOG.replace("Transient analysis time = 3.25", ""), 2)
+
+
+def test_run_cost_garbled_fails():
+    with pytest.raises(ValueError):
+        run_cost(COST_LOG.replace("= 3.25", "= nan"), 2)
+    with pytest.raises(ValueError):
+        run_cost("", 1)
