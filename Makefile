@@ -1,4 +1,5 @@
 PYTHON ?= python3
+SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all deps ctrl model flow extract merged states centre test unit signoff clean mismatch crossed crossed-function layout layout-png trim-map wideband trim-stats
@@ -51,20 +52,24 @@ centre: extract
 	  --solve l22_1,l22_2,l180_port,l180_hp,l180_lp,l90_port,l90_hp,l90_lp,l45_1,l45_2
 
 # main job: 16 states of the extracted core at tt and ss_cold, tables and plots
-states: extract model
+states: merged model
 	$(PYTHON) benches/states.py
 
 # unit tests and the sign-off build run side by side under make -j
 test: deps ctrl unit signoff
 
+# wall, user and system seconds of each run go to build/NAME.cost
 unit: deps model extract
-	$(PYTHON) -m pytest -q tests
+	@mkdir -p build; TIMEFORMAT="%R %U %S"; \
+	{ time $(PYTHON) -m pytest -q tests 2>&3; } 3>&2 2> build/unit.cost
 
 # every configuration at once, each into its own log, printed when all are done
 signoff: deps ctrl model merged flow
 	@mkdir -p build; status=0; pids=""; \
 	for config in $(CONFIGS); do \
-	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	  name=$$(basename $$config .toml); \
+	  ( TIMEFORMAT="%R %U %S"; time signoff run $$config > build/$$name.signoff.log 2>&1 ) 2> build/$$name.cost & \
+	  pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do \
@@ -81,7 +86,7 @@ clean:
 CROSSINGS := ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot,ff_1v14_hot,ss_1v26_cold
 RECORD_JOBS ?= 3
 
-mismatch:
+mismatch: ctrl model merged
 	@status=0; \
 	for corner in tt ss_hot; do \
 	  signoff sim signoff/meishift.toml rf --corner $$corner --samples 30 -j $(RECORD_JOBS) \
@@ -91,7 +96,7 @@ mismatch:
 	  > build/mismatch/summary.txt || status=1; \
 	cat build/mismatch/summary.txt; exit $$status
 
-crossed:
+crossed: ctrl model merged
 	@status=0; \
 	signoff sim crossed/crossed.toml rfsw midbias rf --corner $(CROSSINGS) --samples 0 -j $(RECORD_JOBS) \
 	  --out build/crossed/benches || status=1; \
@@ -100,7 +105,7 @@ crossed:
 	cat build/crossed/benches.txt; exit $$status
 
 # about 15 CPU-minutes a crossing
-crossed-function:
+crossed-function: ctrl model merged
 	@status=0; \
 	signoff sim crossed/crossed.toml function --corner $(CROSSINGS) --samples 0 -j $(RECORD_JOBS) \
 	  --out build/crossed/function || status=1; \
@@ -120,7 +125,7 @@ wideband: extract model
 
 # trim codes of 30 mismatch samples at tt, chosen on the model and by the
 # transistors' own table (about 2.5 CPU-minutes a sample)
-trim-stats: ctrl model layout
+trim-stats: ctrl model merged
 	@status=0; \
 	signoff sim signoff/meishift.toml rf --corner tt --samples 30 -j $(RECORD_JOBS) \
 	  --out build/records/trim_stats || status=1; \

@@ -11,14 +11,19 @@ from meishift import measure  # noqa: E402
 TONE_HZ = 16.8e9
 WINDOW = (0.6e-9, 1.2e-9)   # 0.3 ns after the tone's ramp to the end of the run
 LEVEL_TOL_DB = 0.05
+COLUMNS = {"small": 1, "large": 3}   # tone, then output, after the common time column
 
 
 def read_state(path, rport):
-    """Phase from tone to output, and the tone's available power in dBm."""
-    data = measure.read_wrdata(path, 4)
-    t, tone, out = data[:, 0], data[:, 1], data[:, 3]
-    phase = measure.phase_shift_deg(t, tone, out, TONE_HZ, *WINDOW)
-    return phase, measure.tone_dbm(t, tone, TONE_HZ, *WINDOW, r=rport)
+    """Phase from tone to output, and the tone's available power in dBm, at each level."""
+    data = measure.read_wrdata(path, 5)
+    t = data[:, 0]
+    levels = {}
+    for tag, column in COLUMNS.items():
+        tone, out = data[:, column], data[:, column + 1]
+        phase = measure.phase_shift_deg(t, tone, out, TONE_HZ, *WINDOW)
+        levels[tag] = phase, measure.tone_dbm(t, tone, TONE_HZ, *WINDOW, r=rport)
+    return levels
 
 
 def deck_levels(run_dir):
@@ -28,6 +33,14 @@ def deck_levels(run_dir):
     text = deck.read_text()
     levels = {"small": measure.deck_param(text, "pin_dbm"), "large": measure.deck_param(text, "plarge_dbm")}
     return levels, measure.deck_param(text, "rport")
+
+
+def run_cost(run_dir, runs):
+    """Time points and analysis seconds of the whole run."""
+    log = Path(run_dir) / "run.log"
+    if not log.is_file():
+        raise ValueError(f"{log}: no such file")
+    return measure.run_cost(log.read_text(errors="replace"), runs)
 
 
 def main():
@@ -40,10 +53,10 @@ def main():
     # every state at both levels, each tone checked against the deck's level
     phases, drive = {}, {"small": [], "large": []}
     for state in range(16):
-        for tag, stated in levels.items():
-            phase, dbm = read_state(Path(run_dir) / f"{tag}_{state}", rport)
-            if abs(dbm - stated) > LEVEL_TOL_DB:
-                raise ValueError(f"{tag}_{state} drives {dbm:.2f} dBm where the deck states {stated:g} dBm")
+        for tag, (phase, dbm) in read_state(Path(run_dir) / f"state_{state}", rport).items():
+            if abs(dbm - levels[tag]) > LEVEL_TOL_DB:
+                raise ValueError(f"state_{state} drives {dbm:.2f} dBm on its {tag} copy "
+                                 f"where the deck states {levels[tag]:g} dBm")
             phases[tag, state] = phase
             drive[tag].append(dbm)
 
@@ -54,10 +67,14 @@ def main():
             raise ValueError(f"state {state} is {error:.1f} deg from its step, so its code was not applied")
     moves = {state: abs(measure.wrap_deg(phases["large", state] - phases["small", state])) for state in range(16)}
     state, worst = measure.worst_of(moves, "max")
+    points, seconds = run_cost(run_dir, 16)
+
     print(f"tone_dbm = {min(drive['small']):.2f}")
     print(f"large_dbm = {min(drive['large']):.2f}")
     print(f"phase_shift_deg = {worst:.4f}")
     print(f"phase_shift_state = {state}")
+    print(f"points = {points}")
+    print(f"cpu_s = {seconds:.1f}")
     return 0
 
 

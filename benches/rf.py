@@ -137,10 +137,12 @@ def state_figures(sweeps):
     s21_db = 20 * np.log10(np.abs(s21))
     rms, _ = measure.phase_rms_deg(phase)
     loss, _ = measure.worst_loss_db(s21_db[:, F0_INDEX])
+    band_loss, band_state, band_index = measure.worst_band_loss_db(s21_db)
     s11, _, _ = measure.worst_match_db(20 * np.log10(np.abs(sweeps[:, :, 0, 0])))
     s22, _, _ = measure.worst_match_db(20 * np.log10(np.abs(sweeps[:, :, 1, 1])))
     return dict(phase_rms=rms, il_worst=loss, gain_rms=measure.gain_rms_db(s21_db[:, F0_INDEX]),
-                s11_worst=s11, s22_worst=s22)
+                s11_worst=s11, s22_worst=s22, il_band_worst=band_loss, il_band_state=band_state,
+                il_band_ghz=np.linspace(BAND_START, BAND_STOP, BAND_POINTS)[band_index] / 1e9)
 
 
 def corner_sweeps(workdir, header, netlist, trims):
@@ -228,6 +230,9 @@ def main():
     print(f"phase_rms_center_deg = {center_rms:.3f}")
     print(f"phase_rms_edge_excess_deg = {edge_excess:.3f}")
     print(f"il_worst_db = {after['il_worst']:.3f}")
+    print(f"il_band_worst_db = {after['il_band_worst']:.3f}")
+    print(f"il_band_worst_ghz = {after['il_band_ghz']:.1f}")
+    print(f"il_band_worst_state = {after['il_band_state']}")
     print(f"gain_rms_db = {after['gain_rms']:.3f}")
     print(f"s11_worst_db = {after['s11_worst']:.3f}")
     print(f"s22_worst_db = {after['s22_worst']:.3f}")

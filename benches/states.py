@@ -23,9 +23,12 @@ def plot_phase_loss(sweeps, path, trims):
     figure, axes = plt.subplots(2, len(sweeps), figsize=(4 * len(sweeps), 5.5), sharex=True, sharey="row")
     for column, (corner, s) in enumerate(sweeps.items()):
         errors = measure.phase_errors_deg(np.degrees(np.angle(s[:, :, 1, 0])))
+        loss = -20 * np.log10(np.abs(s[:, :, 1, 0]))
         for state in range(16):
             axes[0, column].plot(FREQS / 1e9, errors[state], lw=1)
-            axes[1, column].plot(FREQS / 1e9, -20 * np.log10(np.abs(s[state, :, 1, 0])), lw=1)
+            axes[1, column].plot(FREQS / 1e9, loss[state], lw=1)
+        axes[1, column].plot(FREQS / 1e9, loss.max(axis=0), color="k", lw=2, label="worst state")
+        axes[1, column].legend(fontsize=8, loc="upper left")
         axes[0, column].set_title(f"{corner}, trims {trims}", fontsize=9)
         axes[1, column].set_xlabel("frequency (GHz)")
         for axis in axes[:, column]:
@@ -68,9 +71,9 @@ def corner_header(workdir, corner):
 
 def main():
     workdir = rf.ROOT / "build" / "states"
-    netlist = rf.ROOT / "build" / "extracted" / "meishift_core.spice"
+    netlist = rf.ROOT / "build" / "extracted" / "meishift_core_merged.spice"
     if not netlist.is_file():
-        raise rf.BenchError(f"{netlist} does not exist: run make extract first")
+        raise rf.BenchError(f"{netlist} does not exist: run make merged first")
     folder, header = corner_header(workdir, "tt")
     code180, code90 = rf.trim_search(folder, header, netlist)["codes"]
     trims = f"{code180:03b} {code90:03b}"
@@ -90,7 +93,7 @@ def main():
             print(f"{state:5d}  {state:04b}  {relative[state] % 360:9.1f}  {error:9.2f}  "
                   f"{-20 * np.log10(abs(s21[state])):7.2f}")
         for name, value in rf.state_figures(sweeps[corner]).items():
-            print(f"{corner} {name} = {value:.3f}")
+            print(f"{corner} {name} = {value}" if isinstance(value, int) else f"{corner} {name} = {value:.3f}")
     plot_phase_loss(sweeps, rf.ROOT / "doc" / "phase_loss.png", trims)
     plot_match(sweeps, rf.ROOT / "doc" / "match.png", trims)
     print(f"plots: {rf.ROOT / 'doc' / 'phase_loss.png'}, {rf.ROOT / 'doc' / 'match.png'}")

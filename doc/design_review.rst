@@ -5,7 +5,11 @@ The plan was reviewed before design by reading and hand calculation, with the
 requirements and the plan as the only inputs. A second reading of the plan
 added three cases (C1 to C3). The first cut was then reviewed from a whole
 sign-off run and its netlists (D1 to D5), and the plan for the drawn core and
-the model by reading and hand calculation (L1 to L4). Each finding below is stated as the failing case,
+the model by reading and hand calculation (L1 to L4). The signed-off macro was
+read again from a clean-clone run (E1 to E5), and the plan for the next
+revision by hand calculation (F1 to F5). E3, E5 and F1 are taken here. E1,
+E2, E4 and F3 to F5 belong to the re-design of each bit and to the six-bit
+macro, and are not built yet. Each finding below is stated as the failing case,
 with its severity, the fix and the run or test that covers it. Where a test is
 still missing, the finding is on ``signoff/pending``.
 
@@ -210,4 +214,40 @@ still missing, the finding is on ``signoff/pending``.
      - ``tests/test_model.py`` (every shifted state -1.6 deg on the
        transistors and +1.6 deg on the model gives 3.2 deg, in both
        orders), the model row
-
+   * - E3
+     - At ss_cold the worst state loses 13.9 dB at 18.3 GHz against 12.0 dB
+       at 16.8 GHz, and the loss row looks at 16.8 GHz alone.
+     - unreported loss at the band edge
+     - the rf bench prints the worst loss over states and band with its
+       state and frequency (il_band_worst_db, il_band_worst_ghz,
+       il_band_worst_state), and the reported row il_band carries it at
+       every corner. The datasheet plots each state's loss and the worst
+       state over the band. Keeping the low-pass sections from cutting off
+       inside the band is part of the re-design of each bit.
+     - the il_band row at the five corners, ``tests/test_measure.py`` and
+       ``tests/test_rf_bench.py`` (a planted worst loss off the centre
+       frequency, in both orders)
+   * - E5
+     - A clean-clone CI run took 38 minutes and 196 CPU-minutes on 8 cores,
+       about 100 of CI's 120 minutes on a 2-core machine.
+     - leaves no room for six bits
+     - the per-finger extracted core gave way to a merged netlist, and the
+       compress and function decks were made cheaper (F1). The budget is
+       90 CPU-minutes for both configurations.
+     - ``.ci/run`` prints the wall and CPU time of each configuration's
+       sign-off run and of the unit tests. Run cost in the design notes
+   * - F1
+     - The function deck's step ceiling is already 1 ns, and about half of
+       its 10,300 points are the tone windows at about 1 ps, so lifting the
+       ceiling saves nothing. Compress takes about 38,400 points.
+     - blocks the CI budget
+     - every transient run prints its time points and analysis time. The
+       extracted core is simulated with each switch's fingers merged into
+       one device by m (``meishift/merge_fingers.py``), through signoff's
+       extracted key. Compress runs both levels in one transient per state
+       on two copies of the macro at a fixed 1 ps step, and the function
+       deck has shorter windows and no idle stretches.
+     - ``tests/test_merge_fingers.py``. The merged and per-finger netlists
+       compared on every rf, function and compress figure at tt and
+       ss_cold, and 1 ps against 2 ps compared at tt and ss_hot, in the
+       design notes

@@ -105,6 +105,13 @@ def worst_loss_db(s21_db):
     return float(loss[state]), state
 
 
+def worst_band_loss_db(s21_db):
+    """Largest loss over states and frequencies, with its state and frequency index."""
+    loss = -_states(s21_db, "s21_db", 2)
+    state, frequency = np.unravel_index(np.argmax(loss), loss.shape)
+    return float(loss[state, frequency]), int(state), int(frequency)
+
+
 def worst_match_db(s_db):
     reflection = _states(s_db, "s_db", 2)
     state, frequency = np.unravel_index(np.argmax(reflection), reflection.shape)
@@ -252,19 +259,24 @@ def deck_param(deck_text, name):
 # RUN COST
 
 def run_cost(log_text, runs):
-    """Accepted time points and analysis seconds of each transient in an ngspice log.
+    """Time points and analysis seconds of a whole ngspice run, from its log.
 
-    Each transient is followed by `rusage tranpoints trantime` in the deck,
-    which prints one line of each. The count of transients must equal runs.
+    Each transient is followed by `rusage tranpoints trantime`. ngspice adds
+    each transient to the totals before it, so the last report holds the run's
+    totals, and a total that does not grow means a report is missing. The
+    point count includes rejected steps.
     """
     points = [int(n) for n in re.findall(r"^Transient timepoints\s*=\s*(\d+)\s*$", log_text, re.M)]
     seconds = [float(x) for x in re.findall(r"^Transient analysis time\s*=\s*(\S+)\s*$", log_text, re.M)]
     if len(points) != runs or len(seconds) != runs:
         raise ValueError(f"log reports {len(points)} point counts and {len(seconds)} analysis times, "
                          f"expected {runs} of each")
-    if any(n <= 0 for n in points) or not all(math.isfinite(x) and x >= 0 for x in seconds):
-        raise ValueError("log reports a transient with no points or a bad analysis time")
-    return points, seconds
+    if not all(math.isfinite(x) for x in seconds):
+        raise ValueError("log reports an analysis time that is not a number")
+    for name, totals in (("point counts", [0] + points), ("analysis times", [0.0] + seconds)):
+        if any(later <= earlier for earlier, later in zip(totals, totals[1:])):
+            raise ValueError(f"{name} {totals[1:]} do not grow from one transient to the next")
+    return points[-1], seconds[-1]
 
 
 # EDGES AND SETTLING

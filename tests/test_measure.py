@@ -18,6 +18,7 @@ from meishift.measure import (
     settle_time,
     tone_dbm,
     tone_phase_deg,
+    worst_band_loss_db,
     worst_loss_db,
     worst_match_db,
     worst_of,
@@ -337,21 +338,20 @@ def test_worst_of_bad_input():
 
 # RUN COST
 
-COST_LOG = """No. of Data Rows : 2008
-Transient timepoints = 2008
-
-Transient analysis time = 12.5
-points = 2008
+COST_LOG = """No. of Data Rows : 1004
 Transient timepoints = 1004
 
 Transient analysis time = 3.25
+points = 1004
+Transient timepoints = 3012
+
+Transient analysis time = 12.5
 """
 
 
-def test_run_cost_reads_each_transient():
-    points, seconds = run_cost(COST_LOG, 2)
-    assert points == [2008, 1004]
-    assert seconds == [12.5, 3.25]
+def test_run_cost_takes_the_totals_of_the_last_report():
+    assert run_cost(COST_LOG, 2) == (3012, 12.5)
+    assert run_cost(COST_LOG.split("\npoints = 1004")[0], 1) == (1004, 3.25)
 
 
 def test_run_cost_counts_must_match():
@@ -361,8 +361,33 @@ def test_run_cost_counts_must_match():
         run_cost(COST_LOG.replace("Transient analysis time = 3.25", ""), 2)
 
 
+def test_run_cost_totals_must_grow():
+    swapped = COST_LOG.replace("= 1004\n\nTransient analysis", "= 4000\n\nTransient analysis")
+    with pytest.raises(ValueError, match="do not grow"):
+        run_cost(swapped, 2)
+    with pytest.raises(ValueError, match="do not grow"):
+        run_cost(COST_LOG.replace("= 12.5", "= 3.0"), 2)
+
+
 def test_run_cost_garbled_fails():
     with pytest.raises(ValueError):
         run_cost(COST_LOG.replace("= 3.25", "= nan"), 2)
     with pytest.raises(ValueError):
         run_cost("", 1)
+
+
+def test_worst_band_loss_takes_state_and_frequency():
+    s21 = np.full((16, 5), -10.0)
+    s21[3, 1] = -12.5
+    s21[12, 4] = -13.9
+    assert worst_band_loss_db(s21) == (13.9, 12, 4)
+    assert worst_band_loss_db(s21[::-1, ::-1]) == (13.9, 3, 0)
+    s21[3, 1] = -15.0
+    assert worst_band_loss_db(s21) == (15.0, 3, 1)
+
+
+def test_worst_band_loss_needs_every_state():
+    with pytest.raises(ValueError):
+        worst_band_loss_db(np.full((15, 5), -10.0))
+    with pytest.raises(ValueError):
+        worst_band_loss_db(np.full((16, 5), np.nan))

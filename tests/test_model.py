@@ -276,7 +276,7 @@ def deck_trims(path):
         code = 0
         for bit in range(3):
             high = [re.search(rf"^r{name.format(bit)} vio {name.format(bit)} ", text, re.M)
-                    or re.search(rf"^x\w+ {name.format(bit)} vdd vdd 0 sg13g2_buf_1", text, re.M)
+                    or re.search(rf"^x\w+ {name.format(bit)} vdd vdd (?:0|vss) sg13g2_buf_1", text, re.M)
                     for name in names]
             code |= int(any(high)) << bit
         codes.append(code)

@@ -153,6 +153,9 @@ def test_state_figures(order):
     assert figures["gain_rms"] == pytest.approx(math.sqrt(0.5), abs=1e-9)
     assert figures["s11_worst"] == pytest.approx(-12.0, abs=1e-9)
     assert figures["s22_worst"] == pytest.approx(-14.0, abs=1e-9)
+    assert figures["il_band_worst"] == pytest.approx(14.0, abs=1e-9)
+    assert figures["il_band_state"] == 7
+    assert figures["il_band_ghz"] == pytest.approx(15.6, abs=1e-9)
 
 
 def test_state_figures_fail_on_a_missing_state():
