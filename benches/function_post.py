@@ -13,7 +13,7 @@ from meishift import measure  # noqa: E402
 
 TONE_HZ = 16.8e9
 BAND = 0.02
-MEASURE_DELAY = 0.35e-9     # after mid-ramp, so the fit starts 0.2 ns after the ramp ends
+MEASURE_DELAY = 0.8e-9      # after mid-ramp, so the fit starts 0.65 ns after the ramp ends
 MEASURE_GUARD = 0.1e-9      # before it shuts
 FIT_STEP = 1.5e-12          # largest median time step in a fit
 STEADY = 200e-9             # active current is averaged over 20 clock periods of steady code
@@ -48,6 +48,14 @@ def load(run_dir):
     time = data[:, 0]
     waves = {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
     return time, waves
+
+
+def run_cost(run_dir):
+    """Time points, rejected ones included, and analysis seconds of the one transient."""
+    log = run_dir / "run.log"
+    if not log.is_file():
+        raise PostError(f"{log} does not exist")
+    return measure.run_cost(log.read_text(errors="replace"), 1)
 
 
 def deck_level(run_dir):
@@ -218,6 +226,7 @@ def main():
     run_dir = Path(run_dir)
     t, waves = load(run_dir)
     stated, rport = deck_level(run_dir)
+    points, seconds = run_cost(run_dir)
     result = figures(t, waves, float(vdd), rport)
     if abs(result["tone_dbm"] - stated) > LEVEL_TOL_DB:
         raise PostError(f"the tone is {result['tone_dbm']:.2f} dBm where the deck states {stated:g} dBm")
@@ -225,6 +234,8 @@ def main():
         print(f"# window at {start * 1e9:.1f} ns: {phase:.2f} deg from tone to rf_out, {dbm:.2f} dBm")
     for name, value in result.items():
         print(f"{name} = {value:.4g}")
+    print(f"points = {points}")
+    print(f"cpu_s = {seconds:.1f}")
     return 0
 
 

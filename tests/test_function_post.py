@@ -1,4 +1,6 @@
 import math
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -6,6 +8,7 @@ import numpy as np
 import pytest
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
+CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(BENCHES))
 import function_post  # noqa: E402
 from meishift import measure  # noqa: E402
@@ -22,6 +25,7 @@ READY_NS = (202.05, 295.05, 415.05, 535.05)
 REFERENCE_DEG = 30.0
 MID_V = 0.3
 TONE_V = 20e-3      # EMF amplitude of -30 dBm behind 50 ohm
+COST_POINTS, COST_SECONDS = 15656, 605.7     # rusage lines of cases/function_run.log
 
 MID = "xdut.xrf.xcore.mid"
 ISLAND = "xdut.xrf.n1"
@@ -47,7 +51,7 @@ HEAD_V = {GATE_C: -0.004}     # power-down level before enable
 
 def grid(window_step_ps=1):
     coarse = np.arange(0, 1800001, 100)
-    fine = [np.arange(1000 * start, 1000 * start + 1001, window_step_ps) for start in WINDOWS_NS]
+    fine = [np.arange(1000 * start, 1000 * start + 1301, window_step_ps) for start in WINDOWS_NS]
     return np.union1d(coarse, np.concatenate(fine)) * 1e-12
 
 
@@ -80,7 +84,7 @@ def record(ready=READY_NS, planted=None, mid_residual=0.002, code1_lag_ns=0.0, t
     planted = planted or {}
     omega = 2 * math.pi * TONE_HZ
     phases = [REFERENCE_DEG] + [REFERENCE_DEG + 22.5 * code + planted.get(code, 0.0) for code in CODES]
-    gates = [ramp(start, 0.3) - ramp(start + 0.9) for start in WINDOWS_NS]
+    gates = [ramp(start, 0.3) - ramp(start + 1.18) for start in WINDOWS_NS]
     waves["win"] = sum(gates)
     levels = tone_v if np.ndim(tone_v) else [tone_v] * len(WINDOWS_NS)
     waves["tone"] = sum(level * gate for level, gate in zip(levels, gates)) * np.sin(omega * t)
@@ -204,11 +208,28 @@ def test_window_tones_phase_and_level():
     t, waves = record(planted={0b1010: 4.0})
     tones = window_tones(t, waves)
     assert [start * 1e9 for start, *_ in tones] == pytest.approx([w + 0.15 for w in WINDOWS_NS], abs=1e-6)
-    assert [end * 1e9 for _, end, *_ in tones] == pytest.approx([w + 0.95 for w in WINDOWS_NS], abs=1e-6)
+    assert [end * 1e9 for _, end, *_ in tones] == pytest.approx([w + 1.23 for w in WINDOWS_NS], abs=1e-6)
     phases = [phase for _, _, phase, _ in tones]
     assert phases[0] == pytest.approx(REFERENCE_DEG, abs=1e-3)
     assert phases[3] == pytest.approx(measure.wrap_deg(REFERENCE_DEG + 22.5 * 0b1010 + 4.0), abs=1e-3)
     assert all(dbm == pytest.approx(-30.0, abs=0.01) for *_, dbm in tones)
+
+
+def test_fit_starts_after_the_ring_down():
+    # each ramp sets off a ring at 15 GHz that decays with 50 ps, which moves
+    # code 1111 by 0.37 deg in a fit starting 0.2 ns after the ramp
+    t, waves = record(planted={0b1010: 4.0})
+    tn = t * 1e9
+    ring = np.zeros_like(t)
+    for start in WINDOWS_NS:
+        after = tn >= start + 0.3
+        ring[after] += 3 * TONE_V * np.exp(-(tn[after] - start - 0.3) / 0.05) * np.sin(2 * math.pi * 15e9 * t[after])
+    waves["rf_out"] = waves["rf_out"] + ring
+    result = figures(t, waves, VDD)
+    assert result["phase_error_1010_deg"] == pytest.approx(4.0, abs=2e-3)
+    assert result["phase_error_1001_deg"] == pytest.approx(0.0, abs=2e-3)
+    assert result["phase_error_1111_deg"] == pytest.approx(0.0, abs=2e-3)
+    assert result["phase_error_1100_deg"] == pytest.approx(0.0, abs=2e-3)
 
 
 def test_tone_level_that_moves_between_windows_fails():
@@ -299,13 +320,15 @@ def test_load_fails_on_missing_or_short_files(tmp_path):
         load(tmp_path)
 
 
-def write_run(folder, deck_params, waves_of=None):
+def write_run(folder, deck_params, waves_of=None, log="function_run.log"):
     t, waves = waves_of or record()
     names = list(waves)
     (folder / "run.sp").write_text(f"bench\n.param {deck_params}\n.control\nwrdata waves.txt "
                                    + " ".join(names) + "\n.endc\n.end\n")
     np.savetxt(folder / "waves.txt", np.column_stack([column for name in names for column in (t, waves[name])]),
                fmt="%.9e")
+    if log:
+        (folder / "run.log").write_text((CASES / log).read_text())
 
 
 def test_main_prints_the_level_and_figures(tmp_path, monkeypatch, capsys):
@@ -318,6 +341,40 @@ def test_main_prints_the_level_and_figures(tmp_path, monkeypatch, capsys):
     assert float(printed["tone_dbm"]) == pytest.approx(-30.0, abs=0.01)
     assert float(printed["phase_error_1010_deg"]) == pytest.approx(0.0, abs=1e-3)
     assert sum(line.startswith("# window at") for line in lines) == len(WINDOWS_NS)
+
+
+def test_main_prints_the_run_cost(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path, "pin_dbm=-30 rport=50")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert function_post.main() == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-2:] == [f"points = {COST_POINTS}", f"cpu_s = {COST_SECONDS}"]
+
+
+@pytest.mark.parametrize("log, message", [
+    (None, "run.log does not exist"),
+    ("function_run_garbled.log", "0 point counts"),
+    ("function_run_bad_time.log", "could not convert"),
+    ("function_run_two.log", "expected 1"),
+])
+def test_main_fails_without_one_clean_run_cost(tmp_path, monkeypatch, capsys, log, message):
+    write_run(tmp_path, "pin_dbm=-30 rport=50", log=log)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises((PostError, ValueError), match=message):
+        function_post.main()
+    assert capsys.readouterr().out == ""
+
+
+def test_script_exits_non_zero_on_a_garbled_run_cost(tmp_path):
+    write_run(tmp_path, "pin_dbm=-30 rport=50", log="function_run_garbled.log")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD))
+    status = subprocess.run([sys.executable, str(BENCHES / "function_post.py")], env=environment,
+                            capture_output=True, text=True, timeout=120)
+    assert status.returncode == 1
+    assert "function post failed" in status.stderr
+    assert "points" not in status.stdout and "cpu_s" not in status.stdout
 
 
 @pytest.mark.parametrize("params, message", [
