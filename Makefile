@@ -39,8 +39,10 @@ layout-png: layout
 	klayout -zz -r layout/snapshot.py -rd gds=build/gds/meishift_core.gds -rd png=doc/meishift_core_layout.png
 
 # extracted core, flat, with the schematic's port order
+# An empty core_netlist drops the configuration's own extracted netlist, which
+# is made from this one.
 extract: layout
-	signoff extract signoff/meishift_core.toml meishift_core
+	signoff extract signoff/meishift_core.toml meishift_core -D core_netlist=
 
 # the same with each switch's fingers merged, which the sign-off simulates
 merged: extract
