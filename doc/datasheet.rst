@@ -97,8 +97,10 @@ are chosen on the Verilog-A bit models (``model/``): each bit of the part is
 taken alone, the models' capacitor and switch scales are fitted to it, and
 both banks are searched together for the least RMS phase error over the 16
 states and the band. A nominal part gets 011 on trim180 and 010 on trim90,
-and so did each of 30 mismatch samples at tt. ``benches/rf.py``
-(``trim_search``) holds the procedure.
+and so did each of 30 mismatch samples at tt simulated with one device a
+switch finger (``make trim-stats``). With each switch's fingers merged, as
+the sign-off simulates them, four of its six samples get 010 on trim180.
+``benches/rf.py`` (``trim_search``) holds the procedure.
 
 Sequencer timing
 ----------------
@@ -151,10 +153,11 @@ Performance
 -----------
 
 Every figure below comes from ``signoff run signoff/meishift.toml`` in one
-run of ``bash .ci/run`` on a clean clone of commit 8ea4fbb, at the five
+run of ``bash .ci/run`` on a clean clone of commit 1c78a68, at the five
 corners of the table after it, with six fixed-seed mismatch samples a corner
-where the row names samples. "Extracted" means the drawn core's extraction
-with the inductors, their leads and the core's series tracks outside it. The
+where the row names samples. "Extracted" means the drawn core's extraction,
+with each switch's fingers merged into one device by m, and the inductors,
+their leads and the core's series tracks outside it. The
 function, wake-up and current rows simulate that core with the sequencer
 mapped to the kit's cells as transistors. The trim codes are 011 and 010,
 chosen at tt and held.
@@ -170,46 +173,51 @@ chosen at tt and held.
    * - RMS phase error, 16 states, 15.3 to 18.3 GHz, after trim
      - 9 deg
      - 4.40 deg
-     - 7.10 deg (ss_cold sample 5)
+     - 7.34 deg (ss_cold sample 2)
      - extracted
    * - RMS phase error before trim
      - none
      - 5.27 deg
-     - 6.21 deg (ss_cold sample 3)
+     - 6.29 deg (ss_cold sample 3)
      - extracted
    * - Insertion loss, worst state, 16.8 GHz
      - 13 dB
      - 11.11 dB
      - 12.02 dB (ss_cold sample 3)
      - extracted
+   * - Insertion loss, worst state, 15.3 to 18.3 GHz (reported)
+     - none
+     - 12.96 dB (1111 at 18.3 GHz)
+     - 14.11 dB (ss_hot, 1111 at 18.3 GHz)
+     - extracted
    * - RMS gain error across states, 16.8 GHz
      - 1.0 dB
      - 0.78 dB
-     - 0.88 dB (ff_hot sample 1)
+     - 0.90 dB (ff_hot sample 2)
      - extracted
    * - S11, all states, band
      - -9 dB
      - -10.66 dB
-     - -10.42 dB (ff_cold sample 5)
+     - -10.28 dB (ff_cold sample 2)
      - extracted
    * - S22, all states, band
      - -9 dB
      - -11.41 dB
-     - -10.58 dB (ff_cold sample 1)
+     - -10.51 dB (ff_cold sample 6)
      - extracted
    * - Phase of each applied code against its ideal step, 16.8 GHz
      - 11.25 deg
-     - 5.61 deg
-     - 8.25 deg (ss_cold)
+     - 5.44 deg
+     - 7.81 deg (ss_cold)
      - extracted, with the sequencer
    * - Wake-up, en to mid-bias and every gate within 2%
      - 200 ns
      -
-     - 127.4 ns (ss_cold, the row's corner)
+     - 127.5 ns (ss_cold, the row's corner)
      - extracted, with the sequencer
    * - Margin from the last node within 2% to ready
      - 0 ns
-     - 7.68 ns
+     - 7.65 ns
      - 6.71 ns (ff_hot)
      - extracted, with the sequencer
    * - Active supply current
@@ -254,8 +262,16 @@ chosen at tt and held.
      - OpenROAD, routed sequencer
 
 The trim codes are held from tt, so at the slow corners the RMS phase error
-after trim (7.10 deg) exceeds the error with both banks at 100 (6.21 deg).
-At tt the trim takes 0.85 to 0.88 deg off the error on every sample.
+after trim (7.34 deg) exceeds the error with both banks at 100 (6.29 deg).
+At tt the trim takes 0.83 to 1.00 deg off the error on every sample. Loss
+rises towards the top of the band at every corner, and the worst state over
+the band is 1111 at 18.3 GHz, 1.4 to 2.1 dB above the worst loss at
+16.8 GHz.
+
+The phase of each applied code is read in tone windows that start their fit
+after the RF path's ring-down. The reference window is taken during
+wake-up, before Apply, and reads about 0.5 deg at tt and 1.2 deg at ss_cold
+off a settled state 0000, so every code carries that offset.
 
 .. list-table::
    :header-rows: 1
@@ -281,9 +297,10 @@ At tt the trim takes 0.85 to 0.88 deg off the error on every sample.
      - -40 C, 85 C
      - resistors and capacitors at their lower corner
 
-The phase error of each state against its ideal step, the loss and the
-worst-state match at tt and ss_cold come from ``make states`` (extracted,
-nominal part, trims 011 and 010).
+The phase error of each state against its ideal step, the loss of each
+state and of the worst one (black) and the worst-state match at tt and
+ss_cold come from ``make states`` (extracted, fingers merged, nominal part,
+trims 011 and 010).
 
 .. image:: phase_loss.png
 

@@ -79,10 +79,11 @@ the mid-bias block on the bottom edge.
   under the RF row.
 
 ``signoff run signoff/meishift_core.toml`` ends SIGNOFF PASS on this layout
-in 4.5 minutes: DRC (35 s), LVS (10 s), extraction (8 s), the fault, and the
-core's loss row on the extracted core at the five corners (11.09 dB at tt,
-11.98 dB at ss_cold, 11.98 dB at ss_hot, 10.55 dB at ff_cold and 10.84 dB at
-ff_hot, against 13 dB). The layout fault ``hpm_stub_open`` starts the
+in 65 s in the CI run of commit 1c78a68: DRC (39 s), LVS (9 s), extraction
+(6 s), the fault, and the core's loss row on the extracted core with its
+fingers merged at the five corners (11.11 dB at tt, 12.01 dB at ss_cold,
+12.01 dB at ss_hot, 10.57 dB at ff_cold and 10.86 dB at ff_hot, against
+13 dB). The layout fault ``hpm_stub_open`` starts the
 hp_m stub of bits 180 and 90 on TopMetal1, so it loses its Metal5 strip and
 TopVia1 array. LVS catches it, because the hp_m pins no longer reach the
 capacitors' bottom plates. The picture ``doc/meishift_core_layout.png`` is
@@ -467,6 +468,9 @@ ss_hot on the extracted core, each with its own trim search at tt, and
 ``benches/run_summary.py`` summarises them. The figures below were recorded
 while the search still ran on the transistors' own table, before the model
 existed, and have not been run again with the codes chosen on the model.
+They also come from the netlist of one device a finger, whose mismatch
+draws differ from those of the merged netlist that the sign-off now uses
+(see Merged switch fingers).
 ``make trim-stats`` holds the model's choice against that table at tt (see
 Trim on the model). Worst is the largest value, with
 the sample that gave it.
@@ -689,11 +693,11 @@ Whole macro on the extracted core
 
 The function bench on the extracted core, one run a corner, with the trim
 pins at the nominal part's codes 011 and 010 (``signoff run
-signoff/meishift.toml`` in ``bash .ci/run`` on commit 8ea4fbb). Phase error
-is the worst of codes 1111, 1001, 1010 and 1100 against the ideal step at
-16.8 GHz. The ready margin is the time from the last of the mid-bias, every
-island and every gate entering its 2% band to ready, at wake-up and after
-each code change.
+signoff/meishift.toml`` in ``bash .ci/run`` on commit 1c78a68, fingers
+merged, the deck of Function deck below). Phase error is the worst of codes
+1111, 1001, 1010 and 1100 against the ideal step at 16.8 GHz. The ready
+margin is the time from the last of the mid-bias, every island and every
+gate entering its 2% band to ready, at wake-up and after each code change.
 
 .. list-table::
    :header-rows: 1
@@ -706,51 +710,54 @@ each code change.
      - Power-down (uA)
      - Power-down level (mV)
    * - tt
-     - 5.61
+     - 5.44
      - 126.4
-     - 7.68
-     - 22.78
-     - 0.03
+     - 7.65
+     - 22.79
+     - 0.02
      - 0.54
    * - ss_cold
-     - 8.25
-     - 127.4
-     - 7.11
-     - 19.95
+     - 7.81
+     - 127.5
+     - 7.06
+     - 19.96
      - 0.01
      - 1.34
    * - ss_hot
-     - 7.69
+     - 7.39
      - 127.6
-     - 6.83
-     - 19.64
-     - 0.03
+     - 6.84
+     - 19.65
+     - 0.02
      - 1.50
    * - ff_cold
-     - 4.58
+     - 4.95
      - 125.8
-     - 7.75
-     - 26.71
-     - 0.04
+     - 7.76
+     - 26.72
+     - 0.03
      - 0.14
    * - ff_hot
-     - 4.51
+     - 4.29
      - 126.3
      - 6.71
-     - 27.39
+     - 27.40
      - 0.79
      - 0.33
 
 Wake-up stays within the 130 ns budget and the ready margin above 5 ns at
 every corner, so Settle was not lengthened. With the trim pins at 100 the
-phase error was 3.40 deg at tt and 7.58 deg at ss_cold. The chosen codes
+earlier deck read 3.40 deg at tt and 7.58 deg at ss_cold. The chosen codes
 minimise the RMS over the band, and at 16.8 GHz alone they leave code 1100
 5.8 deg off at tt (``make states``), which sets the worst code here.
 
 In the same run the rf bench chose 011 and 010 on the model for the nominal
-part and each of the six samples. The transistors' own table would have
-chosen the same for four of the seven parts and 010 and 010 for the other
-three, where the model's choice cost 0.006 to 0.039 deg.
+part and samples 3 and 4, and 010 and 010 for samples 1, 2, 5 and 6. With
+the per-finger netlist every sample had chosen 011 and 010, and the change
+comes from the one mismatch draw of each merged switch (see Merged switch
+fingers). The transistors' own table chose 001 on trim180 for the four
+samples at 010, 010 for the nominal part and sample 4, and the same code
+for sample 3. The model's choice cost 0 to 0.052 deg.
 
 Sequencer through the flow
 --------------------------
@@ -795,46 +802,420 @@ the RTL run catches it (23 failures). The netlist run reads the netlist that
 ``make flow`` built before the patch, and catches it only when the flow is
 run again on the patched copy.
 
-Run cost
---------
+Merged switch fingers
+---------------------
 
-Time of one run of each bench on the extracted core. The extracted core
-holds every finger of a switch as its own device (about 600 MOS against
-about 30 on the schematic), which makes the transient benches several times
-slower than on the schematic.
+With capacitance-only extraction the fingers of a switch share their four
+nets, so they are one device in parallel copies. ``make merged`` runs
+``meishift/merge_fingers.py`` on the netlist of ``signoff extract`` and
+writes ``build/extracted/meishift_core_merged.spice``, where each group of
+MOS fingers with the same model, nets (drain and source either way round),
+finger size and options is one device line with m set to the finger count
+and the fingers' mean junction areas and perimeters. Every capacitor,
+resistor and other device is copied as it stands. The 516 MOS fingers of the
+core become 21 devices. Both configurations simulate it through signoff's
+``extracted`` key, which holds it to the schematic and to Magic's
+capacitance. ``-D core_netlist=build/extracted/meishift_core.spice`` on
+``signoff sim`` gives back the netlist of one device a finger.
+
+The fingers are merged by m rather than into one device of the total width
+with ng fingers. In a 145 um switch as 58 fingers of 2.5 um, the kit's PSP
+gives 67.8 fF of gate overlap and fringe capacitance on each side, and
+39.5 fF as one device with ng = 58 and the same summed areas (ngspice
+``show`` of each, gate at 0 V). That moved the nominal part's untrimmed RMS
+at tt from 5.27 to 6.64 deg, so the ng form is not the same circuit. The m
+form gives the per-finger figures exactly.
+
+The merged netlist was compared with the per-finger one on every figure of
+the rf, compress and function benches at tt and ss_cold, with the nominal
+part, in separate ``signoff sim signoff/meishift.toml BENCH --corner CORNER``
+runs of each (extracted layout).
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Time of one run
-   * - rf (core admittance and model trim search at tt, 16 states trimmed
-       and untrimmed at the corner)
-     - 59 s at tt in CI, of which about 25 s is the admittance deck
-   * - model (admittance decks at tt and at the corner, model runs)
-     - 64 s at tt in CI
-   * - function
-     - 742 s at tt alone, 12 to 15 minutes in CI
-   * - compress (16 states at two levels)
-     - 709 s at tt alone, 10 to 13 minutes in CI
-   * - flow (stock OpenROAD flow and timing)
-     - about 2 minutes on two cores
-   * - logic (Icarus, RTL and netlist)
-     - under 5 s
+   * - Bench, corner
+     - Figures
+     - Largest difference
+   * - rf, tt and ss_cold
+     - every printed figure, trim codes included
+     - none at the printed precision (0.001 deg, 0.001 dB)
+   * - compress, tt and ss_cold
+     - phase_shift_deg (0.874 and 0.678 deg) and every state's move
+     - 0.00003 deg
+   * - function, tt and ss_cold
+     - every figure (phase of each code, wake-up, ready margin, both
+       currents, power-down level)
+     - 0.026 deg, 0.05 ns, 0.001 uA, 0.0001 mV
 
-``bash .ci/run`` on a clean clone of commit 8ea4fbb with an empty HOME took
-36.7 minutes on 8 cores (190 CPU-minutes): about 2 minutes to build and test
-before sign-off, 31.6 minutes for the spec runs of ``signoff/meishift.toml``
-and 3 minutes for its three faults, with ``signoff/meishift_core.toml``
-running beside it. That is over the 30-minute aim. The ten transient runs
-start only after the rf runs, and ten runs of 12 to 15 minutes on 8 cores
-need two rounds, so the last two compress runs set the end. Three steps took
-the time from 48.8 minutes (commit 9d1c6e0): the shorter function deck and
-KLU in the compress deck, the core admittance that drives only the pins a
-setting changes, and the two configurations run side by side with the unit
-tests beside the flow (``make -j4 test``). Splitting the compress bench's 16
-states over two simulations in one run would halve its longest run, and has
-not been tried.
+Each is within the 0.05 deg, 0.02 dB, 0.5 ns and 0.1 uA that we set for
+using it. A compress run at tt took 844 s of analysis on the per-finger
+netlist and 113 to 169 s on the merged one, and an rf run 56 s against 28 s
+of user time.
+
+Mismatch draws differ. The kit draws delvto and factuo with a sigma scaled
+by the device's whole area (m times w times l), so the merged device has the
+distribution of its fingers' mean. The width and length offsets are drawn
+once for the device, as the kit draws them for one device with ng fingers,
+where separate fingers each drew their own. The same six samples at tt
+(``signoff sim signoff/meishift.toml rf --corner tt --samples 6``) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - phase_rms_deg, per finger / merged
+     - phase_rms_untrimmed_deg
+     - il_worst_db
+     - gain_rms_db
+     - s11_worst_db
+     - s22_worst_db
+   * - 1
+     - 4.424 / 4.496
+     - 5.272 / 5.492
+     - 11.102 / 11.080
+     - 0.778 / 0.802
+     - -10.673 / -10.616
+     - -11.401 / -11.531
+   * - 2
+     - 4.403 / 4.468
+     - 5.258 / 5.355
+     - 11.094 / 11.094
+     - 0.774 / 0.802
+     - -10.646 / -10.597
+     - -11.411 / -11.543
+   * - 3
+     - 4.368 / 4.377
+     - 5.219 / 5.204
+     - 11.118 / 11.116
+     - 0.780 / 0.776
+     - -10.666 / -10.641
+     - -11.405 / -11.418
+   * - 4
+     - 4.390 / 4.390
+     - 5.239 / 5.261
+     - 11.104 / 11.113
+     - 0.777 / 0.780
+     - -10.654 / -10.662
+     - -11.399 / -11.397
+   * - 5
+     - 4.373 / 4.484
+     - 5.252 / 5.388
+     - 11.112 / 11.083
+     - 0.776 / 0.802
+     - -10.658 / -10.646
+     - -11.394 / -11.435
+   * - 6
+     - 4.380 / 4.494
+     - 5.243 / 5.478
+     - 11.100 / 11.074
+     - 0.776 / 0.802
+     - -10.676 / -10.647
+     - -11.385 / -11.544
+
+The spread of the six samples' phase_rms_deg grew from 0.021 to 0.054 deg
+(sigma), and trim_delta_deg ranges from -0.996 to -0.827 deg against -0.879
+to -0.848 deg. Every sample still meets every row. The one-device draw is the
+kit's own model of a multi-finger device, as in the schematic, and it is the
+one that the sign-off now uses.
+
+Compress deck
+-------------
+
+The compress deck runs each state once, with one copy of the macro at
+-30 dBm and one at 0 dBm side by side at a fixed 1 ps step, so that both
+levels take the same time points and the step's error cancels in their
+difference. Each copy has its own kit buffers on the control lines, because
+shared buffers carried the 0 dBm tone onto the other copy's gates and moved
+its phase by 0.14 deg. On one state at tt (merged core), two copies with
+their own buffers cost 1,208 points and 7.5 s against 2,416 points and 7.8 s
+for two transients, and one copy stepped from one level to the other in a
+2.4 ns transient cost 2,408 points and 7.9 s. The buffers' transistors cost
+more than the merged core, so no form halves the cost of a state.
+
+At tt (``signoff sim signoff/meishift.toml compress --corner tt``) the new
+deck takes 19,328 points and 113 s of analysis, against 38,656 points and
+128 s of user time for two transients a state, and every state's move agrees
+within 0.0001 deg (phase shift 0.874 deg, state 3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, step
+     - phase_shift_deg (state)
+     - Points
+     - Analysis (s)
+   * - tt, 1 ps
+     - 0.8740 (3)
+     - 19,328
+     - 169.0
+   * - tt, 2 ps
+     - 0.8840 (3)
+     - 18,422
+     - 157.8
+   * - ss_hot, 1 ps
+     - 0.9375 (3)
+     - 19,328
+     - 167.8
+   * - ss_hot, 2 ps
+     - 0.9475 (3)
+     - 18,247
+     - 143.2
+
+A 2 ps ceiling agreed within 0.011 deg on every state at tt and 0.015 deg at
+ss_hot, reading higher on every state. It is not a fixed step, though. The
+step control then sets the steps (median 1.3 ps, down to 0.02 ps, with about
+270 rejected a transient), and it saved only 5% of the points, within the
+spread of the run times under load (the same 1 ps deck took 169 s and
+113 s at tt). We keep 1 ps.
+
+Function deck
+-------------
+
+The function deck now runs 845 ns instead of 1000 ns. With the RF path
+alone on the extracted core at the deck's 1 ps steps, the phase per code
+still rang by 0.6 to 1.1 deg 0.2 ns after the tone's ramp, where the fit used
+to start, and settled within about 0.05 deg from 0.65 ns on, at tt, ss_cold
+and ff_hot. Other ramps (linear over 0.15 and 0.3 ns, raised cosine over 0.2
+to 0.8 ns) needed as long from the window's opening to the end of the fit.
+Each window therefore ramps up on a raised cosine over 0.3 ns and is 1.28 ns
+long, and the fit takes the three periods from 0.65 ns after the ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Before (ns)
+     - Now (ns)
+   * - en rises
+     - 52
+     - 52
+   * - reference window, before Apply
+     - 127
+     - 127
+   * - window on code 1111
+     - 210
+     - 210
+   * - code changes (1001, 1010, 1100)
+     - 252, 372, 492
+     - 252, 312, 372
+   * - windows on those codes
+     - 320, 440, 560
+     - 307.5, 367.5, 427.5
+   * - en falls
+     - 782
+     - 642
+   * - end of run
+     - 1000
+     - 845
+
+- The first change stays at 252 ns, because wake-up is read against the
+  mid-bias just before it, which still drifts by about 1 mV in 50 ns.
+- Later changes come every 60 ns. ready rises 54 ns after each, and each
+  window opens 1.0 to 1.6 ns after ready.
+- The 200 ns of steady code for the active current start 6 ns after the last
+  ready. Power-down keeps 150 ns of decay and five clock periods, because the
+  nodes decay with about 24 ns and would read about 12 mV at ss_hot after
+  100 ns.
+
+Every figure of the new deck against the earlier deck on the same merged
+netlist (``signoff sim signoff/meishift.toml function --corner CORNER``,
+extracted layout):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wake-up (ns)
+     - Ready margin (ns)
+     - Phase error (deg)
+     - Active (uA)
+     - Power-down (uA)
+     - Level (mV)
+   * - tt
+     - 126.4 / 126.4
+     - 7.650 / 7.653
+     - 5.602 / 5.435
+     - 22.79 / 22.79
+     - 0.027 / 0.025
+     - 0.542 / 0.541
+   * - ss_cold
+     - 127.5 / 127.5
+     - 7.060 / 7.060
+     - 8.277 / 7.807
+     - 19.95 / 19.96
+     - 0.009 / 0.009
+     - 1.335 / 1.335
+   * - ss_hot
+     - 127.6 / 127.6
+     - 6.840 / 6.841
+     - 7.703 / 7.388
+     - 19.64 / 19.65
+     - 0.025 / 0.024
+     - 1.498 / 1.497
+   * - ff_cold
+     - 125.8 / 125.8
+     - 7.754 / 7.757
+     - 4.596 / 4.948
+     - 26.71 / 26.72
+     - 0.036 / 0.033
+     - 0.143 / 0.143
+   * - ff_hot
+     - 126.3 / 126.3
+     - 6.693 / 6.712
+     - 4.519 / 4.293
+     - 27.39 / 27.40
+     - 0.792 / 0.791
+     - 0.326 / 0.326
+
+Wake-up, the ready margin, both currents and the level agree within
+0.02 ns, 0.01 uA and 0.001 mV. The phase per code moves by +0.16 to
++0.52 deg, which is the ring-down that the earlier windows read, within
+about 0.05 deg of what the RF path alone predicts. The worst code improves
+at four corners and reads 0.35 deg higher at ff_cold.
+
+Against the S-parameters of the states (trims 011 and 010, 16.8 GHz), each
+code now reads +0.19 to +0.70 deg off at tt, -0.16 to +0.31 deg at ff_hot and
++0.85 to +1.69 deg at ss_cold, where the earlier deck read within 0.31 deg at
+tt. The code windows agree with the RF path alone within 0.15 deg (0.38 deg
+at ss_cold). The difference comes from the reference window at 127 ns, which
+is taken during wake-up and reads 0.47 deg at tt and 1.22 deg at ss_cold off
+a settled state 0000. The window is kept where it was, so the phase per
+code carries this offset.
+
+The longer windows cost more points than the shorter schedule saves. At tt
+the deck takes 15,656 time points (11,416 accepted) and 599 s of analysis,
+against 14,107 points and 531 s for the earlier deck run by ngspice under the
+same load. Cheaper integration was tried on the first 240 ns of the run
+(wake-up and two windows, tt), against a reference run at 0.3 to 0.5 ps in
+the windows that both gear and the trapezoidal rule agree on within
+0.004 deg:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Time points
+     - Analysis (s)
+     - Error of the 1111 step (deg)
+   * - the deck (gear, pacer at 4 x 16.8 GHz)
+     - 5,644
+     - 207
+     - +0.062
+   * - trtol = 14
+     - 4,415
+     - 160
+     - +0.136
+   * - pacer at 3 x 16.8 GHz
+     - 4,740
+     - 177
+     - +0.173
+   * - both
+     - 3,724
+     - 138
+     - +0.254
+   * - trapezoidal rule
+     - 4,271
+     - 158
+     - -0.214
+   * - trapezoidal rule, trtol = 14
+     - 3,135
+     - 111
+     - +0.116
+   * - trapezoidal rule, no pacer
+     - 2,483
+     - 82
+     - -0.169
+
+Every cheaper variant errs by two to four times as much, and three of them
+take median steps in the fit above the 1.5 ps that the post script accepts.
+We keep the deck as it is.
+
+The per-finger core (the same command with
+``-D core_netlist=build/extracted/meishift_core.spice``) agrees with the
+merged one within 0.026 deg, 0.05 ns and 0.001 uA at tt and ss_cold, at
+877 s of analysis against 577 to 599 s.
+
+Run cost
+--------
+
+A transient bench costs its time points times the cost of a point, and the
+cost of a point follows the device count. The function and compress benches
+print both for every run (points and cpu_s, from ngspice's rusage, where the
+point count includes rejected steps). With the fingers merged, a point of
+the core alone is about seven times cheaper, so the compress bench is now set
+by its kit buffers and the function bench by the sequencer's 75 standard
+cells as transistors (about 38 ms a point).
+
+Time points and analysis time of each transient run in ``bash .ci/run`` on
+a clean clone of commit 1c78a68 (8 cores, both configurations side by side):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - function points
+     - function analysis (s)
+     - compress points
+     - compress analysis (s)
+   * - tt
+     - 15,656
+     - 604
+     - 19,328
+     - 120
+   * - ss_cold
+     - 15,371
+     - 578
+     - 19,328
+     - 118
+   * - ss_hot
+     - 15,229
+     - 584
+     - 19,328
+     - 121
+   * - ff_cold
+     - 15,697
+     - 620
+     - 19,328
+     - 135
+   * - ff_hot
+     - 15,689
+     - 615
+     - 19,328
+     - 144
+
+The function bench takes about 50 of the 86 CPU-minutes of
+``signoff/meishift.toml`` and compress about 11. The rest is the 35 rf runs
+(about 30 s each, most of it the trim search on the model), the five model
+runs, the flow, the logic bench and the three faults.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run in that CI
+     - Wall
+     - CPU (user and system)
+   * - unit tests
+     - 57 s
+     - 2.1 min
+   * - ``signoff run signoff/meishift.toml``
+     - 872 s
+     - 86.0 min
+   * - ``signoff run signoff/meishift_core.toml``
+     - 65 s
+     - 3.2 min
+   * - ``bash .ci/run`` in all
+     - 972 s
+     -
+
+The two configurations take 89.2 CPU-minutes together, within the budget of
+90, against 196 for rev A (commit 3e99a0f, 38 minutes on 8 cores). The merged
+netlist made compress about seven times cheaper a run and the rf bench about
+half. The function bench gained little, because the sequencer's cells set the
+cost of its points, and its longer windows took back what the shorter
+schedule saved. On a 2-core machine the CPU time alone would set the run at
+about 45 minutes plus the build, which was not run. The margin to the budget
+is small, and the function deck is where the next saving must come from.
 
 Failures and fixes
 ------------------
@@ -1039,3 +1420,36 @@ Circuit fault that no longer reached the simulation
    ``cir/meishift_rf.sp`` (48.6 pH for 486 pH), which stays outside the core.
    The numpy network of the extracted core gives -4 dB of S22 with it at
    every corner, so it is aimed at the s22 row.
+
+Fingers merged by ng were another circuit
+   The first merged netlist made each switch one device of the total width
+   with ng fingers. In the kit's PSP that device has 28 fF less gate
+   overlap and fringe capacitance on each side of a 145 um switch than its
+   fingers as separate devices, and the rf bench at tt read 6.64 deg of
+   untrimmed RMS against 5.27 deg. The fingers are now merged by m, which
+   gives the per-finger figures exactly.
+
+Model fault stopped at the netlist match
+   The model fault entered bit180's centre capacitor as 9.76 um for 7.96 um
+   in ``cir/bit180.sp``, where the model reads its sizes. signoff holds a
+   project's extracted netlist to the schematic, so with the merged netlist
+   the patched schematic no longer matched and the model bench gave no
+   value ("not an extraction of this cell") instead of a figure. The fault
+   is now ``centre_cap_copy`` in ``model/bit180.va``, where the centre
+   capacitor's line takes the end capacitors' size (side_lpa for side_lpm),
+   rebuilt by ``make model``. On a patched copy at tt
+   (``signoff sim signoff/meishift.toml model --corner tt``) it gave
+   model.delta_rms_deg of 4.88 deg against 1.5 deg, and moved the chosen
+   bit180 code from 011 to 110.
+
+Extraction read its own product
+   ``signoff extract`` reads the whole configuration, so on a clean clone it
+   stopped on the merged netlist that it is needed to make. ``make extract``
+   now passes ``-D core_netlist=``, which leaves the configuration without
+   its own extracted netlist for that command.
+
+Run totals counted twice
+   ngspice's rusage adds each transient to the totals of those before it.
+   The first reader took each report as one transient's own count, which
+   would have counted the compress deck's early transients up to 16 times. ``measure.run_cost`` now takes the last report
+   and fails unless the totals grow from one transient to the next.

@@ -31,9 +31,12 @@ The core (every switch, capacitor and rppd of the four bits, both DC blocks
 and the mid-bias block) is drawn by `layout/meishift_core.py` from the kit's
 PCells and passes the kit's DRC and LVS. Every figure of the macro below is
 simulated on its extraction, with the series tracks that the layout script
-reports added outside it. The inductors and several capacitors were re-solved
-against the extracted core, because the switch combs add about 0.16 fF per um
-of width across every switch.
+reports added outside it. The sign-off simulates that extraction with the
+fingers of each switch merged into one device by m (`make merged`,
+`meishift/merge_fingers.py`), which gives the same figures as one device a
+finger at a fraction of the cost. The inductors and several capacitors were
+re-solved against the extracted core, because the switch combs add about
+0.16 fF per um of width across every switch.
 
 ![layout of meishift_core](doc/meishift_core_layout.png)
 
@@ -52,30 +55,32 @@ of width across every switch.
 ## Results
 
 Every figure below comes from one `signoff run` of each configuration in
-`bash .ci/run` on a clean clone (commit 8ea4fbb). The rf, function, compress
+`bash .ci/run` on a clean clone (commit 1c78a68). The rf, function, compress
 and model figures are simulated on the extracted layout of meishift_core,
-with the inductors, their estimated leads and the core's series tracks
-outside it, at the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot, and
+with each switch's fingers merged, and with the inductors, their estimated
+leads and the core's series tracks outside it, at the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot, and
 the rf rows with six fixed-seed mismatch samples a corner. signoff labels the
 function and compress runs "schematic" because the sequencer's standard cells
 are the kit's transistor netlists, while the core in them is the extracted
 one. The trim codes are chosen on the bit models at tt for each part (011
-and 010 on the nominal part and on every sample) and held at every corner.
+and 010 on the nominal part, 010 and 010 on four of the six samples) and
+held at every corner.
 The worst case is given with where it occurred. The datasheet is
 `doc/datasheet.rst`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| RMS phase error, 16 states, 15.3 to 18.3 GHz, after trim | 9 deg | 7.10 deg | ss_cold sample 5 | met |
-| RMS phase error before trim (reported) | none | 6.21 deg | ss_cold sample 3 | measured |
+| RMS phase error, 16 states, 15.3 to 18.3 GHz, after trim | 9 deg | 7.34 deg | ss_cold sample 2 | met |
+| RMS phase error before trim (reported) | none | 6.29 deg | ss_cold sample 3 | measured |
 | Insertion loss, worst state, 16.8 GHz | 13 dB | 12.01 dB (12.02 dB on a sample) | ss_cold | met |
-| RMS gain error across states, 16.8 GHz | 1.0 dB | 0.87 dB (0.88 dB on a sample) | ff_hot | met |
-| S11, all states, band | -9 dB | -10.43 dB | ff_cold | met |
-| S22, all states, band | -9 dB | -10.60 dB | ff_cold | met |
-| Wake-up to 2% of final (row at ss_cold) | 200 ns | 127.4 ns | ss_cold | met |
+| Insertion loss, worst state, 15.3 to 18.3 GHz (reported) | none | 14.11 dB (1111 at 18.3 GHz) | ss_hot | measured |
+| RMS gain error across states, 16.8 GHz | 1.0 dB | 0.87 dB (0.90 dB on a sample) | ff_hot | met |
+| S11, all states, band | -9 dB | -10.43 dB (-10.28 dB on a sample) | ff_cold | met |
+| S22, all states, band | -9 dB | -10.60 dB (-10.51 dB on a sample) | ff_cold | met |
+| Wake-up to 2% of final (row at ss_cold) | 200 ns | 127.5 ns | ss_cold | met |
 | Active supply current (row at tt) | 40 uA | 22.8 uA | tt | met |
 | Power-down current, code latched, clock running (row at ff_hot) | 2 uA | 0.79 uA | ff_hot | met |
-| Whole macro, phase of each applied code | 11.25 deg | 8.25 deg (5.61 deg at tt) | ss_cold | met |
+| Whole macro, phase of each applied code | 11.25 deg | 7.81 deg (5.44 deg at tt) | ss_cold | met |
 | Ready after bias, islands and gates settle (margin) | 0 ns | 6.71 ns | ff_hot | met |
 | Power-down level on gates and channels | 10 mV | 1.50 mV | ss_hot | met |
 | Model against transistors, per-state phase | 1.5 deg | 0.42 deg | ff_cold | met |
@@ -84,16 +89,17 @@ The worst case is given with where it occurred. The datasheet is
 | Sequencer bench on RTL and flow netlist: failures, reset unknowns | 0 | 0 | Icarus | met |
 | Sequencer flow: setup and hold slack, slow and fast Liberty, 5% derate | 0 ns | 5.40 and 0.11 ns | OpenROAD | met |
 | Sequencer flow: detailed-route violations | 0 | 0 | OpenROAD | met |
-| Trim never worse than no trim at tt (project row, six samples) | 0 deg | -0.85 deg | tt sample 1 | met |
+| Trim never worse than no trim at tt (project row, six samples) | 0 deg | -0.83 deg | tt sample 3 | met |
 | Drawn core: DRC, LVS, extraction, loss on the extracted core | 13 dB | 12.01 dB | ss_cold | SIGNOFF PASS |
 
 Both configurations end SIGNOFF PASS, and both planted circuit faults, the
 layout fault and the logic fault are caught. The trim codes are chosen at tt
 and held at every corner, as the specification asks. At the slow corners
 they cost about 1 deg against both banks at 100, so the worst phase error
-after trim (7.10 deg) is above the worst before trim (6.21 deg). Two design
+after trim (7.34 deg) is above the worst before trim (6.29 deg). Two design
 targets beyond the specification are open in `signoff/pending`: the per-bit
-match and the band centring at tt.
+match and the band centring at tt. That CI run took 16 minutes on 8 cores,
+and the two sign-off runs 89.2 CPU-minutes together.
 
 ## Set-up
 
@@ -111,7 +117,9 @@ make -j4 test # unit tests, then signoff run on every configuration in signoff/
 at tt and ss_cold with the trims chosen at tt on the model, and writes the
 plots `doc/phase_loss.png` and `doc/match.png`, which are committed as
 generated by `benches/states.py`. The datasheet is `doc/datasheet.rst`. CI runs `bash .ci/run`,
-which also prints the open items of `signoff/pending`.
+which also prints the open items of `signoff/pending` and, at the end, the
+wall and CPU time of the unit tests and of each configuration's sign-off
+run.
 
 Records too long for CI are make targets: `make trim-map` (the nominal
 part's RMS phase error at every trim pair and corner, on the model),
@@ -143,7 +151,7 @@ means that every failing item is listed in `signoff/pending` with its reason.
 | syn/ | Yosys mapping of the sequencer to sg13g2 cells, written as SPICE into build/ |
 | layout/ | klayout.db script of the drawn core, and its picture |
 | benches/ | testbenches: rf and model (commands), function, compress, rfsw, midbias (decks), records and plots |
-| meishift/ | measurement code, lumped network model, element solver, the core-admittance re-solve and the bit models' fits and trim search |
+| meishift/ | measurement code, lumped network model, element solver, the core-admittance re-solve, the bit models' fits and trim search, and the finger merge of the extracted core |
 | crossed/ | configuration of the crossed corners, outside CI |
 | tb/ | Icarus testbench of the sequencer, run on the RTL and on the flow's netlist |
 | signoff/ | configurations of the macro and the drawn core, locked limits and the pending list |
