@@ -331,10 +331,14 @@ def write_run(folder, deck_params, waves_of=None, log="function_run.log"):
         (folder / "run.log").write_text((CASES / log).read_text())
 
 
-def test_main_prints_the_level_and_figures(tmp_path, monkeypatch, capsys):
-    write_run(tmp_path, "pin_dbm=-30 rport=50")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+def prepare_main(folder, monkeypatch, deck_params="pin_dbm=-30 rport=50", log="function_run.log"):
+    write_run(folder, deck_params, log=log)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+
+
+def test_main_prints_the_level_and_figures(tmp_path, monkeypatch, capsys):
+    prepare_main(tmp_path, monkeypatch)
     assert function_post.main() == 0
     lines = capsys.readouterr().out.splitlines()
     printed = dict(line.split(" = ") for line in lines if not line.startswith("#"))
@@ -344,9 +348,7 @@ def test_main_prints_the_level_and_figures(tmp_path, monkeypatch, capsys):
 
 
 def test_main_prints_the_run_cost(tmp_path, monkeypatch, capsys):
-    write_run(tmp_path, "pin_dbm=-30 rport=50")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    prepare_main(tmp_path, monkeypatch)
     assert function_post.main() == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[-2:] == [f"points = {COST_POINTS}", f"cpu_s = {COST_SECONDS}"]
@@ -359,9 +361,7 @@ def test_main_prints_the_run_cost(tmp_path, monkeypatch, capsys):
     ("function_run_two.log", "expected 1"),
 ])
 def test_main_fails_without_one_clean_run_cost(tmp_path, monkeypatch, capsys, log, message):
-    write_run(tmp_path, "pin_dbm=-30 rport=50", log=log)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    prepare_main(tmp_path, monkeypatch, log=log)
     with pytest.raises((PostError, ValueError), match=message):
         function_post.main()
     assert capsys.readouterr().out == ""
@@ -384,9 +384,7 @@ def test_script_exits_non_zero_on_a_garbled_run_cost(tmp_path):
     ("pin_dbm=minus30 rport=50", "not a plain number"),
 ])
 def test_main_fails_on_a_wrong_missing_or_garbled_level(tmp_path, monkeypatch, params, message):
-    write_run(tmp_path, params)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    prepare_main(tmp_path, monkeypatch, params)
     with pytest.raises((PostError, ValueError), match=message):
         function_post.main()
 
