@@ -168,8 +168,12 @@ still missing, the finding is on ``signoff/pending``.
      - the cause was the transient step of about 2.4 ps in the tone windows,
        where gear's integration error moves the phase of every state by
        about 10 deg. A step pacer holds the step near 1 ps in the windows.
-     - function run at tt against the rf bench at 16.8 GHz, within 0.47 deg,
-       recorded in the design notes
+       The fit then still started while the RF path rang, 0.1 to 0.5 deg
+       off, so each window now waits 0.65 ns after its ramp.
+     - function run at tt against the rf bench at 16.8 GHz, within 0.70 deg,
+       most of it from the reference window taken during wake-up, and the
+       ring-down measured on the RF path alone, both recorded in the design
+       notes (Function deck)
    * - D5
      - benches/midbias.sp included the standard cells by a machine path, and
        the function bench left ready unloaded.
