@@ -1129,7 +1129,12 @@ the windows that both gear and the trapezoidal rule agree on within
 
 Every cheaper variant errs by two to four times as much, and three of them
 take median steps in the fit above the 1.5 ps that the post script accepts.
-We keep the deck as it is.
+trtol = 14 was then run over the whole deck at the five corners
+(``signoff sim signoff/meishift.toml function --corner CORNER``, merged
+netlist). It took 11,559 to 12,096 points and 447 to 471 s a run, 22% less,
+but moved the active current by 0.09 to 0.14 uA (22.66 against 22.79 uA at
+tt), the phase of single codes by up to 0.16 deg and the ready margin by up
+to 0.1 ns. We keep the deck as it is.
 
 The per-finger core (the same command with
 ``-D core_netlist=build/extracted/meishift_core.spice``) agrees with the
@@ -1209,7 +1214,12 @@ runs, the flow, the logic bench and the three faults.
      -
 
 The two configurations take 89.2 CPU-minutes together, within the budget of
-90, against 196 for rev A (commit 3e99a0f, 38 minutes on 8 cores). The merged
+90, against 196 for rev A (commit 3e99a0f, 38 minutes on 8 cores). A second
+clean-clone run of the same design (commit 37f5981, documents changed
+only) took 1062 s in all and 97.4 CPU-minutes for the two configurations
+(93.4 and 3.9), over the budget. The same deck's analysis time moves by up
+to a third from run to run with the machine's load, so the budget is not
+met with any margin, and it stays on the pending list. The merged
 netlist made compress about seven times cheaper a run and the rf bench about
 half. The function bench gained little, because the sequencer's cells set the
 cost of its points, and its longer windows took back what the shorter

@@ -99,7 +99,9 @@ they cost about 1 deg against both banks at 100, so the worst phase error
 after trim (7.34 deg) is above the worst before trim (6.29 deg). Two design
 targets beyond the specification are open in `signoff/pending`: the per-bit
 match and the band centring at tt. That CI run took 16 minutes on 8 cores,
-and the two sign-off runs 89.2 CPU-minutes together.
+and the two sign-off runs 89.2 CPU-minutes together. A second run of the
+same design took 97.4, over the budget of 90 CPU-minutes, so the CI cost is
+open in `signoff/pending` too.
 
 ## Set-up
 
