@@ -35,14 +35,6 @@ def deck_levels(run_dir):
     return levels, measure.deck_param(text, "rport")
 
 
-def run_cost(run_dir, runs):
-    """Time points and analysis seconds of the whole run."""
-    log = Path(run_dir) / "run.log"
-    if not log.is_file():
-        raise ValueError(f"{log}: no such file")
-    return measure.run_cost(log.read_text(errors="replace"), runs)
-
-
 def main():
     run_dir = os.environ.get("SIGNOFF_DIR")
     if not run_dir:
@@ -67,7 +59,7 @@ def main():
             raise ValueError(f"state {state} is {error:.1f} deg from its step, so its code was not applied")
     moves = {state: abs(measure.wrap_deg(phases["large", state] - phases["small", state])) for state in range(16)}
     state, worst = measure.worst_of(moves, "max")
-    points, seconds = run_cost(run_dir, 16)
+    points, seconds = measure.read_run_cost(Path(run_dir) / "run.log", 16)
 
     print(f"tone_dbm = {min(drive['small']):.2f}")
     print(f"large_dbm = {min(drive['large']):.2f}")

@@ -50,14 +50,6 @@ def load(run_dir):
     return time, waves
 
 
-def run_cost(run_dir):
-    """Time points, rejected ones included, and analysis seconds of the one transient."""
-    log = run_dir / "run.log"
-    if not log.is_file():
-        raise PostError(f"{log} does not exist")
-    return measure.run_cost(log.read_text(errors="replace"), 1)
-
-
 def deck_level(run_dir):
     """The tone level in dBm and the source resistance that the deck states."""
     text = (run_dir / "run.sp").read_text()
@@ -226,7 +218,7 @@ def main():
     run_dir = Path(run_dir)
     t, waves = load(run_dir)
     stated, rport = deck_level(run_dir)
-    points, seconds = run_cost(run_dir)
+    points, seconds = measure.read_run_cost(run_dir / "run.log", 1)
     result = figures(t, waves, float(vdd), rport)
     if abs(result["tone_dbm"] - stated) > LEVEL_TOL_DB:
         raise PostError(f"the tone is {result['tone_dbm']:.2f} dBm where the deck states {stated:g} dBm")

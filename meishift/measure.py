@@ -279,6 +279,14 @@ def run_cost(log_text, runs):
     return points[-1], seconds[-1]
 
 
+def read_run_cost(log_path, runs):
+    """run_cost of the ngspice log at log_path."""
+    log = Path(log_path)
+    if not log.is_file():
+        raise ValueError(f"{log}: no such file")
+    return run_cost(log.read_text(errors="replace"), runs)
+
+
 # EDGES AND SETTLING
 
 def settle_time(t, v, final, tol, t_start):

@@ -108,17 +108,14 @@ def merge(text, source="netlist"):
     if not re.search(r"^\.subckt\s", text, re.M | re.I) or not re.search(r"^\.ends\b", text, re.M | re.I):
         raise NetlistError(f"{source}: no .subckt ... .ends")
     lines = logical_lines(text)
-    groups, order, devices = {}, [], {}
+    groups, devices = {}, {}
     for index, (number, line) in enumerate(lines):
         device = parse_device(line, f"{source}:{number + 1}")
         if device is None:
             continue
         devices[index] = device
         key = group_key(device)
-        if key not in groups:
-            groups[key] = []
-            order.append(key)
-        groups[key].append(index)
+        groups.setdefault(key, []).append(index)
     if not devices:
         raise NetlistError(f"{source}: no MOS devices to merge")
 

@@ -355,7 +355,7 @@ def test_main_prints_the_run_cost(tmp_path, monkeypatch, capsys):
 
 
 @pytest.mark.parametrize("log, message", [
-    (None, "run.log does not exist"),
+    (None, "run.log: no such file"),
     ("function_run_garbled.log", "0 point counts"),
     ("function_run_bad_time.log", "could not convert"),
     ("function_run_two.log", "expected 1"),

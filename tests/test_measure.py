@@ -14,6 +14,7 @@ from meishift.measure import (
     phase_shift_deg,
     read_wrdata,
     rise_time,
+    read_run_cost,
     run_cost,
     settle_time,
     tone_dbm,
@@ -391,3 +392,11 @@ def test_worst_band_loss_needs_every_state():
         worst_band_loss_db(np.full((15, 5), -10.0))
     with pytest.raises(ValueError):
         worst_band_loss_db(np.full((16, 5), np.nan))
+
+
+def test_read_run_cost_reads_the_log_and_fails_without_it(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(COST_LOG)
+    assert read_run_cost(log, 2) == (3012, 12.5)
+    with pytest.raises(ValueError, match="no such file"):
+        read_run_cost(tmp_path / "none.log", 2)
