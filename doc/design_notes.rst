@@ -793,7 +793,13 @@ draws 22.8 uA at tt, almost all of it in the two dividers.
 
 The logic bench runs the same self-checking testbench on the RTL and on the
 flow's final netlist with the kit's cell models, with 0 failures and 0
-unknown outputs in both. On the netlist the two code registers, which have
+unknown outputs in both. The count and kick registers take their widths from
+N_READY and N_KICK, and the RTL stops at elaboration when the counts are out
+of order (N_APPLY, N_BOOST, N_READY) or N_KICK is below 2. The RTL run is
+repeated with N_BOOST = 16, N_READY = 18 and N_KICK = 8, which need a 5-bit
+count and a 4-bit kick register. With the fixed 4-bit count of the first RTL
+that run wraps the counter and fails from edge 18 on. The netlist is mapped
+at the shipped parameters only. On the netlist the two code registers, which have
 no reset, are given unequal values while en is low at power-up, because
 Icarus otherwise keeps the kick counter unknown through the X on their
 compare, which a real flop never holds. The RTL run starts every register

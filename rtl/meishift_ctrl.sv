@@ -20,21 +20,33 @@ module meishift_ctrl #(
   output logic       sink
 );
 
-  logic       clk_en;
-  logic       clk_gated;
-  logic [1:0] sync;
-  logic [3:0] count;
-  logic [2:0] kick;
-  logic       ready_q;
-  logic [3:0] code_q;
-  logic [3:0] code_q_prev;
-  logic       enabled;
-  logic       moved;        // code_q changed on the last gated edge
-  logic       gate;
-  logic [3:0] count_next;
-  logic [2:0] kick_next;
-  logic       applied;
-  logic       boost;
+  localparam int COUNT_W = $clog2(N_READY + 1);
+  localparam int KICK_W  = $clog2(N_KICK + 1);
+
+  logic               clk_en;
+  logic               clk_gated;
+  logic [1:0]         sync;
+  logic [COUNT_W-1:0] count;
+  logic [KICK_W-1:0]  kick;
+  logic               ready_q;
+  logic [3:0]         code_q;
+  logic [3:0]         code_q_prev;
+  logic               enabled;
+  logic               moved;        // code_q changed on the last gated edge
+  logic               gate;
+  logic [COUNT_W-1:0] count_next;
+  logic [KICK_W-1:0]  kick_next;
+  logic               applied;
+  logic               boost;
+
+  // PARAMETER CHECKS
+  // The counter saturates at N_READY, so a later start-up count would never end.
+  if (N_APPLY < 1 || N_APPLY > N_BOOST || N_BOOST > N_READY)
+    $error("meishift_ctrl: the counts must satisfy 1 <= N_APPLY <= N_BOOST <= N_READY");
+  if (N_KICK < 2)
+    $error("meishift_ctrl: N_KICK must be at least 2 for the start-up divider pulse");
+  if (N_READY >= 2 ** COUNT_W || N_KICK >= 2 ** KICK_W)
+    $error("meishift_ctrl: count or kick register too narrow for its parameter");
 
   // CLOCK GATING
   // clk reaches nothing but this AND2, so nothing toggles past it in power-down.
@@ -60,11 +72,11 @@ module meishift_ctrl #(
   // the kick flops.
   always_comb begin
     if (!enabled)              count_next = '0;
-    else if (count < N_READY)  count_next = count + 4'd1;
-    else                       count_next = 4'(N_READY);
+    else if (count < N_READY)  count_next = count + 1'b1;
+    else                       count_next = COUNT_W'(N_READY);
 
-    if (moved)          kick_next = 3'(N_KICK);
-    else if (kick != 0) kick_next = kick - 3'd1;
+    if (moved)          kick_next = KICK_W'(N_KICK);
+    else if (kick != 0) kick_next = kick - 1'b1;
     else                kick_next = '0;
   end
 

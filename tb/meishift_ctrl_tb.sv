@@ -1,10 +1,13 @@
 `timescale 1ns/1ps
-module meishift_ctrl_tb;
+module meishift_ctrl_tb #(
+  parameter int N_APPLY = 7,
+  parameter int N_BOOST = 11,
+  parameter int N_READY = 13,
+  parameter int N_KICK  = 4
+);
 
-  localparam int N_APPLY = 7;
-  localparam int N_BOOST = 11;
-  localparam int N_READY = 13;
-  localparam int N_KICK  = 4;
+  localparam int COUNT_W = $clog2(N_READY + 1);
+  localparam int KICK_W  = $clog2(N_KICK + 1);
   localparam int SYNC    = 2;
   localparam int PERIOD  = 10;
   localparam int N_RESETTLE = N_KICK + 1; // ready waits one clock with the steady divider alone
@@ -39,7 +42,11 @@ module meishift_ctrl_tb;
   order_t     edge_order = NONE;
   logic [3:0] edge_code;
 
+`ifdef NETLIST
   meishift_ctrl dut (.*);
+`else
+  meishift_ctrl #(.N_APPLY(N_APPLY), .N_BOOST(N_BOOST), .N_READY(N_READY), .N_KICK(N_KICK)) dut (.*);
+`endif
 
   // CLOCK
   // edge_order moves code in the same time step as the next rising edge,
@@ -101,7 +108,8 @@ module meishift_ctrl_tb;
     return dut.code_q;
   endfunction
 
-  task automatic set_state(logic [3:0] count, logic [2:0] kick, logic ready_q, logic [3:0] code_q_prev);
+  task automatic set_state(logic [COUNT_W-1:0] count, logic [KICK_W-1:0] kick, logic ready_q,
+                           logic [3:0] code_q_prev);
     dut.count = count;
     dut.kick = kick;
     dut.ready_q = ready_q;
@@ -233,9 +241,9 @@ module meishift_ctrl_tb;
 
     // RECOVERY FROM EVERY COUNTER VALUE
     phase = "recovery";
-    for (int value = 0; value < 16; value++) begin
+    for (int value = 0; value < 2 ** COUNT_W; value++) begin
       checking = 0;
-      set_state(4'(value), 3'(value), value[0], code_q_now() ^ 4'(value));
+      set_state(COUNT_W'(value), KICK_W'(value), value[0], code_q_now() ^ 4'(value));
       @(negedge clk);
       cycles(3);
       power_down(1);

@@ -110,6 +110,11 @@ simulate() {
 failures=0
 unknowns=0
 simulate rtl "$CELLS/sg13g2_udp.v" "$work/cells.v" "$RTL" tb/meishift_ctrl_tb.sv
+
+# Counts past the 4-bit and 3-bit registers of the shipped parameters, so
+# that a register width that does not follow its parameter wraps and fails.
+simulate rtl_wide -Pmeishift_ctrl_tb.N_BOOST=16 -Pmeishift_ctrl_tb.N_READY=18 -Pmeishift_ctrl_tb.N_KICK=8 \
+  "$CELLS/sg13g2_udp.v" "$work/cells.v" "$RTL" tb/meishift_ctrl_tb.sv
 simulate netlist -DNETLIST -I "$work" "$CELLS/sg13g2_udp.v" "$work/cells.v" "$NETLIST" tb/meishift_ctrl_tb.sv
 
 echo "failures = $failures"
