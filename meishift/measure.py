@@ -118,6 +118,21 @@ def worst_match_db(s_db):
     return float(reflection[state, frequency]), int(state), int(frequency)
 
 
+def cascade_rms_deg(step_errors_deg):
+    """RMS over every state of a cascade, at each frequency, from its bits' own step errors.
+
+    step_errors_deg is (bits,) or (bits, nfreq). A state's error is the sum
+    of the errors of the bits it sets, so over all 2^N states the mean square
+    is (sum of e^2 + (sum of e)^2) / 4, whatever N. Errors that share a sign
+    therefore add, where a root-sum-square would hide them.
+    """
+    errors = _finite(step_errors_deg, "step_errors_deg")
+    if errors.ndim not in (1, 2) or errors.shape[0] < 1:
+        raise ValueError(f"step_errors_deg: expected (bits,) or (bits, nfreq), got shape {errors.shape}")
+    mean_square = (np.sum(errors ** 2, axis=0) + np.sum(errors, axis=0) ** 2) / 4
+    return np.sqrt(mean_square)
+
+
 # NGSPICE WRDATA FILES
 
 def read_wrdata(path, ncols_expected):

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meishift import centre, measure
+from meishift import centre, measure, network
 
 ROOT = Path(__file__).resolve().parent.parent
 CIR = ROOT / "cir"
@@ -578,12 +578,13 @@ def bits_alone(workdir, design, primitives, layout, variants, name="bits", jobs=
 # TRANSISTORS ALONE
 
 RF_PORTS = {"bit22": ("rf_in", "n1"), "bit180": ("n1", "n2"), "bit90": ("n2", "n3"), "bit45": ("n3", "rf_out")}
+STATE_BIT = {"bit22": 0, "bit45": 1, "bit90": 2, "bit180": 3}
 
 
-def transistor_bits(core, rf):
-    """S (4 bits, 2 states, nfreq, 2, 2) of each bit of a core set alone, its other pins shorted, at trims 4."""
+def transistor_bits(core, rf, trims=(NOMINAL, NOMINAL)):
+    """S (4 bits, 2 states, nfreq, 2, 2) of each bit of a core set alone, its other pins shorted."""
     result = np.empty((len(BITS), 2, len(FREQS), 2, 2), dtype=complex)
-    states = core["states"] + core["trim180"][NOMINAL] + core["trim90"][NOMINAL]
+    states = core["states"] + core["trim180"][trims[0]] + core["trim90"][trims[1]]
     for k, (bit, spec) in enumerate(BITS.items()):
         index = [centre.PINS.index(p) for p in spec["core"] if p in centre.PINS]
         pins = [rf["pins"][i] for i in index]
@@ -594,6 +595,25 @@ def transistor_bits(core, rf):
             y = states[15 * state][:, index][:, :, index]
             result[k, state] = centre.nodal_sparams(y, pins, elements, RF_PORTS[bit])
     return result
+
+
+def cascade_alone(bits):
+    """S (16, nfreq, 2, 2) of the bits alone in cascade, in the macro's order, from S (4 bits, 2 states, ...)."""
+    bits = np.asarray(bits)
+    if bits.shape[:2] != (len(BITS), 2):
+        raise ModelError(f"bits alone need shape ({len(BITS)}, 2, nfreq, 2, 2), got {bits.shape}")
+    return np.array([network.cascade([bits[k, state >> STATE_BIT[bit] & 1] for k, bit in enumerate(BITS)])
+                     for state in range(16)])
+
+
+def step_errors_deg(bits):
+    """Phase step of each bit alone against its nominal step, (4 bits, nfreq), from S (4 bits, 2 states, ...)."""
+    bits = np.asarray(bits)
+    if bits.shape[:2] != (len(BITS), 2):
+        raise ModelError(f"bits alone need shape ({len(BITS)}, 2, nfreq, 2, 2), got {bits.shape}")
+    steps = phases(bits[:, 1]) - phases(bits[:, 0])
+    nominal = np.array([network.BIT_STEP_DEG[bit] for bit in BITS])[:, None]
+    return measure.wrap_deg(steps - nominal)
 
 
 # FITS AND FIGURES

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from meishift.measure import (
+    cascade_rms_deg,
     available_dbm,
     deck_param,
     emf_amplitude,
@@ -400,3 +401,29 @@ def test_read_run_cost_reads_the_log_and_fails_without_it(tmp_path):
     assert read_run_cost(log, 2) == (3012, 12.5)
     with pytest.raises(ValueError, match="no such file"):
         read_run_cost(tmp_path / "none.log", 2)
+
+
+# CASCADE OF BITS ALONE
+
+def test_cascade_of_six_bits_each_3_deg_low():
+    assert cascade_rms_deg([-3.0] * 6) == pytest.approx(9.721, abs=1e-3)
+
+
+def test_cascade_of_rev_a_slow_cold_steps():
+    # bit22, bit45, bit90, bit180 at 15.3, 16.8 and 18.3 GHz
+    errors = [[-1.1, -3.0, -3.1], [-4.4, -5.3, -3.9], [-6.5, -3.6, 1.5], [-0.5, -3.2, -1.6]]
+    by_freq = cascade_rms_deg(errors)
+    assert by_freq == pytest.approx([7.405, 8.490, 4.473], abs=1e-3)
+    assert np.sqrt(np.mean(by_freq ** 2)) == pytest.approx(7.0, abs=0.01)
+
+
+def test_cascade_errors_of_one_sign_add():
+    assert cascade_rms_deg([3.0, 3.0]) == pytest.approx(np.sqrt(54 / 4))
+    assert cascade_rms_deg([3.0, -3.0]) == pytest.approx(np.sqrt(18 / 4))
+    assert cascade_rms_deg([-3.0, 3.0]) == pytest.approx(np.sqrt(18 / 4))
+
+
+@pytest.mark.parametrize("bad", [[], [[[1.0]]], [1.0, float("nan")], ["a", "b"]])
+def test_cascade_fails_on_garbled_errors(bad):
+    with pytest.raises(ValueError):
+        cascade_rms_deg(bad)

@@ -55,6 +55,43 @@ def test_delta_fails_on_garbled_phases(bad):
         model.delta_rms_deg(good, other)
 
 
+def ideal_bits(errors):
+    """Matched bits alone, each a pure delay with its nominal step plus an error (deg)."""
+    bits = np.zeros((4, 2, NFREQ, 2, 2), dtype=complex)
+    for k, bit in enumerate(model.BITS):
+        lag = 30.0 + 10 * k
+        step = {"bit22": 22.5, "bit45": 45.0, "bit90": 90.0, "bit180": 180.0}[bit] + errors[bit]
+        for state, phase in ((0, -lag), (1, step - lag)):
+            bits[k, state, :, 1, 0] = bits[k, state, :, 0, 1] = np.exp(1j * np.radians(phase))
+    return bits
+
+
+def test_step_errors_of_bits_alone():
+    errors = {"bit22": 0.5, "bit180": -2.0, "bit90": 3.0, "bit45": -1.0}
+    found = model.step_errors_deg(ideal_bits(errors))
+    assert found == pytest.approx(np.array([[errors[bit]] * NFREQ for bit in model.BITS]), abs=1e-9)
+
+
+def test_cascade_alone_sets_each_bit_by_its_state_bit():
+    errors = {"bit22": 1.0, "bit180": 0.0, "bit90": 0.0, "bit45": -4.0}
+    phase_errors = measure.phase_errors_deg(model.phases(model.cascade_alone(ideal_bits(errors))))
+    expected = [(1.0 if state & 1 else 0.0) + (-4.0 if state & 2 else 0.0) for state in range(16)]
+    assert phase_errors[:, 0] == pytest.approx(expected, abs=1e-9)
+
+
+def test_matched_cascade_follows_the_bit_arithmetic():
+    errors = {"bit22": -1.1, "bit180": -3.2, "bit90": -3.6, "bit45": -5.3}
+    cascade = measure.phase_rms_deg(model.phases(model.cascade_alone(ideal_bits(errors))))[0]
+    assert cascade == pytest.approx(float(measure.cascade_rms_deg(list(errors.values()))), abs=1e-9)
+
+
+def test_bits_alone_fail_on_a_wrong_shape():
+    with pytest.raises(model.ModelError):
+        model.cascade_alone(np.zeros((3, 2, NFREQ, 2, 2), dtype=complex))
+    with pytest.raises(model.ModelError):
+        model.step_errors_deg(np.zeros((4, 1, NFREQ, 2, 2), dtype=complex))
+
+
 def test_bit_delta_of_a_step_offset():
     s = np.zeros((2, NFREQ, 2, 2), dtype=complex)
     s[0, :, 1, 0] = 0.5
