@@ -78,21 +78,36 @@ def read_rf_netlist(path=RF_NETLIST):
     nodes = core.group(1).replace("\n+", " ").split()[:len(PINS)]
     if len(nodes) != len(PINS):
         raise CentreError(f"{path}: the core instance has {len(nodes)} nodes, expected {len(PINS)} RF pins first")
-    return dict(values=values, inductors=inductors, islands=islands, pins=nodes,
+    return dict(values=values, inductors=inductors, islands=islands, pins=nodes, leads=read_leads(text, path),
                 tracks=[(a, b, float(r), float(l) * 1e-12) for a, b, r, l in tracks])
+
+
+def read_leads(text, path):
+    """Capacitance and inductance of each end's connection in ind_wired, at wire=1."""
+    leads = {}
+    for end, outer, inner in (("a", "a", "a1"), ("b", "b", "b1")):
+        cap = re.search(rf"^cw{end}\s+{outer}\s+vss\s+\{{wire\*([0-9.]+)f\}}", text, re.M)
+        ind = re.search(rf"^lw{end}\s+(?:{outer}\s+{inner}|{inner}\s+{outer})\s+\{{wire\*([0-9.]+)p\+([0-9.]+)f\}}",
+                        text, re.M)
+        if not cap or not ind:
+            raise CentreError(f"{path}: the connections of ind_wired at its end {end} are not found")
+        leads[f"c_{end}"] = float(cap.group(1)) * 1e-15
+        leads[f"l_{end}"] = float(ind.group(1)) * 1e-12 + float(ind.group(2)) * 1e-15
+    return leads
 
 
 def outside_elements(rf, values=None):
     """Elements (kind, a, b, value[, resistance]) of meishift_rf around the core."""
     values = values or rf["values"]
+    leads = rf["leads"]
     elements = []
     for a, b, name in rf["inductors"]:
         henry = values[name]
         resistance = 2 * np.pi * F0 * henry / 12
 
-        # the two 20 pH leads are in series with the coil, so one branch carries all three
-        elements += [("C", a, "0", 15e-15), ("C", b, "0", 15e-15),
-                     ("L", a, b, henry + 2 * (20e-12 + 1e-15), resistance)]
+        # both leads are in series with the coil, so one branch carries all three
+        elements += [("C", a, "0", leads["c_a"]), ("C", b, "0", leads["c_b"]),
+                     ("L", a, b, henry + leads["l_a"] + leads["l_b"], resistance)]
     elements += [("C", node, "0", 5e-15) for node in rf["islands"]]
     for a, b, resistance, henry in rf["tracks"]:
         elements.append(("L", a, b, henry, resistance))

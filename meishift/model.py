@@ -218,13 +218,15 @@ def design_parameters(cir=CIR, rf_netlist=centre.RF_NETLIST):
 
 
 def lead_values(rf_netlist=centre.RF_NETLIST):
-    """Capacitance and inductance of the connections in ind_wired, at wire=1."""
-    text = Path(rf_netlist).read_text()
-    cap = re.search(r"^cwa\s+a\s+vss\s+\{wire\*([0-9.]+)f\}", text, re.M)
-    ind = re.search(r"^lwa\s+a\s+a1\s+\{wire\*([0-9.]+)p\+([0-9.]+)f\}", text, re.M)
-    if not cap or not ind:
-        raise ModelError(f"{rf_netlist}: ind_wired leads not found")
-    return dict(c_lead=float(cap.group(1)) * 1e-15, l_lead=float(ind.group(1)) * 1e-12 + float(ind.group(2)) * 1e-15)
+    """Capacitance and inductance of the connections in ind_wired, at wire=1, from its end a.
+
+    The bit modules take both ends equal.
+    """
+    try:
+        leads = centre.read_leads(Path(rf_netlist).read_text(), rf_netlist)
+    except centre.CentreError as error:
+        raise ModelError(str(error)) from None
+    return dict(c_lead=leads["c_a"], l_lead=leads["l_a"])
 
 
 # LAYOUT CAPACITANCE

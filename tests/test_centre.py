@@ -100,6 +100,23 @@ def test_track_between_pin_and_port():
     assert np.allclose(s[:, 1, 0], 100 / 150, atol=1e-6)
 
 
+def test_inductor_leads_come_from_the_netlist(tmp_path):
+    text = centre.RF_NETLIST.read_text()
+    rf = centre.read_rf_netlist()
+    assert rf["leads"] == pytest.approx(dict(c_a=15e-15, l_a=20.001e-12, c_b=15e-15, l_b=20.001e-12))
+    path = tmp_path / "rf.sp"
+    path.write_text(text.replace("cwa a vss {wire*15f}", "cwa a vss {wire*51f}")
+                    .replace("lwb b1 b {wire*20p+1f}", "lwb b1 b {wire*30p+1f}"))
+    changed = centre.outside_elements(centre.read_rf_netlist(path))["elements"]
+    first = [e for e in changed if e[0] == "C"][:2]
+    assert [e[3] for e in first] == pytest.approx([51e-15, 15e-15])
+    coil = [e for e in changed if e[0] == "L"][0]
+    assert coil[3] == pytest.approx(rf["values"]["l22_1"] + 50.002e-12)
+    path.write_text(text.replace("lwb b1 b {wire*20p+1f}\n", ""))
+    with pytest.raises(centre.CentreError):
+        centre.read_rf_netlist(path)
+
+
 def test_garbled_rf_netlist_fails(tmp_path):
     path = tmp_path / "rf.sp"
     path.write_text(".param l22_1=143p\nxcore " + " ".join(centre.PINS) + " meishift_core\n"
