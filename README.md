@@ -142,6 +142,17 @@ sequencer into `build/flow`.
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failing item is listed in `signoff/pending` with its reason.
 
+Each configuration plants faults in a copy of the project, as patches in
+`tests/faults/`, and each must make its row or check fail.
+
+| Fault | Where | Slip | Caught by |
+|---|---|---|---|
+| port_inductor_slip | cir/meishift_rf.sp | bit90's port inductors entered as 48.6 pH for 486 pH | s22 |
+| lead_cap_slip | cir/meishift_rf.sp | every inductor's first lead capacitance entered as 51 fF for 15 fF; the bit models read the same line | s11 |
+| centre_cap_copy | model/bit180.va | the low-pass centre capacitor of the bit180 model given the end capacitors' size | model |
+| ready_unmasked | rtl/meishift_ctrl.sv | ready not masked while the code register moves | logic |
+| hpm_stub_open | layout/meishift_core.py | the high-pass centre stub of bits 180 and 90 starts on TopMetal1 and misses the capacitors' plate | LVS (meishift_core) |
+
 ## Files
 
 | Path | Contents |
