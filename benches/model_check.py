@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """The 16 states of the bit models against the extracted transistors at one corner."""
 
+import itertools
 import subprocess
 import sys
 from pathlib import Path
@@ -92,6 +93,9 @@ def main():
         print(f"{bit}_step_error_deg = {np.abs(errors[k]).max():.3f}")
         print(f"{bit}_loss_balance_db = {abs(loss[1] - loss[0]):.3f}")
     cascade = measure.phase_rms_deg(model.phases(model.cascade_alone(held)))[0]
+    for order in itertools.permutations(model.BITS):
+        rms = measure.phase_rms_deg(model.phases(model.cascade_alone(held, order)))[0]
+        print(f"# order {' '.join(order)}: cascade of the bits alone {rms:.3f} deg")
     print(f"cascade_alone_rms_deg = {cascade:.3f}")
     print(f"cascade_sum_rms_deg = {measure.cascade_rms_deg(errors).max():.3f}")
     return 0

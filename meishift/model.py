@@ -599,12 +599,19 @@ def transistor_bits(core, rf, trims=(NOMINAL, NOMINAL)):
     return result
 
 
-def cascade_alone(bits):
-    """S (16, nfreq, 2, 2) of the bits alone in cascade, in the macro's order, from S (4 bits, 2 states, ...)."""
+def cascade_alone(bits, order=tuple(BITS)):
+    """S (16, nfreq, 2, 2) of the bits alone in cascade, from S (4 bits in the macro's order, 2 states, ...).
+
+    order names the bits from rf_in to rf_out. bit22 and bit45 alone carry
+    the DC blocks at the macro's ports, which stay with them in another order.
+    """
     bits = np.asarray(bits)
     if bits.shape[:2] != (len(BITS), 2):
         raise ModelError(f"bits alone need shape ({len(BITS)}, 2, nfreq, 2, 2), got {bits.shape}")
-    return np.array([network.cascade([bits[k, state >> STATE_BIT[bit] & 1] for k, bit in enumerate(BITS)])
+    if sorted(order) != sorted(BITS):
+        raise ModelError(f"an order names each of {', '.join(BITS)} once, got {', '.join(order)}")
+    index = {bit: k for k, bit in enumerate(BITS)}
+    return np.array([network.cascade([bits[index[bit], state >> STATE_BIT[bit] & 1] for bit in order])
                      for state in range(16)])
 
 

@@ -85,6 +85,18 @@ def test_matched_cascade_follows_the_bit_arithmetic():
     assert cascade == pytest.approx(float(measure.cascade_rms_deg(list(errors.values()))), abs=1e-9)
 
 
+def test_cascade_order_moves_a_reflection():
+    # two mismatched bits next to each other differ from the same bits apart
+    bits = ideal_bits({"bit22": 0.0, "bit180": 0.0, "bit90": 0.0, "bit45": 0.0})
+    bits[1, :, :, 0, 0] = bits[1, :, :, 1, 1] = 0.3
+    bits[2, :, :, 0, 0] = bits[2, :, :, 1, 1] = 0.3
+    together = model.phases(model.cascade_alone(bits))
+    apart = model.phases(model.cascade_alone(bits, ("bit180", "bit22", "bit45", "bit90")))
+    assert np.abs(measure.wrap_deg(together - apart)).max() > 1.0
+    with pytest.raises(model.ModelError):
+        model.cascade_alone(bits, ("bit22", "bit22", "bit90", "bit45"))
+
+
 def test_bits_alone_fail_on_a_wrong_shape():
     with pytest.raises(model.ModelError):
         model.cascade_alone(np.zeros((3, 2, NFREQ, 2, 2), dtype=complex))
