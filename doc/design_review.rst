@@ -257,3 +257,55 @@ still missing, the finding is on ``signoff/pending``.
        compared on every rf, function and compress figure at tt and
        ss_cold, and 1 ps against 2 ps compared at tt and ss_hot, in the
        design notes
+   * - F3
+     - In a cascade the RMS over every state is
+       sqrt((sum of e^2 + (sum of e)^2) / 4) in the bits' own step errors e.
+       Corner errors share a sign, so six bits each 3 deg low pass a 3 deg
+       gate a bit and give 9.72 deg together.
+     - blocks the six-bit phase row at ss
+     - the gate is the cascade of the bits alone at every corner with the
+       tt trims held. The model bench prints it from each bit of the
+       extracted core alone (cascade_alone_rms_deg, as S-parameters in
+       cascade) and from the bits' step errors by the formula above
+       (cascade_sum_rms_deg), with every order of the four bits.
+     - ``tests/test_measure.py`` (six bits at -3 deg give 9.72 deg, rev A's
+       ss_cold steps give 7.0 deg over the three band points, errors of
+       either sign in both orders), ``tests/test_model.py`` (matched bits
+       follow the formula), the model bench at the five corners
+   * - F4
+     - The cap corner moves the reference state of a resonant bit's ideal
+       tee by 4.74 deg from 0.9 to 1.1 times, while its shifted state does
+       not see C1, so Ron alone cannot hold the bit's step.
+     - a corner-free resonant bit cannot be built
+     - each resonant bit is sized so that M1's Ron shift offsets the MIM
+       shift, and the crossed corners are recorded.
+     - ``tests/test_network.py`` (the matched lossless 45 deg tee at 0.9,
+       1.0 and 1.1 times its capacitance), the model bench's per-bit step
+       errors at the five corners
+   * - G3
+     - The planted fault in bit180's centre capacitor stopped reaching the
+       simulation once the extraction, which is held to the schematic, was
+       simulated, so only one planted fault was in a circuit.
+     - one of two circuit faults missing
+     - lead_cap_slip in ``cir/meishift_rf.sp``, the inductors' connections
+       that the sign-off simulates from the schematic: the first lead of
+       every inductor is entered as 51 fF for 15 fF. The bit models read the
+       same line, so the model's figures move with it (the model's
+       phase_rms_deg from 4.54 to 30.7 deg at tt). centre_cap_copy stays as a
+       fault in the model. The nodal view of the RF path in the trim search
+       now reads the leads from the netlist too, where it held 15 fF and
+       20 pH as constants.
+     - the s11 row (-7.78 dB at tt on a patched copy, against -9 dB), and
+       ``tests/test_centre.py``
+   * - H2
+     - The 4-bit count holds at most 15, so a later ready (N_READY = 18)
+       would wrap the counter, ready would never rise and the start-up
+       divider would run 11 clocks in 16. The 3-bit kick register loads 0
+       for N_KICK = 8 the same way.
+     - blocks ready_order at ss, and a wrapped count breaks ready
+     - the count and kick registers take their widths from N_READY and
+       N_KICK, and elaboration stops on counts out of order or a kick below
+       2.
+     - the logic bench, which runs the RTL at the shipped counts and at
+       N_BOOST = 16, N_READY = 18 and N_KICK = 8 (the old RTL fails that
+       run from edge 18), and the netlist at the shipped counts
