@@ -4,11 +4,11 @@ meishift whole macro: power-down, wake-up, code changes, power-down
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * EVENTS (ns)
-* en 52 to 642, while clk is low, codes 1001 at 252, 1010 at 312, 1100 at 372
-* tone windows open at 127 (reference, before Apply), 210, 307.5, 367.5 and 427.5
-* Wake-up is read against the mid-bias just before the first change, and the
-* mid-bias still drifts by about 1 mV in 50 ns, so that change stays at 252.
-* Later changes come every 60 ns, each window 1.0 to 1.6 ns after ready.
+* en 52 to 702, while clk is low, codes 1001 at 252, 1010 at 312, 1100 at 372, 0000 at 432
+* tone windows open at 210, 307.5, 367.5, 427.5 and 487.5
+* The reference is code 0000 applied after ready in its own window, because
+* the state held during wake-up reads 0.5 to 1.2 deg off a settled 0000.
+* Changes come every 60 ns, each window 1.0 to 1.6 ns after ready.
 .param tedge=0.3n tin=0.1n ftone=16.8g
 
 * TONE LEVEL
@@ -31,10 +31,10 @@ vio vio 0 {vdd}
 * 100 MHz with 0.3 ns edges through 50 ohm, first rising edge at 5 ns
 vclk clk_src 0 pulse(0 {vdd} 5n {tedge} {tedge} 4.7n 10n)
 rclk clk_src clk 50
-ven en_src 0 pwl(0 0 52n 0 {52n+tin} {vdd} 642n {vdd} {642n+tin} 0)
+ven en_src 0 pwl(0 0 52n 0 {52n+tin} {vdd} 702n {vdd} {702n+tin} 0)
 ren en_src en 100
-vc3 c3_src 0 pwl(0 {vdd} 372n {vdd} {372n+tin} {vdd})
-vc2 c2_src 0 pwl(0 {vdd} 252n {vdd} {252n+tin} 0 312n 0 {312n+tin} 0 372n 0 {372n+tin} {vdd})
+vc3 c3_src 0 pwl(0 {vdd} 432n {vdd} {432n+tin} 0)
+vc2 c2_src 0 pwl(0 {vdd} 252n {vdd} {252n+tin} 0 372n 0 {372n+tin} {vdd} 432n {vdd} {432n+tin} 0)
 vc1 c1_src 0 pwl(0 {vdd} 252n {vdd} {252n+tin} 0 312n 0 {312n+tin} {vdd} 372n {vdd} {372n+tin} 0)
 vc0 c0_src 0 pwl(0 {vdd} 252n {vdd} {252n+tin} {vdd} 312n {vdd} {312n+tin} 0)
 rc3 c3_src code3 100
@@ -57,9 +57,9 @@ rt90_0 0 t90_0 100
 * ramps down over 0.1 ns. The phase per code still rings by about 0.7 deg 0.2 ns
 * after the ramp and by about 0.05 deg from 0.65 ns on, so the fit takes the
 * last three periods before the ramp down.
-vwin win 0 pwl(0 0 127n 0 127.3n 1 128.18n 1 128.28n 0 210n 0 210.3n 1 211.18n 1 211.28n 0
+vwin win 0 pwl(0 0 210n 0 210.3n 1 211.18n 1 211.28n 0
 + 307.5n 0 307.8n 1 308.68n 1 308.78n 0 367.5n 0 367.8n 1 368.68n 1 368.78n 0
-+ 427.5n 0 427.8n 1 428.68n 1 428.78n 0)
++ 427.5n 0 427.8n 1 428.68n 1 428.78n 0 487.5n 0 487.8n 1 488.68n 1 488.78n 0)
 btone tone 0 v = {famp} * (0.5 - 0.5 * cos(pi * v(win))) * sin(2 * pi * {ftone} * time)
 rsrc tone rf_in {rport}
 rload rf_out 0 {rport}
@@ -96,7 +96,7 @@ save tone win rf_out ready en code3 code2 code1 code0 i(vdd)
 + xdut.xrf.xcore.xb22_xm1_gate xdut.xrf.xcore.xb22_xm2_gate
 + xdut.xrf.xcore.xb180_xtrim_xs0_gate xdut.xrf.xcore.xb180_xtrim_xs1_gate xdut.xrf.xcore.xb180_xtrim_xs2_gate
 + xdut.xrf.xcore.xb90_xtrim_xs0_gate xdut.xrf.xcore.xb90_xtrim_xs1_gate xdut.xrf.xcore.xb90_xtrim_xs2_gate
-tran 10p 845n 0 1n
+tran 10p 905n 0 1n
 rusage tranpoints trantime
 wrdata waves.txt tone win rf_out ready en code3 code2 code1 code0 i(vdd)
 + xdut.xrf.xcore.mid xdut.xrf.n1 xdut.xrf.n2 xdut.xrf.n3

@@ -21,6 +21,9 @@ PD_SETTLE = 150e-9          # power-down current and level are read after this
 PD_PERIODS = 5              # least whole clock periods in the power-down average
 CLOCK = 10e-9
 WINDOW_GUARD = 0.5e-9       # the tone ramps before a window's mid-point and rings after it shuts
+QUIET = 2e-9                # each settling interval ends this long before the next event
+DRIFT = 5e-4                # largest movement of a settled node, as a fraction of its value
+DRIFT_SPAN = 40e-9          # over the end of the steady stretch before power-down
 LEVEL_TOL_DB = 0.05
 
 
@@ -110,6 +113,24 @@ def window_tones(t, waves, rport=50.0):
     return result
 
 
+def settled_values(t, names, waves, end):
+    """Each node's value at end, after a check that it has stopped moving over the DRIFT_SPAN before."""
+    settled = {}
+    span = (t >= end - DRIFT_SPAN) & (t <= end)
+    for name in names:
+        value = float(np.interp(end, t, waves[name]))
+        if value <= 0:
+            raise PostError(f"{name} has no settled value ({value * 1e3:.3f} mV before power-down)")
+        stretch = np.append(waves[name][span], value)
+        drift = float(np.max(stretch) - np.min(stretch))
+        if drift > DRIFT * value:
+            raise PostError(f"{name} is not settled before power-down: it moves {drift * 1e3:.3f} mV "
+                            f"over the last {DRIFT_SPAN * 1e9:g} ns, more than {DRIFT:.2%} of "
+                            f"{value * 1e3:.2f} mV")
+        settled[name] = value
+    return settled
+
+
 def figures(t, waves, vdd, rport=50.0):
     half = vdd / 2
     en_rise = crossings(t, waves["en"], half, True)
@@ -143,19 +164,32 @@ def figures(t, waves, vdd, rport=50.0):
     if not mid or not gates or not islands:
         raise PostError("waveforms lack the mid-bias, an island or a gate")
 
+    # SETTLED VALUES
+    # The mid-bias and the islands sit at the same value in every state, so
+    # each takes its own from the end of the steady stretch before power-down.
+    # A gate settles to the rail it is driven to.
+    if t_off - QUIET - DRIFT_SPAN < max([events[-1]] + [end for _, end in windows]):
+        raise PostError(f"no {DRIFT_SPAN * 1e9:g} ns of steady code before power-down")
+    settled = settled_values(t, mid + islands, waves, t_off - QUIET)
+
     margins, wakeup = [], None
     ends = events[1:] + [t_off]
     for start, end in zip(events, ends):
-        quiet = end - 2e-9
+        quiet = end - QUIET
         settles = {}
         for name in mid + islands + gates:
             v = hold_through(t, waves[name], windows)
-            final = float(np.interp(quiet, t, v))
             if name in gates:
+                final = vdd if np.interp(quiet, t, v) > half else 0.0
                 tol = BAND * vdd
             else:
-                tol = BAND * float(np.interp(quiet, t, waves[mid[0]]))
-            settles[name] = measure.settle_time(t[t <= quiet], v[t <= quiet], final, tol, start)
+                final = settled[name]
+                tol = BAND * final
+            try:
+                settles[name] = measure.settle_time(t[t <= quiet], v[t <= quiet], final, tol, start)
+            except ValueError as error:
+                raise PostError(f"{name} is outside its {BAND:.0%} band {QUIET * 1e9:g} ns before "
+                                f"the event at {end * 1e9:.1f} ns ({error})") from None
         last = max(settles.values())
         rises = [r for r in crossings(t, waves["ready"], half, True) if start < r < end]
         ready_at = rises[0] if rises else start
@@ -165,17 +199,23 @@ def figures(t, waves, vdd, rport=50.0):
         if start == t_en:
             wakeup = max(settles[n] for n in mid + gates) - t_en
 
-    # phase of each applied code against the reference window before Apply
-    reference = [tone for tone in tones if t_en < tone[1] < events[0] + 90e-9]
+    # PHASE
+    # Every window reads an applied code after ready, and code 0000 in its own
+    # window is the reference.
+    for start, _, _, _ in tones:
+        if np.interp(start, t, waves["ready"]) < half:
+            raise PostError(f"the window at {start * 1e9:.1f} ns opens while ready is low")
+    reference = [phase for start, _, phase, _ in tones if code_at(start) == 0]
     if len(reference) != 1:
-        raise PostError("expected one tone window between enable and Apply")
-    reference_start, _, reference_phase, _ = reference[0]
+        raise PostError(f"expected one window on code 0000, found {len(reference)}")
     errors = {}
     for start, end, phase, _ in tones:
-        if start <= reference_start:
-            continue
         code = code_at(start)
-        shift = measure.wrap_deg(phase - reference_phase)
+        if code == 0:
+            continue
+        if f"{code:04b}" in errors:
+            raise PostError(f"code {code:04b} has two windows")
+        shift = measure.wrap_deg(phase - reference[0])
         errors[f"{code:04b}"] = abs(measure.wrap_deg(shift - measure.STEP_DEG * code))
     _, phase_error = measure.worst_of(errors, "max")
 
