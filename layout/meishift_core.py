@@ -550,11 +550,26 @@ if __name__ == "__main__":
         units.append(ties)
     jumper(steady[4][1], steady[5][1])
 
+    # The steady string's foot is mid itself; the start-up string's foot is its tap,
+    # which drops onto the pass switch under the string.
     X_MID = 21.5
-    for units in (steady, boost):
-        foot = db.DPoint(units[3][0].right - 0.5, units[3][0].center().y)
+    feet = {}
+    for name, units in (("steady", steady), ("boost", boost)):
+        feet[name] = db.DPoint(units[3][0].right - 0.5, units[3][0].center().y)
+        foot = feet[name]
         box(top, "Via1", foot.x - 0.095, foot.y - 0.095, foot.x + 0.095, foot.y + 0.095)
-        box(top, "Metal2", min(X_MID, foot.x) - 0.2, foot.y - 0.2, max(X_MID, foot.x) + 0.2, foot.y + 0.2)
+    foot = feet["steady"]
+    box(top, "Metal2", min(X_MID, foot.x) - 0.2, foot.y - 0.2, max(X_MID, foot.x) + 0.2, foot.y + 0.2)
+
+    # PASS SWITCH
+    # upper bus to the tap, lower bus along Metal2 to the mid line
+    X_PASS, Y_PASS = 34.0, -132.4
+    xnp = mos(top, db.DCplxTrans(1.0, 0, False, X_PASS, Y_PASS), "sg13_lv_nmos", 5.0, 4, bus=0.6, high="Metal2")
+    tap_drop = xnp["upper"].right - 0.6
+    foot = feet["boost"]
+    box(top, "Metal2", tap_drop - 0.2, foot.y - 0.2, foot.x + 0.2, foot.y + 0.2)
+    box(top, "Metal2", tap_drop - 0.2, xnp["upper"].bottom, tap_drop + 0.2, foot.y + 0.2)
+    box(top, "Metal2", X_MID - 0.15, xnp["lower"].bottom + 0.1, xnp["lower"].left + 0.5, xnp["lower"].top - 0.1)
     line(top, "Metal2", X_MID, steady[3][0].center().y - 0.15, track_y["mid"] + 0.15, 0.3)
     box(top, "Via2", X_MID - 0.095, track_y["mid"] - 0.095, X_MID + 0.095, track_y["mid"] + 0.095)
     drops.append((X_MID, "mid", None))
@@ -594,9 +609,40 @@ if __name__ == "__main__":
     pin("vdd", X_VDD - 2.0, Y_BOTTOM, X_VDD + 2.0, Y_BOTTOM + 3.0)
     for device, name in ((xps, "steady_n"), (xpb, "boost_n"), (xns, "sink")):
         gate = device["gate"]
-        line(top, "Metal1", gate.x, Y_BOTTOM + 1.5, gate.y + 0.13)
         stack(top, (gate.x - 2.0, Y_BOTTOM, gate.x + 2.0, Y_BOTTOM + 3.0), "Metal1", "TopMetal2")
         pin(name, gate.x - 2.0, Y_BOTTOM, gate.x + 2.0, Y_BOTTOM + 3.0)
+    line(top, "Metal1", xps["gate"].x, Y_BOTTOM + 1.5, xps["gate"].y + 0.13)
+
+    # START-UP GATE RESISTORS
+    # Each rail switch's gate line runs through its rppd beside the decoupling cap, so
+    # the pass switch, which sees sink directly, always opens first.
+    def gate_resistor(device, x, y_low, length, jog_low, jog_high):
+        variant, trans = place(top, "rppd", {"w": "0.5u", "l": f"{length:g}u"}, x - 0.25, y_low)
+        low, high = pads(variant, trans)[0], pads(variant, trans)[-1]
+        gate = device["gate"]
+        line(top, "Metal1", gate.x, Y_BOTTOM + 1.5, jog_low + 0.13)
+        box(top, "Metal1", min(gate.x, x) - 0.13, jog_low - 0.13, max(gate.x, x) + 0.13, jog_low + 0.13)
+        line(top, "Metal1", x, jog_low - 0.13, low.center().y)
+        line(top, "Metal1", x, high.center().y, jog_high + 0.13)
+        box(top, "Metal1", min(gate.x, x) - 0.13, jog_high - 0.13, max(gate.x, x) + 0.13, jog_high + 0.13)
+        line(top, "Metal1", gate.x, jog_high - 0.13, gate.y + 0.13)
+        return low
+
+    gate_resistor(xpb, 64.0, -172.0, 40.0, -176.0, -130.0)
+    sink_low = gate_resistor(xns, xns["gate"].x, -165.0, 30.0, -170.0, -133.0)
+
+    # pass switch gate: Metal3 round the cap's corner to the sink line below its resistor
+    gate = xnp["gate"]
+    y_sink = -172.0
+    for point in (gate, db.DPoint(xns["gate"].x, y_sink)):
+        box(top, "Metal1", point.x - 0.2, point.y - 0.2, point.x + 0.2, point.y + 0.2)
+        box(top, "Via1", point.x - 0.095, point.y - 0.095, point.x + 0.095, point.y + 0.095)
+        box(top, "Metal2", point.x - 0.2, point.y - 0.2, point.x + 0.2, point.y + 0.2)
+        box(top, "Via2", point.x - 0.095, point.y - 0.095, point.x + 0.095, point.y + 0.095)
+    X_TURN = 66.5
+    m3(gate.x, X_TURN, gate.y)
+    box(top, "Metal3", X_TURN - 0.2, y_sink - 0.2, X_TURN + 0.2, gate.y + 0.2)
+    m3(X_TURN, xns["gate"].x, y_sink)
 
     # VSS
     # Metal4: one rail under the RF row that every shunt cap's tower and the vss pin hang on,
