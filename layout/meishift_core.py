@@ -539,7 +539,7 @@ if __name__ == "__main__":
         box(top, "Metal3", min(x1, x2) - 0.2, y - 0.2, max(x1, x2) + 0.2, y + 0.2)
 
     steady = string(3.0, 3.0, 1.0, 58.1)
-    boost = string(25.0, 4.0, 2.0, 11.34)
+    boost = string(25.0, 4.0, 2.0, 7.56)
     for units in (steady, boost):
         jumper(units[1][0], units[2][0])
         jumper(units[2][1], units[3][1])
@@ -561,10 +561,13 @@ if __name__ == "__main__":
     foot = feet["steady"]
     box(top, "Metal2", min(X_MID, foot.x) - 0.2, foot.y - 0.2, max(X_MID, foot.x) + 0.2, foot.y + 0.2)
 
-    # PASS SWITCH
-    # upper bus to the tap, lower bus along Metal2 to the mid line
-    X_PASS, Y_PASS = 34.0, -132.4
-    xnp = mos(top, db.DCplxTrans(1.0, 0, False, X_PASS, Y_PASS), "sg13_lv_nmos", 5.0, 4, bus=0.6, high="Metal2")
+    # PASS SWITCH AND ITS DUMMY
+    # The pass switch's upper bus goes to the tap; both dummy buses and the pass
+    # switch's lower bus go along Metal2 to the mid line.
+    X_DUMMY, X_PASS, Y_PASS = 28.4, 33.0, -132.4
+    xnd = mos(top, db.DCplxTrans(1.0, 0, False, X_DUMMY, Y_PASS), "sg13_lv_nmos", 5.0, 4, bus=0.6, high="Metal2")
+    xnp = mos(top, db.DCplxTrans(1.0, 0, False, X_PASS, Y_PASS), "sg13_lv_nmos", 10.0, 8, bus=0.6, high="Metal2")
+    box(top, "Metal2", xnd["upper"].right - 0.4, xnd["lower"].bottom, xnd["upper"].right, xnd["upper"].top)
     tap_drop = xnp["upper"].right - 0.6
     foot = feet["boost"]
     box(top, "Metal2", tap_drop - 0.2, foot.y - 0.2, foot.x + 0.2, foot.y + 0.2)
@@ -589,7 +592,7 @@ if __name__ == "__main__":
         return device
 
     xps = mos_at("sg13_lv_pmos", 10.0, 2, 52.0, True)
-    xpb = mos_at("sg13_lv_pmos", 30.0, 6, 60.0, True)
+    xpb = mos_at("sg13_lv_pmos", 33.0, 6, 60.0, True)
     xns = mos_at("sg13_lv_nmos", 40.0, 8, 70.0, False)
     box(top, "NWell", 50.0, -128.6, 65.2, -117.6)
     for source, y_line, device in ((steady[1][1], -110.6, xps), (boost[1][1], -111.4, xpb),
@@ -643,6 +646,17 @@ if __name__ == "__main__":
     m3(gate.x, X_TURN, gate.y)
     box(top, "Metal3", X_TURN - 0.2, y_sink - 0.2, X_TURN + 0.2, gate.y + 0.2)
     m3(X_TURN, xns["gate"].x, y_sink)
+
+    # dummy gate: Metal3 down beside the cap to the boost_n line below its resistor
+    gate = xnd["gate"]
+    y_boost = -177.0
+    for point in (gate, db.DPoint(xpb["gate"].x, y_boost)):
+        box(top, "Metal1", point.x - 0.2, point.y - 0.2, point.x + 0.2, point.y + 0.2)
+        box(top, "Via1", point.x - 0.095, point.y - 0.095, point.x + 0.095, point.y + 0.095)
+        box(top, "Metal2", point.x - 0.2, point.y - 0.2, point.x + 0.2, point.y + 0.2)
+        box(top, "Via2", point.x - 0.095, point.y - 0.095, point.x + 0.095, point.y + 0.095)
+    box(top, "Metal3", gate.x - 0.2, y_boost - 0.2, gate.x + 0.2, gate.y + 0.2)
+    m3(gate.x, xpb["gate"].x, y_boost)
 
     # VSS
     # Metal4: one rail under the RF row that every shunt cap's tower and the vss pin hang on,
