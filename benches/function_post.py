@@ -113,6 +113,16 @@ def window_tones(t, waves, rport=50.0):
     return result
 
 
+def node_groups(waves):
+    """The settling nodes: mid-bias, islands and switch gates."""
+    mid = [n for n in waves if n.endswith(".mid")]
+    gates = [n for n in waves if re.search(r"[._]gate$", n)]
+    islands = [n for n in waves if n not in mid + gates and n.startswith("xdut.")]
+    if not mid or not gates or not islands:
+        raise PostError("waveforms lack the mid-bias, an island or a gate")
+    return mid, islands, gates
+
+
 def settled_values(t, names, waves, end):
     """Each node's value at end, after a check that it has stopped moving over the DRIFT_SPAN before."""
     settled = {}
@@ -157,12 +167,7 @@ def figures(t, waves, vdd, rport=50.0):
     def code_at(time):
         return sum(int(np.interp(time, t, waves[f"code{bit}"]) > half) << bit for bit in range(4))
 
-    # settling nodes: mid-bias, islands and gates
-    mid = [n for n in waves if n.endswith(".mid")]
-    gates = [n for n in waves if re.search(r"[._]gate$", n)]
-    islands = [n for n in waves if n not in mid + gates and n.startswith("xdut.")]
-    if not mid or not gates or not islands:
-        raise PostError("waveforms lack the mid-bias, an island or a gate")
+    mid, islands, gates = node_groups(waves)
 
     # SETTLED VALUES
     # The mid-bias and the islands sit at the same value in every state, so

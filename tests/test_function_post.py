@@ -508,3 +508,21 @@ def test_main_needs_its_environment(monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", "/nonexistent")
     with pytest.raises(PostError, match="SIGNOFF_VDD"):
         function_post.main()
+
+
+# WAKE-UP PLOT
+
+def test_wakeup_plot_reads_the_last_island_against_its_settled_band(tmp_path, capsys):
+    import wakeup_plot
+    write_run(tmp_path, "pin_dbm=-30 rport=50", log=None)
+    assert wakeup_plot.main([str(tmp_path), str(tmp_path / "wakeup.png"), "--vdd", str(VDD)]) == 0
+    island_in = settle_ns(*SEGMENTS[ISLAND][1], 0.02 * MID_V) - EN_NS
+    assert f"last island {ISLAND} in its band {island_in:.1f} ns after en" in capsys.readouterr().out
+    assert (tmp_path / "wakeup.png").stat().st_size > 0
+
+
+def test_wakeup_plot_refuses_a_record_that_has_not_settled(tmp_path):
+    import wakeup_plot
+    write_run(tmp_path, "pin_dbm=-30 rport=50", waves_of=record(extra={MID: tail(477.05, 0.006)}), log=None)
+    with pytest.raises(PostError, match="mid is not settled"):
+        wakeup_plot.main([str(tmp_path), str(tmp_path / "wakeup.png"), "--vdd", str(VDD)])
