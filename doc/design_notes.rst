@@ -1080,8 +1080,9 @@ code now reads +0.19 to +0.70 deg off at tt, -0.16 to +0.31 deg at ff_hot and
 tt. The code windows agree with the RF path alone within 0.15 deg (0.38 deg
 at ss_cold). The difference comes from the reference window at 127 ns, which
 is taken during wake-up and reads 0.47 deg at tt and 1.22 deg at ss_cold off
-a settled state 0000. The window is kept where it was, so the phase per
-code carries this offset.
+a settled state 0000. The window was kept there at first, so the phase per
+code carried this offset. The reference is now a settled code 0000 (see
+Start-up hand-off).
 
 The longer windows cost more points than the shorter schedule saves. At tt
 the deck takes 15,656 time points (11,416 accepted) and 599 s of analysis,
@@ -1140,6 +1141,196 @@ The per-finger core (the same command with
 ``-D core_netlist=build/extracted/meishift_core.spice``) agrees with the
 merged one within 0.026 deg, 0.05 ns and 0.001 uA at tt and ss_cold, at
 877 s of analysis against 577 to 599 s.
+
+Start-up hand-off
+-----------------
+
+The mid-bias comes from two dividers. The steady divider (four 15 kohm units
+under a 10 um pmos) stays on in Active and draws 20 uA. The start-up divider
+(four 1 kohm units between a 33 um pmos and a 40 um nmos) is on from the
+synchroniser's release until the start-up ends, and again for N_KICK clocks
+after every code change, so that the island charge moved by each change is
+put back within the schedule. Together the islands, the decoupling cap and
+the switch gates' coupling load mid with about 15.5 pF, so the steady
+divider alone (11.25 kohm from mid) has a time constant of about 175 ns.
+
+Every charge that the hand-off leaves on mid therefore decays with those
+175 ns. In the function runs of commit 8fc8a80 the hand-off stepped the
+mid-bias down by 5.2 mV at tt and 6.8 mV at ss_cold, and the steady divider
+then needed most of the run to pull it back, so that ready rose before the
+bias had settled (G1).
+
+We found the cause in the first 250 ns of the function deck at tt with the
+divider's inner nodes saved. It is not channel charge. boost_n (an o21ai_1 on
+the 30 um pmos gate) rises within about 0.5 ns, and the pmos lets go at
+176.5 ns, while sink (a nand4_1 on the 40 um nmos gate) falls more slowly
+and the nmos conducts until about 177.0 ns. For that half ns the bottom half
+of the divider alone hangs on mid. Between 176.5 and 177.0 ns 57 fC left mid
+through the bottom resistor and 21 fC came in through the top one, 43 fC net
+over the 2 ns of the hand-off. Mid fell 15.6 mV on its own 2 pF, and the
+islands shared the loss within 5 ns. Which switch lets go first is set by
+the two driver cells and their loads, not by the mid-bias block.
+
+The start-up divider now meets mid through a pass switch (10 um nmos) at its
+tap, gated by sink directly, while both rail switches see their gates
+through rppd (about 20 and 15 kohm, about 1 ns with their gate
+capacitance). The pass switch opens as sink falls below about 0.75 V, before
+either rail switch lets go, so the order in which the rails turn off no
+longer reaches mid. What is left is the pass switch's own channel charge,
+and a half-size dummy on boost_n, which moves the opposite way, takes most of
+it back (on the trial deck of Failures and fixes, the hand-off's own share
+fell from 0.19% to 0.05% at tt with it). The pass switch's resistance would slow the start-up, so the units are
+1 kohm instead of 1.5 kohm and the pmos is 33 um, which keeps the ratio of
+the two dividers at every corner. With the kick gone, the 175 ns tail is no
+longer excited at the hand-off, and what decays with it is the Apply kick's
+remainder.
+
+Hand-off figures of the function bench (``signoff sim signoff/meishift.toml
+function --corner CORNER``, extracted core with the sequencer as
+transistors). The step is mid 1.5 ns before the hand-off minus its lowest
+value from 3 to 25 ns after. Before and after are taken against the settled
+value at the end of the steady stretch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step, 8fc8a80 (mV)
+     - Step, fede640 (mV)
+     - Mid before the hand-off, fede640
+     - Mid after the hand-off, fede640
+   * - tt
+     - 5.19
+     - 0.50
+     - -0.42%
+     - -0.59%
+   * - ss_cold
+     - 6.76
+     - 0.60
+     - -0.75%
+     - -0.96%
+   * - ss_hot
+     - 6.84
+     - 0.65
+     - -0.79%
+     - -1.02%
+   * - ff_cold
+     - 5.27
+     - 0.48
+     - -0.12%
+     - -0.28%
+   * - ff_hot
+     - 6.07
+     - 0.57
+     - -0.11%
+     - -0.29%
+
+The hand-off itself now adds 0.2% at every corner, within the 0.5% aimed
+at. What remains before it at ss (0.75 to 0.79%) is the rest of the Apply
+kick, which the start-up divider has 40 ns (counts 7 to 11) to put back
+through the islands' own feeds. A sequencer mapped with N_APPLY = 6, one
+clock earlier, was tried at ss_cold and ss_hot (not kept): mid read -0.65%
+and -0.67% before the hand-off and -0.84% and -0.89% after, and the ready
+margin 21.2 and 21.0 ns, so the counts stay as they are. That mapping
+drives sink from a nand3_1 and boost_n from an a21o_1, and its hand-off step
+was 0.55 and 0.62 mV, so the fix does not rest on the driver cells.
+
+On the mid-bias bench (``signoff sim signoff/meishift.toml midbias``, its
+lumped island load and inverter drivers), settling is 104.5, 124.1 and
+86.6 ns at tt, ss_cold and ff_hot against 110.6, 129.6 and 93.2 ns before,
+and the ratio of the two dividers differs by 0.03%, 0.14% and 0.29%
+against 0.01%, 0.08% and 0.10%, since the switches are now a larger share of
+the 4 kohm start-up divider.
+
+Function figures, before on commit 8fc8a80 (its deck and post script, the
+reference window held during wake-up, final values read 2 ns before the first
+code change) and after on commit fede640 (the deck and post script below):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wake-up (ns)
+     - Ready margin (ns)
+     - Phase error (deg)
+     - Active (uA)
+     - Power-down (uA)
+     - Level (mV)
+     - Points
+     - Analysis (s)
+   * - tt
+     - 126.4 / 102.2
+     - 7.65 / 24.84
+     - 5.44 / 5.87
+     - 22.79 / 22.76
+     - 0.025 / 0.025
+     - 0.54 / 0.15
+     - 15,656 / 16,280
+     - 373 / 377
+   * - ss_cold
+     - 127.5 / 104.1
+     - 7.06 / 21.47
+     - 7.81 / 9.19
+     - 19.96 / 19.93
+     - 0.009 / 0.009
+     - 1.34 / 0.44
+     - 15,371 / 15,962
+     - 380 / 359
+   * - ss_hot
+     - 127.6 / 104.9
+     - 6.84 / 21.33
+     - 7.39 / 8.70
+     - 19.65 / 19.62
+     - 0.023 / 0.023
+     - 1.50 / 0.52
+     - 15,229 / 15,767
+     - 339 / 371
+   * - ff_cold
+     - 125.8 / 100.2
+     - 7.76 / 26.60
+     - 4.95 / 4.66
+     - 26.72 / 26.69
+     - 0.033 / 0.035
+     - 0.14 / 0.03
+     - 15,697 / 16,343
+     - 325 / 377
+   * - ff_hot
+     - 126.3 / 100.9
+     - 6.71 / 25.49
+     - 4.29 / 4.47
+     - 27.40 / 27.32
+     - 0.791 / 0.763
+     - 0.33 / 0.16
+     - 15,689 / 16,312
+     - 322 / 371
+
+The ready margins before were read against the
+early final value; against the settled value they were -28 and -35 ns at
+ss_cold and ss_hot (G1). The power-down level is lower because mid is now
+clamped through a 1 kohm unit.
+
+The ready margin is now read against the settled value and is 21 to 27 ns,
+set by a code change. At wake-up, ready comes 30 to 42 ns after the last
+island enters its band. The worst code's phase error rises by 0.4 deg at tt
+and 1.4 deg at ss_cold, about the error of the reference taken during
+wake-up (0.47 and 1.22 deg): each code is now read against a settled code
+0000.
+
+The deck now runs 905 ns. Code 0000 follows 1100 at 432 ns, and its window
+at 487.5 ns is the reference; the window held during wake-up at 127 ns is
+gone, so the deck still has five windows. en falls at 702 ns. At tt the deck
+takes 16,280 time points and 377 s of analysis against 15,656 and 373 s
+before, each run beside two others.
+
+The post script takes the settled value of the mid-bias and of each island
+at the end of the steady stretch before power-down, 2 ns before en falls,
+and fails with the node's name if it moves by more than 0.05% of its value
+over the 40 ns before. Gates are compared with the rail that they are driven
+to. Wake-up and each settling time are read against these values, so a tail
+that is still moving at the first code change is no longer taken as final.
+A node that is still outside its band 2 ns before the next event fails the
+run with its name. The drift over those 40 ns was 0.08 to 0.12 mV at the
+five corners, against 0.14 to 0.16 mV allowed.
 
 Run cost
 --------
@@ -1463,3 +1654,38 @@ Run totals counted twice
    The first reader took each report as one transient's own count, which
    would have counted the compress deck's early transients up to 16 times. ``measure.run_cost`` now takes the last report
    and fails unless the totals grow from one transient to the next.
+
+Hand-off kick from the start-up divider
+   When the start-up divider let go, its pmos turned off about 0.4 ns before
+   its nmos, and the bottom half alone pulled 43 fC out of mid, 5.2 to 6.8 mV
+   over the whole island capacitance, which the steady divider put back with
+   175 ns (see Start-up hand-off). ready rose 28 to 35 ns before the bias had
+   settled at ss, and the bench read +7 ns against a final value taken while
+   the tail still moved. The divider now meets mid through a pass switch
+   that opens before either rail switch.
+
+Gate resistors alone made the kick larger
+   The first tries ran on a trial deck, not kept, with the schematic core and
+   its inductors, the sequencer's two driver cells (nand4_1 on sink, o21ai_1
+   on boost_n) driven with 150 ps edges, and mid read 25 ns after the hand-off
+   against the steady divider's own value. With rppd of about 5, 10 and
+   20 kohm on both rail gates mid read -0.81%, -0.92% and -1.39% at tt,
+   against -0.82% without: slower edges let one half of the divider hang on
+   mid for longer.
+
+Smaller start-up switches
+   Both rail switches at 10 um left mid within 0.04% at tt on the trial deck,
+   because the small gates follow their drivers closely. The switches'
+   resistance was then 4% of the divider, and its ratio moved from -0.27% at
+   ss_cold to +0.81% at ff_hot against the steady divider. With the sink
+   driver's input edge at 0.6 ns instead of 150 ps, the hand-off moved mid by
+   -1.29% instead of -0.10% (-2.03% with the full-size switches), so the fix
+   rested on the driver cells.
+
+Pass switch on 1.5 kohm units
+   The first pass switch (5 um, commit a4775d8) cut the step to 1.0 to
+   1.3 mV, but its resistance slowed the start-up divider, and mid was still
+   1.0% (tt) to 1.9% (ss_hot) low from the Apply kick at the hand-off. The
+   ready margin was -12.0 ns at ss_cold, and at ss_hot mid moved 0.148 mV in
+   the last 40 ns, over the 0.142 mV allowed. The units are now 1 kohm, the
+   pass switch 10 um with a half-size dummy on boost_n, and the pmos 33 um.

@@ -7,7 +7,10 @@ added three cases (C1 to C3). The first cut was then reviewed from a whole
 sign-off run and its netlists (D1 to D5), and the plan for the drawn core and
 the model by reading and hand calculation (L1 to L4). The signed-off macro was
 read again from a clean-clone run (E1 to E5), and the plan for the next
-revision by hand calculation (F1 to F5). E3, E5 and F1 are taken here. E1,
+revision by hand calculation (F1 to F5). E3, E5 and F1 are taken here. The
+function waveforms of a clean-clone run on the merged netlist were read
+against the settled bias (G1 to G4), and the fixes for G1 and G2 by hand
+calculation (H1 to H3). G1, G2, H1 and H3 are taken here. E1,
 E2, E4 and F3 to F5 belong to the re-design of each bit and to the six-bit
 macro, and are not built yet. Each finding below is stated as the failing case,
 with its severity, the fix and the run or test that covers it. Where a test is
@@ -257,3 +260,57 @@ still missing, the finding is on ``signoff/pending``.
        compared on every rf, function and compress figure at tt and
        ss_cold, and 1 ps against 2 ps compared at tt and ss_hot, in the
        design notes
+   * - G1
+     - When the start-up divider let go, the mid-bias stepped down by 5.3 to
+       6.8 mV at every corner and came back with about 175 ns. At ss_cold
+       and ss_hot ready rose 28 and 35 ns before the last island was within
+       2% of its settled value, and the bench read +7 ns against a final
+       value taken while the tail still moved.
+     - ready_order met only against the wrong reference
+     - the pmos of the start-up divider let go about 0.4 ns before the nmos,
+       and the bottom half alone pulled 43 fC out of mid. The divider now
+       meets mid through a pass switch on sink that opens before either
+       rail switch, whose gates are behind about 1 ns of RC, with a
+       half-size dummy and 1 kohm units. The step is 0.50 to 0.65 mV (0.2%).
+     - function bench at tt, ss_cold and ss_hot: hand-off step, wakeup_ns and
+       ready_margin_ns against the settled value (Start-up hand-off in the
+       design notes); ``tests/test_function_post.py`` (a 6 mV tail at the end
+       of the steady stretch fails naming mid or the island, a settled step
+       passes, ready ahead of a slow tail reads its known negative margin)
+   * - G2
+     - The phase reference window was taken during wake-up, 75 ns after
+       enable, and read 0.47 deg (tt) to 1.22 deg (ss_cold) off a settled
+       state 0000, an error carried into every code.
+     - hides part of the phase error
+     - the reference is code 0000 applied after ready at 432 ns, in its own
+       window at 487.5 ns. The window held during wake-up is gone, and the
+       post script fails a window that opens while ready is low.
+     - function_tt and function rows (the worst code reads 5.87 deg at tt
+       and 9.19 deg at ss_cold, against 5.44 and 7.81 deg with the held
+       reference);
+       ``tests/test_function_post.py`` (a held window 1.22 deg off the
+       applied 0000 fails, the codes read against the applied 0000, and a
+       reference read 1.22 deg late puts 1.22 deg on every code)
+   * - H1
+     - A drift check on every node at every event would fail at each code
+       change, where bit90's low-pass gates are still tens of mV from their
+       rail.
+     - blocks the function bench
+     - the settled value of the mid-bias and each island, the same in every
+       state, is taken at the end of the steady stretch before power-down,
+       where the drift check applies. Gates are compared with the rail they
+       are driven to, and a node still outside its band before the next
+       event fails with its name.
+     - function bench at tt, ss_cold and ss_hot; ``tests/test_function_post.py``
+       (a gate held 0.1 V off its rail fails naming the gate and the event)
+   * - H3
+     - A drift limit of a tenth of the 2% band passes a node still 0.78%
+       from settled on a 175 ns tail.
+     - lets an unsettled final value pass
+     - the limit is 0.05% of the node's value over the last 40 ns of the
+       steady stretch, and the hand-off itself no longer leaves a tail. The
+       drift was 0.08 to 0.12 mV at the five corners against 0.14 to
+       0.16 mV allowed. The earlier design moved 0.16 to 0.20 mV and fails.
+     - ``tests/test_function_post.py`` (a 6 mV step 225 ns before power-down
+       moves 0.43 mV and fails naming the node); the function runs of
+       8fc8a80 read by the new post script

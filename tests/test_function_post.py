@@ -183,6 +183,21 @@ def test_a_tail_at_power_down_fails_naming_the_node():
         figures(t, waves, VDD)
 
 
+@pytest.mark.parametrize("at_ns, settles", [(292.05, True), (414.05, False)])
+def test_drift_limit_is_a_twentieth_of_a_percent(at_ns, settles):
+    # a 4 mV step back with 175 ns moves 0.10 or 0.20 mV over the last 40 ns, against 0.15 mV allowed
+    step = 0.004
+    end = OFF_NS - 2
+    drift = step * (math.exp(-(end - 40 - at_ns) / TAIL_NS) - math.exp(-(end - at_ns) / TAIL_NS))
+    assert drift == pytest.approx(0.10e-3 if settles else 0.20e-3, abs=0.01e-3)
+    t, waves = record(extra={MID: tail(at_ns, step)})
+    if settles:
+        figures(t, waves, VDD)
+    else:
+        with pytest.raises(PostError, match=r"mid is not settled .* 0\.2\d\d mV over the last 40 ns"):
+            figures(t, waves, VDD)
+
+
 def test_a_tail_on_one_island_names_that_island():
     t, waves = record(extra={ISLAND: tail(477.05, 0.006)})
     with pytest.raises(PostError, match=r"xdut\.xrf\.n1 is not settled"):
