@@ -24,7 +24,7 @@ xrb3 boost2 tap vss rppd w=2u l=7.56u ; 1 kohm unit
 xrb4 tap bottom_boost vss rppd w=2u l=7.56u ; 1 kohm unit
 xns bottom_boost gate_n vss vss sg13_lv_nmos w=40u l=0.13u ng=8 ; 16 ohm, also clamps mid in power-down
 xrgn sink gate_n vss rppd w=0.5u l=30u ; three quarters of xrgp, for the larger gate
-xnp tap sink mid vss sg13_lv_nmos w=10u l=0.13u ng=8 ; 200 to 400 ohm
+xnp tap sink mid vss sg13_lv_nmos w=10u l=0.13u ng=8 ; 100 to 200 ohm over the corners
 * Half the pass switch on boost_n, the opposite edge, takes back the channel
 * charge that the pass switch leaves on mid as it opens.
 xnd mid boost_n mid vss sg13_lv_nmos w=5u l=0.13u ng=4
