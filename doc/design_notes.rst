@@ -1225,10 +1225,12 @@ value at the end of the steady stretch.
      - -0.11%
      - -0.29%
 
-The hand-off itself now adds 0.2% at every corner, within the 0.5% aimed
-at. What remains before it at ss (0.75 to 0.79%) is the rest of the Apply
-kick, which the start-up divider has 40 ns (counts 7 to 11) to put back
-through the islands' own feeds. A sequencer mapped with N_APPLY = 6, one
+The hand-off itself now moves mid by about 0.2% at every corner. Mid is left
+within 0.6% of its settled value at tt and 0.3% at ff, but 1.0% at ss, where
+0.75 to 0.79% of the Apply kick is still there before the hand-off, so the
+aim of 0.5% is not met at ss. The start-up divider has 40 ns (counts 7 to
+11) to put the Apply kick back, and the port islands, which follow mid
+through their 2.6 kohm feeds, still lag it by 0.4% at the hand-off. A sequencer mapped with N_APPLY = 6, one
 clock earlier, was tried at ss_cold and ss_hot (not kept): mid read -0.65%
 and -0.67% before the hand-off and -0.84% and -0.89% after, and the ready
 margin 21.2 and 21.0 ns, so the counts stay as they are. That mapping
