@@ -235,6 +235,14 @@ def test_a_gate_off_its_rail_before_the_next_change_fails():
         figures(t, waves, VDD)
 
 
+def test_a_change_inside_the_settled_stretch_fails():
+    t, waves = record()
+    tn = t * 1e9
+    waves["code0"] = VDD * np.clip((tn - 690) / 0.1, 0.0, 1.0) + waves["code0"]
+    with pytest.raises(PostError, match="no 40 ns of steady code before power-down"):
+        figures(t, waves, VDD)
+
+
 def test_no_settled_value_fails():
     t, waves = record()
     waves[ISLAND] = -waves[ISLAND]
