@@ -2,10 +2,10 @@
 .include cir/ind_q12.sp
 
 * INDUCTANCES
-.param l22_1=142p l22_2=1619p
+.param l22_1=197p l22_2=1848p
 .param l180_port=296p l180_hp=391p l180_lp=471p
 .param l90_port=486p l90_hp=734p l90_lp=462p
-.param l45_1=137p l45_2=1231p
+.param l45_1=151p l45_2=1325p
 
 .subckt meishift_rf rf_in rf_out sel_hp3 sel_hp2 sel_hp1 sel_hp0 sel_lp3 sel_lp2 sel_lp1 sel_lp0
 + trim180_2 trim180_1 trim180_0 trim90_2 trim90_1 trim90_0 steady_n boost_n sink vdd vss wire=1
@@ -20,8 +20,8 @@ xcore rf_in_pin rf_out_pin n_in_pin n1_pin b22_c_pin b22_t_pin
 * stub from each core pin to its device, from the layout's track report, rounded up
 xt_rf_in rf_in_pin rf_in track r=0.1 l=1p
 xt_rf_out rf_out_pin rf_out track r=0.1 l=1p
-xt_n_in n_in_pin n_in track r=1.8 l=2p
-xt_n1 n1_pin n1 track r=1.7 l=2p
+xt_n_in n_in_pin n_in track r=4.4 l=2p
+xt_n1 n1_pin n1 track r=3.0 l=2p
 xt_b22_c b22_c_pin b22_c track r=0.6 l=5p
 xt_b22_t b22_t_pin b22_t track r=0.6 l=6p
 xt_b180_ca b180_ca_pin b180_ca track r=0.3 l=1p
@@ -36,10 +36,10 @@ xt_b90_hpm b90_hpm_pin b90_hpm track r=0.4 l=7p
 xt_b90_lpa b90_lpa_pin b90_lpa track r=0.4 l=7p
 xt_b90_lpm b90_lpm_pin b90_lpm track r=0.4 l=1p
 xt_b90_lpb b90_lpb_pin b90_lpb track r=0.4 l=7p
-xt_n3 n3_pin n3 track r=0.8 l=3p
-xt_n_out n_out_pin n_out track r=0.9 l=3p
-xt_b45_c b45_c_pin b45_c track r=0.7 l=4p
-xt_b45_t b45_t_pin b45_t track r=0.8 l=5p
+xt_n3 n3_pin n3 track r=0.7 l=4p
+xt_n_out n_out_pin n_out track r=0.8 l=4p
+xt_b45_c b45_c_pin b45_c track r=0.9 l=3p
+xt_b45_t b45_t_pin b45_t track r=1.0 l=6p
 
 * INDUCTORS
 xl22a n_in b22_c vss ind_wired l={l22_1} wire={wire}

@@ -1,0 +1,317 @@
+"""Bits 45 and 22.5 solved alone on the extracted core.
+
+Each tee bit is taken between 50 ohm ports with its own core pins from the
+extracted netlist, its DC block, tracks, inductors and their leads, as
+model.transistor_bits cuts it. Sizes inside the core are tried on a copy of
+the merged extraction with the bit's devices resized, and the inductors are
+then solved by least squares on the core admittance of those sizes.
+
+Run as ``python3 -m meishift.tee NETLIST`` for the figures of the drawn bits.
+"""
+
+import argparse
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from meishift import centre, measure, model
+
+FREQS = centre.FREQS
+F0_INDEX = int(np.argmin(np.abs(FREQS - centre.F0)))
+EDGES = (0, F0_INDEX, len(FREQS) - 1)
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+STEP_DEG = {"bit22": 22.5, "bit45": 45.0}
+STATE_BIT = {"bit22": 0, "bit45": 1}
+FINGER_UM = 2.5
+
+# core pins of each tee: ports, the tank node c and the shunt node t
+TEE_NETS = {"bit22": dict(a="n_in", b="n1", c="b22_c", t="b22_t", gate="xb22_xm{}_gate"),
+            "bit45": dict(a="n3", b="n_out", c="b45_c", t="b45_t", gate="xb45_xm{}_gate")}
+PINS = ["rf_in", "rf_out"] + [TEE_NETS[bit][k] for bit in TEE_NETS for k in "abct"]
+
+
+class TeeError(RuntimeError):
+    pass
+
+
+# SIZES IN THE EXTRACTED NETLIST
+
+def drawn_sizes(text):
+    """Fingers of M1 and M2 and the side of C1 of each tee, from a merged extracted netlist."""
+    sizes = {}
+    for bit, nets in TEE_NETS.items():
+        found = {}
+        for line in text.splitlines():
+            words = line.split()
+            if len(words) > 5 and words[0].upper().startswith("X") and words[5] == "sg13_lv_nmos":
+                for k in (1, 2):
+                    if words[2] == nets["gate"].format(k):
+                        params = dict(w.split("=", 1) for w in words[6:] if "=" in w)
+                        if model.micron(params["w"]) != FINGER_UM:
+                            raise TeeError(f"{words[0]}: fingers of {params['w']}, expected {FINGER_UM}u")
+                        found[f"m{k}"] = int(params.get("m", 1))
+            elif len(words) > 3 and words[3] == "cap_cmim" and {words[1], words[2]} == {nets["t"], "vss"}:
+                params = dict(w.split("=", 1) for w in words[4:] if "=" in w)
+                found["c1"] = model.micron(params["w"])
+        if set(found) != {"m1", "m2", "c1"}:
+            raise TeeError(f"{bit}: found {sorted(found)} of m1, m2 and c1 in the netlist; is it merged?")
+        sizes[bit] = found
+    return sizes
+
+
+def resized(text, sizes):
+    """The netlist with each tee's switches and C1 at new sizes.
+
+    Wiring that belongs to a switch (the comb between its terminals and the
+    coupling of each terminal and vss to its gate) scales with its width.
+    """
+    old = drawn_sizes(text)
+    ratio, lines = {}, []
+    for bit, nets in TEE_NETS.items():
+        for k, ends in ((1, (nets["a"], nets["b"])), (2, (nets["c"], nets["t"]))):
+            scale = sizes[bit][f"m{k}"] / old[bit][f"m{k}"]
+            gate = nets["gate"].format(k)
+            ratio[frozenset(ends)] = scale
+            for end in ends + ("vss",):
+                ratio[frozenset((end, gate))] = scale
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0].upper().startswith("X") and words[5] == "sg13_lv_nmos":
+            for bit, nets in TEE_NETS.items():
+                for k in (1, 2):
+                    if words[2] == nets["gate"].format(k):
+                        line = re.sub(r"\bm=\d+", f"m={sizes[bit][f'm{k}']}", line)
+        elif len(words) > 3 and words[3] == "cap_cmim":
+            for bit, nets in TEE_NETS.items():
+                if {words[1], words[2]} == {nets["t"], "vss"}:
+                    side = sizes[bit]["c1"]
+                    line = re.sub(r"\bw=\S+", f"w={side:g}u", re.sub(r"\bl=\S+", f"l={side:g}u", line))
+        elif len(words) == 4 and words[0].upper().startswith("C"):
+            scale = ratio.get(frozenset(words[1:3]))
+            if scale is not None:
+                line = f"{words[0]} {words[1]} {words[2]} {float(words[3]) * scale:.6g}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+# CORE ADMITTANCE AT THE TEE PINS
+
+def tee_set(workdir, corner, netlist):
+    """Core admittance (2 states, nfreq, 23, 23) of each tee, the other pins held, at one corner."""
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    text, vdd = centre.corner_header(corner)
+    header = workdir / "header.spice"
+    header.write_text(text)
+    centre.write_spiceinit(workdir)
+    runs = [("tee_base", 0, centre.NOMINAL, centre.NOMINAL, PINS)]
+    runs += [(f"tee_{bit}", 1 << STATE_BIT[bit], centre.NOMINAL, centre.NOMINAL,
+              centre.BIT_PINS[STATE_BIT[bit]]) for bit in TEE_NETS]
+    centre.run_deck(centre.core_deck(header, Path(netlist).resolve(), vdd, runs), "tee", workdir, timeout=600)
+    base = centre.read_admittance(workdir, "tee_base", PINS)
+    result = {}
+    for bit in TEE_NETS:
+        driven = centre.BIT_PINS[STATE_BIT[bit]]
+        block = np.ix_(*[[centre.PINS.index(p) for p in driven]] * 2)
+        shifted = base.copy()
+        shifted[:, block[0], block[1]] = read = centre.read_admittance(workdir, f"tee_{bit}", driven)[:, block[0], block[1]]
+        if not np.all(np.isfinite(read)):
+            raise TeeError(f"{bit}: admittance of the shifted state is incomplete")
+        result[bit] = np.array([base, shifted])
+    return result
+
+
+def corner_sets(workdir, netlist, corners=CORNERS, jobs=2):
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        sets = pool.map(lambda c: tee_set(Path(workdir) / c, c, netlist), corners)
+        return dict(zip(corners, sets))
+
+
+# THE BIT ALONE
+
+def bit_sparams(states, rf, bit, values=None, shunt=0.0):
+    """S (2 states, nfreq, 2, 2) of one tee alone, as model.transistor_bits takes it.
+
+    shunt adds a capacitance (F) from the tee's shunt node t to vss.
+    """
+    spec = model.BITS[bit]
+    index = [centre.PINS.index(p) for p in spec["core"]]
+    pins = [rf["pins"][i] for i in index]
+    tracks = [t for t in rf["tracks"] if t[0] in pins]
+    inductors = [i for i in rf["inductors"] if i[2].startswith(spec["inductors"])]
+    outside = centre.outside_elements(dict(rf, inductors=inductors, islands=[], tracks=tracks),
+                                      dict(rf["values"], **(values or {})))
+    if shunt:
+        t_pin = rf["pins"][centre.PINS.index(TEE_NETS[bit]["t"])]
+        outside["elements"].append(("C", t_pin, "0", shunt))
+    y = states[:, :, index][:, :, :, index]
+    if not np.all(np.isfinite(y)):
+        raise TeeError(f"{bit}: core admittance is incomplete at its pins")
+    return centre.nodal_sparams(y, pins, outside["elements"], model.RF_PORTS[bit])
+
+
+def db(x):
+    return 20 * np.log10(np.abs(x))
+
+
+def figures(s, bit):
+    """Step error over the band (deg), match of each state (dB) and loss of each state at 16.8 GHz (dB)."""
+    step = np.degrees(np.angle(s[1, :, 1, 0] / s[0, :, 1, 0]))
+    error = measure.wrap_deg(step - STEP_DEG[bit])
+    match = [float(max(db(s[k, :, 0, 0]).max(), db(s[k, :, 1, 1]).max())) for k in (0, 1)]
+    loss = [float(-db(s[k, F0_INDEX, 1, 0])) for k in (0, 1)]
+    slope = float(np.polyfit(FREQS[F0_INDEX - 3:F0_INDEX + 4] / 1e9, error[F0_INDEX - 3:F0_INDEX + 4], 1)[0])
+    return dict(error=error, match=match, loss=loss, slope=slope)
+
+
+def cascade_rms_deg(errors):
+    """RMS over the 16 states of a cascade of four bits whose steps are off by errors (deg)."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 1 or not np.all(np.isfinite(errors)):
+        raise TeeError(f"step errors need a finite list, got {errors!r}")
+    return float(np.sqrt((np.sum(errors ** 2) + np.sum(errors) ** 2) / 4))
+
+
+# SOLVE
+
+def inductor_names(bit):
+    prefix = model.BITS[bit]["inductors"]
+    return [f"{prefix}1", f"{prefix}2"]
+
+
+# SIZES BY SUPERPOSITION
+# A switch of m fingers is m devices in parallel and its wiring scales with m
+# in resized(), so the core admittance is linear in each switch's fingers.
+
+CMIM_AREA = 1.5e-15   # F/um2 at typical, times 0.9 and 1.1 at bcs and wcs
+CMIM_EDGE = 40e-18    # F/um, the same at every corner
+CAP_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
+
+
+def cmim_farad(side, corner="tt"):
+    text, _ = centre.corner_header(corner)
+    passive = re.search(r"cornerCAP\.lib\s+cap_(\w+)", text).group(1)
+    return CMIM_AREA * CAP_SCALE[passive] * side ** 2 + 4 * CMIM_EDGE * side
+
+
+def sensitivities(workdir, netlist, corners=CORNERS, step=4):
+    """Core admittance of the drawn tees and its change per finger of M1 and of M2, at each corner."""
+    text = Path(netlist).read_text()
+    drawn = drawn_sizes(text)
+    wider = {bit: dict(s, m1=s["m1"] + step, m2=s["m2"] + step) for bit, s in drawn.items()}
+    trial = Path(workdir) / "wider.spice"
+    trial.parent.mkdir(parents=True, exist_ok=True)
+    trial.write_text(resized(text, wider))
+    base = corner_sets(Path(workdir) / "drawn", netlist, corners)
+    more = corner_sets(Path(workdir) / "wider", trial, corners)
+    result = {}
+    for corner in corners:
+        result[corner] = {}
+        for bit, nets in TEE_NETS.items():
+            change = (more[corner][bit] - base[corner][bit]) / step
+            parts = []
+            for ends in ((nets["a"], nets["b"]), (nets["c"], nets["t"])):
+                index = [centre.PINS.index(p) for p in ends]
+                part = np.zeros_like(change)
+                part[:, :, np.ix_(index, index)[0], np.ix_(index, index)[1]] = \
+                    change[:, :, np.ix_(index, index)[0], np.ix_(index, index)[1]]
+                parts.append(part)
+            result[corner][bit] = dict(y=base[corner][bit], m1=parts[0], m2=parts[1], drawn=drawn[bit],
+                                       c1=cmim_farad(drawn[bit]["c1"], corner), corner=corner)
+    return result
+
+
+def sized(sens, m1, m2, side):
+    """Core admittance (2, nfreq, 23, 23) and the C1 change (F) of one tee at new sizes."""
+    drawn = sens["drawn"]
+    y = sens["y"] + (m1 - drawn["m1"]) * sens["m1"] + (m2 - drawn["m2"]) * sens["m2"]
+    return y, cmim_farad(side, sens["corner"]) - sens["c1"]
+
+
+def design_figures(sens_bit, rf, bit, m1, m2, side, values):
+    """figures() of one tee at new sizes and inductances, by corner."""
+    out = {}
+    for corner, sens in sens_bit.items():
+        y, shunt = sized(sens, m1, m2, side)
+        out[corner] = figures(bit_sparams(y, rf, bit, values, shunt), bit)
+    return out
+
+
+def cost(figs, tt_error=1.0, match_tt=-20.0, match_corner=-17.0, balance=0.3):
+    """One number for a design: step error at tt and at the corners, match, loss balance and loss."""
+    tt = figs["tt"]
+    total = 4 * max(0.0, np.abs(tt["error"]).max() - tt_error)
+    total += max(np.abs(f["error"]).max() for f in figs.values())
+    total += 2 * max(0.0, max(tt["match"]) - match_tt)
+    total += 2 * max(max(0.0, max(f["match"]) - match_corner) for f in figs.values())
+    total += 4 * max(0.0, abs(tt["loss"][0] - tt["loss"][1]) - balance)
+    total += max(max(f["loss"]) for c, f in figs.items() if c.startswith("ss"))
+    return total
+
+
+def solve(sens_bit, rf, bit, bounds, iterations=60, seed=1, popsize=12):
+    """Fingers of M1 and M2, the side of C1 and L1, L2 of one tee, by differential evolution.
+
+    bounds holds (low, high) for m1, m2, side (um), l1 and l2 (H); the
+    fingers are rounded, the side snapped to 5 nm.
+    """
+    from scipy.optimize import differential_evolution
+    names = inductor_names(bit)
+    keys = ["m1", "m2", "side", "l1", "l2"]
+
+    def unpack(x):
+        return (int(round(x[0])), int(round(x[1])), round(x[2] / 0.005) * 0.005,
+                {names[0]: float(x[3]), names[1]: float(x[4])})
+
+    def objective(x):
+        m1, m2, side, values = unpack(x)
+        return cost(design_figures(sens_bit, rf, bit, m1, m2, side, values))
+
+    result = differential_evolution(objective, [bounds[k] for k in keys], seed=seed, popsize=popsize,
+                                    maxiter=iterations, tol=1e-8, polish=False)
+    return unpack(result.x), float(result.fun)
+
+
+def report_design(figs, bit, out=sys.stdout):
+    for corner, fig in figs.items():
+        e = fig["error"]
+        print(f"{bit} {corner:8s} match {fig['match'][0]:6.1f} {fig['match'][1]:6.1f} dB, step error "
+              f"{e[EDGES[0]]:+.2f} {e[EDGES[1]]:+.2f} {e[EDGES[2]]:+.2f} deg "
+              f"(band {e.min():+.2f} to {e.max():+.2f}, slope {fig['slope']:+.2f} deg/GHz), "
+              f"loss {fig['loss'][0]:.2f} {fig['loss'][1]:.2f} dB", file=out)
+
+
+def report(sets, rf, bits=TEE_NETS, values=None, out=sys.stdout):
+    for bit in bits:
+        for corner, states in sets.items():
+            fig = figures(bit_sparams(states[bit], rf, bit, values), bit)
+            e = fig["error"]
+            print(f"{bit} {corner:8s} match {fig['match'][0]:6.1f} {fig['match'][1]:6.1f} dB, step error "
+                  f"{e[EDGES[0]]:+.2f} {e[EDGES[1]]:+.2f} {e[EDGES[2]]:+.2f} deg "
+                  f"(band {e.min():+.2f} to {e.max():+.2f}, slope {fig['slope']:+.2f} deg/GHz), "
+                  f"loss {fig['loss'][0]:.2f} {fig['loss'][1]:.2f} dB", file=out)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("netlist", help="merged extracted core")
+    parser.add_argument("--workdir", default=str(centre.ROOT / "build" / "tee"))
+    parser.add_argument("--corners", default=",".join(CORNERS))
+    args = parser.parse_args(argv)
+    netlist = Path(args.netlist)
+    if not netlist.is_file():
+        raise TeeError(f"{netlist} does not exist")
+    sets = corner_sets(args.workdir, netlist, args.corners.split(","))
+    report(sets, centre.read_rf_netlist())
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (TeeError, centre.CentreError, model.ModelError, ValueError, OSError) as error:
+        print(f"tee: {error}", file=sys.stderr)
+        sys.exit(1)
