@@ -99,11 +99,11 @@ def resized(text, sizes):
 
 # CORE ADMITTANCE AT THE TEE PINS
 
-def tee_set(workdir, corner, netlist):
+def tee_set(workdir, corner, netlist, limits=centre.LIMITS):
     """Core admittance (2 states, nfreq, 23, 23) of each tee, the other pins held, at one corner."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    text, vdd = centre.corner_header(corner)
+    text, vdd = centre.corner_header(corner, limits)
     header = workdir / "header.spice"
     header.write_text(text)
     centre.write_spiceinit(workdir)
@@ -124,9 +124,9 @@ def tee_set(workdir, corner, netlist):
     return result
 
 
-def corner_sets(workdir, netlist, corners=CORNERS, jobs=2):
+def corner_sets(workdir, netlist, corners=CORNERS, jobs=2, limits=centre.LIMITS):
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        sets = pool.map(lambda c: tee_set(Path(workdir) / c, c, netlist), corners)
+        sets = pool.map(lambda c: tee_set(Path(workdir) / c, c, netlist, limits), corners)
         return dict(zip(corners, sets))
 
 
@@ -191,8 +191,8 @@ CMIM_EDGE = 40e-18    # F/um, the same at every corner
 CAP_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
 
 
-def cmim_farad(side, corner="tt"):
-    text, _ = centre.corner_header(corner)
+def cmim_farad(side, corner="tt", limits=centre.LIMITS):
+    text, _ = centre.corner_header(corner, limits)
     passive = re.search(r"cornerCAP\.lib\s+cap_(\w+)", text).group(1)
     return CMIM_AREA * CAP_SCALE[passive] * side ** 2 + 4 * CMIM_EDGE * side
 
@@ -300,11 +300,12 @@ def main(argv=None):
     parser.add_argument("netlist", help="merged extracted core")
     parser.add_argument("--workdir", default=str(centre.ROOT / "build" / "tee"))
     parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--limits", default=str(centre.LIMITS), help="file whose [[corner]] tables name the corners")
     args = parser.parse_args(argv)
     netlist = Path(args.netlist)
     if not netlist.is_file():
         raise TeeError(f"{netlist} does not exist")
-    sets = corner_sets(args.workdir, netlist, args.corners.split(","))
+    sets = corner_sets(args.workdir, netlist, args.corners.split(","), limits=Path(args.limits))
     report(sets, centre.read_rf_netlist())
     return 0
 
