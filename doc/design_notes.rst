@@ -255,6 +255,275 @@ with those trims held were 4.31 deg at tt and 7.46 deg at ss_cold, and the
 rf bench on the extracted core gave 4.34 deg at tt (``signoff sim
 signoff/meishift.toml rf --corner tt``).
 
+Resonant bits alone
+-------------------
+
+Bits 45 and 22.5 were re-sized each alone between 50 ohm ports, as
+``model.transistor_bits`` cuts them from the extracted core: the bit's own
+core pins (its switches with their combs and junctions, C1, its DC block and
+the pins' wiring), its track branches, and its inductors with their leads
+and Q of 12. ``meishift/tee.py`` resizes the switches and C1 in a copy of
+the merged extraction, where a switch of m fingers is m devices and its comb
+and gate wiring scale with m, so the core admittance is linear in each
+switch's fingers. One extra extraction copy a corner then gives every size
+by superposition (within 0.01 deg of a resized netlist at the five
+corners). The sizes and both inductors of each bit were searched by
+differential evolution (60 generations, seed 1) for the least step error at
+any corner, with the step at tt held within 1.0 to 1.4 deg of nominal over
+the band, the two states' loss at 16.8 GHz within 0.3 dB at tt, and a
+bound on the worse match of either state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Rev A
+     - Now
+     - Reason
+   * - bit22 M1 (bypass)
+     - 15 um, 6 fingers
+     - 5 um, 2 fingers
+     - at 250 ohm the shifted state is the bare L1 pair with the tank open,
+       so the step hardly follows Ron or the cap corner
+   * - bit22 M2 (tank)
+     - 75 um
+     - 75 um
+     - its off capacitance tunes L2
+   * - bit22 C1
+     - 5.33 um (44 fF)
+     - 6.26 um (60 fF)
+     - low-pass tee with the port junctions
+   * - bit45 M1 (bypass)
+     - 47.5 um, 19 fingers
+     - 52.5 um, 21 fingers
+     - Ron shift at ss and ff against C1's shift; wider costs match
+   * - bit45 M2 (tank)
+     - 52.5 um
+     - 42.5 um
+     - tank capacitance with L2 for the shifted state's match
+   * - bit45 C1
+     - 7.1 um (77 fF)
+     - 7.93 um (96 fF)
+     - low-pass tee with the port junctions
+
+With the inductors solved for each bit alone (l22_1 197 pH, l22_2
+1848 pH, l45_1 151 pH, l45_2 1325 pH), the drawn and extracted bits give
+the figures below (``python3 -m meishift.tee
+build/extracted/meishift_core_merged.spice`` with those values, commit
+9103e39, extracted layout, nominal part). Step errors are at 15.3, 16.8
+and 18.3 GHz, match is the worse of S11 and S22 over the band, and loss is
+at 16.8 GHz, each in the reference and the shifted state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit, corner
+     - Match (dB)
+     - Step error (deg)
+     - Loss (dB)
+   * - 22.5, tt
+     - -13.4, -13.2
+     - +0.24, +0.08, +0.44
+     - 1.51, 1.68
+   * - 22.5, ss_cold
+     - -13.1, -13.5
+     - -0.40, -0.76, -0.70
+     - 1.75, 1.50
+   * - 22.5, ss_hot
+     - -12.9, -13.6
+     - -0.22, -0.57, -0.50
+     - 1.76, 1.50
+   * - 22.5, ff_cold
+     - -14.1, -12.9
+     - +0.38, +0.29, +0.80
+     - 1.34, 1.84
+   * - 22.5, ff_hot
+     - -14.0, -13.0
+     - +0.04, -0.13, +0.28
+     - 1.38, 1.78
+   * - 45, tt
+     - -11.7, -11.5
+     - +1.33, +0.53, +1.31
+     - 1.80, 2.11
+   * - 45, ss_cold
+     - -11.7, -11.9
+     - -3.41, -4.52, -4.20
+     - 2.19, 2.27
+   * - 45, ss_hot
+     - -11.6, -11.8
+     - -3.25, -4.33, -4.00
+     - 2.19, 2.27
+   * - 45, ff_cold
+     - -12.1, -11.3
+     - +4.03, +3.04, +3.94
+     - 1.50, 1.95
+   * - 45, ff_hot
+     - -12.1, -11.4
+     - +3.13, +2.04, +2.81
+     - 1.57, 2.03
+
+Rev A's bits alone gave, in the same order, bit22 at -12.2 dB with steps
+of +0.41, -1.31 and +1.69 deg at 16.8 GHz at tt, ss_cold and ff_cold, and
+bit45 at -11.3 dB with -2.34, -6.59 and +0.05 deg. bit22 now sits within
+0.8 deg of nominal at every corner. bit45 moves from -4.5 to +3.0 deg
+between ss_cold and ff_cold against -6.6 to +0.05 before, and its worst
+error falls from 7.2 to 4.6 deg. By the cascade formula of the four bits,
+these two bits alone add 3.5 deg at ss_cold and 2.3 deg at ff_cold at
+16.8 GHz, which leaves room within the 5.0 deg budget only for two-path
+bits that are close to exact.
+
+Neither bit reaches the -16 dB match of each bit alone. With the sizes and
+inductors free the best match was -16.2 dB for bit45 and -18.0 dB for
+bit22, but with the step held within 1 deg at tt it was -12.6 and
+-14.1 dB. Both states see about 35 to 45 fF at each port that the sizes do
+not reach (the lead of L1, the pin, the DC block's Metal5 bottom plate on
+n_in and n_out, and M1's junctions), and in the shifted state the two
+ports' capacitance sits on one node across Ron. Widening bit45's M1 brings
+its step within 2.2 deg of nominal at every corner (45 to 60 fingers), but
+the shifted state's match then falls to -7 dB, so 21 fingers is the
+compromise. Reaching -16 dB needs a change of topology at the ports, such
+as series port inductors as in the two-path bits.
+
+In the macro, bits solved alone expose the 180 and 90 degree bits of rev A.
+The rf bench on the extracted core with the values alone gave 6.19 deg at
+tt against the 5.6 deg of phase_rms_tt, and S11 of -9.12 dB at ff_cold
+(``signoff sim signoff/meishift.toml rf --corner tt`` and ``--corner
+ff_cold``, ``--samples 0``, commit 9103e39), because rev A's inductors of
+bits 22.5 and 45 had been fitted to cancel part of bit90's slope
+(-6.2 deg at 15.3 GHz and +10.5 deg at 18.3 GHz alone). Until bits 180 and
+90 are solved alone, ``cir/meishift_rf.sp`` therefore holds the four
+inductors of the resonant bits re-fitted to the macro on the new sizes by
+``centre.search`` (30 iterations, five corners): l22_1 140 pH, l22_2
+1426 pH, l45_1 135 pH and l45_2 1302 pH. The values alone above are the
+ones to take once the two-path bits stand alone.
+
+Macro figures on the extracted core with the re-fitted inductors (``signoff
+sim signoff/meishift.toml rf --corner CORNER --samples 0`` and ``model
+--corner tt``, commit 68b6634, nominal part, trims chosen on the model
+010 and 010):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - RMS after trim (deg)
+     - Before trim (deg)
+     - Loss, worst state (dB)
+     - Gain error (dB)
+     - S11, S22 (dB)
+   * - tt
+     - 4.89
+     - 5.70
+     - 10.72
+     - 0.52
+     - -10.92, -11.01
+   * - ss_cold
+     - 7.52
+     - 6.01
+     - 11.97
+     - 0.51
+     - -11.22, -11.57
+   * - ff_cold
+     - 5.25
+     - 5.88
+     - 10.04
+     - 0.61
+     - -10.51, -10.47
+
+The model bench at tt gave 0.32 deg of model against transistors, each
+bit alone within 0.42 deg (bit22 0.07, bit45 0.08). The loss of the worst
+state at ss_cold is 11.97 dB against rev A's 12.01 dB, well short of the
+10.8 dB that meishift6 needs.
+
+With the re-fitted inductors the bits alone give the figures below (same
+command and columns as the first table, commit 68b6634). bit45 is back
+near rev A's error, low by 2.2 deg at tt and 7.2 deg at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit, corner
+     - Match (dB)
+     - Step error (deg)
+     - Loss (dB)
+   * - 22.5, tt
+     - -10.7, -16.4
+     - +3.02, +0.93, -0.06
+     - 1.57, 1.41
+   * - 22.5, ss_cold
+     - -10.6, -16.9
+     - +2.37, +0.27, -0.89
+     - 1.80, 1.28
+   * - 22.5, ss_hot
+     - -10.5, -16.9
+     - +2.52, +0.43, -0.72
+     - 1.81, 1.28
+   * - 22.5, ff_cold
+     - -11.0, -15.9
+     - +3.24, +1.00, +0.03
+     - 1.40, 1.54
+   * - 22.5, ff_hot
+     - -11.0, -16.1
+     - +3.03, +0.74, -0.28
+     - 1.44, 1.49
+   * - 45, tt
+     - -10.9, -11.8
+     - -0.75, -2.15, -1.89
+     - 1.83, 2.04
+   * - 45, ss_cold
+     - -10.9, -12.3
+     - -5.50, -7.17, -7.38
+     - 2.20, 2.16
+   * - 45, ss_hot
+     - -10.9, -12.2
+     - -5.34, -6.99, -7.18
+     - 2.21, 2.16
+   * - 45, ff_cold
+     - -11.2, -11.6
+     - +2.07, +0.46, +0.82
+     - 1.53, 1.91
+   * - 45, ff_hot
+     - -11.2, -11.7
+     - +1.16, -0.56, -0.32
+     - 1.59, 1.99
+
+The cascade of the four bits alone, RMS over the 16 states and the band
+with the trims chosen at tt on the transistors' table and held, from the
+core admittance of ``centre.core_set`` on the extracted core (numpy, not a
+signoff row):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - rev A (trims 011, 010)
+     - 4.28
+     - 7.20
+     - 6.55
+     - 5.67
+     - 5.14
+   * - resonant bits alone, values alone (000, 001)
+     - 6.06
+     - 8.76
+     - 8.00
+     - 6.64
+     - 6.25
+   * - re-fitted inductors (001, 010)
+     - 4.82
+     - 8.04
+     - 7.37
+     - 5.24
+     - 5.07
+
+None of them meets the 5.0 deg budget at every corner, because bit90 alone
+is 6 to 7 deg low at 15.3 GHz and 8 to 12.5 deg high at 18.3 GHz at every
+corner.
+
 Bit models
 ----------
 
@@ -1457,6 +1726,36 @@ Extraction read its own product
    stopped on the merged netlist that it is needed to make. ``make extract``
    now passes ``-D core_netlist=``, which leaves the configuration without
    its own extracted netlist for that command.
+
+Resonant bits matched alone to -16 dB
+   Solving each tee alone for match and step with its rev A sizes and new
+   inductors reached -12.8 dB (bit45) and -14.4 dB (bit22), and left the
+   step's corner movement as it was (-4.3 deg at ss_cold and +2.4 deg at
+   ff_cold from tt for bit45). A search over the sizes as well showed that
+   no size reaches -16 dB with the step held at tt, because of the fixed
+   port capacitance (see Resonant bits alone). The bits were sized for the
+   corners with match held near rev A's, and the match target is left open.
+
+Corner compensation of bit45 by M1 alone
+   Widening M1 to 45 to 60 fingers keeps bit45's step within 2.2 deg of
+   nominal at every corner, but its junctions drag the shifted state's
+   match to -7 dB. M1 is 21 fingers, which leaves the step at -4.5 deg at
+   ss_cold and +3.0 deg at ff_cold.
+
+Resonant bits alone in rev A's cascade
+   The macro with the inductors solved for each tee alone missed
+   phase_rms_tt (6.19 deg against 5.6 deg at tt), because rev A's
+   resonant bits had been fitted to offset bit90's slope. The four
+   inductors are re-fitted to the macro on the new sizes until the
+   two-path bits stand alone, and the values alone are kept in the notes.
+
+Shunt capacitor of bit45 on the bypass bus
+   With bit45's M1 now longer than its M2, the larger C1 placed under M2's
+   bus reached M1's upper bus: its Metal5 bottom plate shorted n3 to vss
+   (LVS) and its top plate broke TM1.b. The shunt capacitor now hangs 2.6 um
+   below the deeper of the two switches. Odd capacitor sides (6.255 and
+   7.925 um) put the PCell off the 5 nm grid, so the sides are whole
+   multiples of 10 nm.
 
 Run totals counted twice
    ngspice's rusage adds each transient to the totals of those before it.
