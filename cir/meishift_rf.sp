@@ -2,10 +2,10 @@
 .include cir/ind_q12.sp
 
 * INDUCTANCES
-.param l22_1=140p l22_2=1426p
+.param l22_1=145p l22_2=1529p
 .param l180_port=296p l180_hp=391p l180_lp=471p
 .param l90_port=486p l90_hp=734p l90_lp=462p
-.param l45_1=135p l45_2=1302p
+.param l45_1=135p l45_2=1263p
 
 .subckt meishift_rf rf_in rf_out sel_hp3 sel_hp2 sel_hp1 sel_hp0 sel_lp3 sel_lp2 sel_lp1 sel_lp0
 + trim180_2 trim180_1 trim180_0 trim90_2 trim90_1 trim90_0 steady_n boost_n sink vdd vss wire=1

@@ -142,7 +142,7 @@ def test_design_parameters_read_the_netlists():
     assert design["bit90"]["w_unit"] == pytest.approx(4.0)
     assert design["bit90"]["hp_feed_squares"] == pytest.approx(20.0)
     assert design["bit22"]["w_tank"] == pytest.approx(75.0)
-    assert design["bit45"]["l_tank"] == pytest.approx(1302e-12)
+    assert design["bit45"]["l_tank"] == pytest.approx(1263e-12)
     assert design["bit22"]["r_a"] == pytest.approx(4.4)
     assert design["dcblock_in"]["side"] == pytest.approx(36.5)
     assert design["bit180"]["c_lead"] == pytest.approx(15e-15)
