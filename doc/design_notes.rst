@@ -265,13 +265,14 @@ the pins' wiring), its track branches, and its inductors with their leads
 and Q of 12. ``meishift/tee.py`` resizes the switches and C1 in a copy of
 the merged extraction, where a switch of m fingers is m devices and its comb
 and gate wiring scale with m, so the core admittance is linear in each
-switch's fingers. One extra extraction copy a corner then gives every size
-by superposition (within 0.01 deg of a resized netlist at the five
-corners). The sizes and both inductors of each bit were searched by
-differential evolution (60 generations, seed 1) for the least step error at
-any corner, with the step at tt held within 1.0 to 1.4 deg of nominal over
-the band, the two states' loss at 16.8 GHz within 0.3 dB at tt, and a
-bound on the worse match of either state.
+switch's fingers. One extra copy a corner then gives every size by
+superposition, within 0.01 deg of a resized netlist at the five corners.
+The sizes and both inductors of each bit were searched by differential
+evolution (60 generations, seed 1) over the five corners, with the step at
+tt held within 1.0 to 1.4 deg of nominal over the band, the two states'
+loss at 16.8 GHz within 0.3 to 0.4 dB at tt, and a bound on the worse
+match of either state. The drawn core was then extracted and the figures
+below come from that extraction.
 
 .. list-table::
    :header-rows: 1
@@ -283,8 +284,8 @@ bound on the worse match of either state.
    * - bit22 M1 (bypass)
      - 15 um, 6 fingers
      - 5 um, 2 fingers
-     - at 250 ohm the shifted state is the bare L1 pair with the tank open,
-       so the step hardly follows Ron or the cap corner
+     - at 250 ohm the shifted state is the L1 pair with the tank open, so
+       the step follows Ron half as much
    * - bit22 M2 (tank)
      - 75 um
      - 75 um
@@ -296,7 +297,8 @@ bound on the worse match of either state.
    * - bit45 M1 (bypass)
      - 47.5 um, 19 fingers
      - 52.5 um, 21 fingers
-     - Ron shift at ss and ff against C1's shift; wider costs match
+     - on the trade between the step's corner movement and the shifted
+       state's match, as rev A was
    * - bit45 M2 (tank)
      - 52.5 um
      - 42.5 um
@@ -307,12 +309,12 @@ bound on the worse match of either state.
      - low-pass tee with the port junctions
 
 With the inductors solved for each bit alone (l22_1 197 pH, l22_2
-1848 pH, l45_1 151 pH, l45_2 1325 pH), the drawn and extracted bits give
-the figures below (``python3 -m meishift.tee
-build/extracted/meishift_core_merged.spice`` with those values, commit
-9103e39, extracted layout, nominal part). Step errors are at 15.3, 16.8
-and 18.3 GHz, match is the worse of S11 and S22 over the band, and loss is
-at 16.8 GHz, each in the reference and the shifted state.
+1848 pH, l45_1 151 pH, l45_2 1325 pH), the bits give the figures below
+(``python3 -m meishift.tee build/extracted/meishift_core_merged.spice``
+with those values, commit 9103e39, extracted layout, nominal part). Step
+errors are at 15.3, 16.8 and 18.3 GHz, match is the worse of S11 and S22
+over the band, and loss is at 16.8 GHz, each in the reference and the
+shifted state.
 
 .. list-table::
    :header-rows: 1
@@ -362,45 +364,148 @@ at 16.8 GHz, each in the reference and the shifted state.
      - +3.13, +2.04, +2.81
      - 1.57, 2.03
 
-Rev A's bits alone gave, in the same order, bit22 at -12.2 dB with steps
-of +0.41, -1.31 and +1.69 deg at 16.8 GHz at tt, ss_cold and ff_cold, and
-bit45 at -11.3 dB with -2.34, -6.59 and +0.05 deg. bit22 now sits within
-0.8 deg of nominal at every corner. bit45 moves from -4.5 to +3.0 deg
-between ss_cold and ff_cold against -6.6 to +0.05 before, and its worst
-error falls from 7.2 to 4.6 deg. By the cascade formula of the four bits,
-these two bits alone add 3.5 deg at ss_cold and 2.3 deg at ff_cold at
-16.8 GHz, which leaves room within the 5.0 deg budget only for two-path
-bits that are close to exact.
+Rev A's bits alone gave bit22 at -12.2 dB with steps of +0.41, -1.31 and
++1.69 deg at 16.8 GHz at tt, ss_cold and ff_cold, and bit45 at -11.3 dB
+with -2.34, -6.59 and +0.05 deg. bit22 now moves 0.8 deg from tt to
+ss_cold and 0.2 deg to ff_cold, against 1.7 and 1.3 deg before. bit45 is
+centred, so its worst error falls from 7.2 to 4.6 deg, but it still moves
+5.0 deg from tt to ss_cold and 2.5 deg to ff_cold, as rev A did.
 
-Neither bit reaches the -16 dB match of each bit alone. With the sizes and
-inductors free the best match was -16.2 dB for bit45 and -18.0 dB for
-bit22, but with the step held within 1 deg at tt it was -12.6 and
--14.1 dB. Both states see about 35 to 45 fF at each port that the sizes do
-not reach (the lead of L1, the pin, the DC block's Metal5 bottom plate on
-n_in and n_out, and M1's junctions), and in the shifted state the two
-ports' capacitance sits on one node across Ron. Widening bit45's M1 brings
-its step within 2.2 deg of nominal at every corner (45 to 60 fingers), but
-the shifted state's match then falls to -7 dB, so 21 fingers is the
-compromise. Reaching -16 dB needs a change of topology at the ports, such
-as series port inductors as in the two-path bits.
+Neither bit reaches -16 dB alone, and bit45's movement could not be cut at
+its rev A match:
+
+- With the sizes and inductors free the best match was -16.2 dB for bit45
+  and -18.0 dB for bit22, but with the step held within 1 deg at tt it
+  was -12.6 and -14.1 dB. Each port carries 35 to 45 fF that the sizes do
+  not reach (the lead of L1, the pin, the DC block's Metal5 bottom plate on
+  n_in and n_out, and M1's junctions), and in the shifted state both ports'
+  capacitance sits on one node across Ron. Reaching -16 dB needs a change
+  at the ports, such as series port inductors as in the two-path bits.
+- The least movement of bit45's step from tt to any corner, searched over
+  every size with the step at tt held within 1 deg, is 3.6, 4.5, 5.2 and
+  5.7 deg for a match of at most -10, -11, -11.5 and -12 dB. Rev A sits on
+  the same curve (4.5 deg at -11.3 dB). Wider M1 (45 to 60 fingers) gets
+  within 2.2 deg at every corner with a match of -7 dB.
+- bit45's step follows Ron, not C1: at the crossed corners below it moves
+  0.5 deg the other way from the ideal tee's cap movement, so there is no
+  cap shift to offset. bit22 follows C1 as the ideal tee does, which is
+  what the smaller bypass offsets.
+
+Crossed corners of the bits alone (``python3 -m meishift.tee
+build/extracted/meishift_core_merged.spice --limits crossed/crossed.toml
+--corners ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot``, with the
+inductors in ``cir/meishift_rf.sp`` at commit dae800b, extracted layout),
+against ss_cold and ff_cold of the table further below:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit, corner
+     - Match (dB)
+     - Step error (deg)
+   * - 22.5, ss_bcs_cold
+     - -11.3, -16.6
+     - +0.16, -1.74, -2.71
+   * - 22.5, ss_bcs_hot
+     - -11.2, -16.6
+     - +0.32, -1.57, -2.53
+   * - 22.5, ff_wcs_cold
+     - -10.7, -15.6
+     - +2.56, +1.33, +0.93
+   * - 22.5, ff_wcs_hot
+     - -10.6, -15.9
+     - +2.31, +1.02, +0.54
+   * - 45, ss_bcs_cold
+     - -11.3, -12.6
+     - -2.96, -5.82, -6.56
+   * - 45, ss_bcs_hot
+     - -11.2, -12.5
+     - -2.82, -5.66, -6.37
+   * - 45, ff_wcs_cold
+     - -10.5, -11.8
+     - +2.72, +1.74, +2.33
+   * - 45, ff_wcs_hot
+     - -10.5, -11.9
+     - +1.71, +0.59, +1.03
+
+For bit22 the crossed corners are where the two shifts add: 1.0 to 1.3
+deg further from nominal at 16.8 GHz than ss_cold and ff_cold. For bit45
+they are 0.4 to 0.6 deg closer.
 
 In the macro, bits solved alone expose the 180 and 90 degree bits of rev A.
-The rf bench on the extracted core with the values alone gave 6.19 deg at
-tt against the 5.6 deg of phase_rms_tt, and S11 of -9.12 dB at ff_cold
-(``signoff sim signoff/meishift.toml rf --corner tt`` and ``--corner
-ff_cold``, ``--samples 0``, commit 9103e39), because rev A's inductors of
-bits 22.5 and 45 had been fitted to cancel part of bit90's slope
-(-6.2 deg at 15.3 GHz and +10.5 deg at 18.3 GHz alone). Until bits 180 and
-90 are solved alone, ``cir/meishift_rf.sp`` therefore holds the four
-inductors of the resonant bits re-fitted to the macro on the new sizes by
-``centre.search`` (30 iterations, five corners): l22_1 140 pH, l22_2
-1426 pH, l45_1 135 pH and l45_2 1302 pH. The values alone above are the
-ones to take once the two-path bits stand alone.
+The rf bench with the values alone gave 6.19 deg at tt against the 5.6 deg
+of phase_rms_tt, and S11 of -9.12 dB at ff_cold (``signoff sim
+signoff/meishift.toml rf --corner tt`` and ``--corner ff_cold``,
+``--samples 0``, commit 9103e39), because rev A's resonant bits had been
+fitted to offset part of bit90's slope (-6.2 deg at 15.3 GHz and +10.5 deg
+at 18.3 GHz alone). Until bits 180 and 90 stand alone,
+``cir/meishift_rf.sp`` therefore holds the four inductors re-fitted on
+the drawn sizes for the macro's worst RMS over the five corners, with each
+bit's step at tt held within 1.5 deg of nominal over the band and the
+macro's RMS at tt below 5.1 deg (Nelder-Mead, 250 evaluations, numpy on
+the core admittance of ``centre.core_set``): l22_1 145 pH, l22_2 1529 pH,
+l45_1 135 pH and l45_2 1263 pH. The values alone above are the ones to
+take once the two-path bits stand alone. The bits alone with the re-fitted
+inductors (same command, commit dae800b):
 
-Macro figures on the extracted core with the re-fitted inductors (``signoff
-sim signoff/meishift.toml rf --corner CORNER --samples 0`` and ``model
---corner tt``, commit 68b6634, nominal part, trims chosen on the model
-010 and 010):
+.. list-table::
+   :header-rows: 1
+
+   * - Bit, corner
+     - Match (dB)
+     - Step error (deg)
+     - Loss (dB)
+   * - 22.5, tt
+     - -10.9, -16.1
+     - +1.48, -0.05, -0.71
+     - 1.56, 1.40
+   * - 22.5, ss_cold
+     - -10.8, -16.6
+     - +0.92, -0.69, -1.54
+     - 1.79, 1.26
+   * - 22.5, ss_hot
+     - -10.7, -16.6
+     - +1.07, -0.52, -1.37
+     - 1.80, 1.27
+   * - 22.5, ff_cold
+     - -11.3, -15.5
+     - +1.59, -0.02, -0.62
+     - 1.39, 1.52
+   * - 22.5, ff_hot
+     - -11.2, -15.8
+     - +1.37, -0.29, -0.95
+     - 1.43, 1.48
+   * - 45, tt
+     - -10.9, -12.0
+     - +0.45, -1.31, -1.25
+     - 1.83, 2.06
+   * - 45, ss_cold
+     - -10.9, -12.5
+     - -4.39, -6.37, -6.76
+     - 2.21, 2.18
+   * - 45, ss_hot
+     - -10.8, -12.4
+     - -4.23, -6.19, -6.56
+     - 2.21, 2.17
+   * - 45, ff_cold
+     - -11.2, -11.8
+     - +3.39, +1.35, +1.47
+     - 1.53, 1.92
+   * - 45, ff_hot
+     - -11.2, -11.9
+     - +2.49, +0.34, +0.34
+     - 1.60, 2.00
+
+Both steps at tt are within 1.5 deg of nominal over the band, and the two
+states' losses at 16.8 GHz are within 0.25 dB at tt. The reference state
+of bit22 matches only -10.9 dB, worse than rev A, because the fit uses its
+reflection against the rest of the cascade.
+
+The macro with the re-fitted inductors (``signoff sim
+signoff/meishift.toml rf --corner CORNER``, six samples at tt and ss_cold
+and the nominal part alone elsewhere, and ``model --corner tt``, commit
+dae800b, extracted layout). The model chose trims 110 and 001 for the
+nominal part at tt, and the transistors' own table 101 and 001.
 
 .. list-table::
    :header-rows: 1
@@ -412,80 +517,41 @@ sim signoff/meishift.toml rf --corner CORNER --samples 0`` and ``model
      - Gain error (dB)
      - S11, S22 (dB)
    * - tt
-     - 4.89
-     - 5.70
-     - 10.72
-     - 0.52
-     - -10.92, -11.01
+     - 5.00 (samples 5.02 to 5.11)
+     - 5.95
+     - 10.75
+     - 0.45
+     - -11.06, -10.75
    * - ss_cold
-     - 7.52
+     - 7.29 (samples 7.23 to 7.91)
      - 6.01
-     - 11.97
-     - 0.51
-     - -11.22, -11.57
+     - 12.01
+     - 0.43
+     - -11.20, -11.30
+   * - ss_hot
+     - 6.65
+     - 5.48
+     - 12.14
+     - 0.42
+     - -11.14, -11.47
    * - ff_cold
-     - 5.25
-     - 5.88
-     - 10.04
-     - 0.61
-     - -10.51, -10.47
+     - 6.26
+     - 6.13
+     - 10.05
+     - 0.54
+     - -10.63, -10.24
+   * - ff_hot
+     - 5.89
+     - 5.90
+     - 10.38
+     - 0.55
+     - -10.67, -10.54
 
-The model bench at tt gave 0.32 deg of model against transistors, each
-bit alone within 0.42 deg (bit22 0.07, bit45 0.08). The loss of the worst
-state at ss_cold is 11.97 dB against rev A's 12.01 dB, well short of the
-10.8 dB that meishift6 needs.
-
-With the re-fitted inductors the bits alone give the figures below (same
-command and columns as the first table, commit 68b6634). bit45 is back
-near rev A's error, low by 2.2 deg at tt and 7.2 deg at ss_cold.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bit, corner
-     - Match (dB)
-     - Step error (deg)
-     - Loss (dB)
-   * - 22.5, tt
-     - -10.7, -16.4
-     - +3.02, +0.93, -0.06
-     - 1.57, 1.41
-   * - 22.5, ss_cold
-     - -10.6, -16.9
-     - +2.37, +0.27, -0.89
-     - 1.80, 1.28
-   * - 22.5, ss_hot
-     - -10.5, -16.9
-     - +2.52, +0.43, -0.72
-     - 1.81, 1.28
-   * - 22.5, ff_cold
-     - -11.0, -15.9
-     - +3.24, +1.00, +0.03
-     - 1.40, 1.54
-   * - 22.5, ff_hot
-     - -11.0, -16.1
-     - +3.03, +0.74, -0.28
-     - 1.44, 1.49
-   * - 45, tt
-     - -10.9, -11.8
-     - -0.75, -2.15, -1.89
-     - 1.83, 2.04
-   * - 45, ss_cold
-     - -10.9, -12.3
-     - -5.50, -7.17, -7.38
-     - 2.20, 2.16
-   * - 45, ss_hot
-     - -10.9, -12.2
-     - -5.34, -6.99, -7.18
-     - 2.21, 2.16
-   * - 45, ff_cold
-     - -11.2, -11.6
-     - +2.07, +0.46, +0.82
-     - 1.53, 1.91
-   * - 45, ff_hot
-     - -11.2, -11.7
-     - +1.16, -0.56, -0.32
-     - 1.59, 1.99
+Every locked row of these runs is met: phase_rms_tt 5.00 deg against
+5.6 deg, trim_gain -0.75 deg or better on the samples at tt, and the model
+row 0.39 deg at tt, each bit alone within 0.42 deg of the transistors. The
+loss of the worst state stays near rev A's (12.14 dB at ss_hot), well
+short of the 10.8 dB that meishift6 needs.
 
 The cascade of the four bits alone, RMS over the 16 states and the band
 with the trims chosen at tt on the transistors' table and held, from the
@@ -507,22 +573,25 @@ signoff row):
      - 6.55
      - 5.67
      - 5.14
-   * - resonant bits alone, values alone (000, 001)
+   * - values alone (000, 001)
      - 6.06
      - 8.76
      - 8.00
      - 6.64
      - 6.25
-   * - re-fitted inductors (001, 010)
-     - 4.82
-     - 8.04
-     - 7.37
-     - 5.24
-     - 5.07
+   * - re-fitted inductors (101, 001)
+     - 4.92
+     - 7.67
+     - 7.00
+     - 5.94
+     - 5.61
 
-None of them meets the 5.0 deg budget at every corner, because bit90 alone
-is 6 to 7 deg low at 15.3 GHz and 8 to 12.5 deg high at 18.3 GHz at every
-corner.
+None of them meets the 5.0 deg budget at every corner. bit90 alone is 6 to
+7 deg low at 15.3 GHz and 8 to 12.5 deg high at 18.3 GHz at every corner,
+and bit45 alone moves 5 deg from tt to ss_cold. By the cascade formula,
+bits 22.5 and 45 with the values alone add 3.5 deg at ss_cold and 2.3 deg
+at ff_cold at 16.8 GHz, which leaves room within 5.0 deg only for two-path
+bits close to exact.
 
 Bit models
 ----------
@@ -1733,21 +1802,29 @@ Resonant bits matched alone to -16 dB
    step's corner movement as it was (-4.3 deg at ss_cold and +2.4 deg at
    ff_cold from tt for bit45). A search over the sizes as well showed that
    no size reaches -16 dB with the step held at tt, because of the fixed
-   port capacitance (see Resonant bits alone). The bits were sized for the
-   corners with match held near rev A's, and the match target is left open.
+   port capacitance (see Resonant bits alone). The match target is left
+   open until the ports of these bits change.
 
-Corner compensation of bit45 by M1 alone
-   Widening M1 to 45 to 60 fingers keeps bit45's step within 2.2 deg of
-   nominal at every corner, but its junctions drag the shifted state's
-   match to -7 dB. M1 is 21 fingers, which leaves the step at -4.5 deg at
-   ss_cold and +3.0 deg at ff_cold.
+Corner compensation of bit45 by M1
+   The first search minimised bit45's worst step error over the corners,
+   which centred the step at tt but left its movement from tt to ss_cold
+   at 5.0 deg. A search for the least movement showed the same trade with
+   match at every size: wider M1 (45 to 60 fingers) keeps the step within
+   2.2 deg of nominal at every corner but drags the shifted state's match
+   to -7 dB, and at rev A's match the movement stays at rev A's 4.5 deg.
+   The step follows Ron, and C1's corner moves it by only 0.5 deg, the
+   other way, so M1 has no cap shift to offset. M1 is 21 fingers.
 
 Resonant bits alone in rev A's cascade
    The macro with the inductors solved for each tee alone missed
-   phase_rms_tt (6.19 deg against 5.6 deg at tt), because rev A's
-   resonant bits had been fitted to offset bit90's slope. The four
-   inductors are re-fitted to the macro on the new sizes until the
-   two-path bits stand alone, and the values alone are kept in the notes.
+   phase_rms_tt (6.19 deg against 5.6 deg at tt), and S11 came within
+   0.12 dB of its limit at ff_cold, because rev A's resonant bits had been
+   fitted to offset bit90's slope. A first re-fit of the four inductors to
+   the macro alone (4.89 deg at tt) left bit22's step 3.0 deg off at
+   15.3 GHz and bit45's 2.2 deg off at 16.8 GHz. The inductors are now
+   re-fitted with each bit's step at tt held within 1.5 deg (5.00 deg at
+   tt), until the two-path bits stand alone, and the values alone are kept
+   in Resonant bits alone.
 
 Shunt capacitor of bit45 on the bypass bus
    With bit45's M1 now longer than its M2, the larger C1 placed under M2's
