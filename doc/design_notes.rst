@@ -379,8 +379,11 @@ its rev A match:
   was -12.6 and -14.1 dB. Each port carries 35 to 45 fF that the sizes do
   not reach (the lead of L1, the pin, the DC block's Metal5 bottom plate on
   n_in and n_out, and M1's junctions), and in the shifted state both ports'
-  capacitance sits on one node across Ron. Reaching -16 dB needs a change
-  at the ports, such as series port inductors as in the two-path bits.
+  capacitance sits on one node across Ron. A series inductor at the one
+  port that lies outside the core (n1 for bit22, n3 for bit45), tried in
+  numpy with the sizes free (differential evolution, 40 generations),
+  gave -13.5 and -12.6 dB, no better, so the other port, whose DC block
+  shares its net inside the core, would have to change too.
 - The least movement of bit45's step from tt to any corner, searched over
   every size with the step at tt held within 1 deg, is 3.6, 4.5, 5.2 and
   5.7 deg for a match of at most -10, -11, -11.5 and -12 dB. Rev A sits on
@@ -552,6 +555,69 @@ Every locked row of these runs is met: phase_rms_tt 5.00 deg against
 row 0.39 deg at tt, each bit alone within 0.42 deg of the transistors. The
 loss of the worst state stays near rev A's (12.14 dB at ss_hot), well
 short of the 10.8 dB that meishift6 needs.
+
+The trims of the nominal part moved from 011 and 010 to 110 and 001,
+because the resonant bits no longer offset bits 180 and 90, and the
+function and compress decks now drive these codes. A copy of the core
+with bit180's centre capacitor at 7.5 um chose 111 and 001, and one at
+8.4 um chose 000 and 010, so trim180 has one code left above the nominal
+part's. ``signoff run signoff/meishift_core.toml`` ends SIGNOFF PASS on
+the drawn core (DRC, LVS, extraction, the fault, worst loss 12.14 dB at
+ss_hot).
+
+``make crossed RECORD_JOBS=1`` at commit 552a67f (the inductors of
+dae800b, extracted layout, nominal part, trims chosen at tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_bcs_cold
+     - ss_bcs_hot
+     - ff_wcs_cold
+     - ff_wcs_hot
+     - ff_1v14_hot
+     - ss_1v26_cold
+   * - RMS after trim (deg)
+     - 6.41
+     - 5.98
+     - 6.94
+     - 6.54
+     - 5.62
+     - 6.49
+   * - before trim (deg)
+     - 6.20
+     - 5.72
+     - 7.87
+     - 7.47
+     - 5.35
+     - 7.37
+   * - loss, worst state (dB)
+     - 12.27
+     - 12.41
+     - 9.75
+     - 10.03
+     - 10.88
+     - 10.80
+   * - gain error (dB)
+     - 0.60
+     - 0.60
+     - 0.37
+     - 0.37
+     - 0.57
+     - 0.37
+   * - S11, S22 (dB)
+     - -11.0, -11.7
+     - -11.0, -11.9
+     - -10.6, -9.8
+     - -10.7, -10.1
+     - -10.8, -10.8
+     - -10.9, -10.7
+
+Against rev A's record in Crossed corners, the phase error falls at the ss
+crossings with bcs passives (6.41 against 6.98 deg) and rises at the ff
+crossings with wcs passives (6.94 against 6.29 deg), and S22 at
+ff_wcs_cold comes to -9.8 dB, 0.8 dB from its limit.
 
 The cascade of the four bits alone, RMS over the 16 states and the band
 with the trims chosen at tt on the transistors' table and held, from the
