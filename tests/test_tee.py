@@ -90,3 +90,17 @@ def test_cmim_known_answers():
     assert tee.cmim_farad(10.0, "tt") == pytest.approx(151.6e-15)
     assert tee.cmim_farad(10.0, "ss_cold") == pytest.approx(166.6e-15)
     assert tee.cmim_farad(10.0, "ff_hot") == pytest.approx(136.6e-15)
+
+
+def test_sized_adds_the_change_per_finger_and_the_capacitor():
+    shape = (2, len(tee.FREQS), 23, 23)
+    y = np.full(shape, 1.0 + 0j)
+    per_m1 = np.full(shape, 0.1 + 0j)
+    per_m2 = np.full(shape, 0.01j)
+    sens = dict(y=y, m1=per_m1, m2=per_m2, drawn=dict(m1=10, m2=20, c1=10.0), c1=tee.cmim_farad(10.0, "tt"),
+                corner="tt")
+    total, shunt = tee.sized(sens, 12, 17, 11.0)
+    assert np.allclose(total, 1.2 - 0.03j)
+    assert shunt == pytest.approx(1.5e-15 * 21 + 4 * 40e-18)
+    same, none = tee.sized(sens, 10, 20, 10.0)
+    assert np.allclose(same, y) and none == 0.0
