@@ -268,11 +268,19 @@ and gate wiring scale with m, so the core admittance is linear in each
 switch's fingers. One extra copy a corner then gives every size by
 superposition, within 0.01 deg of a resized netlist at the five corners.
 The sizes and both inductors of each bit were searched by differential
-evolution (60 generations, seed 1) over the five corners, with the step at
-tt held within 1.0 to 1.4 deg of nominal over the band, the two states'
-loss at 16.8 GHz within 0.3 to 0.4 dB at tt, and a bound on the worse
-match of either state. The drawn core was then extracted and the figures
-below come from that extraction.
+evolution (seed 1) for the least step error at any of the five corners,
+with the step at tt held near nominal over the band, the two states' loss
+at 16.8 GHz within 0.3 dB at tt, and a bound on the worse match of either
+state, on rev A's extraction (commit 8fc8a80):
+
+- ``python3 -m meishift.tee build/extracted/meishift_core_merged.spice
+  --search bit22 --match -13 --generations 50``;
+- the same with ``--search bit45 --match -11.3 --tt-error 1.4``.
+
+The drawn core was then extracted, the inductors of each bit were solved
+again on it (``--inductors bit22 --match -13 --tt-error 1.4 --starts
+198,1759`` and ``--inductors bit45 --match -11.3 --tt-error 1.4 --starts
+151,1322``), and the figures below come from that extraction.
 
 .. list-table::
    :header-rows: 1
@@ -445,9 +453,12 @@ at 18.3 GHz alone). Until bits 180 and 90 stand alone,
 ``cir/meishift_rf.sp`` therefore holds the four inductors re-fitted on
 the drawn sizes for the macro's worst RMS over the five corners, with each
 bit's step at tt held within 1.5 deg of nominal over the band and the
-macro's RMS at tt below 5.1 deg (Nelder-Mead, 250 evaluations, numpy on
-the core admittance of ``centre.core_set``): l22_1 145 pH, l22_2 1529 pH,
-l45_1 135 pH and l45_2 1263 pH. The values alone above are the ones to
+macro's RMS at tt below 5.1 deg (``python3 -m meishift.tee
+build/extracted/meishift_core_merged.spice --refit --starts
+"197,1848,151,1325;140,1426,135,1302"``, Nelder-Mead, 250 evaluations
+from each start, numpy on the core admittance of ``centre.core_set``, trims
+held at 001 and 010): l22_1 145 pH, l22_2 1529 pH, l45_1 135 pH and l45_2
+1263 pH. The values alone above are the ones to
 take once the two-path bits stand alone. The bits alone with the re-fitted
 inductors (same command, commit dae800b):
 

@@ -2,9 +2,9 @@
 
 Each tee bit is taken between 50 ohm ports with its own core pins from the
 extracted netlist, its DC block, tracks, inductors and their leads, as
-model.transistor_bits cuts it. Sizes inside the core are tried on a copy of
-the merged extraction with the bit's devices resized, and the inductors are
-then solved by least squares on the core admittance of those sizes.
+model.transistor_bits cuts it. Sizes inside the core are tried by
+superposition on the core admittance of the drawn bits and of a copy with
+wider switches, so that sizes and inductors can be searched in numpy.
 
 Run as ``python3 -m meishift.tee NETLIST`` for the figures of the drawn bits.
 """
@@ -16,6 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import differential_evolution, minimize
 
 from meishift import centre, measure, model
 
@@ -240,25 +241,29 @@ def design_figures(sens_bit, rf, bit, m1, m2, side, values):
     return out
 
 
-def cost(figs, tt_error=1.0, match_tt=-20.0, match_corner=-17.0, balance=0.3):
-    """One number for a design: step error at tt and at the corners, match, loss balance and loss."""
+def cost(figs, match_bound, tt_error=1.0, balance=0.3, loss_weight=0.5):
+    """One number for a tee: its worst step error at any corner, with steep penalties.
+
+    The penalties are on a step at tt further than tt_error from nominal, a
+    match of either state above match_bound at any corner, and losses of the
+    two states at tt more than balance apart; loss_weight adds the worst loss
+    at the ss corners.
+    """
     tt = figs["tt"]
-    total = 4 * max(0.0, np.abs(tt["error"]).max() - tt_error)
-    total += max(np.abs(f["error"]).max() for f in figs.values())
-    total += 2 * max(0.0, max(tt["match"]) - match_tt)
-    total += 2 * max(max(0.0, max(f["match"]) - match_corner) for f in figs.values())
+    total = max(np.abs(f["error"]).max() for f in figs.values())
+    total += 4 * max(0.0, np.abs(tt["error"]).max() - tt_error)
+    total += 4 * max(0.0, max(max(f["match"]) for f in figs.values()) - match_bound)
     total += 4 * max(0.0, abs(tt["loss"][0] - tt["loss"][1]) - balance)
-    total += max(max(f["loss"]) for c, f in figs.items() if c.startswith("ss"))
+    total += loss_weight * max(max(f["loss"]) for c, f in figs.items() if c.startswith("ss"))
     return total
 
 
-def solve(sens_bit, rf, bit, bounds, iterations=60, seed=1, popsize=12):
+def solve(sens_bit, rf, bit, bounds, match_bound, tt_error=1.0, iterations=60, seed=1, popsize=12):
     """Fingers of M1 and M2, the side of C1 and L1, L2 of one tee, by differential evolution.
 
     bounds holds (low, high) for m1, m2, side (um), l1 and l2 (H); the
     fingers are rounded, the side snapped to 5 nm.
     """
-    from scipy.optimize import differential_evolution
     names = inductor_names(bit)
     keys = ["m1", "m2", "side", "l1", "l2"]
 
@@ -268,11 +273,65 @@ def solve(sens_bit, rf, bit, bounds, iterations=60, seed=1, popsize=12):
 
     def objective(x):
         m1, m2, side, values = unpack(x)
-        return cost(design_figures(sens_bit, rf, bit, m1, m2, side, values))
+        return cost(design_figures(sens_bit, rf, bit, m1, m2, side, values), match_bound, tt_error)
 
     result = differential_evolution(objective, [bounds[k] for k in keys], seed=seed, popsize=popsize,
                                     maxiter=iterations, tol=1e-8, polish=False)
     return unpack(result.x), float(result.fun)
+
+
+def solve_inductors(sens_bit, rf, bit, sizes, match_bound, tt_error=1.4, evaluations=300, start=None):
+    """L1 and L2 (H, whole pH) of one drawn tee, by Nelder-Mead from start (pH) or the netlist's values."""
+    names = inductor_names(bit)
+
+    def objective(x):
+        figs = design_figures(sens_bit, rf, bit, *sizes, dict(zip(names, np.asarray(x) * 1e-12)))
+        return cost(figs, match_bound, tt_error, loss_weight=0.0)
+
+    start = start or [rf["values"][n] * 1e12 for n in names]
+    result = minimize(objective, start, method="Nelder-Mead", options=dict(maxfev=evaluations))
+    return dict(zip(names, np.round(result.x) * 1e-12))
+
+
+# RE-FIT IN THE MACRO
+
+MACRO_INDUCTORS = ["l22_1", "l22_2", "l45_1", "l45_2"]
+
+
+def refit_macro(cores, sens, rf, sizes, starts, trims=(1, 2), tt_error=1.5, tt_rms=5.1, match=-10.5,
+                bit_match=None, evaluations=250):
+    """The four inductors of the tees for the macro's worst RMS over the corners, each tee's step held at tt.
+
+    cores are centre.core_set results by corner, sens the tees' sensitivities
+    and sizes the drawn (m1, m2, side) of each tee. Penalties hold the
+    macro's RMS at tt under tt_rms and its match under match, each tee's step
+    at tt within tt_error and its match under bit_match; a third of a
+    tee's worst corner error is added. Nelder-Mead from each start
+    (pH), trims held. Returns the values (pH, whole) and the cost.
+    """
+    bit_match = bit_match or {"bit22": -12.0, "bit45": -11.0}
+
+    def objective(x):
+        values = dict(rf["values"], **dict(zip(MACRO_INDUCTORS, np.asarray(x) * 1e-12)))
+        outside = centre.outside_elements(rf, values)
+        macro = {c: centre.figures(centre.sweeps(core, outside, *trims)) for c, core in cores.items()}
+        total = max(m["rms"] for m in macro.values())
+        total += 5 * max(0.0, macro["tt"]["rms"] - tt_rms)
+        total += 5 * max(0.0, max(m["match"] for m in macro.values()) - match)
+        for bit in TEE_NETS:
+            figs = design_figures({c: sens[c][bit] for c in sens}, rf, bit, *sizes[bit], values)
+            total += 5 * max(0.0, np.abs(figs["tt"]["error"]).max() - tt_error)
+            total += 2 * max(0.0, max(max(f["match"]) for f in figs.values()) - bit_match[bit])
+            total += 0.3 * max(np.abs(f["error"]).max() for f in figs.values())
+        return total
+
+    best = None
+    for start in starts:
+        result = minimize(objective, start, method="Nelder-Mead",
+                          options=dict(maxfev=evaluations, xatol=0.5, fatol=1e-3))
+        if best is None or result.fun < best.fun:
+            best = result
+    return dict(zip(MACRO_INDUCTORS, np.round(best.x))), float(best.fun)
 
 
 def report_design(figs, bit, out=sys.stdout):
@@ -295,18 +354,62 @@ def report(sets, rf, bits=TEE_NETS, values=None, out=sys.stdout):
                   f"loss {fig['loss'][0]:.2f} {fig['loss'][1]:.2f} dB", file=out)
 
 
+BOUNDS = {"bit22": dict(m1=(2, 40), m2=(6, 60), side=(2, 12), l1=(30e-12, 300e-12), l2=(300e-12, 4000e-12)),
+          "bit45": dict(m1=(6, 90), m2=(6, 60), side=(3, 14), l1=(60e-12, 400e-12), l2=(300e-12, 3000e-12))}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("netlist", help="merged extracted core")
     parser.add_argument("--workdir", default=str(centre.ROOT / "build" / "tee"))
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--limits", default=str(centre.LIMITS), help="file whose [[corner]] tables name the corners")
+    parser.add_argument("--search", choices=list(TEE_NETS), help="search the sizes and inductors of one tee")
+    parser.add_argument("--inductors", choices=list(TEE_NETS), help="solve the inductors of one drawn tee")
+    parser.add_argument("--refit", action="store_true", help="re-fit the four tee inductors in the macro")
+    parser.add_argument("--match", type=float, default=-11.0, help="bound on a tee's match alone, dB")
+    parser.add_argument("--tt-error", type=float, default=1.0, help="bound on a tee's step error at tt, deg")
+    parser.add_argument("--generations", type=int, default=60)
+    parser.add_argument("--starts", default="", help="start values in pH: L1,L2 of a tee, or a,b,c,d;a,b,c,d of the re-fit")
     args = parser.parse_args(argv)
     netlist = Path(args.netlist)
     if not netlist.is_file():
         raise TeeError(f"{netlist} does not exist")
-    sets = corner_sets(args.workdir, netlist, args.corners.split(","), limits=Path(args.limits))
-    report(sets, centre.read_rf_netlist())
+    rf = centre.read_rf_netlist()
+    corners = args.corners.split(",")
+    if not (args.search or args.inductors or args.refit):
+        report(corner_sets(args.workdir, netlist, corners, limits=Path(args.limits)), rf)
+        return 0
+
+    sens = sensitivities(args.workdir, netlist, corners)
+    drawn = drawn_sizes(netlist.read_text())
+    sizes = {bit: (s["m1"], s["m2"], s["c1"]) for bit, s in drawn.items()}
+    if args.search or args.inductors:
+        bit = args.search or args.inductors
+        sens_bit = {c: sens[c][bit] for c in corners}
+        if args.search:
+            (m1, m2, side, values), value = solve(sens_bit, rf, bit, BOUNDS[bit], args.match, args.tt_error,
+                                                  iterations=args.generations)
+            print(f"{bit}: m1 {m1} fingers, m2 {m2} fingers, C1 side {side:g} um, "
+                  + ", ".join(f"{k} {v * 1e12:.1f} pH" for k, v in values.items()) + f", cost {value:.3f}")
+        else:
+            m1, m2, side = sizes[bit]
+            start = [float(v) for v in args.starts.split(";")[0].split(",")] if args.starts else None
+            values = solve_inductors(sens_bit, rf, bit, sizes[bit], args.match, args.tt_error, start=start)
+            print(f"{bit}: " + ", ".join(f"{k} {v * 1e12:.0f} pH" for k, v in values.items()))
+        report_design(design_figures(sens_bit, rf, bit, m1, m2, side, values), bit)
+        return 0
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        sets = pool.map(lambda c: centre.corner_set(Path(args.workdir) / "core" / c, netlist, c), corners)
+        cores = dict(zip(corners, sets))
+    starts = [[float(v) for v in start.split(",")] for start in args.starts.split(";") if start] or \
+        [[rf["values"][n] * 1e12 for n in MACRO_INDUCTORS]]
+    values, value = refit_macro(cores, sens, rf, sizes, starts)
+    print(", ".join(f"{k} {v:.0f} pH" for k, v in values.items()) + f", cost {value:.3f}")
+    for bit in TEE_NETS:
+        report_design(design_figures({c: sens[c][bit] for c in corners}, rf, bit, *sizes[bit],
+                                     {k: v * 1e-12 for k, v in values.items()}), bit)
     return 0
 
 
