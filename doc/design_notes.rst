@@ -561,9 +561,57 @@ nominal part at tt, and the transistors' own table 101 and 001.
      - 0.55
      - -10.67, -10.54
 
-Every locked row of these runs is met: phase_rms_tt 5.00 deg against
-5.6 deg, trim_gain -0.75 deg or better on the samples at tt, and the model
-row 0.39 deg at tt, each bit alone within 0.42 deg of the transistors. The
+With six samples at every corner (``--samples 6 -j 1``) the RMS after
+trim reaches 5.11 deg at tt, 7.91 deg at ss_cold, 7.24 deg at ss_hot,
+6.25 deg at ff_cold and 5.87 deg at ff_hot, the loss 12.15 dB at ss_hot,
+the gain error 0.64 dB at ff_hot, and S11 and S22 -10.47 and -10.22 dB at
+ff_cold. Every locked row of these runs is met: phase_rms_tt 5.00 deg
+against 5.6 deg, trim_gain -0.75 deg or better on the samples at tt, and
+the model row 0.39, 0.29 and 0.50 deg at tt, ss_cold and ff_hot, each bit
+alone within 0.47 deg of the transistors.
+
+The transient benches with the new trim codes (``signoff sim
+signoff/meishift.toml function --corner CORNER`` and ``compress``, commit
+7300f39, extracted core, the sequencer as the kit's transistors):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase error (deg)
+     - Wake-up (ns)
+     - Ready margin (ns)
+     - Compression (deg)
+   * - tt
+     - 5.92
+     - 126.4
+     - 7.61
+     - 0.44
+   * - ss_cold
+     - 7.74
+     - 127.5
+     - 7.01
+     -
+   * - ss_hot
+     - 7.26
+     - 127.6
+     - 6.79
+     - 0.57
+   * - ff_cold
+     - 5.39
+     - 125.8
+     - 7.73
+     -
+   * - ff_hot
+     - 4.65
+     - 126.3
+     - 6.61
+     -
+
+The phase error is the worst of codes 1111, 1001, 1010 and 1100 at
+16.8 GHz (code 1100 at tt and ss), against 5.44 and 7.81 deg at tt and
+ss_cold in rev A. Compression from -30 to 0 dBm fell from 0.89 and
+0.96 deg to 0.44 and 0.57 deg, and was not run at the other corners. The
 loss of the worst state stays near rev A's (12.14 dB at ss_hot), well
 short of the 10.8 dB that meishift6 needs.
 
