@@ -611,9 +611,9 @@ signoff/meishift.toml function --corner CORNER`` and ``compress``, commit
 The phase error is the worst of codes 1111, 1001, 1010 and 1100 at
 16.8 GHz (code 1100 at tt and ss), against 5.44 and 7.81 deg at tt and
 ss_cold in rev A. Compression from -30 to 0 dBm fell to 0.44 deg at tt
-and 0.57 deg at ss_hot, against rev A's 0.89 deg at tt (Run cost record)
-and 0.94 deg at ss_hot (the CI run of commit 1c78a68), and was not run at
-the other corners. The
+and 0.57 deg at ss_hot, against rev A's 0.89 deg at tt (Function bench run
+time, under Failures and fixes) and 0.94 deg at ss_hot (the CI run of
+commit 1c78a68), and was not run at the other corners. The
 loss of the worst state stays near rev A's (12.14 dB at ss_hot), well
 short of the 10.8 dB that meishift6 needs.
 
