@@ -399,8 +399,9 @@ its rev A match:
   within 2.2 deg at every corner with a match of -7 dB.
 - bit45's step follows Ron, not C1: at the crossed corners below it moves
   0.5 deg the other way from the ideal tee's cap movement, so there is no
-  cap shift to offset. bit22 follows C1 as the ideal tee does, which is
-  what the smaller bypass offsets.
+  cap shift to offset. bit22 follows C1 as the ideal tee does, and at ss
+  and ff its cap shift and the Ron shift left after the smaller bypass
+  partly offset.
 
 Crossed corners of the bits alone (``python3 -m meishift.tee
 build/extracted/meishift_core_merged.spice --limits crossed/crossed.toml
@@ -458,9 +459,9 @@ build/extracted/meishift_core_merged.spice --refit --starts
 "197,1848,151,1325;140,1426,135,1302"``, Nelder-Mead, 250 evaluations
 from each start, numpy on the core admittance of ``centre.core_set``, trims
 held at 001 and 010): l22_1 145 pH, l22_2 1529 pH, l45_1 135 pH and l45_2
-1263 pH. The values alone above are the ones to
-take once the two-path bits stand alone. The bits alone with the re-fitted
-inductors (same command, commit dae800b):
+1263 pH. The values alone above are the ones to take once the two-path
+bits stand alone. The bits alone with the re-fitted inductors (same
+command, commit dae800b):
 
 .. list-table::
    :header-rows: 1
@@ -515,10 +516,9 @@ states' losses at 16.8 GHz are within 0.25 dB at tt. The reference state
 of bit22 matches only -10.9 dB, worse than rev A, because the fit uses its
 reflection against the rest of the cascade.
 
-The macro with the re-fitted inductors (``signoff sim
-signoff/meishift.toml rf --corner CORNER``, six samples at tt and ss_cold
-and the nominal part alone elsewhere, and ``model --corner tt``, commit
-dae800b, extracted layout). The model chose trims 110 and 001 for the
+The macro with the re-fitted inductors, nominal part (``signoff sim
+signoff/meishift.toml rf --corner CORNER`` and ``model --corner tt``,
+commit dae800b, extracted layout). The model chose trims 110 and 001 for the
 nominal part at tt, and the transistors' own table 101 and 001.
 
 .. list-table::
@@ -613,9 +613,9 @@ The phase error is the worst of codes 1111, 1001, 1010 and 1100 at
 ss_cold in rev A. Compression from -30 to 0 dBm fell to 0.44 deg at tt
 and 0.57 deg at ss_hot, against rev A's 0.89 deg at tt (Function bench run
 time, under Failures and fixes) and 0.94 deg at ss_hot (the CI run of
-commit 1c78a68), and was not run at the other corners. The
-loss of the worst state stays near rev A's (12.14 dB at ss_hot), well
-short of the 10.8 dB that meishift6 needs.
+commit 1c78a68), and was not run at the other corners. The loss of the
+worst state stays near rev A's (12.14 dB at ss_hot), well short of the
+10.8 dB that meishift6 needs.
 
 The trims of the nominal part moved from 011 and 010 to 110 and 001,
 because the resonant bits no longer offset bits 180 and 90, and the
