@@ -2,10 +2,10 @@
 .include cir/ind_q12.sp
 
 * INDUCTANCES
-.param l22_1=145p l22_2=1529p
+.param l22_1=99p l22_2=2887p l22_pa=183p l22_pb=142p
 .param l180_port=296p l180_hp=391p l180_lp=471p
 .param l90_port=486p l90_hp=734p l90_lp=462p
-.param l45_1=135p l45_2=1263p
+.param l45_1=212p l45_2=2322p l45_pa=297p l45_pb=405p
 
 .subckt meishift_rf rf_in rf_out sel_hp3 sel_hp2 sel_hp1 sel_hp0 sel_lp3 sel_lp2 sel_lp1 sel_lp0
 + trim180_2 trim180_1 trim180_0 trim90_2 trim90_1 trim90_0 steady_n boost_n sink vdd vss wire=1
@@ -18,12 +18,12 @@ xcore rf_in_pin rf_out_pin n_in_pin n1_pin b22_c_pin b22_t_pin
 
 * SERIES TRACKS
 * stub from each core pin to its device, from the layout's track report, rounded up
-xt_rf_in rf_in_pin rf_in track r=0.1 l=1p
-xt_rf_out rf_out_pin rf_out track r=0.1 l=1p
-xt_n_in n_in_pin n_in track r=4.4 l=2p
-xt_n1 n1_pin n1 track r=3.0 l=2p
-xt_b22_c b22_c_pin b22_c track r=0.6 l=5p
-xt_b22_t b22_t_pin b22_t track r=0.6 l=6p
+xt_rf_in rf_in_pin rf_in_i track r=0.1 l=1p
+xt_rf_out rf_out_pin rf_out_i track r=0.1 l=1p
+xt_n_in n_in_pin n_in track r=1.1 l=3p
+xt_n1 n1_pin n1_i track r=1.2 l=3p
+xt_b22_c b22_c_pin b22_c track r=1.3 l=2p
+xt_b22_t b22_t_pin b22_t track r=1.3 l=4p
 xt_b180_ca b180_ca_pin b180_ca track r=0.3 l=1p
 xt_b180_cb b180_cb_pin b180_cb track r=0.3 l=1p
 xt_b180_hpm b180_hpm_pin b180_hpm track r=0.4 l=7p
@@ -36,14 +36,20 @@ xt_b90_hpm b90_hpm_pin b90_hpm track r=0.4 l=7p
 xt_b90_lpa b90_lpa_pin b90_lpa track r=0.4 l=7p
 xt_b90_lpm b90_lpm_pin b90_lpm track r=0.4 l=1p
 xt_b90_lpb b90_lpb_pin b90_lpb track r=0.4 l=7p
-xt_n3 n3_pin n3 track r=0.7 l=4p
-xt_n_out n_out_pin n_out track r=0.8 l=4p
-xt_b45_c b45_c_pin b45_c track r=0.9 l=3p
-xt_b45_t b45_t_pin b45_t track r=1.0 l=6p
+xt_n3 n3_pin n3_i track r=0.4 l=6p
+xt_n_out n_out_pin n_out track r=0.5 l=6p
+xt_b45_c b45_c_pin b45_c track r=1.0 l=3p
+xt_b45_t b45_t_pin b45_t track r=1.2 l=11p
 
 * INDUCTORS
+* Each tee has a series inductor at both ports, outside the DC block at the
+* macro's ports, so the port capacitance and M1's junctions form a line section.
+xl22pa rf_in rf_in_i vss ind_wired l={l22_pa} wire={wire}
+xl22pb n1_i n1 vss ind_wired l={l22_pb} wire={wire}
+xl45pa n3 n3_i vss ind_wired l={l45_pa} wire={wire}
+xl45pb rf_out_i rf_out vss ind_wired l={l45_pb} wire={wire}
 xl22a n_in b22_c vss ind_wired l={l22_1} wire={wire}
-xl22b b22_c n1 vss ind_wired l={l22_1} wire={wire}
+xl22b b22_c n1_i vss ind_wired l={l22_1} wire={wire}
 xl22t b22_c b22_t vss ind_wired l={l22_2} wire={wire}
 xl180pa n1 b180_ca vss ind_wired l={l180_port} wire={wire}
 xl180pb b180_cb n2 vss ind_wired l={l180_port} wire={wire}
@@ -55,7 +61,7 @@ xl90pb b90_cb n3 vss ind_wired l={l90_port} wire={wire}
 xl90h b90_hpm vss vss ind_wired l={l90_hp} wire={wire}
 xl90a b90_lpa b90_lpm vss ind_wired l={l90_lp} wire={wire}
 xl90b b90_lpm b90_lpb vss ind_wired l={l90_lp} wire={wire}
-xl45a n3 b45_c vss ind_wired l={l45_1} wire={wire}
+xl45a n3_i b45_c vss ind_wired l={l45_1} wire={wire}
 xl45b b45_c n_out vss ind_wired l={l45_1} wire={wire}
 xl45t b45_c b45_t vss ind_wired l={l45_2} wire={wire}
 

@@ -475,7 +475,7 @@ if __name__ == "__main__":
 
     # RF PATH, LEFT TO RIGHT
     dc_in_right = 38.5
-    bit22, x = tee_bit("b22", dc_in_right + 2.6, (5.0, 2), (75.0, 30), 6.26, "sel_hp0", "sel_lp0", True,
+    bit22, x = tee_bit("b22", dc_in_right + 2.6, (32.5, 13), (25.0, 10), 5.03, "sel_hp0", "sel_lp0", True,
                        ("n_in", "n1", "b22_c", "b22_t"))
     dc_block(dc_in_right - 36.5, "rf_in", "n_in", bit22["bypass"]["upper"], bit22["bypass"]["cuts_upper"], True)
     n1_bus = bit22["bypass"]["lower"]
@@ -504,7 +504,7 @@ if __name__ == "__main__":
     _, x = two_path(centre, "b90", (117.5, 47), (122.5, 49), 32.91, 2.34, None, "10u",
                     "sel_hp2", "sel_lp2", ("trim90_2", "trim90_1", "trim90_0"))
 
-    bit45, x = tee_bit("b45", x + 4.0, (52.5, 21), (42.5, 17), 7.93, "sel_hp1", "sel_lp1", False,
+    bit45, x = tee_bit("b45", x + 4.0, (102.5, 41), (37.5, 15), 3.28, "sel_hp1", "sel_lp1", False,
                        ("n3", "n_out", "b45_c", "b45_t"))
     n3_bus = bit45["bypass"]["upper"]
     hang(db.DPoint(n3_bus.left + 0.6, n3_bus.bottom), "mid", width="1u", length="10u")

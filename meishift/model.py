@@ -205,13 +205,20 @@ def design_parameters(cir=CIR, rf_netlist=centre.RF_NETLIST):
         prefix = name[3:]
         p = dict(w_bypass=width(bit["xm1"]), w_tank=width(bit["xm2"]), side_shunt=square_side(bit["xc1"]),
                  island_squares=squares(core[island]), l_series=values[f"l{prefix}_1"], l_tank=values[f"l{prefix}_2"])
+        # bit22's port inductor on its b side is in its module, the one on rf_in in the DC block; bit45 mirrors it
+        inner = "pb" if name == "bit22" else "pa"
+        if f"l{prefix}_{inner}" not in values:
+            raise ModelError(f"{rf_netlist}: port inductor l{prefix}_{inner} of {name} is not set")
+        p[f"l_port_{inner[1]}"] = values[f"l{prefix}_{inner}"]
         p.update(track(pin_a, "a"))
         p.update(track(pin_b, "b"))
         p.update(track(f"b{prefix}_c", "c"))
         p.update(track(f"b{prefix}_t", "t"))
         params[name] = p
-    for end, instance, pin in (("in", "xcb_in", "rf_in"), ("out", "xcb_out", "rf_out")):
-        params[f"dcblock_{end}"] = dict(side=square_side(core[instance]), **track(pin, "o"))
+    for end, instance, pin, coil in (("in", "xcb_in", "rf_in", "l22_pa"), ("out", "xcb_out", "rf_out", "l45_pb")):
+        if coil not in values:
+            raise ModelError(f"{rf_netlist}: port inductor {coil} is not set")
+        params[f"dcblock_{end}"] = dict(side=square_side(core[instance]), l_port=values[coil], **track(pin, "o"))
     for p in params.values():
         p.update(leads)
     return params

@@ -178,9 +178,11 @@ def cascade_rms_deg(errors):
 
 # SOLVE
 
-def inductor_names(bit):
+def inductor_names(bit, rf=None):
+    """L1 and L2 of a tee, and its port inductors where the netlist has them."""
     prefix = model.BITS[bit]["inductors"]
-    return [f"{prefix}1", f"{prefix}2"]
+    ports = [f"{prefix}{side}" for side in ("pa", "pb") if rf is not None and f"{prefix}{side}" in rf["values"]]
+    return [f"{prefix}1", f"{prefix}2"] + ports
 
 
 # SIZES BY SUPERPOSITION
@@ -261,15 +263,16 @@ def cost(figs, match_bound, tt_error=1.0, balance=0.3, loss_weight=0.5):
 def solve(sens_bit, rf, bit, bounds, match_bound, tt_error=1.0, iterations=60, seed=1, popsize=12):
     """Fingers of M1 and M2, the side of C1 and L1, L2 of one tee, by differential evolution.
 
-    bounds holds (low, high) for m1, m2, side (um), l1 and l2 (H); the
-    fingers are rounded, the side snapped to 5 nm.
+    bounds holds (low, high) for m1, m2, side (um), l1 and l2 (H), and pa
+    and pb (H) for port inductors; the fingers are rounded, the side to
+    10 nm so that the capacitor's centre stays on the 5 nm grid.
     """
-    names = inductor_names(bit)
-    keys = ["m1", "m2", "side", "l1", "l2"]
+    names = inductor_names(bit, rf)
+    keys = ["m1", "m2", "side", "l1", "l2", "pa", "pb"][:3 + len(names)]
 
     def unpack(x):
-        return (int(round(x[0])), int(round(x[1])), round(x[2] / 0.005) * 0.005,
-                {names[0]: float(x[3]), names[1]: float(x[4])})
+        return (int(round(x[0])), int(round(x[1])), round(x[2] / 0.01) * 0.01,
+                {name: float(value) for name, value in zip(names, x[3:])})
 
     def objective(x):
         m1, m2, side, values = unpack(x)
@@ -281,8 +284,8 @@ def solve(sens_bit, rf, bit, bounds, match_bound, tt_error=1.0, iterations=60, s
 
 
 def solve_inductors(sens_bit, rf, bit, sizes, match_bound, tt_error=1.4, evaluations=300, start=None):
-    """L1 and L2 (H, whole pH) of one drawn tee, by Nelder-Mead from start (pH) or the netlist's values."""
-    names = inductor_names(bit)
+    """Inductors (H, whole pH) of one drawn tee, by Nelder-Mead from start (pH) or the netlist's values."""
+    names = inductor_names(bit, rf)
 
     def objective(x):
         figs = design_figures(sens_bit, rf, bit, *sizes, dict(zip(names, np.asarray(x) * 1e-12)))
@@ -295,7 +298,8 @@ def solve_inductors(sens_bit, rf, bit, sizes, match_bound, tt_error=1.4, evaluat
 
 # RE-FIT IN THE MACRO
 
-MACRO_INDUCTORS = ["l22_1", "l22_2", "l45_1", "l45_2"]
+def macro_inductors(rf):
+    return inductor_names("bit22", rf) + inductor_names("bit45", rf)
 
 
 def refit_macro(cores, sens, rf, sizes, starts, trims=(1, 2), tt_error=1.5, tt_rms=5.1, match=-10.5,
@@ -310,9 +314,10 @@ def refit_macro(cores, sens, rf, sizes, starts, trims=(1, 2), tt_error=1.5, tt_r
     (pH), trims held. Returns the values (pH, whole) and the cost.
     """
     bit_match = bit_match or {"bit22": -12.0, "bit45": -11.0}
+    names = macro_inductors(rf)
 
     def objective(x):
-        values = dict(rf["values"], **dict(zip(MACRO_INDUCTORS, np.asarray(x) * 1e-12)))
+        values = dict(rf["values"], **dict(zip(names, np.asarray(x) * 1e-12)))
         outside = centre.outside_elements(rf, values)
         macro = {c: centre.figures(centre.sweeps(core, outside, *trims)) for c, core in cores.items()}
         total = max(m["rms"] for m in macro.values())
@@ -331,7 +336,7 @@ def refit_macro(cores, sens, rf, sizes, starts, trims=(1, 2), tt_error=1.5, tt_r
                           options=dict(maxfev=evaluations, xatol=0.5, fatol=1e-3))
         if best is None or result.fun < best.fun:
             best = result
-    return dict(zip(MACRO_INDUCTORS, np.round(best.x))), float(best.fun)
+    return dict(zip(names, np.round(best.x))), float(best.fun)
 
 
 def report_design(figs, bit, out=sys.stdout):
@@ -354,8 +359,10 @@ def report(sets, rf, bits=TEE_NETS, values=None, out=sys.stdout):
                   f"loss {fig['loss'][0]:.2f} {fig['loss'][1]:.2f} dB", file=out)
 
 
-BOUNDS = {"bit22": dict(m1=(2, 40), m2=(6, 60), side=(2, 12), l1=(30e-12, 300e-12), l2=(300e-12, 4000e-12)),
-          "bit45": dict(m1=(6, 90), m2=(6, 60), side=(3, 14), l1=(60e-12, 400e-12), l2=(300e-12, 3000e-12))}
+BOUNDS = {"bit22": dict(m1=(2, 40), m2=(6, 60), side=(2, 12), l1=(30e-12, 300e-12), l2=(300e-12, 4000e-12),
+                       pa=(1e-12, 600e-12), pb=(1e-12, 600e-12)),
+          "bit45": dict(m1=(6, 70), m2=(6, 60), side=(3, 14), l1=(60e-12, 400e-12), l2=(300e-12, 3000e-12),
+                        pa=(1e-12, 600e-12), pb=(1e-12, 600e-12))}
 
 
 def main(argv=None):
@@ -370,6 +377,8 @@ def main(argv=None):
     parser.add_argument("--match", type=float, default=-11.0, help="bound on a tee's match alone, dB")
     parser.add_argument("--tt-error", type=float, default=1.0, help="bound on a tee's step error at tt, deg")
     parser.add_argument("--generations", type=int, default=60)
+    parser.add_argument("--trims", default="1,2", help="trim codes held in the re-fit")
+    parser.add_argument("--bit-match", default="-12,-11", help="bounds on bit22's and bit45's match in the re-fit, dB")
     parser.add_argument("--starts", default="", help="start values in pH: L1,L2 of a tee, or a,b,c,d;a,b,c,d of the re-fit")
     args = parser.parse_args(argv)
     netlist = Path(args.netlist)
@@ -400,12 +409,14 @@ def main(argv=None):
         report_design(design_figures(sens_bit, rf, bit, m1, m2, side, values), bit)
         return 0
 
+    trims = tuple(int(code) for code in args.trims.split(","))
+    bit_match = dict(zip(("bit22", "bit45"), (float(v) for v in args.bit_match.split(","))))
     with ThreadPoolExecutor(max_workers=2) as pool:
         sets = pool.map(lambda c: centre.corner_set(Path(args.workdir) / "core" / c, netlist, c), corners)
         cores = dict(zip(corners, sets))
     starts = [[float(v) for v in start.split(",")] for start in args.starts.split(";") if start] or \
-        [[rf["values"][n] * 1e12 for n in MACRO_INDUCTORS]]
-    values, value = refit_macro(cores, sens, rf, sizes, starts)
+        [[rf["values"][n] * 1e12 for n in macro_inductors(rf)]]
+    values, value = refit_macro(cores, sens, rf, sizes, starts, trims=trims, bit_match=bit_match)
     print(", ".join(f"{k} {v:.0f} pH" for k, v in values.items()) + f", cost {value:.3f}")
     for bit in TEE_NETS:
         report_design(design_figures({c: sens[c][bit] for c in corners}, rf, bit, *sizes[bit],

@@ -7,7 +7,7 @@ module bit45(a_o, a, b, b_o, c, t, g_bypass, g_tank, sel, vss);
   inout a_o, a, b, b_o, c, t, g_bypass, g_tank, vss;
   input sel;
   electrical a_o, a, b, b_o, c, t, g_bypass, g_tank, sel, vss;
-  electrical c_o, t_o;
+  electrical c_o, t_o, a_p;
 
   `PASSIVE_PARAMETERS
   `SWITCH_PARAMETERS
@@ -21,6 +21,7 @@ module bit45(a_o, a, b, b_o, c, t, g_bypass, g_tank, sel, vss);
   // INDUCTORS AND TRACKS
   parameter real l_series = 137e-12 from (0:inf);
   parameter real l_tank = 1231e-12 from (0:inf);
+  parameter real l_port_a = 323e-12 from (0:inf); // between a_o and the tee
   parameter real r_a = 0.8, l_a = 3e-12, r_b = 0.9, l_b = 3e-12;
   parameter real r_c = 0.7, l_c = 4e-12, r_t = 0.8, l_t = 5e-12;
 
@@ -36,12 +37,13 @@ module bit45(a_o, a, b, b_o, c, t, g_bypass, g_tank, sel, vss);
     `SWITCH(c, t, g_tank, w_tank, reference)
 
     // TEE
-    `COIL(a_o, c_o, l_series)
+    `COIL(a_o, a_p, l_port_a)
+    `COIL(a_p, c_o, l_series)
     `COIL(c_o, b_o, l_series)
     `COIL(c_o, t_o, l_tank)
 
     // TRACKS
-    `TRACK(a_o, a, r_a, l_a)
+    `TRACK(a_p, a, r_a, l_a)
     `TRACK(b, b_o, r_b, l_b)
     `TRACK(c, c_o, r_c, l_c)
     `TRACK(t, t_o, r_t, l_t)
@@ -52,6 +54,7 @@ module bit45(a_o, a, b, b_o, c, t, g_bypass, g_tank, sel, vss);
     `SHUNT(c, `JUNCTION(w_tank, reference), 0)
     `SHUNT(t, `JUNCTION(w_tank, reference) + `CMIM_C(side_shunt, side_shunt, 1, lpscale), 0)
     `SHUNT(a_o, c_lead, 0)
+    `SHUNT(a_p, 2 * c_lead, 0)
     `SHUNT(b_o, c_lead, 0)
     `SHUNT(c_o, 3 * c_lead, 0)
     `SHUNT(t_o, c_lead, 0)

@@ -86,9 +86,9 @@ def test_read_admittance_fails_on_missing_or_garbled_file(tmp_path):
 
 def test_rf_netlist_is_read():
     rf = centre.read_rf_netlist()
-    assert len(rf["inductors"]) == 16
+    assert len(rf["inductors"]) == 20
     assert all(name in rf["values"] for _, _, name in rf["inductors"])
-    assert 100e-12 < rf["values"]["l22_1"] < 300e-12
+    assert 50e-12 < rf["values"]["l22_1"] < 300e-12
     assert len(rf["pins"]) == len(centre.PINS) and rf["pins"][12] in ("n2", "n2_pin")
 
 

@@ -141,9 +141,11 @@ def test_design_parameters_read_the_netlists():
     assert design["bit180"]["side_lpm"] == pytest.approx(7.96)
     assert design["bit90"]["w_unit"] == pytest.approx(4.0)
     assert design["bit90"]["hp_feed_squares"] == pytest.approx(20.0)
-    assert design["bit22"]["w_tank"] == pytest.approx(75.0)
-    assert design["bit45"]["l_tank"] == pytest.approx(1263e-12)
-    assert design["bit22"]["r_a"] == pytest.approx(4.4)
+    assert design["bit22"]["w_tank"] == pytest.approx(25.0)
+    assert design["bit45"]["l_tank"] == pytest.approx(2322e-12)
+    assert design["bit45"]["l_port_a"] == pytest.approx(297e-12)
+    assert design["dcblock_out"]["l_port"] == pytest.approx(405e-12)
+    assert design["bit22"]["r_a"] == pytest.approx(1.1)
     assert design["dcblock_in"]["side"] == pytest.approx(36.5)
     assert design["bit180"]["c_lead"] == pytest.approx(15e-15)
 
@@ -214,9 +216,9 @@ def test_bit22_module_against_its_spice_network(tmp_path):
              f"cgt t g2 {figures['cgon_w'] * tank}", f"cg2 g2 0 {figures['cbon_w'] * tank}",
              f"rg2 g2 0 {1 / gate}", f"cjc c 0 {figures['cjon_w'] * tank}",
              f"cjt t 0 {figures['cjon_w'] * tank + shunt}",
-             *coil("1", "a_o", "c_o", design["l_series"]), *coil("2", "c_o", "b_o", design["l_series"]),
-             *coil("3", "c_o", "t_o", design["l_tank"]),
-             *track("a", "a_o", "a"), *track("b", "b", "b_o"), *track("c", "c", "c_o"), *track("t", "t", "t_o")]
+             *coil("1", "a_o", "c_o", design["l_series"]), *coil("2", "c_o", "b_p", design["l_series"]),
+             *coil("3", "c_o", "t_o", design["l_tank"]), *coil("4", "b_p", "b_o", design["l_port_b"]),
+             *track("a", "a_o", "a"), *track("b", "b", "b_p"), *track("c", "c", "c_o"), *track("t", "t", "t_o")]
     deck = ["bit22 check", "vss vss 0 0", "vsel sel 0 0", f".model mbit bit22 {card}",
             "n1 a2_o a2 b2 b2_o c2 t2 g12 g22 sel vss mbit", *spice,
             "vp1 a 0 dc 0 ac 1 portnum=1 z0=50", "vp2 b_o 0 dc 0 ac 1 portnum=2 z0=50",
