@@ -258,7 +258,7 @@ signoff/meishift.toml rf --corner tt``).
 Resonant bits alone
 -------------------
 
-Bits 45 and 22.5 were re-sized each alone between 50 ohm ports, as
+Bits 45 and 22.5 are sized each alone between 50 ohm ports, as
 ``model.transistor_bits`` cuts them from the extracted core: the bit's own
 core pins (its switches with their combs and junctions, C1, its DC block and
 the pins' wiring), its track branches, and its inductors with their leads
@@ -266,21 +266,17 @@ and Q of 12. ``meishift/tee.py`` resizes the switches and C1 in a copy of
 the merged extraction, where a switch of m fingers is m devices and its comb
 and gate wiring scale with m, so the core admittance is linear in each
 switch's fingers. One extra copy a corner then gives every size by
-superposition, within 0.01 deg of a resized netlist at the five corners.
-The sizes and both inductors of each bit were searched by differential
-evolution (seed 1) for the least step error at any of the five corners,
-with the step at tt held near nominal over the band, the two states' loss
-at 16.8 GHz within 0.3 dB at tt, and a bound on the worse match of either
-state, on rev A's extraction (commit 8fc8a80):
+superposition, within 0.01 deg of a resized netlist at the five corners,
+and the sizes and inductors are searched in numpy.
 
-- ``python3 -m meishift.tee build/extracted/meishift_core_merged.spice
-  --search bit22 --match -13 --generations 50``;
-- the same with ``--search bit45 --match -11.3 --tt-error 1.4``.
-
-The drawn core was then extracted, the inductors of each bit were solved
-again on it (``--inductors bit22 --match -13 --tt-error 1.4 --starts
-198,1759`` and ``--inductors bit45 --match -11.3 --tt-error 1.4 --starts
-151,1322``), and the figures below come from that extraction.
+Each tee has a series inductor at both of its ports, outside the core:
+l22_pa between rf_in and the input DC block, l22_pb between bit22 and
+bit180's port inductor, l45_pa between bit90's port inductor and bit45,
+and l45_pb between the output DC block and rf_out. With them the port
+capacitance (the lead of L1, the pin, the DC block's bottom plate and M1's
+junctions) becomes a short section of line, as at the ports of the
+two-path bits. That lets bit45's bypass switch be twice as wide, so its
+step barely follows Ron, and it is what brings both bits to -16 dB alone.
 
 .. list-table::
    :header-rows: 1
@@ -290,178 +286,63 @@ again on it (``--inductors bit22 --match -13 --tt-error 1.4 --starts
      - Now
      - Reason
    * - bit22 M1 (bypass)
-     - 15 um, 6 fingers
-     - 5 um, 2 fingers
-     - at 250 ohm the shifted state is the L1 pair with the tank open, so
-       the step follows Ron half as much
+     - 15 um
+     - 32.5 um
+     - loss balance of the two states
    * - bit22 M2 (tank)
      - 75 um
-     - 75 um
-     - its off capacitance tunes L2
+     - 25 um
+     - off capacitance and comb tune L2 (2887 pH)
    * - bit22 C1
      - 5.33 um (44 fF)
-     - 6.26 um (60 fF)
-     - low-pass tee with the port junctions
+     - 5.03 um (39 fF)
+     - shunt of the tee
    * - bit45 M1 (bypass)
-     - 47.5 um, 19 fingers
-     - 52.5 um, 21 fingers
-     - on the trade between the step's corner movement and the shifted
-       state's match, as rev A was
+     - 47.5 um
+     - 102.5 um
+     - 12 ohm on, so the step moves 1 deg from tt to any corner
    * - bit45 M2 (tank)
      - 52.5 um
-     - 42.5 um
-     - tank capacitance with L2 for the shifted state's match
+     - 37.5 um
+     - off capacitance and comb tune L2 (2322 pH)
    * - bit45 C1
      - 7.1 um (77 fF)
-     - 7.93 um (96 fF)
-     - low-pass tee with the port junctions
+     - 3.28 um (17 fF)
+     - shunt of the tee; the port sections carry most of the phase
+   * - port inductors
+     - none
+     - l22_pa 183, l22_pb 142, l45_pa 297, l45_pb 405 pH
+     - line sections with the port capacitance
 
-With the inductors solved for each bit alone (l22_1 197 pH, l22_2
-1848 pH, l45_1 151 pH, l45_2 1325 pH), the bits give the figures below
-(``python3 -m meishift.tee build/extracted/meishift_core_merged.spice``
-with those values, commit 9103e39, extracted layout, nominal part). Step
-errors are at 15.3, 16.8 and 18.3 GHz, match is the worse of S11 and S22
-over the band, and loss is at 16.8 GHz, each in the reference and the
-shifted state.
+The sizes and the four inductors of each tee were searched by differential
+evolution (seed 1) for the least step error at any of the five corners,
+with the step at tt held within 1 deg of nominal over the band, the two
+states' loss at 16.8 GHz within 0.3 dB at tt, the match of either state at
+every corner under a bound, and a small weight on the loss at ss: bit45
+with a bound of -18 dB on the extraction of commit 53d9482, and bit22 with
+-17 dB on a first drawing with port inductors (``python3 -m meishift.tee
+build/extracted/meishift_core_merged.spice --search bit22 --match -17``).
+The drawn core was then extracted and the inductors solved on it for each
+bit alone (``--inductors bit22 --match -17`` and ``--inductors bit45
+--match -18``): l22_1 97, l22_2 2792, l22_pa 196, l22_pb 129, l45_1 213,
+l45_2 2357, l45_pa 323 and l45_pb 374 pH.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Bit, corner
-     - Match (dB)
-     - Step error (deg)
-     - Loss (dB)
-   * - 22.5, tt
-     - -13.4, -13.2
-     - +0.24, +0.08, +0.44
-     - 1.51, 1.68
-   * - 22.5, ss_cold
-     - -13.1, -13.5
-     - -0.40, -0.76, -0.70
-     - 1.75, 1.50
-   * - 22.5, ss_hot
-     - -12.9, -13.6
-     - -0.22, -0.57, -0.50
-     - 1.76, 1.50
-   * - 22.5, ff_cold
-     - -14.1, -12.9
-     - +0.38, +0.29, +0.80
-     - 1.34, 1.84
-   * - 22.5, ff_hot
-     - -14.0, -13.0
-     - +0.04, -0.13, +0.28
-     - 1.38, 1.78
-   * - 45, tt
-     - -11.7, -11.5
-     - +1.33, +0.53, +1.31
-     - 1.80, 2.11
-   * - 45, ss_cold
-     - -11.7, -11.9
-     - -3.41, -4.52, -4.20
-     - 2.19, 2.27
-   * - 45, ss_hot
-     - -11.6, -11.8
-     - -3.25, -4.33, -4.00
-     - 2.19, 2.27
-   * - 45, ff_cold
-     - -12.1, -11.3
-     - +4.03, +3.04, +3.94
-     - 1.50, 1.95
-   * - 45, ff_hot
-     - -12.1, -11.4
-     - +3.13, +2.04, +2.81
-     - 1.57, 2.03
-
-Rev A's bits alone gave bit22 at -12.2 dB with steps of +0.41, -1.31 and
-+1.69 deg at 16.8 GHz at tt, ss_cold and ff_cold, and bit45 at -11.3 dB
-with -2.34, -6.59 and +0.05 deg. bit22 now moves 0.8 deg from tt to
-ss_cold and 0.2 deg to ff_cold, against 1.7 and 1.3 deg before. bit45 is
-centred, so its worst error falls from 7.2 to 4.6 deg, but it still moves
-5.0 deg from tt to ss_cold and 2.5 deg to ff_cold, as rev A did.
-
-Neither bit reaches -16 dB alone, and bit45's movement could not be cut at
-its rev A match:
-
-- With the sizes and inductors free the best match was -16.2 dB for bit45
-  and -18.0 dB for bit22, but with the step held within 1 deg at tt it
-  was -12.6 and -14.1 dB. Each port carries 35 to 45 fF that the sizes do
-  not reach (the lead of L1, the pin, the DC block's Metal5 bottom plate on
-  n_in and n_out, and M1's junctions), and in the shifted state both ports'
-  capacitance sits on one node across Ron. A series inductor at the one
-  port that lies outside the core (n1 for bit22, n3 for bit45), tried in
-  numpy with the sizes free (differential evolution, 40 generations),
-  gave -13.5 and -12.6 dB, no better, so the other port, whose DC block
-  shares its net inside the core, would have to change too.
-- The least movement of bit45's step from tt to any corner, searched over
-  every size with the step at tt held within 1 deg, is 3.6, 4.5, 5.2 and
-  5.7 deg for a match of at most -10, -11, -11.5 and -12 dB. Rev A sits on
-  the same curve (4.5 deg at -11.3 dB). Wider M1 (45 to 60 fingers) gets
-  within 2.2 deg at every corner with a match of -7 dB.
-- bit45's step follows Ron, not C1: at the crossed corners below it moves
-  0.5 deg the other way from the ideal tee's cap movement, so there is no
-  cap shift to offset. bit22 follows C1 as the ideal tee does, and at ss
-  and ff its cap shift and the Ron shift left after the smaller bypass
-  partly offset.
-
-Crossed corners of the bits alone (``python3 -m meishift.tee
-build/extracted/meishift_core_merged.spice --limits crossed/crossed.toml
---corners ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot``, with the
-inductors in ``cir/meishift_rf.sp`` at commit dae800b, extracted layout),
-against ss_cold and ff_cold of the table further below:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bit, corner
-     - Match (dB)
-     - Step error (deg)
-   * - 22.5, ss_bcs_cold
-     - -11.3, -16.6
-     - +0.16, -1.74, -2.71
-   * - 22.5, ss_bcs_hot
-     - -11.2, -16.6
-     - +0.32, -1.57, -2.53
-   * - 22.5, ff_wcs_cold
-     - -10.7, -15.6
-     - +2.56, +1.33, +0.93
-   * - 22.5, ff_wcs_hot
-     - -10.6, -15.9
-     - +2.31, +1.02, +0.54
-   * - 45, ss_bcs_cold
-     - -11.3, -12.6
-     - -2.96, -5.82, -6.56
-   * - 45, ss_bcs_hot
-     - -11.2, -12.5
-     - -2.82, -5.66, -6.37
-   * - 45, ff_wcs_cold
-     - -10.5, -11.8
-     - +2.72, +1.74, +2.33
-   * - 45, ff_wcs_hot
-     - -10.5, -11.9
-     - +1.71, +0.59, +1.03
-
-For bit22 the crossed corners are where the two shifts add: 1.0 to 1.3
-deg further from nominal at 16.8 GHz than ss_cold and ff_cold. For bit45
-they are 0.4 to 0.6 deg closer.
-
-In the macro, bits solved alone expose the 180 and 90 degree bits of rev A.
-The rf bench with the values alone gave 6.19 deg at tt against the 5.6 deg
-of phase_rms_tt, and S11 of -9.12 dB at ff_cold (``signoff sim
-signoff/meishift.toml rf --corner tt`` and ``--corner ff_cold``,
-``--samples 0``, commit 9103e39), because rev A's resonant bits had been
-fitted to offset part of bit90's slope (-6.2 deg at 15.3 GHz and +10.5 deg
-at 18.3 GHz alone). Until bits 180 and 90 stand alone,
-``cir/meishift_rf.sp`` therefore holds the four inductors re-fitted on
-the drawn sizes for the macro's worst RMS over the five corners, with each
-bit's step at tt held within 1.5 deg of nominal over the band and the
-macro's RMS at tt below 5.1 deg (``python3 -m meishift.tee
-build/extracted/meishift_core_merged.spice --refit --starts
-"197,1848,151,1325;140,1426,135,1302"``, Nelder-Mead, 250 evaluations
-from each start, numpy on the core admittance of ``centre.core_set``, trims
-held at 001 and 010): l22_1 145 pH, l22_2 1529 pH, l45_1 135 pH and l45_2
-1263 pH. The values alone above are the ones to take once the two-path
-bits stand alone. The bits alone with the re-fitted inductors (same
-command, commit dae800b):
+With these values alone the trims of the nominal part came to 000 and 010,
+at the end of trim180's range, because rev A's bits 180 and 90 are not yet
+solved alone. ``cir/meishift_rf.sp`` therefore holds the eight inductors
+re-fitted on the macro for its worst RMS over the five corners with the
+trims held at 011 and 001, a penalty unless that pair beats the end codes
+by 0.3 deg at tt, each tee's step at tt within 1.5 deg and its match under
+-16 dB (``python3 -m meishift.tee build/extracted/meishift_core_merged.spice
+--refit --trims 3,1 --bit-match=-16,-16 --evaluations 300 --avoid
+"0,1;0,2;0,3;7,1;7,2;7,0;0,0"`` with the values alone in the netlist,
+Nelder-Mead on the core admittance of ``centre.core_set``). The values
+moved by 2 to 10%, and the nominal part now chooses 010 and 001 on the model
+and on the transistors. Bits alone with the values in ``cir/`` (commit
+b77d681, extracted layout, nominal part, ``model.transistor_bits`` on
+``centre.core_set``; step errors at 15.3, 16.8 and 18.3 GHz, match the
+worse of S11 and S22 over the band, loss at 16.8 GHz, each in the
+reference and the shifted state):
 
 .. list-table::
    :header-rows: 1
@@ -471,55 +352,61 @@ command, commit dae800b):
      - Step error (deg)
      - Loss (dB)
    * - 22.5, tt
-     - -10.9, -16.1
-     - +1.48, -0.05, -0.71
-     - 1.56, 1.40
+     - -16.7, -17.6
+     - +0.17, +0.19, +0.67
+     - 1.33, 1.65
    * - 22.5, ss_cold
-     - -10.8, -16.6
-     - +0.92, -0.69, -1.54
-     - 1.79, 1.26
+     - -16.7, -16.7
+     - -2.23, -2.65, -2.69
+     - 1.58, 1.56
    * - 22.5, ss_hot
-     - -10.7, -16.6
-     - +1.07, -0.52, -1.37
-     - 1.80, 1.27
+     - -16.5, -16.8
+     - -2.11, -2.51, -2.53
+     - 1.58, 1.56
    * - 22.5, ff_cold
-     - -11.3, -15.5
-     - +1.59, -0.02, -0.62
-     - 1.39, 1.52
+     - -17.2, -18.1
+     - +1.73, +1.90, +2.63
+     - 1.15, 1.67
    * - 22.5, ff_hot
-     - -11.2, -15.8
-     - +1.37, -0.29, -0.95
-     - 1.43, 1.48
+     - -17.1, -18.0
+     - +1.02, +1.09, +1.70
+     - 1.20, 1.67
    * - 45, tt
-     - -10.9, -12.0
-     - +0.45, -1.31, -1.25
-     - 1.83, 2.06
+     - -20.0, -17.1
+     - +0.98, +0.09, +0.89
+     - 1.42, 1.75
    * - 45, ss_cold
-     - -10.9, -12.5
-     - -4.39, -6.37, -6.76
-     - 2.21, 2.18
+     - -19.0, -16.3
+     - +0.09, -0.78, -0.17
+     - 1.58, 1.95
    * - 45, ss_hot
-     - -10.8, -12.4
-     - -4.23, -6.19, -6.56
-     - 2.21, 2.17
+     - -18.7, -16.0
+     - +0.20, -0.67, -0.08
+     - 1.58, 1.94
    * - 45, ff_cold
-     - -11.2, -11.8
-     - +3.39, +1.35, +1.47
-     - 1.53, 1.92
+     - -18.7, -16.6
+     - +1.28, +0.23, +1.09
+     - 1.33, 1.64
    * - 45, ff_hot
-     - -11.2, -11.9
-     - +2.49, +0.34, +0.34
-     - 1.60, 2.00
+     - -19.2, -17.0
+     - +1.29, +0.18, +0.97
+     - 1.36, 1.70
 
-Both steps at tt are within 1.5 deg of nominal over the band, and the two
-states' losses at 16.8 GHz are within 0.25 dB at tt. The reference state
-of bit22 matches only -10.9 dB, worse than rev A, because the fit uses its
-reflection against the rest of the cascade.
+Both bits match -16 dB or better at every corner, their steps at tt are
+within 1.0 deg of nominal over the band, and the two states' losses at
+16.8 GHz are within 0.33 dB at tt. The aim of -20 dB at tt is reached only
+in bit45's reference state. bit45 moves at most 1.3 deg from tt to any
+corner. bit22 still moves 2.8 deg to ss_cold and 1.9 deg to ff_cold: its
+bypass is narrow and the tee's own C1 and M2 set the step, and no size
+with port inductors moved less with the match held under -16.5 dB (2.9 and
+1.6 deg). Against rev A (bit22 -12.2 dB, +0.41, -1.31 and +1.69 deg at
+16.8 GHz at tt, ss_cold and ff_cold; bit45 -11.3 dB, -2.34, -6.59 and
++0.05 deg), the worst step error over the band and the corners falls
+from 7.2 to 1.3 deg for bit45 and from 2.9 to 2.7 deg for bit22.
 
-The macro with the re-fitted inductors, nominal part (``signoff sim
-signoff/meishift.toml rf --corner CORNER`` and ``model --corner tt``,
-commit dae800b, extracted layout). The model chose trims 110 and 001 for the
-nominal part at tt, and the transistors' own table 101 and 001.
+The macro on the extracted core (``signoff sim signoff/meishift.toml rf
+--corner CORNER --samples 6 -j 1``, commit b77d681, nominal part and six
+samples, trims chosen on the model 010 and 001 for the nominal part):
 
 .. list-table::
    :header-rows: 1
@@ -531,103 +418,70 @@ nominal part at tt, and the transistors' own table 101 and 001.
      - Gain error (dB)
      - S11, S22 (dB)
    * - tt
-     - 5.00 (samples 5.02 to 5.11)
-     - 5.95
-     - 10.75
-     - 0.45
-     - -11.06, -10.75
-   * - ss_cold
-     - 7.29 (samples 7.23 to 7.91)
-     - 6.01
-     - 12.01
-     - 0.43
-     - -11.20, -11.30
-   * - ss_hot
-     - 6.65
-     - 5.48
-     - 12.14
-     - 0.42
-     - -11.14, -11.47
-   * - ff_cold
-     - 6.26
-     - 6.13
-     - 10.05
-     - 0.54
-     - -10.63, -10.24
-   * - ff_hot
-     - 5.89
-     - 5.90
-     - 10.38
-     - 0.55
-     - -10.67, -10.54
-
-With six samples at every corner (``--samples 6 -j 1``) the RMS after
-trim reaches 5.11 deg at tt, 7.91 deg at ss_cold, 7.24 deg at ss_hot,
-6.25 deg at ff_cold and 5.87 deg at ff_hot, the loss 12.15 dB at ss_hot,
-the gain error 0.64 dB at ff_hot, and S11 and S22 -10.47 and -10.22 dB at
-ff_cold. Every locked row of these runs is met: phase_rms_tt 5.00 deg
-against 5.6 deg, trim_gain -0.75 deg or better on the samples at tt, and
-the model row 0.39, 0.29 and 0.50 deg at tt, ss_cold and ff_hot, each bit
-alone within 0.47 deg of the transistors.
-
-The transient benches with the new trim codes (``signoff sim
-signoff/meishift.toml function --corner CORNER`` and ``compress``, commit
-7300f39, extracted core, the sequencer as the kit's transistors):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Phase error (deg)
-     - Wake-up (ns)
-     - Ready margin (ns)
-     - Compression (deg)
-   * - tt
-     - 5.92
-     - 126.4
-     - 7.61
+     - 4.41 (samples 4.35 to 4.47)
+     - 6.17
+     - 10.48
      - 0.44
+     - -10.71, -11.48
    * - ss_cold
-     - 7.74
-     - 127.5
-     - 7.01
-     -
+     - 5.59 (5.41 to 5.60)
+     - 5.05
+     - 11.58
+     - 0.40
+     - -11.00, -11.65
    * - ss_hot
-     - 7.26
-     - 127.6
-     - 6.79
-     - 0.57
+     - 4.93 (4.76 to 4.94)
+     - 5.60
+     - 11.56
+     - 0.39
+     - -11.02, -11.40
    * - ff_cold
-     - 5.39
-     - 125.8
-     - 7.73
-     -
+     - 5.53 (5.45 to 5.75)
+     - 6.16
+     - 9.84
+     - 0.52
+     - -10.65, -11.12
    * - ff_hot
-     - 4.65
-     - 126.3
-     - 6.61
-     -
+     - 5.25 (5.16 to 5.46)
+     - 5.90
+     - 10.17
+     - 0.53
+     - -10.50, -11.09
 
-The phase error is the worst of codes 1111, 1001, 1010 and 1100 at
-16.8 GHz (code 1100 at tt and ss), against 5.44 and 7.81 deg at tt and
-ss_cold in rev A. Compression from -30 to 0 dBm fell to 0.44 deg at tt
-and 0.57 deg at ss_hot, against rev A's 0.89 deg at tt (Function bench run
-time, under Failures and fixes) and 0.94 deg at ss_hot (the CI run of
-commit 1c78a68), and was not run at the other corners. The loss of the
-worst state stays near rev A's (12.14 dB at ss_hot), well short of the
-10.8 dB that meishift6 needs.
+Every locked row of these runs is met: phase_rms_tt 4.41 deg against
+5.6 deg, trim_gain -1.69 deg or better on the samples at tt, the worst
+sample 5.75 deg against 9 deg, loss 11.61 dB on a sample at ss_cold, gain
+error 0.53 dB and match -10.47 dB on samples. Against rev A's CI run (7.34
+deg and 12.02 dB at ss_cold on samples) the worst RMS falls by 1.6 deg and
+the loss by 0.4 dB, still 0.8 dB above the 10.8 dB that meishift6 needs.
+The model bench (``signoff sim signoff/meishift.toml model --corner
+tt``, ``ss_cold`` and ``ff_hot``) gives 0.35, 0.31 and 0.37 deg of model
+against transistors, each bit alone within 0.46 deg, and bits 22.5 and 45
+alone of the transistors at -16.7 and -17.1 dB at tt (bit22_match_db and
+bit45_match_db), -16.7 and -16.3 dB at ss_cold. ``signoff run
+signoff/meishift_core.toml`` ends SIGNOFF PASS on the drawn core (worst
+loss 11.58 dB).
 
-The trims of the nominal part moved from 011 and 010 to 110 and 001,
-because the resonant bits no longer offset bits 180 and 90, and the
-function and compress decks now drive these codes. A copy of the core
-with bit180's centre capacitor at 7.5 um chose 111 and 001, and one at
-8.4 um chose 000 and 010, so trim180 has one code left above the nominal
-part's. ``signoff run signoff/meishift_core.toml`` ends SIGNOFF PASS on
-the drawn core (DRC, LVS, extraction, the fault, worst loss 12.14 dB at
-ss_hot).
+The transient benches with the nominal part's codes 010 and 001
+(``signoff sim signoff/meishift.toml function --corner CORNER`` and
+``compress``, commit b77d681, extracted core, the sequencer as the kit's
+transistors): the phase error (worst of codes 1111, 1001, 1010 and 1100 at
+16.8 GHz) is 2.48 deg at tt and 3.40 deg at ss_cold, against 5.44 and
+7.81 deg in rev A, with wake-up 126.3 and 127.3 ns and ready margin 7.32
+and 6.60 ns. Compression from -30 to 0 dBm is 0.66 deg at tt and 0.83 deg
+at ss_hot, against rev A's 0.89 deg at tt (Function bench run time, under
+Failures and fixes) and 0.94 deg at ss_hot (the CI run of commit 1c78a68).
+The other corners of these benches were not run.
 
-``make crossed RECORD_JOBS=1`` at commit 552a67f (the inductors of
-dae800b, extracted layout, nominal part, trims chosen at tt):
+At the crossed corners, where the cap corner and Ron move the steps the
+same way, bit22 alone is off by -2.97 deg at ss_bcs_cold and +2.67 deg at
+ff_wcs_cold at 16.8 GHz (against -2.65 and +1.90 deg at ss_cold and
+ff_cold), and bit45 by -1.02 and +0.58 deg (against -0.78 and +0.23 deg),
+with both bits' match at -16.4 dB or better (``python3 -m meishift.tee
+build/extracted/meishift_core_merged.spice --limits crossed/crossed.toml
+--corners ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot``, commit b77d681).
+``make crossed RECORD_JOBS=1`` on the same commit (extracted layout,
+nominal part, trims chosen at tt):
 
 .. list-table::
    :header-rows: 1
@@ -640,50 +494,49 @@ dae800b, extracted layout, nominal part, trims chosen at tt):
      - ff_1v14_hot
      - ss_1v26_cold
    * - RMS after trim (deg)
-     - 6.41
-     - 5.98
-     - 6.94
-     - 6.54
-     - 5.62
-     - 6.49
+     - 5.20
+     - 4.81
+     - 6.19
+     - 5.88
+     - 5.12
+     - 5.81
    * - before trim (deg)
-     - 6.20
-     - 5.72
-     - 7.87
-     - 7.47
-     - 5.35
-     - 7.37
+     - 4.67
+     - 4.75
+     - 8.25
+     - 7.94
+     - 5.03
+     - 7.83
    * - loss, worst state (dB)
-     - 12.27
-     - 12.41
-     - 9.75
-     - 10.03
-     - 10.88
-     - 10.80
+     - 11.93
+     - 11.90
+     - 9.55
+     - 9.87
+     - 10.73
+     - 10.40
    * - gain error (dB)
-     - 0.60
-     - 0.60
-     - 0.37
-     - 0.37
      - 0.57
+     - 0.58
+     - 0.36
+     - 0.36
+     - 0.54
      - 0.37
    * - S11, S22 (dB)
-     - -11.0, -11.7
-     - -11.0, -11.9
-     - -10.6, -9.8
-     - -10.7, -10.1
-     - -10.8, -10.8
-     - -10.9, -10.7
+     - -10.1, -11.0
+     - -10.1, -10.8
+     - -11.3, -11.7
+     - -11.2, -11.6
+     - -10.3, -11.3
+     - -11.1, -11.5
 
-Against rev A's record in Crossed corners, the phase error falls at the ss
-crossings with bcs passives (6.41 against 6.98 deg) and rises at the ff
-crossings with wcs passives (6.94 against 6.29 deg), and S22 at
-ff_wcs_cold comes to -9.8 dB, 0.8 dB from its limit.
+Against rev A's record in Crossed corners the phase error falls at the ss
+crossings (5.20 against 6.98 deg at ss_bcs_cold), stays within 0.2 deg at
+the ff crossings with wcs passives and rises by 0.5 deg at ff_1v14_hot and
+0.2 deg at ss_1v26_cold. The worst loss falls from 12.52 to 11.93 dB.
 
 The cascade of the four bits alone, RMS over the 16 states and the band
-with the trims chosen at tt on the transistors' table and held, from the
-core admittance of ``centre.core_set`` on the extracted core (numpy, not a
-signoff row):
+with the trims chosen at tt on the transistors' table and held (numpy on
+the core admittance of ``centre.core_set``, not a signoff row):
 
 .. list-table::
    :header-rows: 1
@@ -700,25 +553,24 @@ signoff row):
      - 6.55
      - 5.67
      - 5.14
-   * - values alone (000, 001)
-     - 6.06
-     - 8.76
-     - 8.00
-     - 6.64
-     - 6.25
-   * - re-fitted inductors (101, 001)
-     - 4.92
-     - 7.67
-     - 7.00
-     - 5.94
-     - 5.61
+   * - port inductors, values alone (000, 010)
+     - 4.17
+     - 5.76
+     - 5.11
+     - 4.85
+     - 4.59
+   * - port inductors, re-fitted (010, 001)
+     - 4.46
+     - 5.76
+     - 5.10
+     - 5.48
+     - 5.21
 
-None of them meets the 5.0 deg budget at every corner. bit90 alone is 6 to
-7 deg low at 15.3 GHz and 8 to 12.5 deg high at 18.3 GHz at every corner,
-and bit45 alone moves 5 deg from tt to ss_cold. By the cascade formula,
-bits 22.5 and 45 with the values alone add 3.5 deg at ss_cold and 2.3 deg
-at ff_cold at 16.8 GHz, which leaves room within 5.0 deg only for two-path
-bits close to exact.
+The budget of 5.0 deg at every corner is missed by 0.8 deg at ss_cold.
+There, bits 22.5 and 45 alone add 2.2 deg by the cascade formula
+(-2.65 and -0.78 deg at 16.8 GHz), and bit180 and bit90 the rest, bit90
+being 6 to 7 deg low at 15.3 GHz and 8 to 12.5 deg high at 18.3 GHz alone
+at every corner.
 
 Bit models
 ----------
@@ -1924,34 +1776,48 @@ Extraction read its own product
    its own extracted netlist for that command.
 
 Resonant bits matched alone to -16 dB
-   Solving each tee alone for match and step with its rev A sizes and new
-   inductors reached -12.8 dB (bit45) and -14.4 dB (bit22), and left the
-   step's corner movement as it was (-4.3 deg at ss_cold and +2.4 deg at
-   ff_cold from tt for bit45). A search over the sizes as well showed that
-   no size reaches -16 dB with the step held at tt, because of the fixed
-   port capacitance (see Resonant bits alone). The match target is left
-   open until the ports of these bits change.
+   Solving each tee alone with its rev A sizes and new inductors reached
+   -12.8 dB (bit45) and -14.4 dB (bit22), and a search over the sizes too
+   reached -12.6 and -14.1 dB with the step held within 1 deg at tt. Each
+   port carries 35 to 45 fF that the sizes do not reach, and in the shifted
+   state both ports' capacitance sits on one node across Ron. A series
+   inductor at one port alone gave no gain (-13.5 and -12.6 dB). With a
+   series inductor at both ports, outside the DC blocks at rf_in and
+   rf_out, both bits reach -16 dB at every corner (Resonant bits alone).
 
 Corner compensation of bit45 by M1
-   The first search minimised bit45's worst step error over the corners,
-   which centred the step at tt but left its movement from tt to ss_cold
-   at 5.0 deg. A search for the least movement showed the same trade with
-   match at every size: wider M1 (45 to 60 fingers) keeps the step within
-   2.2 deg of nominal at every corner but drags the shifted state's match
-   to -7 dB, and at rev A's match the movement stays at rev A's 4.5 deg.
-   The step follows Ron, and C1's corner moves it by only 0.5 deg, the
-   other way, so M1 has no cap shift to offset. M1 is 21 fingers.
+   Without port inductors, bit45's step moved at least 4.5 deg from tt to a
+   corner at rev A's match of -11 dB, whatever the sizes: widening M1 to 45
+   to 60 fingers held it within 2.2 deg but dragged the shifted state's
+   match to -7 dB, and the cap corner moved the step only 0.5 deg, the
+   other way from the ideal tee, so there was no cap shift for Ron to
+   offset. A first cut on these lines (M1 52.5 um, M2 42.5 um, C1 7.93 um)
+   was drawn, signed off on the core and kept bit45 5.0 deg low at ss_cold.
+   The port inductors take up the junctions of a 102.5 um M1, whose step
+   then moves at most 1.3 deg.
 
 Resonant bits alone in rev A's cascade
-   The macro with the inductors solved for each tee alone missed
-   phase_rms_tt (6.19 deg against 5.6 deg at tt), and S11 came within
-   0.12 dB of its limit at ff_cold, because rev A's resonant bits had been
-   fitted to offset bit90's slope. A first re-fit of the four inductors to
-   the macro alone (4.89 deg at tt) left bit22's step 3.0 deg off at
-   15.3 GHz and bit45's 2.2 deg off at 16.8 GHz. The inductors are now
-   re-fitted with each bit's step at tt held within 1.5 deg (5.00 deg at
-   tt), until the two-path bits stand alone, and the values alone are kept
-   in Resonant bits alone.
+   The first cut with inductors solved for each tee alone missed
+   phase_rms_tt (6.19 deg against 5.6 deg at tt), because rev A's resonant
+   bits had been fitted to offset part of bit90's slope, and its inductors
+   were re-fitted to the macro. With port inductors the values alone give
+   4.10 deg at tt, but the nominal part then chooses trims 000 and 010, at
+   the end of trim180's range. The eight inductors are re-fitted with a
+   penalty unless the codes 011 and 001 beat the end codes at tt, which
+   moved them by 2 to 10% and brought the nominal part to 010 and 001.
+
+Planted capacitor against a trim table with two valleys
+   ``tests/test_model.py::test_a_planted_capacitor_moves_the_chosen_code``
+   fails on commit b77d681: with bit180's centre capacitor at 7.5 um the
+   model chooses 000 and 010, at 7.96 um 010 and 001, and at 8.4 um 000
+   and 001, so the smaller capacitor does not take more trim180. The
+   transistors' table at tt has two valleys within 0.03 deg of each other,
+   trim90 at 001 with trim180 at 001 to 100, and trim90 at 010 with
+   trim180 at 000, and the planted copy falls into the other one. A re-fit
+   of the resonant bits' inductors with a 20-fold penalty on the second
+   valley left them 0.01 deg apart, so this is left open for the trim
+   banks of bits 180 and 90, which rev B centres on the nominal part with
+   two steps either way.
 
 Shunt capacitor of bit45 on the bypass bus
    With bit45's M1 now longer than its M2, the larger C1 placed under M2's

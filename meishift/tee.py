@@ -303,14 +303,15 @@ def macro_inductors(rf):
 
 
 def refit_macro(cores, sens, rf, sizes, starts, trims=(1, 2), tt_error=1.5, tt_rms=5.1, match=-10.5,
-                bit_match=None, evaluations=250):
+                bit_match=None, evaluations=250, avoid=()):
     """The four inductors of the tees for the macro's worst RMS over the corners, each tee's step held at tt.
 
     cores are centre.core_set results by corner, sens the tees' sensitivities
     and sizes the drawn (m1, m2, side) of each tee. Penalties hold the
     macro's RMS at tt under tt_rms and its match under match, each tee's step
     at tt within tt_error and its match under bit_match; a third of a
-    tee's worst corner error is added. Nelder-Mead from each start
+    tee's worst corner error is added, and a penalty unless the held trims
+    beat every pair in avoid by 0.3 deg at tt. Nelder-Mead from each start
     (pH), trims held. Returns the values (pH, whole) and the cost.
     """
     bit_match = bit_match or {"bit22": -12.0, "bit45": -11.0}
@@ -323,6 +324,9 @@ def refit_macro(cores, sens, rf, sizes, starts, trims=(1, 2), tt_error=1.5, tt_r
         total = max(m["rms"] for m in macro.values())
         total += 5 * max(0.0, macro["tt"]["rms"] - tt_rms)
         total += 5 * max(0.0, max(m["match"] for m in macro.values()) - match)
+        if avoid:
+            other = min(centre.figures(centre.sweeps(cores["tt"], outside, *pair))["rms"] for pair in avoid)
+            total += 5 * max(0.0, macro["tt"]["rms"] - other + 0.3)
         for bit in TEE_NETS:
             figs = design_figures({c: sens[c][bit] for c in sens}, rf, bit, *sizes[bit], values)
             total += 5 * max(0.0, np.abs(figs["tt"]["error"]).max() - tt_error)
@@ -378,6 +382,8 @@ def main(argv=None):
     parser.add_argument("--tt-error", type=float, default=1.0, help="bound on a tee's step error at tt, deg")
     parser.add_argument("--generations", type=int, default=60)
     parser.add_argument("--trims", default="1,2", help="trim codes held in the re-fit")
+    parser.add_argument("--avoid", default="", help="trim pairs the held codes must beat, as a,b;a,b")
+    parser.add_argument("--evaluations", type=int, default=250, help="Nelder-Mead evaluations of the re-fit")
     parser.add_argument("--bit-match", default="-12,-11", help="bounds on bit22's and bit45's match in the re-fit, dB")
     parser.add_argument("--starts", default="", help="start values in pH: L1,L2 of a tee, or a,b,c,d;a,b,c,d of the re-fit")
     args = parser.parse_args(argv)
@@ -416,7 +422,9 @@ def main(argv=None):
         cores = dict(zip(corners, sets))
     starts = [[float(v) for v in start.split(",")] for start in args.starts.split(";") if start] or \
         [[rf["values"][n] * 1e12 for n in macro_inductors(rf)]]
-    values, value = refit_macro(cores, sens, rf, sizes, starts, trims=trims, bit_match=bit_match)
+    avoid = [tuple(int(code) for code in pair.split(",")) for pair in args.avoid.split(";") if pair]
+    values, value = refit_macro(cores, sens, rf, sizes, starts, trims=trims, bit_match=bit_match,
+                                evaluations=args.evaluations, avoid=avoid)
     print(", ".join(f"{k} {v:.0f} pH" for k, v in values.items()) + f", cost {value:.3f}")
     for bit in TEE_NETS:
         report_design(design_figures({c: sens[c][bit] for c in corners}, rf, bit, *sizes[bit],
