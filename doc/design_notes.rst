@@ -172,10 +172,10 @@ stub at that pin rounded up to 0.1 ohm and 1 pH.
      - Branch
    * - rf_in, rf_out
      - 0.1 ohm, 1 pH
-   * - n_in, n1 (bit22's 15 um bypass switch)
-     - 1.8 and 1.7 ohm, 2 pH
+   * - n_in, n1 (bit22's 32.5 um bypass switch)
+     - 1.1 and 1.2 ohm, 3 pH
    * - b22_c, b22_t
-     - 0.6 ohm, 5 and 6 pH
+     - 1.3 ohm, 2 and 4 pH
    * - b180_ca, b180_cb, b90_ca, b90_cb
      - 0.3 ohm, 1 pH
    * - b180_lpa, b180_lpb, b180_hpm, b90_lpa, b90_lpb, b90_hpm
@@ -183,7 +183,7 @@ stub at that pin rounded up to 0.1 ohm and 1 pH.
    * - b180_lpm, b90_lpm
      - 0.4 ohm, 1 pH
    * - n3, n_out, b45_c, b45_t
-     - 0.7 to 0.9 ohm, 3 to 5 pH
+     - 0.4 to 1.2 ohm, 3 to 11 pH
 
 The big switches reach 0.20 to 0.38 ohm per terminal, and the small ones 0.5
 to 1.75 ohm, set by the kit cell's seven contacts per stripe (2 to 3% of
