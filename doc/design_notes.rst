@@ -466,12 +466,14 @@ The transient benches with the nominal part's codes 010 and 001
 (``signoff sim signoff/meishift.toml function --corner CORNER`` and
 ``compress``, commit b77d681, extracted core, the sequencer as the kit's
 transistors): the phase error (worst of codes 1111, 1001, 1010 and 1100 at
-16.8 GHz) is 2.48 deg at tt and 3.40 deg at ss_cold, against 5.44 and
-7.81 deg in rev A, with wake-up 126.3 and 127.3 ns and ready margin 7.32
-and 6.60 ns. Compression from -30 to 0 dBm is 0.66 deg at tt and 0.83 deg
-at ss_hot, against rev A's 0.89 deg at tt (Function bench run time, under
-Failures and fixes) and 0.94 deg at ss_hot (the CI run of commit 1c78a68).
-The other corners of these benches were not run.
+16.8 GHz) is 2.48, 3.40, 3.15, 3.75 and 3.00 deg at tt, ss_cold, ss_hot,
+ff_cold and ff_hot, against 5.44 and 7.81 deg at tt and ss_cold in rev A.
+Wake-up is 125.7 to 127.4 ns and the ready margin 6.09 ns or more, and every
+row of the function bench is met at the five corners. Compression from -30
+to 0 dBm is 0.66, 0.70, 0.83 and 0.55 deg at tt, ss_cold, ss_hot and
+ff_hot, against rev A's 0.89 deg at tt (Function bench run time, under
+Failures and fixes) and 0.94 deg at ss_hot (the CI run of commit 1c78a68);
+ff_cold was not run.
 
 At the crossed corners, where the cap corner and Ron move the steps the
 same way, bit22 alone is off by -2.97 deg at ss_bcs_cold and +2.67 deg at
