@@ -172,10 +172,10 @@ stub at that pin rounded up to 0.1 ohm and 1 pH.
      - Branch
    * - rf_in, rf_out
      - 0.1 ohm, 1 pH
-   * - n_in, n1 (bit22's 15 um bypass switch)
-     - 1.8 and 1.7 ohm, 2 pH
+   * - n_in, n1 (bit22's 32.5 um bypass switch)
+     - 1.1 and 1.2 ohm, 3 pH
    * - b22_c, b22_t
-     - 0.6 ohm, 5 and 6 pH
+     - 1.3 ohm, 2 and 4 pH
    * - b180_ca, b180_cb, b90_ca, b90_cb
      - 0.3 ohm, 1 pH
    * - b180_lpa, b180_lpb, b180_hpm, b90_lpa, b90_lpb, b90_hpm
@@ -183,7 +183,7 @@ stub at that pin rounded up to 0.1 ohm and 1 pH.
    * - b180_lpm, b90_lpm
      - 0.4 ohm, 1 pH
    * - n3, n_out, b45_c, b45_t
-     - 0.7 to 0.9 ohm, 3 to 5 pH
+     - 0.4 to 1.2 ohm, 3 to 11 pH
 
 The big switches reach 0.20 to 0.38 ohm per terminal, and the small ones 0.5
 to 1.75 ohm, set by the kit cell's seven contacts per stripe (2 to 3% of
@@ -254,6 +254,325 @@ The nominal part then chooses trims 010 and 010 at tt. The numpy figures
 with those trims held were 4.31 deg at tt and 7.46 deg at ss_cold, and the
 rf bench on the extracted core gave 4.34 deg at tt (``signoff sim
 signoff/meishift.toml rf --corner tt``).
+
+Resonant bits alone
+-------------------
+
+Bits 45 and 22.5 are sized each alone between 50 ohm ports, as
+``model.transistor_bits`` cuts them from the extracted core: the bit's own
+core pins (its switches with their combs and junctions, C1, its DC block and
+the pins' wiring), its track branches, and its inductors with their leads
+and Q of 12. ``meishift/tee.py`` resizes the switches and C1 in a copy of
+the merged extraction, where a switch of m fingers is m devices and its comb
+and gate wiring scale with m, so the core admittance is linear in each
+switch's fingers. One extra copy a corner then gives every size by
+superposition, within 0.01 deg of a resized netlist at the five corners,
+and the sizes and inductors are searched in numpy.
+
+Each tee has a series inductor at both of its ports, outside the core:
+l22_pa between rf_in and the input DC block, l22_pb between bit22 and
+bit180's port inductor, l45_pa between bit90's port inductor and bit45,
+and l45_pb between the output DC block and rf_out. With them the port
+capacitance (the lead of L1, the pin, the DC block's bottom plate and M1's
+junctions) becomes a short section of line, as at the ports of the
+two-path bits. That lets bit45's bypass switch be twice as wide, so its
+step barely follows Ron, and it is what brings both bits to -16 dB alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Rev A
+     - Now
+     - Reason
+   * - bit22 M1 (bypass)
+     - 15 um
+     - 32.5 um
+     - loss balance of the two states
+   * - bit22 M2 (tank)
+     - 75 um
+     - 25 um
+     - off capacitance and comb tune L2 (2887 pH)
+   * - bit22 C1
+     - 5.33 um (44 fF)
+     - 5.03 um (39 fF)
+     - shunt of the tee
+   * - bit45 M1 (bypass)
+     - 47.5 um
+     - 102.5 um
+     - 12 ohm on, so the step moves 1 deg from tt to any corner
+   * - bit45 M2 (tank)
+     - 52.5 um
+     - 37.5 um
+     - off capacitance and comb tune L2 (2322 pH)
+   * - bit45 C1
+     - 7.1 um (77 fF)
+     - 3.28 um (17 fF)
+     - shunt of the tee; the port sections carry most of the phase
+   * - port inductors
+     - none
+     - l22_pa 183, l22_pb 142, l45_pa 297, l45_pb 405 pH
+     - line sections with the port capacitance
+
+The sizes and the four inductors of each tee were searched by differential
+evolution (seed 1) for the least step error at any of the five corners,
+with the step at tt held within 1 deg of nominal over the band, the two
+states' loss at 16.8 GHz within 0.3 dB at tt, the match of either state at
+every corner under a bound, and a small weight on the loss at ss: bit45
+with a bound of -18 dB on the extraction of commit 53d9482, and bit22 with
+-17 dB on a first drawing with port inductors (``python3 -m meishift.tee
+build/extracted/meishift_core_merged.spice --search bit22 --match -17``).
+The drawn core was then extracted and the inductors solved on it for each
+bit alone (``--inductors bit22 --match -17`` and ``--inductors bit45
+--match -18``): l22_1 97, l22_2 2792, l22_pa 196, l22_pb 129, l45_1 213,
+l45_2 2357, l45_pa 323 and l45_pb 374 pH.
+
+With these values alone the trims of the nominal part came to 000 and 010,
+at the end of trim180's range, because rev A's bits 180 and 90 are not yet
+solved alone. ``cir/meishift_rf.sp`` therefore holds the eight inductors
+re-fitted on the macro for its worst RMS over the five corners with the
+trims held at 011 and 001, a penalty unless that pair beats the end codes
+by 0.3 deg at tt, each tee's step at tt within 1.5 deg and its match under
+-16 dB (``python3 -m meishift.tee build/extracted/meishift_core_merged.spice
+--refit --trims 3,1 --bit-match=-16,-16 --evaluations 300 --avoid
+"0,1;0,2;0,3;7,1;7,2;7,0;0,0"`` with the values alone in the netlist,
+Nelder-Mead on the core admittance of ``centre.core_set``). The values
+moved by 2 to 10%, and the nominal part now chooses 010 and 001 on the model
+and on the transistors. Bits alone with the values in ``cir/`` (commit
+b77d681, extracted layout, nominal part, ``model.transistor_bits`` on
+``centre.core_set``; step errors at 15.3, 16.8 and 18.3 GHz, match the
+worse of S11 and S22 over the band, loss at 16.8 GHz, each in the
+reference and the shifted state):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit, corner
+     - Match (dB)
+     - Step error (deg)
+     - Loss (dB)
+   * - 22.5, tt
+     - -16.7, -17.6
+     - +0.17, +0.19, +0.67
+     - 1.33, 1.65
+   * - 22.5, ss_cold
+     - -16.7, -16.7
+     - -2.23, -2.65, -2.69
+     - 1.58, 1.56
+   * - 22.5, ss_hot
+     - -16.5, -16.8
+     - -2.11, -2.51, -2.53
+     - 1.58, 1.56
+   * - 22.5, ff_cold
+     - -17.2, -18.1
+     - +1.73, +1.90, +2.63
+     - 1.15, 1.67
+   * - 22.5, ff_hot
+     - -17.1, -18.0
+     - +1.02, +1.09, +1.70
+     - 1.20, 1.67
+   * - 45, tt
+     - -20.0, -17.1
+     - +0.98, +0.09, +0.89
+     - 1.42, 1.75
+   * - 45, ss_cold
+     - -19.0, -16.3
+     - +0.09, -0.78, -0.17
+     - 1.58, 1.95
+   * - 45, ss_hot
+     - -18.7, -16.0
+     - +0.20, -0.67, -0.08
+     - 1.58, 1.94
+   * - 45, ff_cold
+     - -18.7, -16.6
+     - +1.28, +0.23, +1.09
+     - 1.33, 1.64
+   * - 45, ff_hot
+     - -19.2, -17.0
+     - +1.29, +0.18, +0.97
+     - 1.36, 1.70
+
+Both bits match -16 dB or better at every corner, their steps at tt are
+within 1.0 deg of nominal over the band, and the two states' losses at
+16.8 GHz are within 0.33 dB at tt. The aim of -20 dB at tt is reached only
+in bit45's reference state. bit45 moves at most 1.3 deg from tt to any
+corner. bit22 still moves 2.8 deg to ss_cold and 1.9 deg to ff_cold: its
+bypass is narrow and the tee's own C1 and M2 set the step, and no size
+with port inductors moved less with the match held under -16.5 dB (2.9 and
+1.6 deg). Against rev A (bit22 -12.2 dB, +0.41, -1.31 and +1.69 deg at
+16.8 GHz at tt, ss_cold and ff_cold; bit45 -11.3 dB, -2.34, -6.59 and
++0.05 deg), the worst step error over the band and the corners falls
+from 7.2 to 1.3 deg for bit45 and from 2.9 to 2.7 deg for bit22.
+
+The macro on the extracted core (``signoff sim signoff/meishift.toml rf
+--corner CORNER --samples 6 -j 1``, commit b77d681, nominal part and six
+samples, trims chosen on the model 010 and 001 for the nominal part):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - RMS after trim (deg)
+     - Before trim (deg)
+     - Loss, worst state (dB)
+     - Gain error (dB)
+     - S11, S22 (dB)
+   * - tt
+     - 4.41 (samples 4.35 to 4.47)
+     - 6.17
+     - 10.48
+     - 0.44
+     - -10.71, -11.48
+   * - ss_cold
+     - 5.59 (5.41 to 5.60)
+     - 5.05
+     - 11.58
+     - 0.40
+     - -11.00, -11.65
+   * - ss_hot
+     - 4.93 (4.76 to 4.94)
+     - 5.60
+     - 11.56
+     - 0.39
+     - -11.02, -11.40
+   * - ff_cold
+     - 5.53 (5.45 to 5.75)
+     - 6.16
+     - 9.84
+     - 0.52
+     - -10.65, -11.12
+   * - ff_hot
+     - 5.25 (5.16 to 5.46)
+     - 5.90
+     - 10.17
+     - 0.53
+     - -10.50, -11.09
+
+Every locked row of these runs is met: phase_rms_tt 4.41 deg against
+5.6 deg, trim_gain -1.69 deg or better on the samples at tt, the worst
+sample 5.75 deg against 9 deg, loss 11.61 dB on a sample at ss_cold, gain
+error 0.53 dB and match -10.47 dB on samples. Against rev A's CI run (7.34
+deg and 12.02 dB at ss_cold on samples) the worst RMS falls by 1.6 deg and
+the loss by 0.4 dB, still 0.8 dB above the 10.8 dB that meishift6 needs.
+The model bench (``signoff sim signoff/meishift.toml model --corner
+tt``, ``ss_cold`` and ``ff_hot``) gives 0.35, 0.31 and 0.37 deg of model
+against transistors, each bit alone within 0.46 deg, and bits 22.5 and 45
+alone of the transistors at -16.7 and -17.1 dB at tt (bit22_match_db and
+bit45_match_db), -16.7 and -16.3 dB at ss_cold. ``signoff run
+signoff/meishift_core.toml`` ends SIGNOFF PASS on the drawn core (worst
+loss 11.58 dB).
+
+The transient benches with the nominal part's codes 010 and 001
+(``signoff sim signoff/meishift.toml function --corner CORNER`` and
+``compress``, commit b77d681, extracted core, the sequencer as the kit's
+transistors): the phase error (worst of codes 1111, 1001, 1010 and 1100 at
+16.8 GHz) is 2.48, 3.40, 3.15, 3.75 and 3.00 deg at tt, ss_cold, ss_hot,
+ff_cold and ff_hot, against 5.44 and 7.81 deg at tt and ss_cold in rev A.
+Wake-up is 125.7 to 127.4 ns and the ready margin 6.09 ns or more, and every
+row of the function bench is met at the five corners. Compression from -30
+to 0 dBm is 0.66, 0.70, 0.83 and 0.55 deg at tt, ss_cold, ss_hot and
+ff_hot, against rev A's 0.89 deg at tt (Function bench run time, under
+Failures and fixes) and 0.94 deg at ss_hot (the CI run of commit 1c78a68);
+ff_cold was not run.
+
+At the crossed corners, where the cap corner and Ron move the steps the
+same way, bit22 alone is off by -2.97 deg at ss_bcs_cold and +2.67 deg at
+ff_wcs_cold at 16.8 GHz (against -2.65 and +1.90 deg at ss_cold and
+ff_cold), and bit45 by -1.02 and +0.58 deg (against -0.78 and +0.23 deg),
+with both bits' match at -16.4 dB or better (``python3 -m meishift.tee
+build/extracted/meishift_core_merged.spice --limits crossed/crossed.toml
+--corners ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot``, commit b77d681).
+``make crossed RECORD_JOBS=1`` on the same commit (extracted layout,
+nominal part, trims chosen at tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_bcs_cold
+     - ss_bcs_hot
+     - ff_wcs_cold
+     - ff_wcs_hot
+     - ff_1v14_hot
+     - ss_1v26_cold
+   * - RMS after trim (deg)
+     - 5.20
+     - 4.81
+     - 6.19
+     - 5.88
+     - 5.12
+     - 5.81
+   * - before trim (deg)
+     - 4.67
+     - 4.75
+     - 8.25
+     - 7.94
+     - 5.03
+     - 7.83
+   * - loss, worst state (dB)
+     - 11.93
+     - 11.90
+     - 9.55
+     - 9.87
+     - 10.73
+     - 10.40
+   * - gain error (dB)
+     - 0.57
+     - 0.58
+     - 0.36
+     - 0.36
+     - 0.54
+     - 0.37
+   * - S11, S22 (dB)
+     - -10.1, -11.0
+     - -10.1, -10.8
+     - -11.3, -11.7
+     - -11.2, -11.6
+     - -10.3, -11.3
+     - -11.1, -11.5
+
+Against rev A's record in Crossed corners the phase error falls at the ss
+crossings (5.20 against 6.98 deg at ss_bcs_cold), stays within 0.2 deg at
+the ff crossings with wcs passives and rises by 0.5 deg at ff_1v14_hot and
+0.2 deg at ss_1v26_cold. The worst loss falls from 12.52 to 11.93 dB.
+
+The cascade of the four bits alone, RMS over the 16 states and the band
+with the trims chosen at tt on the transistors' table and held (numpy on
+the core admittance of ``centre.core_set``, not a signoff row):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - rev A (trims 011, 010)
+     - 4.28
+     - 7.20
+     - 6.55
+     - 5.67
+     - 5.14
+   * - port inductors, values alone (000, 010)
+     - 4.17
+     - 5.76
+     - 5.11
+     - 4.85
+     - 4.59
+   * - port inductors, re-fitted (010, 001)
+     - 4.46
+     - 5.76
+     - 5.10
+     - 5.48
+     - 5.21
+
+The budget of 5.0 deg at every corner is missed by 0.8 deg at ss_cold.
+There, bits 22.5 and 45 alone add 2.2 deg by the cascade formula
+(-2.65 and -0.78 deg at 16.8 GHz), and bit180 and bit90 the rest, bit90
+being 6 to 7 deg low at 15.3 GHz and 8 to 12.5 deg high at 18.3 GHz alone
+at every corner.
 
 Bit models
 ----------
@@ -1656,6 +1975,58 @@ Extraction read its own product
    stopped on the merged netlist that it is needed to make. ``make extract``
    now passes ``-D core_netlist=``, which leaves the configuration without
    its own extracted netlist for that command.
+
+Resonant bits matched alone to -16 dB
+   Solving each tee alone with its rev A sizes and new inductors reached
+   -12.8 dB (bit45) and -14.4 dB (bit22), and a search over the sizes too
+   reached -12.6 and -14.1 dB with the step held within 1 deg at tt. Each
+   port carries 35 to 45 fF that the sizes do not reach, and in the shifted
+   state both ports' capacitance sits on one node across Ron. A series
+   inductor at one port alone gave no gain (-13.5 and -12.6 dB). With a
+   series inductor at both ports, outside the DC blocks at rf_in and
+   rf_out, both bits reach -16 dB at every corner (Resonant bits alone).
+
+Corner compensation of bit45 by M1
+   Without port inductors, bit45's step moved at least 4.5 deg from tt to a
+   corner at rev A's match of -11 dB, whatever the sizes: widening M1 to 45
+   to 60 fingers held it within 2.2 deg but dragged the shifted state's
+   match to -7 dB, and the cap corner moved the step only 0.5 deg, the
+   other way from the ideal tee, so there was no cap shift for Ron to
+   offset. A first cut on these lines (M1 52.5 um, M2 42.5 um, C1 7.93 um)
+   was drawn, signed off on the core and kept bit45 5.0 deg low at ss_cold.
+   The port inductors take up the junctions of a 102.5 um M1, whose step
+   then moves at most 1.3 deg.
+
+Resonant bits alone in rev A's cascade
+   The first cut with inductors solved for each tee alone missed
+   phase_rms_tt (6.19 deg against 5.6 deg at tt), because rev A's resonant
+   bits had been fitted to offset part of bit90's slope, and its inductors
+   were re-fitted to the macro. With port inductors the values alone give
+   4.10 deg at tt, but the nominal part then chooses trims 000 and 010, at
+   the end of trim180's range. The eight inductors are re-fitted with a
+   penalty unless the codes 011 and 001 beat the end codes at tt, which
+   moved them by 2 to 10% and brought the nominal part to 010 and 001.
+
+Planted capacitor against a trim table with two valleys
+   ``tests/test_model.py::test_a_planted_capacitor_moves_the_chosen_code``
+   fails on commit b77d681: with bit180's centre capacitor at 7.5 um the
+   model chooses 000 and 010, at 7.96 um 010 and 001, and at 8.4 um 000
+   and 001, so the smaller capacitor does not take more trim180. The
+   transistors' table at tt has two valleys within 0.03 deg of each other,
+   trim90 at 001 with trim180 at 001 to 100, and trim90 at 010 with
+   trim180 at 000, and the planted copy falls into the other one. A re-fit
+   of the resonant bits' inductors with a 20-fold penalty on the second
+   valley left them 0.01 deg apart, so this is left open for the trim
+   banks of bits 180 and 90, which rev B centres on the nominal part with
+   two steps either way.
+
+Shunt capacitor of bit45 on the bypass bus
+   With bit45's M1 now longer than its M2, the larger C1 placed under M2's
+   bus reached M1's upper bus: its Metal5 bottom plate shorted n3 to vss
+   (LVS) and its top plate broke TM1.b. The shunt capacitor now hangs 2.6 um
+   below the deeper of the two switches. Odd capacitor sides (6.255 and
+   7.925 um) put the PCell off the 5 nm grid, so the sides are whole
+   multiples of 10 nm.
 
 Run totals counted twice
    ngspice's rusage adds each transient to the totals of those before it.
