@@ -111,7 +111,7 @@ def test_inductor_leads_come_from_the_netlist(tmp_path):
     first = [e for e in changed if e[0] == "C"][:2]
     assert [e[3] for e in first] == pytest.approx([51e-15, 15e-15])
     coil = [e for e in changed if e[0] == "L"][0]
-    assert coil[3] == pytest.approx(rf["values"]["l22_1"] + 50.002e-12)
+    assert coil[3] == pytest.approx(rf["values"][rf["inductors"][0][2]] + 50.002e-12)
     path.write_text(text.replace("lwb b1 b {wire*20p+1f}\n", ""))
     with pytest.raises(centre.CentreError):
         centre.read_rf_netlist(path)
