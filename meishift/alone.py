@@ -1,0 +1,175 @@
+"""Each bit of the core alone between 50 ohm ports, and the cascade of the bits alone.
+
+A bit alone is cut from the core's admittance (centre.core_set) at its own
+pins, with its own inductors, leads and track branches outside and every
+other core pin shorted, as in model.transistor_bits. Its inductors can be
+re-solved for that bit alone at the five corners.
+
+Run as ``python3 -m meishift.alone NETLIST [--solve l180_port,l180_hp,l180_lp]``.
+"""
+
+import argparse
+import json
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from meishift import centre, measure, model
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+STEP_DEG = {"bit22": 22.5, "bit45": 45.0, "bit90": 90.0, "bit180": 180.0}
+EDGES = (0, model.F0_INDEX, len(centre.FREQS) - 1)
+
+# targets of a bit alone: match at every corner and at tt, step error and
+# loss balance at tt
+MATCH_DB = -16.0
+MATCH_TT_DB = -20.0
+STEP_ERROR_DEG = 1.5
+BALANCE_DB = 0.4
+
+
+class AloneError(RuntimeError):
+    pass
+
+
+def bit_sparams(core, rf, bit, values=None, trim180=centre.NOMINAL, trim90=centre.NOMINAL):
+    """S (2 states, nfreq, 2, 2) of one bit alone, reference state first.
+
+    values overrides the inductor parameters of meishift_rf.
+    """
+    if bit not in model.BITS:
+        raise AloneError(f"unknown bit {bit!r}; the core has {', '.join(model.BITS)}")
+    spec = model.BITS[bit]
+    index = [centre.PINS.index(p) for p in spec["core"] if p in centre.PINS]
+    pins = [rf["pins"][i] for i in index]
+    tracks = [t for t in rf["tracks"] if t[0] in pins]
+    inductors = [i for i in rf["inductors"] if i[2].startswith(spec["inductors"])]
+    outside = dict(rf, inductors=inductors, islands=[], tracks=tracks)
+    elements = centre.outside_elements(outside, values or rf["values"])["elements"]
+    states = core["states"] + core["trim180"][trim180] + core["trim90"][trim90]
+    result = np.empty((2, len(centre.FREQS), 2, 2), dtype=complex)
+    for state in (0, 1):
+        y = states[15 * state][:, index][:, :, index]
+        result[state] = centre.nodal_sparams(y, pins, elements, model.RF_PORTS[bit])
+    return result
+
+
+def bit_figures(s, step_deg):
+    """Step error over the band (deg), worst match of each state and of both (dB), loss of each state at 16.8 GHz (dB)."""
+    s = np.asarray(s)
+    if s.shape != (2, len(centre.FREQS), 2, 2):
+        raise AloneError(f"a bit alone needs S of shape (2, {len(centre.FREQS)}, 2, 2), got {s.shape}")
+    if not np.all(np.isfinite(s)) or np.any(s[:, :, 1, 0] == 0):
+        raise AloneError("S of a bit alone is not finite, or passes nothing")
+    step = np.degrees(np.angle(s[1, :, 1, 0] / s[0, :, 1, 0]))
+    error = measure.wrap_deg(step - step_deg)
+    match_states = 20 * np.log10(np.abs(s[:, :, [0, 1], [0, 1]]).max(axis=(1, 2)))
+    loss = -20 * np.log10(np.abs(s[:, model.F0_INDEX, 1, 0]))
+    return dict(error=error, match=float(match_states.max()), match_states=match_states, loss=loss)
+
+
+def cascade_rms_deg(errors):
+    """RMS over the 2^n states of a cascade whose bits err by errors (deg, one per bit), each state against state 0.
+
+    The mean over the states of (sum of the set bits' errors)^2 is
+    (sum of e^2 + (sum of e)^2) / 4.
+    """
+    e = np.asarray(errors, dtype=float)
+    if e.ndim < 1 or e.shape[0] < 1 or not np.all(np.isfinite(e)):
+        raise AloneError(f"bit errors must be finite, one per bit, got {errors!r}")
+    return np.sqrt((np.sum(e ** 2, axis=0) + np.sum(e, axis=0) ** 2) / 4)
+
+
+def corner_table(cores, rf, values=None, trims=(centre.NOMINAL, centre.NOMINAL)):
+    """Figures of every bit alone at every corner, and the cascade of the bits alone, tt trims held."""
+    table = {}
+    for corner, core in cores.items():
+        rows = {bit: bit_figures(bit_sparams(core, rf, bit, values, *trims), STEP_DEG[bit]) for bit in model.BITS}
+        errors = np.array([rows[bit]["error"] for bit in model.BITS])
+        table[corner] = dict(bits=rows, cascade=float(cascade_rms_deg(errors).max()))
+    return table
+
+
+def print_table(table, bits=tuple(model.BITS)):
+    for corner, row in table.items():
+        for bit in bits:
+            f = row["bits"][bit]
+            edges = " / ".join(f"{f['error'][k]:+.2f}" for k in EDGES)
+            print(f"{corner:8s} {bit:6s} match {f['match_states'][0]:6.2f} / {f['match_states'][1]:6.2f} dB, "
+                  f"step error {edges} deg, "
+                  f"loss {f['loss'][0]:.2f} / {f['loss'][1]:.2f} dB")
+        print(f"{corner:8s} cascade of the bits alone {row['cascade']:.2f} deg")
+
+
+# SEARCH
+
+def search(cores, rf, bit, names, iterations=60):
+    """Inductors of one bit re-solved for that bit alone, by least squares over the five corners.
+
+    Residuals: match past its target in both states at every frequency and
+    corner, the step error at every frequency at tt and at the band edges
+    and centre at the other corners (at a third of the weight), and the
+    loss balance past 0.3 dB at tt.
+    """
+    unknown = [n for n in names if n not in rf["values"] or not n.startswith(model.BITS[bit]["inductors"])]
+    if unknown:
+        raise AloneError(f"not inductors of {bit}: {', '.join(unknown)}")
+
+    def values(x):
+        out = dict(rf["values"])
+        out.update({n: rf["values"][n] * float(np.exp(v)) for n, v in zip(names, x)})
+        return out
+
+    def residuals(x):
+        parts = []
+        for corner, core in cores.items():
+            s = bit_sparams(core, rf, bit, values(x))
+            f = bit_figures(s, STEP_DEG[bit])
+            target = MATCH_TT_DB if corner == "tt" else MATCH_DB - 0.5
+            parts.append(np.maximum(0.0, 20 * np.log10(np.abs(s[:, :, [0, 1], [0, 1]])) - target).ravel())
+            if corner == "tt":
+                parts += [f["error"] / 0.5, [5 * max(0.0, abs(f["loss"][0] - f["loss"][1]) - 0.3)]]
+            else:
+                parts.append(f["error"][list(EDGES)] / 1.5)
+        return np.concatenate([np.ravel(p) for p in parts])
+
+    result = least_squares(residuals, np.zeros(len(names)), bounds=(-0.7, 0.7), diff_step=1e-3,
+                           max_nfev=iterations)
+    return values(result.x)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("netlist", help="core netlist (an extracted one, with its fingers merged)")
+    parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--workdir", default=str(centre.ROOT / "build" / "alone"))
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--bit", default="bit180", help="bit whose inductors --solve re-solves")
+    parser.add_argument("--solve", default="", help="comma-separated inductor parameters of that bit")
+    args = parser.parse_args(argv)
+
+    netlist = Path(args.netlist).resolve()
+    if not netlist.is_file():
+        raise AloneError(f"{netlist} does not exist")
+    rf = centre.read_rf_netlist()
+    names = args.corners.split(",")
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        cores = dict(zip(names, pool.map(lambda c: centre.corner_set(Path(args.workdir) / c, netlist, c), names)))
+    print_table(corner_table(cores, rf))
+    if args.solve:
+        values = search(cores, rf, args.bit, args.solve.split(","))
+        print("re-solved for the bit alone:")
+        print_table(corner_table(cores, rf, values), (args.bit,))
+        print(json.dumps({n: round(values[n] * 1e12, 1) for n in args.solve.split(",")}))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (AloneError, centre.CentreError, ValueError, OSError) as error:
+        print(f"alone: {error}", file=sys.stderr)
+        sys.exit(1)

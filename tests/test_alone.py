@@ -1,0 +1,77 @@
+import itertools
+
+import numpy as np
+import pytest
+
+from meishift import alone, centre
+
+
+def two_states(s21_ref, s21_shifted, s11=0.01):
+    s = np.zeros((2, len(centre.FREQS), 2, 2), dtype=complex)
+    s[0, :, 1, 0] = s[0, :, 0, 1] = s21_ref
+    s[1, :, 1, 0] = s[1, :, 0, 1] = s21_shifted
+    s[..., 0, 0] = s[..., 1, 1] = s11
+    return s
+
+
+# CASCADE OF THE BITS ALONE
+
+def test_six_bits_three_degrees_low():
+    assert alone.cascade_rms_deg([-3.0] * 6) == pytest.approx(9.721, abs=1e-3)
+    assert alone.cascade_rms_deg([-2.9] * 6) == pytest.approx(9.397, abs=1e-3)
+
+
+@pytest.mark.parametrize("errors", [[1.0, -2.0, 0.5, 3.0], [3.0, 0.5, -2.0, 1.0]])
+def test_formula_against_every_state(errors):
+    states = [sum(e for e, on in zip(errors, bits) if on) for bits in itertools.product((0, 1), repeat=4)]
+    assert alone.cascade_rms_deg(errors) == pytest.approx(np.sqrt(np.mean(np.square(states))), rel=1e-12)
+
+
+def test_shared_sign_costs_more_than_opposite_signs():
+    assert alone.cascade_rms_deg([2.0, 2.0]) == pytest.approx(np.sqrt(6.0), rel=1e-12)
+    assert alone.cascade_rms_deg([2.0, -2.0]) == pytest.approx(np.sqrt(2.0), rel=1e-12)
+
+
+@pytest.mark.parametrize("errors", [[], [1.0, float("nan")], "abc"])
+def test_bad_errors_fail(errors):
+    with pytest.raises((alone.AloneError, ValueError)):
+        alone.cascade_rms_deg(errors)
+
+
+# FIGURES OF ONE BIT
+
+def test_step_error_match_and_loss():
+    ref = 0.9 * np.exp(-1j * np.radians(30.0))
+    shifted = 0.8 * np.exp(1j * np.radians(62.0))
+    figures = alone.bit_figures(two_states(ref, shifted, s11=0.1), 90.0)
+    assert np.allclose(figures["error"], 2.0)
+    assert figures["match"] == pytest.approx(-20.0, abs=1e-9)
+    assert figures["match_states"] == pytest.approx([-20.0, -20.0], abs=1e-9)
+    assert figures["loss"] == pytest.approx([0.915, 1.938], abs=1e-3)
+
+
+def test_match_of_each_state():
+    s = two_states(0.9, 0.8j, s11=0.01)
+    s[1, 7, 1, 1] = 0.1
+    figures = alone.bit_figures(s, 90.0)
+    assert figures["match_states"] == pytest.approx([-40.0, -20.0], abs=1e-9)
+    assert figures["match"] == pytest.approx(-20.0, abs=1e-9)
+
+
+def test_swapped_states_change_the_sign():
+    ref = 0.9 * np.exp(-1j * np.radians(30.0))
+    shifted = 0.8 * np.exp(1j * np.radians(62.0))
+    figures = alone.bit_figures(two_states(shifted, ref), 90.0)
+    assert np.allclose(figures["error"], 178.0)
+
+
+@pytest.mark.parametrize("s", [np.zeros((2, 31, 2)), np.zeros((1, 31, 2, 2)), two_states(0.0, 1.0),
+                               two_states(np.nan, 1.0)])
+def test_garbled_bit_fails(s):
+    with pytest.raises(alone.AloneError):
+        alone.bit_figures(s, 90.0)
+
+
+def test_unknown_bit_fails():
+    with pytest.raises(alone.AloneError, match="unknown bit"):
+        alone.bit_sparams({}, {}, "bit11")
