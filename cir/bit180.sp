@@ -4,19 +4,19 @@
 * SPDT
 * The common nodes ca and cb meet the port through series inductors outside
 * the core, which turn the junction load of the four switches into a line section.
-xs_hpa ca hp_a sel_hp vss rfsw w=110u ng=44 ; 11.7 ohm on
-xs_hpb hp_b cb sel_hp vss rfsw w=110u ng=44
-xs_lpa ca lp_a sel_lp vss rfsw w=145u ng=58 ; 8.9 ohm on, the low-pass arm carries the reference state
-xs_lpb lp_b cb sel_lp vss rfsw w=145u ng=58
+xs_hpa ca hp_a sel_hp vss rfsw w=95u ng=38 ; 13.7 ohm on, narrower than the low-pass pair so the off arm loads ca less
+xs_hpb hp_b cb sel_hp vss rfsw w=95u ng=38
+xs_lpa ca lp_a sel_lp vss rfsw w=100u ng=40 ; 13 ohm on, both states lose 3.2 dB at tt
+xs_lpb lp_b cb sel_lp vss rfsw w=100u ng=40
 
 * HIGH-PASS TEE
-xc_hpa hp_a hp_m cap_cmim w=12.72u l=12.72u ; 245 fF
-xc_hpb hp_b hp_m cap_cmim w=12.72u l=12.72u
+xc_hpa hp_a hp_m cap_cmim w=12.25u l=12.25u ; 225 fF, solved with the bit alone at zero step slope
+xc_hpb hp_b hp_m cap_cmim w=12.25u l=12.25u
 
 * LOW-PASS DOUBLE PI
-xc_lpa lp_a vss cap_cmim w=4.34u l=4.34u ; 29 fF, the switch junctions and their combs make up the rest
-xc_lpm lp_m vss cap_cmim w=7.96u l=7.96u ; 96 fF, re-solved against the extracted core
-xc_lpb lp_b vss cap_cmim w=4.34u l=4.34u
+xc_lpa lp_a vss cap_cmim w=3.66u l=3.66u ; 20 fF, the switch junctions and their combs make up the rest
+xc_lpm lp_m vss cap_cmim w=6.81u l=6.81u ; 70 fF, so the typical part sits at trim code 4
+xc_lpb lp_b vss cap_cmim w=3.66u l=3.66u
 xtrim lp_m trim2 trim1 trim0 mid vss trimcap
 
 * ISLAND FEEDS

@@ -3,8 +3,8 @@
 
 * INDUCTANCES
 .param l22_1=142p l22_2=1619p
-.param l180_port=296p l180_hp=391p l180_lp=471p
-.param l90_port=486p l90_hp=734p l90_lp=462p
+.param l180_port=304p l180_hp=432p l180_lp=522p
+.param l90_port=408p l90_hp=671p l90_lp=418p
 .param l45_1=137p l45_2=1231p
 
 .subckt meishift_rf rf_in rf_out sel_hp3 sel_hp2 sel_hp1 sel_hp0 sel_lp3 sel_lp2 sel_lp1 sel_lp0
@@ -27,9 +27,9 @@ xt_b22_t b22_t_pin b22_t track r=0.6 l=6p
 xt_b180_ca b180_ca_pin b180_ca track r=0.3 l=1p
 xt_b180_cb b180_cb_pin b180_cb track r=0.3 l=1p
 xt_b180_hpm b180_hpm_pin b180_hpm track r=0.4 l=7p
-xt_b180_lpa b180_lpa_pin b180_lpa track r=0.4 l=7p
+xt_b180_lpa b180_lpa_pin b180_lpa track r=0.5 l=7p
 xt_b180_lpm b180_lpm_pin b180_lpm track r=0.4 l=1p
-xt_b180_lpb b180_lpb_pin b180_lpb track r=0.4 l=7p
+xt_b180_lpb b180_lpb_pin b180_lpb track r=0.5 l=7p
 xt_b90_ca b90_ca_pin b90_ca track r=0.3 l=1p
 xt_b90_cb b90_cb_pin b90_cb track r=0.3 l=1p
 xt_b90_hpm b90_hpm_pin b90_hpm track r=0.4 l=7p

@@ -482,8 +482,8 @@ if __name__ == "__main__":
     def left_reach(hp, lp, c_mid):
         return 3.5 + hp[1] * 0.51 + 0.3 + 2.4 + lp[1] * 0.51 + 0.3 + 7.8 + TRIM_WIDTH + (c_mid + 1.6 if c_mid else 0.0)
 
-    centre = x + 2.4 + left_reach((110.0, 44), (145.0, 58), 7.96)
-    _, x = two_path(centre, "b180", (110.0, 44), (145.0, 58), 12.72, 4.34, 7.96, "20u",
+    centre = x + 2.4 + left_reach((95.0, 38), (100.0, 40), 6.81)
+    _, x = two_path(centre, "b180", (95.0, 38), (100.0, 40), 12.25, 3.66, 6.81, "20u",
                     "sel_hp3", "sel_lp3", ("trim180_2", "trim180_1", "trim180_0"))
 
     # island feed and ground between bits 180 and 90

@@ -137,8 +137,8 @@ def test_schematic_has_no_layout_capacitance():
 
 def test_design_parameters_read_the_netlists():
     design = model.design_parameters()
-    assert design["bit180"]["w_lp"] == pytest.approx(145.0)
-    assert design["bit180"]["side_lpm"] == pytest.approx(7.96)
+    assert design["bit180"]["w_lp"] == pytest.approx(100.0)
+    assert design["bit180"]["side_lpm"] == pytest.approx(6.81)
     assert design["bit90"]["w_unit"] == pytest.approx(4.0)
     assert design["bit90"]["hp_feed_squares"] == pytest.approx(20.0)
     assert design["bit22"]["w_tank"] == pytest.approx(75.0)
@@ -245,17 +245,17 @@ def trim_codes(workdir, netlist):
 
 
 def test_a_planted_capacitor_moves_the_chosen_code(tmp_path):
-    """bit180's centre capacitor at 86 fF and 107 fF instead of 96 fF, in a copy of the extracted core.
+    """bit180's centre capacitor at 62 fF and 78 fF instead of 70 fF, in a copy of the extracted core.
 
     The model keeps its netlist sizes, so only the fit to the transistors can
     move the code: a smaller capacitor must take more trim, a larger one less.
     """
     assert EXTRACTED.is_file(), "the extracted core is missing: make extract"
     text = EXTRACTED.read_text()
-    pattern = r"^(X\w+ b180_lpm vss cap_cmim) l=7.96u w=7.96u"
+    pattern = r"^(X\w+ b180_lpm vss cap_cmim) l=6.81u w=6.81u"
     assert len(re.findall(pattern, text, re.M)) == 1
     netlists = {}
-    for name, side in (("nominal", "7.96u"), ("small", "7.5u"), ("large", "8.4u")):
+    for name, side in (("nominal", "6.81u"), ("small", "6.4u"), ("large", "7.2u")):
         netlists[name] = tmp_path / f"{name}.spice"
         netlists[name].write_text(re.sub(pattern, rf"\1 l={side} w={side}", text, flags=re.M))
     with ThreadPoolExecutor(max_workers=3) as pool:
