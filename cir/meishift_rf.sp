@@ -3,8 +3,8 @@
 
 * INDUCTANCES
 .param l22_1=142p l22_2=1619p
-.param l180_port=304p l180_hp=432p l180_lp=522p
-.param l90_port=408p l90_hp=671p l90_lp=418p
+.param l180_port=300p l180_hp=429p l180_lp=517p
+.param l90_port=409p l90_hp=685p l90_lp=413p
 .param l45_1=137p l45_2=1231p
 
 .subckt meishift_rf rf_in rf_out sel_hp3 sel_hp2 sel_hp1 sel_hp0 sel_lp3 sel_lp2 sel_lp1 sel_lp0

@@ -255,6 +255,224 @@ with those trims held were 4.31 deg at tt and 7.46 deg at ss_cold, and the
 rf bench on the extracted core gave 4.34 deg at tt (``signoff sim
 signoff/meishift.toml rf --corner tt``).
 
+Two-path bits alone
+-------------------
+
+Each two-path bit is judged alone between 50 ohm ports. ``meishift/alone.py``
+cuts the bit from the core's admittance at each corner (``centre.core_set``
+on the merged extracted netlist), keeps its own inductors, leads and track
+branches outside, shorts every other core pin and holds both trim banks at
+code 4, as ``model.transistor_bits`` does for the model bench. It prints the
+match of each state, the step error at 15.3, 16.8 and 18.3 GHz and the loss
+of both states at 16.8 GHz, and the cascade of the four bits alone, whose RMS
+over the 16 states is sqrt((sum of e^2 + (sum of e)^2) / 4) in the bit step
+errors e. With ``--solve`` it re-solves one bit's inductors for that bit
+alone.
+
+The switch widths and capacitors were sized on a lumped numpy model of the
+two-path bit, with the switch, cap_cmim and rppd figures fitted at each
+corner on the drawn switch (``model.primitive_fit``) and the extracted wiring
+capacitance of the bit's nets scaled with switch width. At the rev A sizes
+that model agreed with the extracted bit within 0.9 deg of step and 0.3 dB
+of match at every corner. It was a design aid only and is not kept in the
+project. The drawn sizes were then checked, and the inductors re-solved, on
+the extracted core.
+
+bit180
+~~~~~~
+
+bit180 was solved alone for zero step slope at 16.8 GHz at tt, match at
+every corner and equal loss in both states. Narrower switches than rev A's
+lower the junction and comb load of the common nodes, which the port
+inductors then absorb, and a smaller centre capacitor puts the step at trim
+code 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Rev A
+     - Now
+   * - xs_hpa, xs_hpb
+     - 110 um, 44 fingers
+     - 95 um, 38 fingers
+   * - xs_lpa, xs_lpb
+     - 145 um, 58 fingers
+     - 100 um, 40 fingers
+   * - xc_hpa, xc_hpb
+     - 245 fF (12.72 um)
+     - 225 fF (12.25 um)
+   * - xc_lpa, xc_lpb
+     - 29 fF (4.34 um)
+     - 20 fF (3.66 um)
+   * - xc_lpm
+     - 96 fF (7.96 um)
+     - 70 fF (6.81 um)
+   * - l180_port, l180_hp, l180_lp
+     - 296, 391, 471 pH
+     - 300, 429, 517 pH
+   * - l90_port, l90_hp, l90_lp
+     - 486, 734, 462 pH
+     - 409, 685, 413 pH
+
+The core is now 456 by 182 um (82,954 um2). On the new extraction the
+common nodes of bit180 carry 56.7 fF (18.2 fF to vss) against 72.8 fF, its
+low-pass end nodes 31.7 fF against 43.1 fF, and the whole core 1406 fF of
+wiring capacitance. The low-pass arm stubs reach 0.45 ohm, so their track
+branches are now 0.5 ohm. ``signoff run signoff/meishift_core.toml`` ends
+SIGNOFF PASS on this layout (DRC, LVS, extraction and the layout fault).
+
+With its inductors solved for the bit alone (394, 505 and 616 pH), bit180
+matched -20.0 dB at tt and -16.3 dB at worst (ss_hot), its step erred by
++0.17, -0.02 and -0.07 deg at tt, its states lost 3.20 and 3.08 dB, and its
+step moved by about -0.95 deg to ss_cold and +0.95 deg to ff_hot at
+16.8 GHz, against -1.9 and +1.7 deg for rev A's bit180 alone. The macro then
+missed its match (S11 -8.30 dB at tt on the rf bench), because rev A's
+cascade met -9 dB by cancelling bit180's reflection against bit90's (bit90
+alone matches -5.5 dB). The inductors of both two-path bits were therefore
+re-solved together, in least squares on the extracted core against
+bit180's own targets and the macro's match, phase and loss at the five
+corners. Among the solutions that kept bit180 within its targets, the one
+whose typical part takes a clear gain from its trim was chosen, because a
+nominal part whose best codes lie next to 100 and 100 lets a one-code slip
+of the model make the trim worse (trim_gain at tt went to +0.15 deg on two
+of six samples with 304, 432 and 522 pH). bit90 keeps its rev A core (see
+Failures and fixes).
+
+Each bit alone on the extracted core of this revision (``python3 -m
+meishift.alone build/extracted/meishift_core_merged.spice``), both trims at
+code 4. Match is given for the reference and the shifted state, the step
+error at 15.3 / 16.8 / 18.3 GHz, and the loss of the reference and the
+shifted state at 16.8 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bit
+     - Match (dB)
+     - Step error (deg)
+     - Loss (dB)
+   * - tt
+     - bit180
+     - -18.5 / -19.0
+     - +0.87 / -0.27 / -0.48
+     - 3.23 / 3.25
+   * - ss_cold
+     - bit180
+     - -16.8 / -17.0
+     - -1.56 / -1.91 / -1.33
+     - 3.83 / 3.76
+   * - ss_hot
+     - bit180
+     - -16.2 / -16.2
+     - -1.28 / -1.70 / -1.15
+     - 3.81 / 3.74
+   * - ff_cold
+     - bit180
+     - -20.6 / -16.3
+     - +3.50 / +1.48 / +0.41
+     - 2.84 / 3.01
+   * - ff_hot
+     - bit180
+     - -19.5 / -16.8
+     - +3.59 / +1.53 / +0.41
+     - 2.98 / 3.15
+   * - tt
+     - bit90
+     - -19.3 / -6.6
+     - -7.39 / -1.49 / +6.32
+     - 3.67 / 3.47
+   * - ss_cold
+     - bit90
+     - -17.5 / -6.5
+     - -7.69 / -1.97 / +6.17
+     - 4.36 / 3.99
+   * - ss_hot
+     - bit90
+     - -16.5 / -6.2
+     - -7.18 / -1.33 / +7.27
+     - 4.32 / 4.11
+   * - ff_cold
+     - bit90
+     - -21.1 / -7.2
+     - -8.10 / -2.13 / +5.02
+     - 3.28 / 3.03
+   * - ff_hot
+     - bit90
+     - -21.0 / -6.9
+     - -7.75 / -1.89 / +5.45
+     - 3.42 / 3.22
+
+bit180 meets its own targets at every corner: match under -16 dB, step
+within 1.5 deg of 180 deg over the band at tt, and 0.02 dB between its
+states' loss at tt. The aim of -20 dB at tt is missed by 1.5 dB, the price
+of the macro's match. Its step moves by -1.6 deg to ss_cold and +1.8 deg to
+ff_cold at 16.8 GHz, so Ron and the MIM corner still move it the same way,
+but by less than rev A's. bit90 meets none of its targets. The cascade of
+the four bits alone is 4.42 deg at tt, 7.87 at ss_cold, 7.26 at ss_hot,
+5.02 at ff_cold and 4.61 at ff_hot, against 5.0 deg. At the slow corners
+most of it is bit45's -6.6 deg, bit180's -1.9 deg and bit90's slope.
+
+The macro on this core, rf bench with the nominal part (``signoff sim
+signoff/meishift.toml rf --corner CORNER --samples 0``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase RMS after trim (deg)
+     - IL (dB)
+     - Gain RMS (dB)
+     - S11 (dB)
+     - S22 (dB)
+   * - tt
+     - 4.24
+     - 11.18
+     - 0.82
+     - -9.99
+     - -10.52
+   * - ss_cold
+     - 8.12
+     - 12.37
+     - 0.76
+     - -10.55
+     - -10.90
+   * - ss_hot
+     - 7.55
+     - 12.33
+     - 0.73
+     - -10.32
+     - -11.00
+   * - ff_cold
+     - 5.38
+     - 10.48
+     - 0.90
+     - -9.60
+     - -10.10
+   * - ff_hot
+     - 4.66
+     - 10.80
+     - 0.89
+     - -9.93
+     - -10.33
+
+With the six mismatch samples (``--corner tt`` and ``--corner ff_cold``
+without ``--samples 0``) the trim gained 0.65 to 0.95 deg at tt, S11 was
+-9.72 dB at worst at tt and -9.37 dB at ff_cold, and phase RMS was 4.37 deg
+at worst at tt and 5.62 at ff_cold. The samples at ss_cold, ss_hot and
+ff_hot were not run. Against rev A (CI run of 1c78a68) the phase at
+ss_cold is 1.0 deg worse, the loss at ss_cold 0.4 dB higher and the worst
+match 0.9 dB closer to its limit, while the phase at tt is 0.1 deg better.
+The model chooses trims 100 and 101 at tt (the transistors' own table 011
+and 101), so bit180's bank sits at its middle code and bit90's one code
+above it. The model bench at tt gives 0.51 deg against the transistors
+(``signoff sim signoff/meishift.toml model --corner tt``), with bit180 alone
+at 0.07 deg and bit90 alone at 0.25 deg. The planted-capacitor test of the
+trim (``tests/test_model.py``) now moves bit180's centre capacitor to 62
+and 78 fF about its drawn 70 fF, and the transient decks drive the codes
+100 and 101.
+
 Bit models
 ----------
 
@@ -1463,3 +1681,59 @@ Run totals counted twice
    The first reader took each report as one transient's own count, which
    would have counted the compress deck's early transients up to 16 times. ``measure.run_cost`` now takes the last report
    and fails unless the totals grow from one transient to the next.
+
+bit180 solved alone broke the macro's match
+   bit180 solved alone (above) matched -20 dB at tt, but the macro's S11
+   went from -10.4 to -8.30 dB at tt, because rev A's cascade met its match
+   by cancelling bit180's reflection against bit90's. The inductors of both
+   two-path bits were re-solved together against bit180's own targets and
+   the macro's match, which costs bit180 1.5 dB of its own match at tt. The
+   first joint solution (304, 432 and 522 pH for bit180, 408, 671 and
+   418 pH for bit90) put the nominal part's best codes at 110 and 011 on the
+   transistors and 101 and 100 on the model, and on two of six samples at
+   tt the model's codes were 0.15 deg worse than 100 and 100 (trim_gain).
+   The chosen solution has its best codes at 100 and 101 on the model (011
+   and 101 on the transistors), 0.9 deg better than 100 and 100.
+
+bit90 cannot be matched alone in its two-path form
+   bit90 matches -5.5 dB alone and its step slopes by 14 deg over the band,
+   and four attempts did not bring it to its targets. In the reference state
+   the off high-pass arm loads each common node through the off switch
+   (about 0.43 fF/um through the comb and the floating gate) in series with
+   the shunt inductor, which reads as 70 to 90 fF at 16.8 GHz and grows with
+   frequency, while the off low-pass arm loads it by about 25 fF in the
+   shifted state. The low-pass state then becomes a longer, high-Q ladder,
+   whose extra delay is the slope and whose circulating current costs loss
+   in Ron and in the inductors' Q of 12. A 90 deg step needs little
+   low-pass capacitance, so the arm cannot absorb this load as bit180's
+   does.
+
+   - The inductors and extra capacitance at bit90's pins, on the rev A core
+     at the five corners: at best -9.0 dB of match, step errors of +6.5,
+     -2.3 and +4.2 deg at tt, and 4.6 against 2.9 dB of loss.
+   - Switch widths, capacitors and inductors re-sized on the lumped model
+     (least squares from 14 starts and differential evolution, eight
+     sizes): -18 dB of match only with low-pass switches of 40 to 60 um,
+     whose reference state loses 5.8 to 6.2 dB against 2.5 dB, with steps
+     still 3 to 4 deg off at the band edges. With equal 100 um switches the
+     best was -12.5 dB and +-4 deg.
+   - The low-pass arm without its coils, so that the port inductors are its
+     series arms: +8 deg of flat offset and 1 dB between the states.
+   - A narrow high-pass pair: 40 um high-pass and 97.5 um low-pass
+     switches, 3 fF end capacitors and 506, 996 and 578 pH, drawn and
+     extracted. Alone it matched -13.3 dB at tt and -11.6 dB at worst
+     (ss_hot), its step erred by -1.6, +0.1 and +2.2 deg at tt and moved by
+     less than 0.5 deg at 16.8 GHz over the corners, and its states lost
+     3.69 and 3.89 dB at tt (rev A 3.72 and 3.92). The macro's phase RMS at
+     tt fell to 2.7 deg in the nodal figures, but its S22 rose to -8.3 dB
+     at tt and -8.2 dB at ff_cold (state 1100 at 15.3 GHz), where bit45's
+     reference-state reflection (-11.4 dB, flat over the band) adds to
+     bit90's in phase. No choice of the bit180 and bit90 inductors, the
+     output port inductor of bit90 on its own included, brought it under
+     -8.6 dB.
+
+   bit90 therefore keeps its rev A core, with its inductors re-solved with
+   bit180's (above). The narrow high-pass pair is the
+   best bit90 found, and can be drawn again once bits 45 and 22.5 match
+   -16 dB alone. Meeting -16 dB with bit90's loss needs a switch with less
+   off capacitance, or another form of 90 deg bit.
