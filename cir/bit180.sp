@@ -4,7 +4,7 @@
 * SPDT
 * The common nodes ca and cb meet the port through series inductors outside
 * the core, which turn the junction load of the four switches into a line section.
-xs_hpa ca hp_a sel_hp vss rfsw w=95u ng=38 ; 13.7 ohm on, narrower than the low-pass pair so the off arm loads ca less
+xs_hpa ca hp_a sel_hp vss rfsw w=95u ng=38 ; 13.7 ohm on, solved with the bit alone
 xs_hpb hp_b cb sel_hp vss rfsw w=95u ng=38
 xs_lpa ca lp_a sel_lp vss rfsw w=100u ng=40 ; 13 ohm on, both states lose 3.2 dB at tt
 xs_lpb lp_b cb sel_lp vss rfsw w=100u ng=40

@@ -457,11 +457,16 @@ signoff/meishift.toml rf --corner CORNER --samples 0``):
      - -9.93
      - -10.33
 
-With the six mismatch samples (``--corner tt`` and ``--corner ff_cold``
-without ``--samples 0``) the trim gained 0.65 to 0.95 deg at tt, S11 was
--9.72 dB at worst at tt and -9.37 dB at ff_cold, and phase RMS was 4.37 deg
-at worst at tt and 5.62 at ff_cold. The samples at ss_cold, ss_hot and
-ff_hot were not run. Against rev A (CI run of 1c78a68) the phase at
+With the six mismatch samples (the same command without ``--samples 0``,
+at tt, ss_cold and ff_cold) the trim gained 0.65 to 0.95 deg at tt, S11 was
+-9.72 dB at worst at tt and -9.37 dB at ff_cold, phase RMS was 4.37 deg at
+worst at tt, 8.26 at ss_cold and 5.62 at ff_cold, and the loss 12.53 dB at
+worst at ss_cold. The samples at ss_hot and ff_hot were not run. The
+function bench at tt (``signoff sim signoff/meishift.toml function --corner
+tt``) gave 3.16 deg of phase error at worst (code 1100) against 11.25 deg,
+and the compress bench was not run on this core. The worst loss over the
+band is now 13.18 dB at ss_cold, at 15.3 GHz, against 13.9 dB at 18.3 GHz
+for rev A. Against rev A (CI run of 1c78a68) the phase at
 ss_cold is 1.0 deg worse, the loss at ss_cold 0.4 dB higher and the worst
 match 0.9 dB closer to its limit, while the phase at tt is 0.1 deg better.
 The model chooses trims 100 and 101 at tt (the transistors' own table 011
