@@ -458,10 +458,10 @@ signoff/meishift.toml rf --corner CORNER --samples 0``):
      - -10.33
 
 With the six mismatch samples (the same command without ``--samples 0``,
-at tt, ss_cold and ff_cold) the trim gained 0.65 to 0.95 deg at tt, S11 was
--9.72 dB at worst at tt and -9.37 dB at ff_cold, phase RMS was 4.37 deg at
-worst at tt, 8.26 at ss_cold and 5.62 at ff_cold, and the loss 12.53 dB at
-worst at ss_cold. The samples at ss_hot and ff_hot were not run. The
+at each corner) the trim gained 0.65 to 0.95 deg at tt, S11 was -9.37 dB at
+worst (ff_cold), S22 -10.29 dB (ff_hot), gain RMS 0.90 dB (ff_hot), phase
+RMS 8.26 deg at worst (ss_cold) and the loss 12.53 dB at worst (ss_cold).
+The
 function bench at tt (``signoff sim signoff/meishift.toml function --corner
 tt``) gave 3.16 deg of phase error at worst (code 1100) against 11.25 deg,
 and the compress bench was not run on this core. The worst loss over the
