@@ -459,7 +459,7 @@ signoff/meishift.toml rf --corner CORNER --samples 0``):
 
 With the six mismatch samples (the same command without ``--samples 0``,
 at each corner) the trim gained 0.65 to 0.95 deg at tt, S11 was -9.37 dB at
-worst (ff_cold), S22 -10.29 dB (ff_hot), gain RMS 0.90 dB (ff_hot), phase
+worst (ff_cold), S22 -10.05 dB (ff_cold), gain RMS 0.90 dB (ff_hot), phase
 RMS 8.26 deg at worst (ss_cold) and the loss 12.53 dB at worst (ss_cold).
 The
 function bench at tt (``signoff sim signoff/meishift.toml function --corner
