@@ -339,7 +339,7 @@ of the model make the trim worse (trim_gain at tt went to +0.15 deg on two
 of six samples with 304, 432 and 522 pH). bit90 keeps its rev A core (see
 Failures and fixes).
 
-Each bit alone on the extracted core of this revision (``python3 -m
+Each bit alone on the extracted core of commit ada14d1 (``python3 -m
 meishift.alone build/extracted/meishift_core_merged.spice``), both trims at
 code 4. Match is given for the reference and the shifted state, the step
 error at 15.3 / 16.8 / 18.3 GHz, and the loss of the reference and the
@@ -415,7 +415,7 @@ the four bits alone is 4.42 deg at tt, 7.87 at ss_cold, 7.26 at ss_hot,
 most of it is bit45's -6.6 deg, bit180's -1.9 deg and bit90's slope.
 
 The macro on this core, rf bench with the nominal part (``signoff sim
-signoff/meishift.toml rf --corner CORNER --samples 0``):
+signoff/meishift.toml rf --corner CORNER --samples 0``, commit ada14d1):
 
 .. list-table::
    :header-rows: 1
@@ -464,7 +464,8 @@ RMS 8.26 deg at worst (ss_cold) and the loss 12.53 dB at worst (ss_cold).
 The
 function bench at tt (``signoff sim signoff/meishift.toml function --corner
 tt``) gave 3.16 deg of phase error at worst (code 1100) against 11.25 deg,
-and the compress bench was not run on this core. The worst loss over the
+and the compress bench at tt 0.74 deg of phase shift between -30 and 0 dBm
+(state 0011) against 1 deg. The worst loss over the
 band is now 13.18 dB at ss_cold, at 15.3 GHz, against 13.9 dB at 18.3 GHz
 for rev A. Against rev A (CI run of 1c78a68) the phase at
 ss_cold is 1.0 deg worse, the loss at ss_cold 0.4 dB higher and the worst
