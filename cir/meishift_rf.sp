@@ -3,8 +3,8 @@
 
 * INDUCTANCES
 .param l22_1=99p l22_2=2887p l22_pa=183p l22_pb=142p
-.param l180_port=296p l180_hp=391p l180_lp=471p
-.param l90_port=486p l90_hp=734p l90_lp=462p
+.param l180_port=300p l180_hp=429p l180_lp=517p
+.param l90_port=409p l90_hp=685p l90_lp=413p
 .param l45_1=212p l45_2=2322p l45_pa=297p l45_pb=405p
 
 .subckt meishift_rf rf_in rf_out sel_hp3 sel_hp2 sel_hp1 sel_hp0 sel_lp3 sel_lp2 sel_lp1 sel_lp0
@@ -27,9 +27,9 @@ xt_b22_t b22_t_pin b22_t track r=1.3 l=4p
 xt_b180_ca b180_ca_pin b180_ca track r=0.3 l=1p
 xt_b180_cb b180_cb_pin b180_cb track r=0.3 l=1p
 xt_b180_hpm b180_hpm_pin b180_hpm track r=0.4 l=7p
-xt_b180_lpa b180_lpa_pin b180_lpa track r=0.4 l=7p
+xt_b180_lpa b180_lpa_pin b180_lpa track r=0.5 l=7p
 xt_b180_lpm b180_lpm_pin b180_lpm track r=0.4 l=1p
-xt_b180_lpb b180_lpb_pin b180_lpb track r=0.4 l=7p
+xt_b180_lpb b180_lpb_pin b180_lpb track r=0.5 l=7p
 xt_b90_ca b90_ca_pin b90_ca track r=0.3 l=1p
 xt_b90_cb b90_cb_pin b90_cb track r=0.3 l=1p
 xt_b90_hpm b90_hpm_pin b90_hpm track r=0.4 l=7p
