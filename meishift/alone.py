@@ -17,10 +17,9 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from meishift import centre, measure, model
+from meishift import centre, measure, model, network
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-STEP_DEG = {"bit22": 22.5, "bit45": 45.0, "bit90": 90.0, "bit180": 180.0}
 EDGES = (0, model.F0_INDEX, len(centre.FREQS) - 1)
 
 # targets of a bit alone: match at every corner and at tt, step error and
@@ -33,28 +32,6 @@ BALANCE_DB = 0.4
 
 class AloneError(RuntimeError):
     pass
-
-
-def bit_sparams(core, rf, bit, values=None, trim180=centre.NOMINAL, trim90=centre.NOMINAL):
-    """S (2 states, nfreq, 2, 2) of one bit alone, reference state first.
-
-    values overrides the inductor parameters of meishift_rf.
-    """
-    if bit not in model.BITS:
-        raise AloneError(f"unknown bit {bit!r}; the core has {', '.join(model.BITS)}")
-    spec = model.BITS[bit]
-    index = [centre.PINS.index(p) for p in spec["core"] if p in centre.PINS]
-    pins = [rf["pins"][i] for i in index]
-    tracks = [t for t in rf["tracks"] if t[0] in pins]
-    inductors = [i for i in rf["inductors"] if i[2].startswith(spec["inductors"])]
-    outside = dict(rf, inductors=inductors, islands=[], tracks=tracks)
-    elements = centre.outside_elements(outside, values or rf["values"])["elements"]
-    states = core["states"] + core["trim180"][trim180] + core["trim90"][trim90]
-    result = np.empty((2, len(centre.FREQS), 2, 2), dtype=complex)
-    for state in (0, 1):
-        y = states[15 * state][:, index][:, :, index]
-        result[state] = centre.nodal_sparams(y, pins, elements, model.RF_PORTS[bit])
-    return result
 
 
 def bit_figures(s, step_deg):
@@ -71,25 +48,14 @@ def bit_figures(s, step_deg):
     return dict(error=error, match=float(match_states.max()), match_states=match_states, loss=loss)
 
 
-def cascade_rms_deg(errors):
-    """RMS over the 2^n states of a cascade whose bits err by errors (deg, one per bit), each state against state 0.
-
-    The mean over the states of (sum of the set bits' errors)^2 is
-    (sum of e^2 + (sum of e)^2) / 4.
-    """
-    e = np.asarray(errors, dtype=float)
-    if e.ndim < 1 or e.shape[0] < 1 or not np.all(np.isfinite(e)):
-        raise AloneError(f"bit errors must be finite, one per bit, got {errors!r}")
-    return np.sqrt((np.sum(e ** 2, axis=0) + np.sum(e, axis=0) ** 2) / 4)
-
-
 def corner_table(cores, rf, values=None, trims=(centre.NOMINAL, centre.NOMINAL)):
     """Figures of every bit alone at every corner, and the cascade of the bits alone, tt trims held."""
     table = {}
     for corner, core in cores.items():
-        rows = {bit: bit_figures(bit_sparams(core, rf, bit, values, *trims), STEP_DEG[bit]) for bit in model.BITS}
+        rows = {bit: bit_figures(model.transistor_bit(core, rf, bit, trims, values), network.BIT_STEP_DEG[bit])
+                for bit in model.BITS}
         errors = np.array([rows[bit]["error"] for bit in model.BITS])
-        table[corner] = dict(bits=rows, cascade=float(cascade_rms_deg(errors).max()))
+        table[corner] = dict(bits=rows, cascade=float(measure.cascade_rms_deg(errors).max()))
     return table
 
 
@@ -126,8 +92,8 @@ def search(cores, rf, bit, names, iterations=60):
     def residuals(x):
         parts = []
         for corner, core in cores.items():
-            s = bit_sparams(core, rf, bit, values(x))
-            f = bit_figures(s, STEP_DEG[bit])
+            s = model.transistor_bit(core, rf, bit, values=values(x))
+            f = bit_figures(s, network.BIT_STEP_DEG[bit])
             target = MATCH_TT_DB if corner == "tt" else MATCH_DB - 0.5
             parts.append(np.maximum(0.0, 20 * np.log10(np.abs(s[:, :, [0, 1], [0, 1]])) - target).ravel())
             if corner == "tt":
@@ -170,6 +136,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (AloneError, centre.CentreError, ValueError, OSError) as error:
+    except (AloneError, centre.CentreError, model.ModelError, ValueError, OSError) as error:
         print(f"alone: {error}", file=sys.stderr)
         sys.exit(1)

@@ -590,20 +590,31 @@ RF_PORTS = {"bit22": ("rf_in", "n1"), "bit180": ("n1", "n2"), "bit90": ("n2", "n
 STATE_BIT = {"bit22": 0, "bit45": 1, "bit90": 2, "bit180": 3}
 
 
-def transistor_bits(core, rf, trims=(NOMINAL, NOMINAL)):
-    """S (4 bits, 2 states, nfreq, 2, 2) of each bit of a core set alone, its other pins shorted."""
-    result = np.empty((len(BITS), 2, len(FREQS), 2, 2), dtype=complex)
+def transistor_bit(core, rf, bit, trims=(NOMINAL, NOMINAL), values=None):
+    """S (2 states, nfreq, 2, 2) of one bit of a core set alone, its other pins shorted, reference state first.
+
+    values overrides the inductor parameters of meishift_rf.
+    """
+    if bit not in BITS:
+        raise ModelError(f"unknown bit {bit!r}; the core has {', '.join(BITS)}")
+    spec = BITS[bit]
+    index = [centre.PINS.index(p) for p in spec["core"] if p in centre.PINS]
+    pins = [rf["pins"][i] for i in index]
+    tracks = [t for t in rf["tracks"] if t[0] in pins]
+    inductors = [i for i in rf["inductors"] if i[2].startswith(spec["inductors"])]
+    outside = dict(rf, inductors=inductors, islands=[], tracks=tracks)
+    elements = centre.outside_elements(outside, values or rf["values"])["elements"]
     states = core["states"] + core["trim180"][trims[0]] + core["trim90"][trims[1]]
-    for k, (bit, spec) in enumerate(BITS.items()):
-        index = [centre.PINS.index(p) for p in spec["core"] if p in centre.PINS]
-        pins = [rf["pins"][i] for i in index]
-        tracks = [t for t in rf["tracks"] if t[0] in pins]
-        inductors = [i for i in rf["inductors"] if i[2].startswith(spec["inductors"])]
-        elements = centre.outside_elements(dict(rf, inductors=inductors, islands=[], tracks=tracks))["elements"]
-        for state in (0, 1):
-            y = states[15 * state][:, index][:, :, index]
-            result[k, state] = centre.nodal_sparams(y, pins, elements, RF_PORTS[bit])
+    result = np.empty((2, len(FREQS), 2, 2), dtype=complex)
+    for state in (0, 1):
+        y = states[15 * state][:, index][:, :, index]
+        result[state] = centre.nodal_sparams(y, pins, elements, RF_PORTS[bit])
     return result
+
+
+def transistor_bits(core, rf, trims=(NOMINAL, NOMINAL)):
+    """S (4 bits, 2 states, nfreq, 2, 2) of each bit of a core set alone, in the macro's order."""
+    return np.array([transistor_bit(core, rf, bit, trims) for bit in BITS])
 
 
 def cascade_alone(bits, order=tuple(BITS)):

@@ -1,9 +1,7 @@
-import itertools
-
 import numpy as np
 import pytest
 
-from meishift import alone, centre
+from meishift import alone, centre, model
 
 
 def two_states(s21_ref, s21_shifted, s11=0.01):
@@ -12,30 +10,6 @@ def two_states(s21_ref, s21_shifted, s11=0.01):
     s[1, :, 1, 0] = s[1, :, 0, 1] = s21_shifted
     s[..., 0, 0] = s[..., 1, 1] = s11
     return s
-
-
-# CASCADE OF THE BITS ALONE
-
-def test_six_bits_three_degrees_low():
-    assert alone.cascade_rms_deg([-3.0] * 6) == pytest.approx(9.721, abs=1e-3)
-    assert alone.cascade_rms_deg([-2.9] * 6) == pytest.approx(9.397, abs=1e-3)
-
-
-@pytest.mark.parametrize("errors", [[1.0, -2.0, 0.5, 3.0], [3.0, 0.5, -2.0, 1.0]])
-def test_formula_against_every_state(errors):
-    states = [sum(e for e, on in zip(errors, bits) if on) for bits in itertools.product((0, 1), repeat=4)]
-    assert alone.cascade_rms_deg(errors) == pytest.approx(np.sqrt(np.mean(np.square(states))), rel=1e-12)
-
-
-def test_shared_sign_costs_more_than_opposite_signs():
-    assert alone.cascade_rms_deg([2.0, 2.0]) == pytest.approx(np.sqrt(6.0), rel=1e-12)
-    assert alone.cascade_rms_deg([2.0, -2.0]) == pytest.approx(np.sqrt(2.0), rel=1e-12)
-
-
-@pytest.mark.parametrize("errors", [[], [1.0, float("nan")], "abc"])
-def test_bad_errors_fail(errors):
-    with pytest.raises((alone.AloneError, ValueError)):
-        alone.cascade_rms_deg(errors)
 
 
 # FIGURES OF ONE BIT
@@ -73,5 +47,5 @@ def test_garbled_bit_fails(s):
 
 
 def test_unknown_bit_fails():
-    with pytest.raises(alone.AloneError, match="unknown bit"):
-        alone.bit_sparams({}, {}, "bit11")
+    with pytest.raises(model.ModelError, match="unknown bit"):
+        model.transistor_bit({}, {}, "bit11")

@@ -1,3 +1,4 @@
+import itertools
 import math
 from pathlib import Path
 
@@ -415,6 +416,12 @@ def test_cascade_of_rev_a_slow_cold_steps():
     by_freq = cascade_rms_deg(errors)
     assert by_freq == pytest.approx([7.405, 8.490, 4.473], abs=1e-3)
     assert np.sqrt(np.mean(by_freq ** 2)) == pytest.approx(7.0, abs=0.01)
+
+
+@pytest.mark.parametrize("errors", [[1.0, -2.0, 0.5, 3.0], [3.0, 0.5, -2.0, 1.0]])
+def test_cascade_formula_against_every_state(errors):
+    states = [sum(e for e, on in zip(errors, bits) if on) for bits in itertools.product((0, 1), repeat=4)]
+    assert cascade_rms_deg(errors) == pytest.approx(np.sqrt(np.mean(np.square(states))), rel=1e-12)
 
 
 def test_cascade_errors_of_one_sign_add():
