@@ -636,14 +636,17 @@ if __name__ == "__main__":
     gate_resistor(xpb, 64.0, -172.0, 40.0, -176.0, -130.0)
     sink_low = gate_resistor(xns, xns["gate"].x, -165.0, 30.0, -170.0, -133.0)
 
-    # pass switch gate: Metal3 round the cap's corner to the sink line below its resistor
-    gate = xnp["gate"]
-    y_sink = -172.0
-    for point in (gate, db.DPoint(xns["gate"].x, y_sink)):
+    def via_to_metal3(point):
         box(top, "Metal1", point.x - 0.2, point.y - 0.2, point.x + 0.2, point.y + 0.2)
         box(top, "Via1", point.x - 0.095, point.y - 0.095, point.x + 0.095, point.y + 0.095)
         box(top, "Metal2", point.x - 0.2, point.y - 0.2, point.x + 0.2, point.y + 0.2)
         box(top, "Via2", point.x - 0.095, point.y - 0.095, point.x + 0.095, point.y + 0.095)
+
+    # pass switch gate: Metal3 round the cap's corner to the sink line below its resistor
+    gate = xnp["gate"]
+    y_sink = -172.0
+    for point in (gate, db.DPoint(xns["gate"].x, y_sink)):
+        via_to_metal3(point)
     X_TURN = 66.5
     m3(gate.x, X_TURN, gate.y)
     box(top, "Metal3", X_TURN - 0.2, y_sink - 0.2, X_TURN + 0.2, gate.y + 0.2)
@@ -653,10 +656,7 @@ if __name__ == "__main__":
     gate = xnd["gate"]
     y_boost = -177.0
     for point in (gate, db.DPoint(xpb["gate"].x, y_boost)):
-        box(top, "Metal1", point.x - 0.2, point.y - 0.2, point.x + 0.2, point.y + 0.2)
-        box(top, "Via1", point.x - 0.095, point.y - 0.095, point.x + 0.095, point.y + 0.095)
-        box(top, "Metal2", point.x - 0.2, point.y - 0.2, point.x + 0.2, point.y + 0.2)
-        box(top, "Via2", point.x - 0.095, point.y - 0.095, point.x + 0.095, point.y + 0.095)
+        via_to_metal3(point)
     box(top, "Metal3", gate.x - 0.2, y_boost - 0.2, gate.x + 0.2, gate.y + 0.2)
     m3(gate.x, xpb["gate"].x, y_boost)
 
