@@ -76,9 +76,6 @@ def main():
     print(f"s22_worst_db = {own['s22_worst']:.3f}")
     for k, bit in enumerate(model.BITS):
         print(f"{bit}_alone_deg = {model.bit_delta_deg(model_bits[k], transistor_bits[k]):.3f}")
-    for k, bit in enumerate(model.BITS):
-        match = 20 * np.log10(np.abs(transistor_bits[k][..., [0, 1], [0, 1]]).max())
-        print(f"{bit}_match_db = {match:.2f}")
 
     # EACH BIT ALONE AND THEIR CASCADE, TRIMS OF THE NOMINAL PART AT TT
     held = model.transistor_bits(core, rf_netlist, codes)
@@ -89,7 +86,7 @@ def main():
         match = 20 * np.log10(np.abs(held[k][..., [0, 1], [0, 1]]).max())
         print(f"# {bit} alone: step error " + " / ".join(f"{errors[k, i]:+.2f}" for i in edges)
               + f" deg at 15.3 / 16.8 / 18.3 GHz, loss {loss[0]:.2f} and {loss[1]:.2f} dB at 16.8 GHz")
-        print(f"{bit}_held_match_db = {match:.2f}")
+        print(f"{bit}_match_db = {match:.2f}")
         print(f"{bit}_step_error_deg = {np.abs(errors[k]).max():.3f}")
         print(f"{bit}_loss_balance_db = {abs(loss[1] - loss[0]):.3f}")
     cascade = measure.phase_rms_deg(model.phases(model.cascade_alone(held)))[0]
