@@ -2,10 +2,12 @@
 .subckt bit90 ca cb hp_m lp_a lp_m lp_b sel_hp sel_lp trim2 trim1 trim0 mid vss
 
 * SPDT
-xs_hpa ca hp_a sel_hp vss rfsw w=117.5u ng=47 ; 10.9 ohm on
-xs_hpb hp_b cb sel_hp vss rfsw w=117.5u ng=47
-xs_lpa ca lp_a sel_lp vss rfsw w=122.5u ng=49 ; 10.5 ohm on
-xs_lpb lp_b cb sel_lp vss rfsw w=122.5u ng=49
+* The off high-pass arm loads the common nodes through its comb and the shunt
+* inductor, so the high-pass pair is kept narrow and pays for it in Ron.
+xs_hpa ca hp_a sel_hp vss rfsw w=40u ng=16 ; 32 ohm on
+xs_hpb hp_b cb sel_hp vss rfsw w=40u ng=16
+xs_lpa ca lp_a sel_lp vss rfsw w=97.5u ng=39 ; 13 ohm on
+xs_lpb lp_b cb sel_lp vss rfsw w=97.5u ng=39
 
 * HIGH-PASS TEE
 xc_hpa hp_a hp_m cap_cmim w=32.91u l=32.91u ; 1.63 pF, nearly a short, so the shunt inductor sets the phase advance
@@ -14,8 +16,8 @@ xc_hpb hp_b hp_m cap_cmim w=32.91u l=32.91u
 * LOW-PASS TEE
 * The switch junctions and combs carry most of each end capacitor, and the
 * trim bank is the whole shunt capacitor.
-xc_lpa lp_a vss cap_cmim w=2.34u l=2.34u ; 8.6 fF
-xc_lpb lp_b vss cap_cmim w=2.34u l=2.34u
+xc_lpa lp_a vss cap_cmim w=1.36u l=1.36u ; 3.0 fF
+xc_lpb lp_b vss cap_cmim w=1.36u l=1.36u
 xtrim lp_m trim2 trim1 trim0 mid vss trimcap
 
 * ISLAND FEEDS
