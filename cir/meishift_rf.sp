@@ -4,7 +4,7 @@
 * INDUCTANCES
 .param l22_1=99p l22_2=2887p l22_pa=183p l22_pb=142p
 .param l180_port=300p l180_hp=429p l180_lp=517p
-.param l90_port=509p l90_hp=980p l90_lp=575p
+.param l90_port=499p l90_hp=1225p l90_lp=533p
 .param l45_1=212p l45_2=2322p l45_pa=297p l45_pb=405p
 
 .subckt meishift_rf rf_in rf_out sel_hp3 sel_hp2 sel_hp1 sel_hp0 sel_lp3 sel_lp2 sel_lp1 sel_lp0

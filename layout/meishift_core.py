@@ -500,8 +500,8 @@ if __name__ == "__main__":
     pin("vss", x, -2.0, x + 3.0, 0.0)
     x += 3.0
 
-    centre = x + 2.4 + left_reach((40.0, 16), (97.5, 39), None)
-    _, x = two_path(centre, "b90", (40.0, 16), (97.5, 39), 32.91, 1.36, None, "10u",
+    centre = x + 2.4 + left_reach((40.0, 16), (90.0, 36), None)
+    _, x = two_path(centre, "b90", (40.0, 16), (90.0, 36), 21.0, 1.36, None, "10u",
                     "sel_hp2", "sel_lp2", ("trim90_2", "trim90_1", "trim90_0"))
 
     bit45, x = tee_bit("b45", x + 4.0, (102.5, 41), (37.5, 15), 3.28, "sel_hp1", "sel_lp1", False,
