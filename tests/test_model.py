@@ -203,8 +203,9 @@ def test_design_parameters_fail_on_unequal_arms(tmp_path):
     cir = tmp_path / "cir"
     shutil.copytree(ROOT / "cir", cir)
     text = (cir / "bit90.sp").read_text()
-    (cir / "bit90.sp").write_text(text.replace("xs_hpb hp_b cb sel_hp vss rfsw w=117.5u",
-                                               "xs_hpb hp_b cb sel_hp vss rfsw w=171.5u"))
+    drawn = "xs_hpb hp_b cb sel_hp vss rfsw w=40u"
+    assert drawn in text
+    (cir / "bit90.sp").write_text(text.replace(drawn, "xs_hpb hp_b cb sel_hp vss rfsw w=71.5u"))
     with pytest.raises(model.ModelError, match="bit90 high-pass switches differ"):
         model.design_parameters(cir)
 
