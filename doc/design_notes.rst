@@ -798,6 +798,194 @@ trim (``tests/test_model.py``) now moves bit180's centre capacitor to 62
 and 78 fF about its drawn 70 fF, and the transient decks drive the codes
 100 and 101.
 
+bit90 with a narrow high-pass pair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+bit90 is now drawn with a narrow high-pass pair, the best form found for it
+(see Failures and fixes), because bits 45 and 22.5 now match -16 dB alone
+and no longer add their reflection to bit90's at the output. The off
+high-pass switch loads each common node through its comb in series with the
+shunt inductor, so narrowing that pair removes most of the load that made
+the low-pass state a long, high-Q ladder. The port inductors absorb what is
+left. Each end capacitor is 3 fF, below TopMetal1's minimum width, so the
+strap covers its top plate whole.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Rev A
+     - First drawing
+     - Now
+   * - xs_hpa, xs_hpb
+     - 117.5 um, 47 fingers
+     - 40 um, 16 fingers
+     - 40 um, 16 fingers
+   * - xs_lpa, xs_lpb
+     - 122.5 um, 49 fingers
+     - 97.5 um, 39 fingers
+     - 90 um, 36 fingers
+   * - xc_hpa, xc_hpb
+     - 1.63 pF (32.91 um)
+     - 1.63 pF (32.91 um)
+     - 0.66 pF (21 um)
+   * - xc_lpa, xc_lpb
+     - 8.6 fF (2.34 um)
+     - 3.0 fF (1.36 um)
+     - 3.0 fF (1.36 um)
+   * - l90_port, l90_hp, l90_lp
+     - 409, 685, 413 pH
+     - 509, 980, 575 pH
+     - 499, 1225, 533 pH
+
+The first drawing (commit 3ad8c86, inductors solved alone with ``python3 -m
+meishift.alone build/extracted/meishift_core_merged.spice --bit bit90
+--solve l90_port,l90_hp,l90_lp``) matched -13.3 dB at tt and -11.6 dB at
+ss_hot alone. Its step erred by -1.23, +0.09 and +2.03 deg at tt and by
++2.54 deg at worst (ss_hot, 18.3 GHz), and its states lost 3.66 and 3.83 dB
+at tt.
+
+We then swept the sizes on the extracted core. Each point was drawn,
+extracted and its three inductors solved alone as above, 24 points in all:
+the high-pass capacitor from 16 to 32.91 um, the end capacitor from 1.14
+to 2.0 um, the high-pass pair from 35 to 50 um and the low-pass pair from
+80 to 105 um.
+
+- The end capacitor moved no figure by more than 0.3 deg or 0.25 dB.
+- A smaller high-pass capacitor flattens the step, because its own phase
+  advance falls with frequency against the low-pass arm's rising delay.
+  Below about 20 um the step moves more with the corners (-0.96 to
+  +1.01 deg at 16.8 GHz with 18 um, and 45 and 85 um switches).
+- A narrower low-pass pair or a wider high-pass pair improves the shifted
+  state's match but parts the two states' loss (0.59 dB at tt with 50 and
+  80 um) and steepens the step.
+
+The pair of 40 and 90 um with 21 um capacitors was chosen. It matches
+0.5 to 0.8 dB better than the first drawing at tt and at the ss corners and
+as well at the ff corners, keeps the step
+within 2.1 deg of 90 deg over the band at every corner, and keeps the two
+states within 0.06 dB at tt. ``signoff run signoff/meishift_core.toml``
+ends SIGNOFF PASS on it (DRC, LVS, extraction and the layout fault).
+
+bit90 alone on the extracted core of commit 4bb7512 (``python3 -m
+meishift.alone build/extracted/meishift_core_merged.spice``, both trims at
+code 4), with match, step error and loss given as in the table above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Match (dB)
+     - Step error (deg)
+     - Loss (dB)
+     - Cascade of the bits alone (deg)
+   * - tt
+     - -14.3 / -14.0
+     - -1.01 / +0.39 / +1.55
+     - 3.77 / 3.71
+     - 1.64
+   * - ss_cold
+     - -15.0 / -12.5
+     - -1.11 / -0.34 / +0.52
+     - 4.44 / 4.49
+     - 3.39
+   * - ss_hot
+     - -15.2 / -12.2
+     - -1.05 / -0.21 / +0.68
+     - 4.38 / 4.49
+     - 3.04
+   * - ff_cold
+     - -14.1 / -15.7
+     - -0.94 / +0.60 / +2.08
+     - 3.39 / 3.22
+     - 3.58
+   * - ff_hot
+     - -14.2 / -14.9
+     - -0.75 / +0.66 / +1.94
+     - 3.52 / 3.42
+     - 3.27
+
+bit90 still misses its own targets of -16 dB at every corner, -20 dB at
+tt and 1.5 deg of step error at tt, by 3.8 dB at worst (ss_hot, shifted
+state) and by 0.05 deg at 18.3 GHz. Against rev A's bit90 alone (-6.6 dB and
+-7.39 / -1.49 / +6.32 deg at tt) the match gains 7.4 dB and the slope over
+the band falls from 13.7 to 2.6 deg. Its step now moves at most 0.73 deg
+from tt to any corner at 16.8 GHz. The loss of the worse state at 16.8 GHz
+is 3.77 dB at tt against rev A's 3.67 dB.
+
+The macro on this core, rf bench with the nominal part (``signoff sim
+signoff/meishift.toml rf --corner CORNER --samples 0``, commit 4bb7512,
+extracted layout, trims chosen on the model 011 and 011, on the
+transistors 100 and 011):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase RMS after trim (deg)
+     - Before trim (deg)
+     - IL (dB)
+     - Gain RMS (dB)
+     - S11 (dB)
+     - S22 (dB)
+   * - tt
+     - 2.22
+     - 2.62
+     - 10.65
+     - 0.28
+     - -13.69
+     - -12.97
+   * - ss_cold
+     - 4.96
+     - 4.26
+     - 12.27
+     - 0.29
+     - -13.22
+     - -11.55
+   * - ss_hot
+     - 4.51
+     - 3.83
+     - 12.23
+     - 0.30
+     - -13.15
+     - -11.68
+   * - ff_cold
+     - 4.36
+     - 4.53
+     - 9.76
+     - 0.33
+     - -12.67
+     - -13.83
+   * - ff_hot
+     - 3.96
+     - 4.17
+     - 10.10
+     - 0.33
+     - -12.91
+     - -13.53
+
+The first drawing gave 2.29, 4.96, 4.54, 3.68 and 3.31 deg after trim at
+the five corners and S22 of -11.84 dB at worst (ss_cold, commit 3ad8c86,
+the same command). The chosen sizes therefore cost the macro 0.65 to 0.68 deg
+at the ff corners, while its worst corner is unchanged. The bit180 inductors
+were not re-solved, because the macro's match keeps 2.5 dB of margin at
+every corner. A joint re-solve of the bit180 and bit90 inductors against
+the macro on the first drawing (``python3 -m meishift.centre ... --solve``
+with all six) lowered the nodal RMS at ss_cold from 4.01 to 3.07 deg but
+moved l180_hp by 21% and the macro's match at tt from -13.1 to -11.8 dB, so
+it was not kept.
+
+With the six mismatch samples at tt (``signoff sim signoff/meishift.toml rf
+--corner tt -j 3``, commit 4bb7512) the phase RMS after trim was 2.14 to
+2.25 deg, the trim gained 0.38 to 0.43 deg on every sample (trim_gain
+-0.377 deg at worst), the loss 10.66 dB at worst, gain RMS 0.28 dB, S11
+-13.65 dB and S22 -12.95 dB at worst. The model bench at tt (``signoff sim
+signoff/meishift.toml model --corner tt``, same commit) gives 0.30 deg of
+model against transistors, bit90 alone at 0.20 deg, and with the trims
+held at 011 and 011 bit90 alone of the transistors at -14.13 dB, 1.60 deg
+of step error at worst and 0.12 dB between its states' loss. The cascade of
+the bits alone is 2.11 deg at tt in the macro's order.
+
 Bit models
 ----------
 
@@ -2343,8 +2531,21 @@ bit90 cannot be matched alone in its two-path form
      output port inductor of bit90 on its own included, brought it under
      -8.6 dB.
 
-   bit90 therefore keeps its rev A core, with its inductors re-solved with
-   bit180's (above). The narrow high-pass pair is the
-   best bit90 found, and can be drawn again once bits 45 and 22.5 match
-   -16 dB alone. Meeting -16 dB with bit90's loss needs a switch with less
-   off capacitance, or another form of 90 deg bit.
+   bit90 kept its rev A core, with its inductors re-solved with bit180's
+   (above), until bits 45 and 22.5 matched -16 dB alone. It is now drawn
+   with a narrow high-pass pair (bit90 with a narrow high-pass pair, under
+   Two-path bits alone), which still matches only -12.2 dB at worst.
+   Meeting -16 dB with bit90's loss needs a switch with less off
+   capacitance, or another form of 90 deg bit.
+
+Joint re-solve of the two-path inductors on the narrow high-pass pair
+   With bit90's first narrow drawing, the six inductors of bits 180 and 90
+   re-solved against the macro (``python3 -m meishift.centre
+   build/extracted/meishift_core_merged.spice --solve
+   l90_port,l90_hp,l90_lp,l180_port,l180_hp,l180_lp``) lowered the nodal
+   phase RMS from 2.66 to 2.39 deg at tt and from 4.01 to 3.07 deg at
+   ss_cold. They moved l180_hp from 429 to 519 pH and l90_port from 509 to
+   609 pH, which takes both bits off their own solutions alone, and the
+   macro's match at tt rose from -13.1 to -11.8 dB. The macro's rows are
+   met with the inductors solved alone, so the bit180 inductors were kept
+   and bit90's were solved for the bit alone.
