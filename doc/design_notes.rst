@@ -986,6 +986,13 @@ held at 011 and 011 bit90 alone of the transistors at -14.13 dB, 1.60 deg
 of step error at worst and 0.12 dB between its states' loss. The cascade of
 the bits alone is 2.11 deg at tt in the macro's order.
 
+The transient decks now drive the codes 011 and 011. At tt (``signoff sim
+signoff/meishift.toml function --corner tt`` and ``compress``, commit
+16a8c04) the phase error is 1.58 deg at worst (code 1100) against 11.25
+deg, wake-up 98.7 ns with 25.6 ns of ready margin, and compression from
+-30 to 0 dBm 0.51 deg (state 0011) against 1 deg. Wake-up is shorter than
+the 126 ns of rev A because the high-pass islands now carry 0.66 pF.
+
 Bit models
 ----------
 
