@@ -990,8 +990,9 @@ The transient decks now drive the codes 011 and 011. At tt (``signoff sim
 signoff/meishift.toml function --corner tt`` and ``compress``, commit
 16a8c04) the phase error is 1.58 deg at worst (code 1100) against 11.25
 deg, wake-up 98.7 ns with 25.6 ns of ready margin, and compression from
--30 to 0 dBm 0.51 deg (state 0011) against 1 deg. Wake-up is shorter than
-the 126 ns of rev A because the high-pass islands now carry 0.66 pF.
+-30 to 0 dBm 0.51 deg (state 0011) against 1 deg. Wake-up is 28 ns shorter
+than rev A's 126.4 ns at tt, with bit90's high-pass islands at 0.66 pF
+against 1.63 pF. Which settling sets the new wake-up was not looked at.
 
 Bit models
 ----------
