@@ -865,7 +865,8 @@ The pair of 40 and 90 um with 21 um capacitors was chosen. It matches
 as well at the ff corners, keeps the step
 within 2.1 deg of 90 deg over the band at every corner, and keeps the two
 states within 0.06 dB at tt. ``signoff run signoff/meishift_core.toml``
-ends SIGNOFF PASS on it (DRC, LVS, extraction and the layout fault).
+ends SIGNOFF PASS on it (DRC, LVS, extraction and the layout fault), with
+a core area of 74,786 um2.
 
 bit90 alone on the extracted core of commit 4bb7512 (``python3 -m
 meishift.alone build/extracted/meishift_core_merged.spice``, both trims at
