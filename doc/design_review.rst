@@ -7,12 +7,12 @@ added three cases (C1 to C3). The first cut was then reviewed from a whole
 sign-off run and its netlists (D1 to D5), and the plan for the drawn core and
 the model by reading and hand calculation (L1 to L4). The signed-off macro was
 read again from a clean-clone run (E1 to E5), and the plan for the next
-revision by hand calculation (F1 to F5). E3, E5 and F1 are taken here. The
-function waveforms of a clean-clone run on the merged netlist were read
-against the settled bias (G1 to G4), and the fixes for G1 and G2 by hand
-calculation (H1 to H3). G1, G2, H1 and H3 are taken here. E1,
-E2, E4 and F3 to F5 belong to the re-design of each bit and to the six-bit
-macro, and are not built yet. Each finding below is stated as the failing case,
+revision by hand calculation (F1 to F5). The function waveforms of a
+clean-clone run on the merged netlist were read against the settled bias
+(G1 to G4), and the fixes for G1 and G2 by hand calculation (H1 to H3).
+E1, E2 and E4 are taken in part, as their rows say. F2 and F5 belong to the
+six-bit macro, which is not built yet, and G4 to the CI budget on
+``signoff/pending``. Each finding below is stated as the failing case,
 with its severity, the fix and the run or test that covers it. Where a test is
 still missing, the finding is on ``signoff/pending``.
 
@@ -221,6 +221,31 @@ still missing, the finding is on ``signoff/pending``.
      - ``tests/test_model.py`` (every shifted state -1.6 deg on the
        transistors and +1.6 deg on the model gives 3.2 deg, in both
        orders), the model row
+   * - E1
+     - bit90's step slopes 8 deg across the band and sits 3.2 deg low at
+       16.8 GHz, and no bit is matched alone (bit90 -5.5 dB), so the
+       cascade meets its rows by cancellation between bits.
+     - carries most of the error at tt
+     - each bit is solved alone between 50 ohm ports on the extracted core
+       (``model.transistor_bit``, ``meishift/alone.py``, ``meishift/tee.py``).
+       Bits 22.5 and 45 get a series inductor at each port, bit180 narrower
+       switches and smaller capacitors, and bit90 a narrow high-pass pair
+       (40 and 90 um switches, 0.66 pF). Bits 22.5 and 45 match -16.5 dB or
+       better at every corner. bit180 misses -16 dB at ss_hot by 0.06 dB and
+       bit90 matches -12.3 dB at worst, both on ``signoff/pending``. The
+       macro's phase error at tt fell from 4.34 to 2.14 deg.
+     - model bench rows bit22_match, bit45_match and the step and balance
+       rows of bits 22.5, 45 and 180 at tt; bit180_match and bit90_alone on
+       ``signoff/pending``
+   * - E2
+     - At ss_cold every bit's step falls 3 to 5 deg short, with one sign.
+     - sets the worst-corner phase error
+     - bit45 with its wide bypass switch now moves under 1 deg from tt to
+       ss. Bits 22.5 and 180 still move 2.2 to 2.7 deg with Ron and the MIM
+       corner together, so the cascade of the bits alone is 5.19 deg at
+       ss_cold against 5.0.
+     - cascade_alone_rms_deg of the model bench at every corner,
+       ``signoff/pending`` (cascade_alone)
    * - E3
      - At ss_cold the worst state loses 13.9 dB at 18.3 GHz against 12.0 dB
        at 16.8 GHz, and the loss row looks at 16.8 GHz alone.
@@ -234,6 +259,15 @@ still missing, the finding is on ``signoff/pending``.
      - the il_band row at the five corners, ``tests/test_measure.py`` and
        ``tests/test_rf_bench.py`` (a planted worst loss off the centre
        frequency, in both orders)
+   * - E4
+     - Every part chose the same trim codes, so the trim only re-centred the
+       typical part and cost about 1 deg held at ss.
+     - trim per sample adds nothing
+     - with each bit centred alone, the nominal part chooses 011 and 011,
+       next to the middle of each bank, and the trim gains 0.38 to 0.42 deg
+       on every tt sample. That each bank spans two steps either way of its
+       bit's error is not shown yet.
+     - the trim_gain row, ``signoff/pending`` (trim_span)
    * - E5
      - A clean-clone CI run took 38 minutes and 196 CPU-minutes on 8 cores,
        about 100 of CI's 120 minutes on a 2-core machine.
