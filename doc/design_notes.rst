@@ -2558,3 +2558,14 @@ Joint re-solve of the two-path inductors on the narrow high-pass pair
    macro's match at tt rose from -13.1 to -11.8 dB. The macro's rows are
    met with the inductors solved alone, so the bit180 inductors were kept
    and bit90's were solved for the bit alone.
+
+bit45's inductors solved alone moved the trim off its gain
+   In the merged design bit45 alone matched -15.99 dB at ss_hot.
+   ``python3 -m meishift.alone build/extracted/meishift_core_merged.spice
+   --bit bit45 --solve l45_pa,l45_pb`` gave 320 and 367 pH and -17.6 dB or
+   better at every corner, but the nominal part's codes moved to 100 and
+   100, and at tt three of six samples then chose codes that were worse on
+   the transistors than no trim (trim_gain +0.18 deg, ``signoff sim
+   signoff/meishift.toml rf --corner tt``). Moving the two inductors a fifth
+   of the way (302 and 397 pH) gives -16.5 dB at every corner, keeps the
+   codes at 011 and 100 with trim_gain -0.20 to 0 deg at tt, and was kept.
