@@ -21,11 +21,21 @@ en, clk ---------------------------^        \--> ready
 The switches are sg13_lv_nmos devices whose channels sit at a mid-bias of
 vdd/4, so the on-state drive is 0.9 V and the off-state -0.3 V. Their gates are
 fed through 21 kohm rppd resistors and float at RF. The 180 and 90 degree bits
-are full two-path sections with an SPDT at each end. A series inductor at each
-port of these two bits turns the junction load of the common node into a
-short section of line. The 45 and 22.5 degree bits are tees whose shunt branch
-holds a parallel L2-C2 tank in series with C1. Inductors are lumped models
-with a Q of 12, placed outside the drawn core.
+are full two-path sections with an SPDT at each end, and the 45 and 22.5
+degree bits are tees whose shunt branch holds a parallel L2-C2 tank in series
+with C1. Every bit has a series inductor at each of its ports, which turns
+the junction load of its port nodes into a short section of line. Inductors
+are lumped models with a Q of 12, placed outside the drawn core.
+
+Each bit is designed alone, as a two-port between 50 ohm ports cut from the
+extracted core with its own inductors, leads and tracks, so that the
+cascade's error is close to the sum of the bits' own errors rather than a
+cancellation between them (rev B). Bits 22.5 and 45 match -16.5 dB or better
+alone at every corner. bit180 matches -16 dB but at ss_hot, and bit90, drawn
+as a narrow high-pass pair, -12.3 dB; both are on `signoff/pending`. The
+start-up divider of the mid-bias block meets the mid-bias through a pass
+switch, so its hand-off leaves no charge kick, and the function bench reads
+every settling time against the settled bias.
 
 The core (every switch, capacitor and rppd of the four bits, both DC blocks
 and the mid-bias block) is drawn by `layout/meishift_core.py` from the kit's
@@ -34,9 +44,7 @@ simulated on its extraction, with the series tracks that the layout script
 reports added outside it. The sign-off simulates that extraction with the
 fingers of each switch merged into one device by m (`make merged`,
 `meishift/merge_fingers.py`), which gives the same figures as one device a
-finger at a fraction of the cost. The inductors and several capacitors were
-re-solved against the extracted core, because the switch combs add about
-0.16 fF per um of width across every switch.
+finger at a fraction of the cost.
 
 ![layout of meishift_core](doc/meishift_core_layout.png)
 
@@ -47,7 +55,7 @@ re-solved against the extracted core, because the switch combs add about
 | rf_in, rf_out | RF | 50 ohm, DC-blocked inside |
 | code[3:0] | in | phase code, bit 3 is 180 deg |
 | en | in | high for active, low for power-down; must be low while vdd ramps |
-| trim180[2:0], trim90[2:0] | in | static capacitor trim, chosen once per part at tt on the bit models (011 and 010 on a typical part) |
+| trim180[2:0], trim90[2:0] | in | static capacitor trim, chosen once per part at tt on the bit models (011 and 011 on a typical part) |
 | clk | in | 100 MHz |
 | ready | out | phase state equals the latched code |
 | vdd, vss | supply | 1.2 V nominal, 0 V substrate |
