@@ -22,10 +22,11 @@ from vdd in Active.
    en, clk ---------------------------^        \--> ready
 
 The 180 and 90 degree bits are full two-path sections with an SPDT at each
-end and a series inductor at each port. The 45 and 22.5 degree bits are tees
-whose shunt branch holds an L2-C2 tank in series with C1. The ten inductors
-are lumped models with a Q of 12, placed outside the drawn core, which holds
-every switch, capacitor and rppd and the mid-bias block on 480 by 182 um.
+end. The 45 and 22.5 degree bits are tees whose shunt branch holds an L2-C2
+tank in series with C1. Every bit has a series inductor at each port. The
+fourteen inductors are lumped models with a Q of 12, placed outside the
+drawn core, which holds every switch, capacitor and rppd and the mid-bias
+block on 411 by 182 um.
 
 .. image:: meishift_core_layout.png
 
@@ -96,10 +97,10 @@ chosen once per part at typical and 27 C and then held at every corner. They
 are chosen on the Verilog-A bit models (``model/``): each bit of the part is
 taken alone, the models' capacitor and switch scales are fitted to it, and
 both banks are searched together for the least RMS phase error over the 16
-states and the band. A nominal part gets 011 on trim180 and 010 on trim90,
-and so did each of 30 mismatch samples at tt simulated with one device a
-switch finger (``make trim-stats``). With each switch's fingers merged, as
-the sign-off simulates them, four of its six samples get 010 on trim180.
+states and the band. A nominal part gets 011 on trim180 and 011 on trim90
+(``signoff sim signoff/meishift.toml rf --corner tt`` on commit cd14d93). The
+trim statistics of ``make trim-stats`` are those of rev A and have not been
+run again.
 ``benches/rf.py`` (``trim_search``) holds the procedure.
 
 Sequencer timing
@@ -144,15 +145,19 @@ against the clock.
 The clock reaches only one AND gate with en and one clock gate, which opens
 during wake-up, after a code change and while the code pin differs from the
 latched code. With a steady code no flop is clocked. The plot shows the
-wake-up at ss_cold from the function bench of the CI run named under
-Performance (extracted core with the sequencer).
+wake-up at ss_cold from the function bench (``signoff sim
+signoff/meishift.toml function --corner ss_cold``, extracted core with the
+sequencer as transistors) with the settled value of the mid-bias, its 2%
+band and ready.
 
 .. image:: wakeup.png
 
 Performance
 -----------
 
-Every figure below comes from ``signoff run signoff/meishift.toml`` in one
+The figures of this section are those of rev A, before each bit was
+designed alone, and rev B's are in the README until this section is
+redone. Every figure below comes from ``signoff run signoff/meishift.toml`` in one
 run of ``bash .ci/run`` on a clean clone of commit 1c78a68, at the five
 corners of the table after it, with six fixed-seed mismatch samples a corner
 where the row names samples. "Extracted" means the drawn core's extraction,
@@ -269,9 +274,11 @@ the band is 1111 at 18.3 GHz, 1.4 to 2.1 dB above the worst loss at
 16.8 GHz.
 
 The phase of each applied code is read in tone windows that start their fit
-after the RF path's ring-down. The reference window is taken during
-wake-up, before Apply, and reads about 0.5 deg at tt and 1.2 deg at ss_cold
-off a settled state 0000, so every code carries that offset.
+after the RF path's ring-down. In rev A the reference window was taken
+during wake-up, before Apply, and read about 0.5 deg at tt and 1.2 deg at
+ss_cold off a settled state 0000, so every code carried that offset. The
+function bench now applies 0000 after ready as its reference, like any
+other code.
 
 .. list-table::
    :header-rows: 1
