@@ -995,6 +995,156 @@ deg, wake-up 98.7 ns with 25.6 ns of ready margin, and compression from
 than rev A's 126.4 ns at tt, with bit90's high-pass islands at 0.66 pF
 against 1.63 pF. Which settling sets the new wake-up was not looked at.
 
+Rev B bits together
+-------------------
+
+The bits solved alone above were put together in one core: bits 22.5 and 45
+with their port inductors, bit180 with its narrower switches, and bit90 with
+its narrow high-pass pair. bit45's port inductors were then moved to 302 and
+397 pH (see Failures and fixes), which brings it to -16.5 dB alone at every
+corner. The nominal part chooses 011 and 011 on the model at tt. Every figure
+below is from ``bash .ci/run`` on a clean clone of commit cd14d93 (extracted
+core, fingers merged, model bench at the trims of the nominal part held at
+every corner), where both configurations end SIGNOFF PASS.
+
+Each bit alone: the worse match of its two states over the band, its step
+error at 15.3 / 16.8 / 18.3 GHz and the loss of its two states at 16.8 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Corner
+     - Match (dB)
+     - Step error (deg)
+     - Loss (dB)
+   * - bit22
+     - tt
+     - -16.73
+     - +0.17 / +0.19 / +0.67
+     - 1.33 / 1.65
+   * - bit22
+     - ss_cold
+     - -16.71
+     - -2.23 / -2.65 / -2.69
+     - 1.58 / 1.56
+   * - bit22
+     - ff_cold
+     - -17.23
+     - +1.73 / +1.90 / +2.63
+     - 1.15 / 1.67
+   * - bit45
+     - tt
+     - -17.73
+     - +0.99 / +0.12 / +0.93
+     - 1.42 / 1.75
+   * - bit45
+     - ss_cold
+     - -16.91
+     - +0.10 / -0.76 / -0.13
+     - 1.57 / 1.94
+   * - bit45
+     - ff_cold
+     - -16.91
+     - +1.29 / +0.25 / +1.13
+     - 1.33 / 1.64
+   * - bit90
+     - tt
+     - -14.13
+     - -1.56 / -0.30 / +0.87
+     - 3.84 / 3.72
+   * - bit90
+     - ss_cold
+     - -12.48
+     - -1.96 / -1.23 / -0.30
+     - 4.46 / 4.50
+   * - bit90
+     - ff_cold
+     - -14.10
+     - -1.20 / +0.16 / +1.60
+     - 3.50 / 3.24
+   * - bit180
+     - tt
+     - -18.06
+     - +0.49 / -0.64 / -0.78
+     - 3.26 / 3.26
+   * - bit180
+     - ss_cold
+     - -16.55
+     - -2.07 / -2.38 / -1.69
+     - 3.83 / 3.76
+   * - bit180
+     - ff_cold
+     - -16.23
+     - +3.26 / +1.23 / +0.21
+     - 2.89 / 3.01
+
+The hot corners lie within 0.4 deg of the cold ones, but for the match at
+ss_hot, where bit180 reaches -15.94 dB, bit45 -16.54 dB and bit22 -16.55 dB,
+and bit90 -12.29 dB. bit90's step at tt errs by 1.60 deg at worst over the
+band (the rf sweep of the model bench reads its 18.3 GHz point higher than
+the three-point line above). bit45 now moves by less than 1 deg from tt to
+ss. bits 22.5 and 180 still lose 2.2 to 2.7 deg at the slow corners, with
+Ron and the MIM corner moving them the same way, and bit180 gains up to
+3.3 deg at ff.
+
+The cascade of the four bits alone, RMS over the 16 states at the worst
+frequency (cascade_alone_rms_deg), is 2.02, 5.19, 4.73, 4.25 and 3.87 deg at
+tt, ss_cold, ss_hot, ff_cold and ff_hot, against the budget of 5.0 deg. The
+model bench prints it for every order of the four bits. In the drawn order
+(22.5, 180, 90, 45) the worst corner gives 5.18 deg. The best orders were
+180, 22.5, 45, 90 (4.33 deg at worst, 1.86 at tt) and 90, 22.5, 45, 180
+(4.35 deg at worst), and the worst 45, 90, 22.5, 180 (6.40 deg). The order
+has not been changed in the core yet, and bits 22.5 and 45 carry the DC
+blocks with them in these figures.
+
+The macro in the same run (rf bench, six samples a corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Rev A (1c78a68)
+     - Rev B first cut (cd14d93)
+   * - RMS phase error after trim, worst
+     - 7.34 deg (ss_cold)
+     - 5.11 deg (ss_cold sample 4)
+   * - RMS phase error after trim at tt
+     - 4.40 deg
+     - 2.14 deg
+   * - Trim gain at tt (after minus before)
+     - -0.83 to -1.00 deg
+     - -0.38 to -0.42 deg
+   * - Insertion loss, worst state, 16.8 GHz
+     - 12.02 dB
+     - 12.29 dB (ss_cold sample 5)
+   * - Insertion loss, worst state over the band
+     - 14.11 dB
+     - 13.01 dB
+   * - RMS gain error
+     - 0.90 dB
+     - 0.34 dB
+   * - S11, S22
+     - -10.28, -10.51 dB
+     - -12.64, -11.79 dB
+   * - Edge excess of the RMS phase error at tt
+     - 2.13 deg
+     - 1.08 deg
+   * - Model against transistors
+     - 0.42 deg
+     - 0.51 deg (ff_cold)
+   * - Whole macro, phase of each applied code
+     - 7.81 deg (ss_cold)
+     - 6.21 deg (ss_cold), 1.80 deg at tt
+   * - Phase shift from -30 to 0 dBm
+     - 0.94 deg
+     - 0.91 deg (ss_cold)
+
+The loss at the slow corners is 12.25 dB for the nominal part, above the
+10.8 dB allocated to rev B, because bit90's narrow pair loses 4.5 dB at ss
+and bit180 3.8 dB. The trims chosen at tt make the slow corners about
+0.5 deg worse than no trim, as the held codes follow the tt part.
+
 Bit models
 ----------
 
@@ -2165,6 +2315,17 @@ cost of its points, and its longer windows took back what the shorter
 schedule saved. On a 2-core machine the CPU time alone would set the run at
 about 45 minutes plus the build, which was not run. The margin to the budget
 is small, and the function deck is where the next saving must come from.
+
+The clean-clone run of commit cd14d93 (rev B's first cut, 8 cores, no other
+load on the machine) took 618 s in all. Its sign-off runs took 59.0
+CPU-minutes (57.4 for meishift and 1.6 for meishift_core, with four faults),
+and the unit tests 0.9. The function runs took 15,600 to 16,393 points and
+400 to 431 s of analysis a corner, and the compress runs 19,345 points and
+75 to 86 s. The deck has about 4% more points than before (the reference
+window on an applied 0000), but a point cost about a third less than in the
+runs above, which ran beside other work. Only this one run of the design was
+made, so the spread of G4 still applies to it, but a fifth more would still
+be within the budget.
 
 Failures and fixes
 ------------------
