@@ -1081,9 +1081,8 @@ error at 15.3 / 16.8 / 18.3 GHz and the loss of its two states at 16.8 GHz.
 
 The hot corners lie within 0.4 deg of the cold ones, but for the match at
 ss_hot, where bit180 reaches -15.94 dB, bit45 -16.54 dB and bit22 -16.55 dB,
-and bit90 -12.29 dB. bit90's step at tt errs by 1.60 deg at worst over the
-band (the rf sweep of the model bench reads its 18.3 GHz point higher than
-the three-point line above). bit45 now moves by less than 1 deg from tt to
+and bit90 -12.29 dB. Over the 31 points of the band bit90's step at tt errs by 1.60 deg at
+worst, just over its 1.5 deg target. bit45 now moves by less than 1 deg from tt to
 ss. bits 22.5 and 180 still lose 2.2 to 2.7 deg at the slow corners, with
 Ron and the MIM corner moving them the same way, and bit180 gains up to
 3.3 deg at ff.
