@@ -276,9 +276,9 @@ still missing, the finding is on ``signoff/pending``.
        compress and function decks were made cheaper (F1). The budget is
        90 CPU-minutes for both configurations.
      - ``.ci/run`` prints the wall and CPU time of each configuration's
-       sign-off run and of the unit tests. Two clean-clone runs gave 89.2
-       and 97.4 CPU-minutes, so the budget is on ``signoff/pending`` as
-       ci_time. Run cost in the design notes
+       sign-off run and of the unit tests. Four clean-clone runs of rev A
+       gave 89.2 to 106.4 CPU-minutes, and one of rev B's first cut 59.0,
+       on a machine with no other load. Run cost in the design notes
    * - F1
      - The function deck's step ceiling is already 1 ns, and about half of
        its 10,300 points are the tone windows at about 1 ps, so lifting the

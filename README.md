@@ -63,53 +63,56 @@ finger at a fraction of the cost.
 ## Results
 
 Every figure below comes from one `signoff run` of each configuration in
-`bash .ci/run` on a clean clone (commit 1c78a68). The rf, function, compress
-and model figures are simulated on the extracted layout of meishift_core,
-with each switch's fingers merged, and with the inductors, their estimated
-leads and the core's series tracks outside it, at the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot, and
-the rf rows with six fixed-seed mismatch samples a corner. signoff labels the
-function and compress runs "schematic" because the sequencer's standard cells
-are the kit's transistor netlists, while the core in them is the extracted
-one. The trim codes are chosen on the bit models at tt for each part (011
-and 010 on the nominal part, 010 and 010 on four of the six samples) and
-held at every corner.
-The worst case is given with where it occurred. The datasheet is
-`doc/datasheet.rst`.
+`bash .ci/run` on a clean clone of commit cd14d93, rev B's first cut. The
+rf, function, compress and model figures are simulated on the extracted
+layout of meishift_core, with each switch's fingers merged, and with the
+inductors, their estimated leads and the core's series tracks outside it,
+at the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot, and the rf rows
+with six fixed-seed mismatch samples a corner. signoff labels the function
+and compress runs "schematic" because the sequencer's standard cells are
+the kit's transistor netlists, while the core in them is the extracted one.
+The trim codes are chosen on the bit models at tt for each part (011 and 011
+on the nominal part and five of the six samples, 100 and 011 on the other)
+and held at every corner. The worst case is given with where it occurred.
+The datasheet is `doc/datasheet.rst`, whose performance section still holds
+rev A's figures.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| RMS phase error, 16 states, 15.3 to 18.3 GHz, after trim | 9 deg | 7.34 deg | ss_cold sample 2 | met |
-| RMS phase error before trim (reported) | none | 6.29 deg | ss_cold sample 3 | measured |
-| Insertion loss, worst state, 16.8 GHz | 13 dB | 12.01 dB (12.02 dB on a sample) | ss_cold | met |
-| Insertion loss, worst state, 15.3 to 18.3 GHz (reported) | none | 14.11 dB (1111 at 18.3 GHz) | ss_hot | measured |
-| RMS gain error across states, 16.8 GHz | 1.0 dB | 0.87 dB (0.90 dB on a sample) | ff_hot | met |
-| S11, all states, band | -9 dB | -10.43 dB (-10.28 dB on a sample) | ff_cold | met |
-| S22, all states, band | -9 dB | -10.60 dB (-10.51 dB on a sample) | ff_cold | met |
-| Wake-up to 2% of final (row at ss_cold) | 200 ns | 127.5 ns | ss_cold | met |
+| RMS phase error, 16 states, 15.3 to 18.3 GHz, after trim | 9 deg | 5.11 deg | ss_cold sample 4 | met |
+| RMS phase error before trim (reported) | none | 4.58 deg | ff_cold sample 5 | measured |
+| Insertion loss, worst state, 16.8 GHz | 13 dB | 12.25 dB (12.29 dB on a sample) | ss_cold | met |
+| Insertion loss, worst state, 15.3 to 18.3 GHz (reported) | none | 13.01 dB | ss_cold | measured |
+| RMS gain error across states, 16.8 GHz | 1.0 dB | 0.33 dB (0.34 dB on a sample) | ff_cold | met |
+| S11, all states, band | -9 dB | -12.66 dB (-12.64 dB on a sample) | ff_cold | met |
+| S22, all states, band | -9 dB | -11.84 dB (-11.79 dB on a sample) | ss_cold | met |
+| Wake-up to 2% of the settled value (row at ss_cold) | 200 ns | 100.2 ns | ss_cold | met |
 | Active supply current (row at tt) | 40 uA | 22.8 uA | tt | met |
-| Power-down current, code latched, clock running (row at ff_hot) | 2 uA | 0.79 uA | ff_hot | met |
-| Whole macro, phase of each applied code | 11.25 deg | 7.81 deg (5.44 deg at tt) | ss_cold | met |
-| Ready after bias, islands and gates settle (margin) | 0 ns | 6.71 ns | ff_hot | met |
-| Power-down level on gates and channels | 10 mV | 1.50 mV | ss_hot | met |
-| Model against transistors, per-state phase | 1.5 deg | 0.42 deg | ff_cold | met |
-| RMS phase error after trim at tt (stretch) | 5.6 deg | 4.40 deg | tt | met |
-| Phase shift from -30 to 0 dBm (stretch) | 1 deg | 0.94 deg | ss_hot | met |
-| Sequencer bench on RTL and flow netlist: failures, reset unknowns | 0 | 0 | Icarus | met |
+| Power-down current, code latched, clock running (row at ff_hot) | 2 uA | 0.76 uA | ff_hot | met |
+| Whole macro, phase of each applied code against an applied 0000 | 11.25 deg | 6.21 deg (1.80 deg at tt) | ss_cold | met |
+| Ready after bias, islands and gates settle, against their settled values (margin) | 0 ns | 21.2 ns | ss_hot | met |
+| Power-down level on gates and channels | 10 mV | 0.13 mV | ff_hot | met |
+| Model against transistors, per-state phase | 1.5 deg | 0.51 deg | ff_cold | met |
+| RMS phase error after trim at tt (stretch) | 5.6 deg | 2.14 deg | tt | met |
+| Phase shift from -30 to 0 dBm (stretch) | 1 deg | 0.91 deg | ss_cold | met |
+| Sequencer bench on RTL (two count sets) and flow netlist: failures, reset unknowns | 0 | 0 | Icarus | met |
 | Sequencer flow: setup and hold slack, slow and fast Liberty, 5% derate | 0 ns | 5.40 and 0.11 ns | OpenROAD | met |
 | Sequencer flow: detailed-route violations | 0 | 0 | OpenROAD | met |
-| Trim never worse than no trim at tt (project row, six samples) | 0 deg | -0.83 deg | tt sample 3 | met |
-| Drawn core: DRC, LVS, extraction, loss on the extracted core | 13 dB | 12.01 dB | ss_cold | SIGNOFF PASS |
+| Trim never worse than no trim at tt (project row, six samples) | 0 deg | -0.38 deg | tt sample 2 | met |
+| bit22 and bit45 alone, worst match (project rows) | -16 dB | -16.55 and -16.54 dB | ss_hot | met |
+| bit22, bit45 and bit180 alone at tt: step error, loss balance (project rows) | 1.5 deg, 0.4 dB | 0.99 deg, 0.33 dB | tt | met |
+| Drawn core: DRC, LVS, extraction, loss on the extracted core | 13 dB | 12.25 dB | ss_cold | SIGNOFF PASS |
 
 Both configurations end SIGNOFF PASS, and both planted circuit faults, the
-layout fault and the logic fault are caught. The trim codes are chosen at tt
-and held at every corner, as the specification asks. At the slow corners
-they cost about 1 deg against both banks at 100, so the worst phase error
-after trim (7.34 deg) is above the worst before trim (6.29 deg). Two design
-targets beyond the specification are open in `signoff/pending`: the per-bit
-match and the band centring at tt. That CI run took 16 minutes on 8 cores,
-and the two sign-off runs 89.2 CPU-minutes together. A second run of the
-same design took 97.4, over the budget of 90 CPU-minutes, so the CI cost is
-open in `signoff/pending` too.
+model fault, the layout fault and the logic fault are caught. Rev B's own
+design targets that are not met yet are on `signoff/pending`: bit180 alone
+(-15.94 dB at ss_hot) and bit90 alone (-12.3 dB) against -16 dB, the
+cascade of the bits alone (5.19 deg at ss_cold against 5.0), the loss at ss
+(12.25 dB against the 10.8 dB allocated for six bits), the band centring
+(1.08 deg against 1), the mid-bias after the hand-off at ss, the switch
+drawing, the bit order, the trim span, the records and the six-bit macro.
+That CI run took 618 s on 8 cores, and the two sign-off runs 59.0
+CPU-minutes together, against a budget of 90.
 
 ## Set-up
 
