@@ -11,8 +11,8 @@ revision by hand calculation (F1 to F5). The function waveforms of a
 clean-clone run on the merged netlist were read against the settled bias
 (G1 to G4), and the fixes for G1 and G2 by hand calculation (H1 to H3).
 E1, E2 and E4 are taken in part, as their rows say. F2 and F5 belong to the
-six-bit macro, which is not built yet, and G4 to the CI budget on
-``signoff/pending``. Each finding below is stated as the failing case,
+six-bit macro, which is not built yet, and G4, the spread of the CI cost,
+is recorded under Run cost in the design notes. Each finding below is stated as the failing case,
 with its severity, the fix and the run or test that covers it. Where a test is
 still missing, the finding is on ``signoff/pending``.
 
