@@ -273,7 +273,7 @@ Each tee has a series inductor at both of its ports, outside the core:
 l22_pa between rf_in and the input DC block, l22_pb between bit22 and
 bit180's port inductor, l45_pa between bit90's port inductor and bit45,
 and l45_pb between the output DC block and rf_out. With them the port
-capacitance (the lead of L1, the pin, the DC block's bottom plate and M1's
+capacitance (the connection of L1, the pin, the DC block's bottom plate and M1's
 junctions) becomes a short section of line, as at the ports of the
 two-path bits. That lets bit45's bypass switch be twice as wide, so its
 step barely follows Ron, and it is what brings both bits to -16 dB alone.
