@@ -18,13 +18,12 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import differential_evolution, minimize
 
-from meishift import centre, measure, model
+from meishift import centre, measure, model, network
 
 FREQS = centre.FREQS
 F0_INDEX = int(np.argmin(np.abs(FREQS - centre.F0)))
 EDGES = (0, F0_INDEX, len(FREQS) - 1)
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-STEP_DEG = {"bit22": 22.5, "bit45": 45.0}
 STATE_BIT = {"bit22": 0, "bit45": 1}
 FINGER_UM = 2.5
 
@@ -161,19 +160,11 @@ def db(x):
 def figures(s, bit):
     """Step error over the band (deg), match of each state (dB) and loss of each state at 16.8 GHz (dB)."""
     step = np.degrees(np.angle(s[1, :, 1, 0] / s[0, :, 1, 0]))
-    error = measure.wrap_deg(step - STEP_DEG[bit])
+    error = measure.wrap_deg(step - network.BIT_STEP_DEG[bit])
     match = [float(max(db(s[k, :, 0, 0]).max(), db(s[k, :, 1, 1]).max())) for k in (0, 1)]
     loss = [float(-db(s[k, F0_INDEX, 1, 0])) for k in (0, 1)]
     slope = float(np.polyfit(FREQS[F0_INDEX - 3:F0_INDEX + 4] / 1e9, error[F0_INDEX - 3:F0_INDEX + 4], 1)[0])
     return dict(error=error, match=match, loss=loss, slope=slope)
-
-
-def cascade_rms_deg(errors):
-    """RMS over the 16 states of a cascade of four bits whose steps are off by errors (deg)."""
-    errors = np.asarray(errors, dtype=float)
-    if errors.ndim != 1 or errors.size < 1 or not np.all(np.isfinite(errors)):
-        raise TeeError(f"step errors need a finite list, got {errors!r}")
-    return float(np.sqrt((np.sum(errors ** 2) + np.sum(errors) ** 2) / 4))
 
 
 # SOLVE

@@ -6,23 +6,6 @@ from meishift import tee
 CASE = "tests/cases/tee_core.spice"
 
 
-# CASCADE OF BITS
-
-def test_six_bits_three_degrees_low():
-    assert tee.cascade_rms_deg([-3.0] * 6) == pytest.approx(9.72, abs=0.005)
-
-
-def test_errors_of_opposite_sign_cancel_in_the_sum():
-    assert tee.cascade_rms_deg([1.0, -1.0, 0.0, 0.0]) == pytest.approx(np.sqrt(0.5))
-    assert tee.cascade_rms_deg([1.0, 1.0, 0.0, 0.0]) == pytest.approx(np.sqrt(1.5))
-
-
-@pytest.mark.parametrize("errors", [[], [1.0, np.nan], [[1.0, 2.0]], "abc"])
-def test_garbled_errors_fail(errors):
-    with pytest.raises((tee.TeeError, ValueError)):
-        tee.cascade_rms_deg(errors)
-
-
 # FIGURES OF ONE BIT
 
 def two_states(lead_deg, loss_db=(1.0, 2.0), match=(0.1, 0.01)):
