@@ -2229,6 +2229,15 @@ A node that is still outside its band 2 ns before the next event fails the
 run with its name. The drift over those 40 ns was 0.08 to 0.12 mV at the
 five corners, against 0.14 to 0.16 mV allowed.
 
+Wake-up at ss_cold in the clean-clone run of commit cd14d93, the design with
+every bit as now drawn (``benches/wakeup_plot.py`` on the function run of
+that CI). The mid-bias settles at 284.2 mV, and its 2% band is shaded. The
+dip at about 85 ns is the Apply kick, and the hand-off at about 125 ns no
+longer moves it. The last island (b180_lpm) enters its band 99.4 ns after
+en, and ready rises at 144.1 ns.
+
+.. image:: wakeup.png
+
 Run cost
 --------
 
