@@ -2331,9 +2331,10 @@ and the unit tests 0.9. The function runs took 15,600 to 16,393 points and
 400 to 431 s of analysis a corner, and the compress runs 19,345 points and
 75 to 86 s. The deck has about 4% more points than before (the reference
 window on an applied 0000), but a point cost about a third less than in the
-runs above, which ran beside other work. Only this one run of the design was
-made, so the spread of G4 still applies to it, but a fifth more would still
-be within the budget.
+runs above, which ran beside other work. A second clean-clone run, of commit a0e6813
+(documents and plots changed only), gave the same figures in every row and
+took 907 s in all and 68.2 CPU-minutes for the two sign-off runs (64.7 and
+3.4), so the spread of G4 is still there, within the budget.
 
 Failures and fixes
 ------------------

@@ -277,8 +277,8 @@ still missing, the finding is on ``signoff/pending``.
        90 CPU-minutes for both configurations.
      - ``.ci/run`` prints the wall and CPU time of each configuration's
        sign-off run and of the unit tests. Four clean-clone runs of rev A
-       gave 89.2 to 106.4 CPU-minutes, and one of rev B's first cut 59.0,
-       on a machine with no other load. Run cost in the design notes
+       gave 89.2 to 106.4 CPU-minutes, and two of rev B's first cut 59.0
+       and 68.2. Run cost in the design notes
    * - F1
      - The function deck's step ceiling is already 1 ns, and about half of
        its 10,300 points are the tone windows at about 1 ps, so lifting the

@@ -112,7 +112,9 @@ cascade of the bits alone (5.19 deg at ss_cold against 5.0), the loss at ss
 (1.08 deg against 1), the mid-bias after the hand-off at ss, the switch
 drawing, the bit order, the trim span, the records and the six-bit macro.
 That CI run took 618 s on 8 cores, and the two sign-off runs 59.0
-CPU-minutes together, against a budget of 90.
+CPU-minutes together, against a budget of 90. A second run of the same
+design (commit a0e6813) gave the same figures in 907 s and 68.2
+CPU-minutes.
 
 ## Set-up
 
