@@ -2324,7 +2324,7 @@ schedule saved. On a 2-core machine the CPU time alone would set the run at
 about 45 minutes plus the build, which was not run. The margin to the budget
 is small, and the function deck is where the next saving must come from.
 
-The clean-clone run of commit cd14d93 (rev B's first cut, 8 cores, no other
+The clean-clone run of commit cd14d93 (rev B's first cut, 8 cores, little other
 load on the machine) took 618 s in all. Its sign-off runs took 59.0
 CPU-minutes (57.4 for meishift and 1.6 for meishift_core, with four faults),
 and the unit tests 0.9. The function runs took 15,600 to 16,393 points and
