@@ -590,10 +590,12 @@ RF_PORTS = {"bit22": ("rf_in", "n1"), "bit180": ("n1", "n2"), "bit90": ("n2", "n
 STATE_BIT = {"bit22": 0, "bit45": 1, "bit90": 2, "bit180": 3}
 
 
-def transistor_bit(core, rf, bit, trims=(NOMINAL, NOMINAL), values=None):
-    """S (2 states, nfreq, 2, 2) of one bit of a core set alone, its other pins shorted, reference state first.
+def bit_sparams(states, rf, bit, values=None, extra=()):
+    """S (2 states, nfreq, 2, 2) of one bit alone from core admittances (2 states, nfreq, 23, 23).
 
-    values overrides the inductor parameters of meishift_rf.
+    The bit keeps its own core pins, track branches and inductors, and every
+    other core pin is shorted. values overrides inductor parameters of
+    meishift_rf, and extra adds elements outside the core.
     """
     if bit not in BITS:
         raise ModelError(f"unknown bit {bit!r}; the core has {', '.join(BITS)}")
@@ -603,13 +605,17 @@ def transistor_bit(core, rf, bit, trims=(NOMINAL, NOMINAL), values=None):
     tracks = [t for t in rf["tracks"] if t[0] in pins]
     inductors = [i for i in rf["inductors"] if i[2].startswith(spec["inductors"])]
     outside = dict(rf, inductors=inductors, islands=[], tracks=tracks)
-    elements = centre.outside_elements(outside, values or rf["values"])["elements"]
+    elements = centre.outside_elements(outside, dict(rf["values"], **(values or {})))["elements"] + list(extra)
+    y = np.asarray(states)[:, :, index][:, :, :, index]
+    if not np.all(np.isfinite(y)):
+        raise ModelError(f"{bit}: core admittance is incomplete at its pins")
+    return centre.nodal_sparams(y, pins, elements, RF_PORTS[bit])
+
+
+def transistor_bit(core, rf, bit, trims=(NOMINAL, NOMINAL), values=None):
+    """S (2 states, nfreq, 2, 2) of one bit of a core set alone, reference state first."""
     states = core["states"] + core["trim180"][trims[0]] + core["trim90"][trims[1]]
-    result = np.empty((2, len(FREQS), 2, 2), dtype=complex)
-    for state in (0, 1):
-        y = states[15 * state][:, index][:, :, index]
-        result[state] = centre.nodal_sparams(y, pins, elements, RF_PORTS[bit])
-    return result
+    return bit_sparams(states[[0, 15]], rf, bit, values)
 
 
 def transistor_bits(core, rf, trims=(NOMINAL, NOMINAL)):

@@ -18,13 +18,12 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import differential_evolution, minimize
 
-from meishift import centre, measure, model, network
+from meishift import alone, centre, model, network
 
 FREQS = centre.FREQS
 F0_INDEX = int(np.argmin(np.abs(FREQS - centre.F0)))
 EDGES = (0, F0_INDEX, len(FREQS) - 1)
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-STATE_BIT = {"bit22": 0, "bit45": 1}
 FINGER_UM = 2.5
 
 # core pins of each tee: ports, the tank node c and the shunt node t
@@ -108,13 +107,13 @@ def tee_set(workdir, corner, netlist, limits=centre.LIMITS):
     header.write_text(text)
     centre.write_spiceinit(workdir)
     runs = [("tee_base", 0, centre.NOMINAL, centre.NOMINAL, PINS)]
-    runs += [(f"tee_{bit}", 1 << STATE_BIT[bit], centre.NOMINAL, centre.NOMINAL,
-              centre.BIT_PINS[STATE_BIT[bit]]) for bit in TEE_NETS]
+    runs += [(f"tee_{bit}", 1 << model.STATE_BIT[bit], centre.NOMINAL, centre.NOMINAL,
+              centre.BIT_PINS[model.STATE_BIT[bit]]) for bit in TEE_NETS]
     centre.run_deck(centre.core_deck(header, Path(netlist).resolve(), vdd, runs), "tee", workdir, timeout=600)
     base = centre.read_admittance(workdir, "tee_base", PINS)
     result = {}
     for bit in TEE_NETS:
-        driven = centre.BIT_PINS[STATE_BIT[bit]]
+        driven = centre.BIT_PINS[model.STATE_BIT[bit]]
         block = np.ix_(*[[centre.PINS.index(p) for p in driven]] * 2)
         shifted = base.copy()
         shifted[:, block[0], block[1]] = read = centre.read_admittance(workdir, f"tee_{bit}", driven)[:, block[0], block[1]]
@@ -133,38 +132,20 @@ def corner_sets(workdir, netlist, corners=CORNERS, jobs=2, limits=centre.LIMITS)
 # THE BIT ALONE
 
 def bit_sparams(states, rf, bit, values=None, shunt=0.0):
-    """S (2 states, nfreq, 2, 2) of one tee alone, as model.transistor_bits takes it.
-
-    shunt adds a capacitance (F) from the tee's shunt node t to vss.
-    """
-    spec = model.BITS[bit]
-    index = [centre.PINS.index(p) for p in spec["core"]]
-    pins = [rf["pins"][i] for i in index]
-    tracks = [t for t in rf["tracks"] if t[0] in pins]
-    inductors = [i for i in rf["inductors"] if i[2].startswith(spec["inductors"])]
-    outside = centre.outside_elements(dict(rf, inductors=inductors, islands=[], tracks=tracks),
-                                      dict(rf["values"], **(values or {})))
+    """model.bit_sparams of one tee, with shunt (F) added from its shunt node t to vss."""
+    extra = []
     if shunt:
-        t_pin = rf["pins"][centre.PINS.index(TEE_NETS[bit]["t"])]
-        outside["elements"].append(("C", t_pin, "0", shunt))
-    y = states[:, :, index][:, :, :, index]
-    if not np.all(np.isfinite(y)):
-        raise TeeError(f"{bit}: core admittance is incomplete at its pins")
-    return centre.nodal_sparams(y, pins, outside["elements"], model.RF_PORTS[bit])
-
-
-def db(x):
-    return 20 * np.log10(np.abs(x))
+        extra.append(("C", rf["pins"][centre.PINS.index(TEE_NETS[bit]["t"])], "0", shunt))
+    return model.bit_sparams(states, rf, bit, values, extra)
 
 
 def figures(s, bit):
-    """Step error over the band (deg), match of each state (dB) and loss of each state at 16.8 GHz (dB)."""
-    step = np.degrees(np.angle(s[1, :, 1, 0] / s[0, :, 1, 0]))
-    error = measure.wrap_deg(step - network.BIT_STEP_DEG[bit])
-    match = [float(max(db(s[k, :, 0, 0]).max(), db(s[k, :, 1, 1]).max())) for k in (0, 1)]
-    loss = [float(-db(s[k, F0_INDEX, 1, 0])) for k in (0, 1)]
+    """alone.bit_figures of one tee, with the slope of its step error over 16.8 GHz +- 0.3 GHz (deg/GHz)."""
+    fig = alone.bit_figures(s, network.BIT_STEP_DEG[bit])
+    error = fig["error"]
     slope = float(np.polyfit(FREQS[F0_INDEX - 3:F0_INDEX + 4] / 1e9, error[F0_INDEX - 3:F0_INDEX + 4], 1)[0])
-    return dict(error=error, match=match, loss=loss, slope=slope)
+    return dict(error=error, match=[float(m) for m in fig["match_states"]], loss=[float(x) for x in fig["loss"]],
+                slope=slope)
 
 
 # SOLVE
@@ -426,6 +407,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (TeeError, centre.CentreError, model.ModelError, ValueError, OSError) as error:
+    except (TeeError, alone.AloneError, centre.CentreError, model.ModelError, ValueError, OSError) as error:
         print(f"tee: {error}", file=sys.stderr)
         sys.exit(1)

@@ -48,4 +48,4 @@ def test_garbled_bit_fails(s):
 
 def test_unknown_bit_fails():
     with pytest.raises(model.ModelError, match="unknown bit"):
-        model.transistor_bit({}, {}, "bit11")
+        model.bit_sparams(np.zeros((2, len(centre.FREQS), 23, 23), dtype=complex), {}, "bit11")
