@@ -95,6 +95,13 @@ def main():
         print(f"# order {' '.join(order)}: cascade of the bits alone {rms:.3f} deg")
     print(f"cascade_alone_rms_deg = {cascade:.3f}")
     print(f"cascade_sum_rms_deg = {measure.cascade_rms_deg(errors).max():.3f}")
+
+    # TRIM BANKS AT TT
+    for bank in model.BANKS:
+        bank_errors = model.bank_errors_deg(trim["core"], rf_netlist, bank, codes)
+        print(f"# {bank} at tt, {model.BANKS[bank][0]} alone at 16.8 GHz: step error "
+              + " ".join(f"{error:+.2f}" for error in bank_errors) + " deg at codes 0 to 7")
+        print(f"{bank}_span_steps = {measure.trim_span_steps(bank_errors, 0.0):.2f}")
     return 0
 
 

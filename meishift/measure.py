@@ -133,6 +133,26 @@ def cascade_rms_deg(step_errors_deg):
     return np.sqrt(mean_square)
 
 
+def trim_span_steps(step_by_code_deg, nominal_deg):
+    """Reach of a trim bank either way of the code that nulls its bit's error, in mean steps of the bank.
+
+    step_by_code_deg is the bit's phase step at each code of the bank, in
+    code order. The bank must move the step one way at every code. The
+    smaller of the two reaches from the nominal step to the bank's ends is
+    returned, negative when the nominal step lies outside the bank.
+    """
+    steps = _finite(step_by_code_deg, "step_by_code_deg", ndim=1)
+    nominal = _scalar(nominal_deg, "nominal_deg")
+    if steps.size < 3:
+        raise ValueError(f"step_by_code_deg: a bank needs at least 3 codes, got {steps.size}")
+    moves = np.diff(steps)
+    if not (np.all(moves > 0) or np.all(moves < 0)):
+        raise ValueError("step_by_code_deg: the bank does not move the step one way at every code")
+    low, high = steps.min(), steps.max()
+    step = (high - low) / (steps.size - 1)
+    return float(min(nominal - low, high - nominal) / step)
+
+
 # NGSPICE WRDATA FILES
 
 def read_wrdata(path, ncols_expected):

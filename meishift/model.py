@@ -649,6 +649,24 @@ def step_errors_deg(bits):
     return measure.wrap_deg(steps - nominal)
 
 
+BANKS = {"trim180": ("bit180", 0), "trim90": ("bit90", 1)}
+
+
+def bank_errors_deg(core, rf, bank, held=(NOMINAL, NOMINAL)):
+    """Step error at 16.8 GHz of a bank's bit alone at each of its 8 codes, the other bank held."""
+    if bank not in BANKS:
+        raise ModelError(f"unknown trim bank {bank!r}; the core has {', '.join(BANKS)}")
+    bit, position = BANKS[bank]
+    errors = []
+    for code in range(8):
+        trims = list(held)
+        trims[position] = code
+        s = transistor_bit(core, rf, bit, tuple(trims))
+        step = phases(s[1])[F0_INDEX] - phases(s[0])[F0_INDEX]
+        errors.append(measure.wrap_deg(step - network.BIT_STEP_DEG[bit]))
+    return np.array(errors)
+
+
 # FITS AND FIGURES
 
 def bit_residuals(model, transistor):

@@ -21,6 +21,7 @@ from meishift.measure import (
     settle_time,
     tone_dbm,
     tone_phase_deg,
+    trim_span_steps,
     worst_band_loss_db,
     worst_loss_db,
     worst_match_db,
@@ -434,3 +435,31 @@ def test_cascade_errors_of_one_sign_add():
 def test_cascade_fails_on_garbled_errors(bad):
     with pytest.raises(ValueError):
         cascade_rms_deg(bad)
+
+
+# TRIM SPAN
+
+def test_trim_span_of_a_bank_centred_on_its_error():
+    # 0.5 deg a code, error nulled at code 3.5
+    steps = [-1.75, -1.25, -0.75, -0.25, 0.25, 0.75, 1.25, 1.75]
+    assert trim_span_steps(steps, 0.0) == pytest.approx(3.5)
+    assert trim_span_steps(steps[::-1], 0.0) == pytest.approx(3.5)
+
+
+def test_trim_span_is_the_nearer_end_either_way():
+    steps = np.arange(8) * 0.4 - 0.4  # null at code 1, six codes above it
+    assert trim_span_steps(steps, 0.0) == pytest.approx(1.0)
+    assert trim_span_steps(-steps, 0.0) == pytest.approx(1.0)
+    assert trim_span_steps(steps[::-1], 0.0) == pytest.approx(1.0)
+    assert trim_span_steps(steps, 2.0) == pytest.approx(0.4 / 0.4)  # 2.4 - 2.0 above
+
+
+def test_trim_span_outside_the_bank_is_negative():
+    assert trim_span_steps(np.arange(8) * 0.5, -1.0) == pytest.approx(-2.0)
+
+
+@pytest.mark.parametrize("bad", [[0.0, 1.0, 0.5, 2.0], [0.0, 1.0, 1.0, 2.0], [0.0, 1.0], [0.0, float("nan"), 2.0],
+                                 "garbled", [[0.0, 1.0, 2.0]]])
+def test_trim_span_fails_on_a_garbled_bank(bad):
+    with pytest.raises(ValueError):
+        trim_span_steps(bad, 0.0)

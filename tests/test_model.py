@@ -97,6 +97,19 @@ def test_cascade_order_moves_a_reflection():
         model.cascade_alone(bits, ("bit22", "bit22", "bit90", "bit45"))
 
 
+def test_bank_errors_follow_their_own_bank(monkeypatch):
+    # bit180 steps 0.4 deg a trim180 code, bit90 0.3 deg a trim90 code, both nulled at code 3
+    def bit_alone(core, rf, bit, trims):
+        errors = {"bit22": 0.0, "bit45": 0.0, "bit180": 0.4 * (trims[0] - 3), "bit90": -0.3 * (trims[1] - 3)}
+        return ideal_bits(errors)[list(model.BITS).index(bit)]
+
+    monkeypatch.setattr(model, "transistor_bit", bit_alone)
+    assert model.bank_errors_deg(None, None, "trim180", (5, 1)) == pytest.approx(0.4 * (np.arange(8) - 3))
+    assert model.bank_errors_deg(None, None, "trim90", (5, 1)) == pytest.approx(-0.3 * (np.arange(8) - 3))
+    with pytest.raises(model.ModelError):
+        model.bank_errors_deg(None, None, "trim45")
+
+
 def test_bits_alone_fail_on_a_wrong_shape():
     with pytest.raises(model.ModelError):
         model.cascade_alone(np.zeros((3, 2, NFREQ, 2, 2), dtype=complex))
