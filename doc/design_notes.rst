@@ -2120,17 +2120,19 @@ value at the end of the steady stretch.
      - -0.11%
      - -0.29%
 
-The hand-off itself now moves mid by about 0.2% at every corner. Mid is left
-within 0.6% of its settled value at tt and 0.3% at ff, but 1.0% at ss, where
-0.75 to 0.79% of the Apply kick is still there before the hand-off, so the
-aim of 0.5% is not met at ss. The start-up divider has 40 ns (counts 7 to
-11) to put the Apply kick back, and the port islands, which follow mid
-through their 2.6 kohm feeds, still lag it by 0.4% at the hand-off. A sequencer mapped with N_APPLY = 6, one
-clock earlier, was tried at ss_cold and ss_hot (not kept): mid read -0.65%
-and -0.67% before the hand-off and -0.84% and -0.89% after, and the ready
-margin 21.2 and 21.0 ns, so the counts stay as they are. That mapping
-drives sink from a nand3_1 and boost_n from an a21o_1, and its hand-off step
-was 0.55 and 0.62 mV, so the fix does not rest on the driver cells.
+On fede640 the hand-off itself moved mid by about 0.2% at every corner. Mid
+was left within 0.6% of its settled value at tt and 0.3% at ff, but 1.0% at
+ss, where 0.75 to 0.79% of the Apply kick was still there before the
+hand-off, so the aim of 0.5% was not met at ss. The start-up divider has
+40 ns (counts 7 to 11) to put the Apply kick back, and the port islands,
+which follow mid through their 2.6 kohm feeds, still lagged it by 0.4% at
+the hand-off. A sequencer mapped with N_APPLY = 6, one clock earlier, was
+tried at ss_cold and ss_hot (not kept): mid read -0.65% and -0.67% before
+the hand-off and -0.84% and -0.89% after, and the ready margin 21.2 and
+21.0 ns, so the counts stayed as they were. That mapping drives sink from a
+nand3_1 and boost_n from an a21o_1, and its hand-off step was 0.55 and
+0.62 mV, so the fix does not rest on the driver cells. The present design
+meets the aim (see Hand-off on the redrawn bits).
 
 On the mid-bias bench (``signoff sim signoff/meishift.toml midbias``, its
 lumped island load and inverter drivers), settling is 104.5, 124.1 and
@@ -2237,6 +2239,142 @@ longer moves it. The last island (b180_lpm) enters its band 99.4 ns after
 en, and ready rises at 144.1 ns.
 
 .. image:: wakeup.png
+
+Hand-off on the redrawn bits
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Since fede640 the bits have been redrawn (the resonant bits with port
+inductors and bit90 with a narrow high-pass pair). On this design the aim is
+met at every corner with the mid-bias, the island feeds and the sequencer's
+counts as they are, so none of them was changed. The switches that change
+state at Apply now total 848 um against 1180 um on fede640.
+
+The figures below come from ``python3 benches/handoff.py RUN --vdd VDD`` on
+the function runs of commit a0bf071 (``signoff sim signoff/meishift.toml
+function --corner CORNER``, the extracted merged core with the sequencer as
+transistors, each run beside up to two others). The script reads mid and
+every island at the clock edge that ends the start-up (count N_BOOST,
+175.2 ns in the deck) and their lowest values from 4.5 to 26.5 ns after that
+edge, each against its settled value at the end of the steady stretch. With
+the hand-off 1.5 ns after the edge, this is the definition of the table
+above. The step is mid at the edge minus its lowest value after it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mid before, fede640 / a0bf071
+     - Mid after, fede640 / a0bf071
+     - Step, a0bf071 (mV)
+     - Lowest island after, a0bf071
+   * - tt
+     - -0.42% / -0.040%
+     - -0.59% / -0.121%
+     - 0.243
+     - b180_lpm, -0.146%
+   * - ss_cold
+     - -0.75% / -0.175%
+     - -0.96% / -0.250%
+     - 0.215
+     - b90_lpm, -0.274%
+   * - ss_hot
+     - -0.79% / -0.160%
+     - -1.02% / -0.246%
+     - 0.244
+     - b90_lpm, -0.271%
+   * - ff_cold
+     - -0.12% / +0.128%
+     - -0.28% / +0.022%
+     - 0.334
+     - b180_lpm, +0.004%
+   * - ff_hot
+     - -0.11% / +0.210%
+     - -0.29% / +0.076%
+     - 0.423
+     - b180_lpm, +0.065%
+
+Mid stays within 0.25% of its settled value after the hand-off at ss_cold
+and ss_hot, and every island within 0.28%. At ff mid sits above its settled
+value before the hand-off, and the step brings it to within 0.08%.
+
+In the ss_cold run the Apply kick takes mid 3.2% low 6.5 ns after the edge
+at count 7, and mid is back within 0.2% of its settled value 16 ns later,
+about 18 ns before the hand-off. What is left at the hand-off is the level
+of the start-up divider itself, which holds mid 0.16 to 0.18% under its
+settled value at ss (the mid-bias bench gives 0.14% between the two
+dividers at ss_cold), and a step of 0.21 to 0.24 mV. The port islands no
+longer lag, and every island is within 0.05% of mid at the edge.
+
+The code changes are not held to this aim. The change from 1010 to 1100
+kicks mid 4.0% low at ss_cold, and the N_KICK clocks of the start-up divider
+leave it 0.7% low. Read from the same runs' waveforms, mid is 0.87% (ss_cold)
+and 0.88% (ss_hot) under its settled value 2 ns before the change to 0000,
+and the port island n3 0.92% and 0.93%, inside the 2% band that ready waits
+for.
+
+Function figures of fede640 (the after column of the table above) against
+the runs of a0bf071:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wake-up (ns)
+     - Ready margin (ns)
+     - Phase error (deg)
+     - Active (uA)
+     - Power-down (uA)
+     - Level (mV)
+     - Points
+     - Analysis (s)
+   * - tt
+     - 102.2 / 98.66
+     - 24.84 / 25.60
+     - 5.87 / 1.80
+     - 22.76 / 22.77
+     - 0.025 / 0.025
+     - 0.15 / 0.020
+     - 16,280 / 16,200
+     - 377 / 336
+   * - ss_cold
+     - 104.1 / 100.2
+     - 21.47 / 21.53
+     - 9.19 / 6.21
+     - 19.93 / 19.93
+     - 0.009 / 0.008
+     - 0.44 / 0.074
+     - 15,962 / 15,812
+     - 359 / 308
+   * - ss_hot
+     - 104.9 / 100.7
+     - 21.33 / 21.24
+     - 8.70 / 5.87
+     - 19.62 / 19.62
+     - 0.023 / 0.023
+     - 0.52 / 0.095
+     - 15,767 / 15,600
+     - 371 / 303
+   * - ff_cold
+     - 100.2 / 96.83
+     - 26.60 / 29.24
+     - 4.66 / 3.78
+     - 26.69 / 26.69
+     - 0.035 / 0.035
+     - 0.03 / 0.004
+     - 16,343 / 16,393
+     - 377 / 345
+   * - ff_hot
+     - 100.9 / 97.21
+     - 25.49 / 28.86
+     - 4.47 / 3.01
+     - 27.32 / 27.32
+     - 0.763 / 0.764
+     - 0.16 / 0.129
+     - 16,312 / 16,230
+     - 371 / 340
+
+No circuit, layout or RTL file has changed since cd14d93, so the wake-up
+plot above still shows this design and was not regenerated.
 
 Run cost
 --------
