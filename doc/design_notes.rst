@@ -2301,8 +2301,10 @@ In the ss_cold run the Apply kick takes mid 3.2% low 6.5 ns after the edge
 at count 7, and mid is back within 0.2% of its settled value 16 ns later,
 about 18 ns before the hand-off. What is left at the hand-off is the level
 of the start-up divider itself, which holds mid 0.16 to 0.18% under its
-settled value at ss (the mid-bias bench gives 0.14% between the two
-dividers at ss_cold), and a step of 0.21 to 0.24 mV. The port islands no
+settled value at ss, and a step of 0.21 to 0.24 mV. On the mid-bias bench
+at ss_cold (``signoff sim signoff/meishift.toml midbias --corner ss_cold``
+on a0bf071) both dividers together sit 0.14% under the steady divider
+alone. The port islands no
 longer lag, and every island is within 0.05% of mid at the edge.
 
 The code changes are not held to this aim. The change from 1010 to 1100
