@@ -14,8 +14,7 @@ from function_post import PostError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SYNC_EDGES = 2          # synchroniser stages before the count starts
-BEFORE = 0.0            # before is read at the clock edge that ends the start-up
-AFTER = (4.5e-9, 26.5e-9)
+AFTER = (4.5e-9, 26.5e-9)   # after the clock edge that ends the start-up
 
 
 def rtl_count(text, name):
@@ -57,7 +56,7 @@ def boost_edge(deck_text, t_en, n_boost):
     return first + (SYNC_EDGES - 1 + n_boost) * period
 
 
-def figures(t, waves, vdd, edge, end):
+def figures(t, waves, edge, end):
     """Mid at the edge and its lowest value after it, and the same for the island that falls lowest."""
     mid, islands, _ = function_post.node_groups(waves)
     settled = function_post.settled_values(t, mid + islands, waves, end)
@@ -66,7 +65,7 @@ def figures(t, waves, vdd, edge, end):
         raise PostError(f"the record does not hold the hand-off at {edge * 1e9:.1f} ns")
     result = {}
     for name in mid + islands:
-        before = float(np.interp(edge + BEFORE, t, waves[name])) / settled[name] - 1
+        before = float(np.interp(edge, t, waves[name])) / settled[name] - 1
         lowest = float(np.min(waves[name][after])) / settled[name] - 1
         result[name] = (before, lowest)
     island = min(islands, key=lambda name: (result[name][1], name))
@@ -97,7 +96,7 @@ def main(argv=None):
     if len(rise) != 1 or len(fall) != 1:
         raise PostError("expected one enable pulse")
     edge = boost_edge((run_dir / "run.sp").read_text(), rise[0], n_boost)
-    result, island = figures(t, waves, args.vdd, edge, fall[0] - function_post.QUIET)
+    result, island = figures(t, waves, edge, fall[0] - function_post.QUIET)
     print(f"# lowest island after the hand-off: {island}")
     for name, value in result.items():
         print(f"{name} = {value:.4g}")

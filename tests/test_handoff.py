@@ -46,7 +46,7 @@ def record(port=(-0.002, -0.005), inner=(-0.003, -0.008)):
 
 def test_mid_and_lowest_island():
     t, waves = record()
-    result, island = handoff.figures(t, waves, VDD, EDGE_NS * 1e-9, (OFF_NS - 2) * 1e-9)
+    result, island = handoff.figures(t, waves, EDGE_NS * 1e-9, (OFF_NS - 2) * 1e-9)
     assert result["mid_before_pct"] == pytest.approx(-0.4, abs=1e-6)
     assert result["mid_after_pct"] == pytest.approx(-0.7, abs=1e-6)
     assert result["step_mv"] == pytest.approx(0.9, abs=1e-6)
@@ -58,7 +58,7 @@ def test_mid_and_lowest_island():
 
 def test_lowest_island_in_either_order():
     t, waves = record(port=(-0.003, -0.008), inner=(-0.002, -0.005))
-    result, island = handoff.figures(t, waves, VDD, EDGE_NS * 1e-9, (OFF_NS - 2) * 1e-9)
+    result, island = handoff.figures(t, waves, EDGE_NS * 1e-9, (OFF_NS - 2) * 1e-9)
     assert island == PORT
     assert result["island_after_pct"] == pytest.approx(-0.8, abs=1e-6)
 
@@ -86,7 +86,7 @@ def test_deck_without_clock_fails():
 def test_record_without_the_hand_off_fails():
     t, waves = record()
     with pytest.raises(PostError, match="hand-off"):
-        handoff.figures(t, waves, VDD, 900e-9, (OFF_NS - 2) * 1e-9)
+        handoff.figures(t, waves, 900e-9, (OFF_NS - 2) * 1e-9)
 
 
 def test_missing_run_fails(tmp_path, capsys):
