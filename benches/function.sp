@@ -83,7 +83,7 @@ set num_threads=1
 * Probes inside the core use the extracted netlist's flat names (xb180/hp_a
 * becomes xb180_hp_a), because the sign-off simulates the drawn core.
 save tone win rf_out ready en code3 code2 code1 code0 i(vdd)
-+ xdut.xrf.xcore.mid xdut.xrf.n1 xdut.xrf.n2 xdut.xrf.n3
++ xdut.xrf.xcore.mid xdut.xrf.n_in xdut.xrf.n1 xdut.xrf.n_out
 + xdut.xrf.xcore.xb180_hp_a xdut.xrf.xcore.xb180_hp_b xdut.xrf.b180_lpm
 + xdut.xrf.xcore.xb90_hp_a xdut.xrf.xcore.xb90_hp_b xdut.xrf.b90_lpm
 + xdut.xrf.xcore.xb180_xtrim_n0 xdut.xrf.xcore.xb180_xtrim_n1 xdut.xrf.xcore.xb180_xtrim_n2
@@ -99,7 +99,7 @@ save tone win rf_out ready en code3 code2 code1 code0 i(vdd)
 tran 10p 905n 0 1n
 rusage tranpoints trantime
 wrdata waves.txt tone win rf_out ready en code3 code2 code1 code0 i(vdd)
-+ xdut.xrf.xcore.mid xdut.xrf.n1 xdut.xrf.n2 xdut.xrf.n3
++ xdut.xrf.xcore.mid xdut.xrf.n_in xdut.xrf.n1 xdut.xrf.n_out
 + xdut.xrf.xcore.xb180_hp_a xdut.xrf.xcore.xb180_hp_b xdut.xrf.b180_lpm
 + xdut.xrf.xcore.xb90_hp_a xdut.xrf.xcore.xb90_hp_b xdut.xrf.b90_lpm
 + xdut.xrf.xcore.xb180_xtrim_n0 xdut.xrf.xcore.xb180_xtrim_n1 xdut.xrf.xcore.xb180_xtrim_n2

@@ -166,7 +166,7 @@ def nominal_header(text):
 def trim_search(workdir, header, netlist):
     """Trim codes of this sample on the model, and the transistors' own table for the record.
 
-    The sample's core is simulated at typical as a 23-port (centre.core_set),
+    The sample's core is simulated at typical as a 25-port (centre.core_set),
     its bits alone are fitted by the model, and the codes come from the
     model's joint search. The transistors' table at every pair is built from
     the same core by nodal analysis.

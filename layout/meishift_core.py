@@ -452,46 +452,46 @@ if __name__ == "__main__":
                                 - max(shunt["plate"].left, lower.left), {}))
         return placed, x - 2.4
 
-    def dc_block(x_mim, label_plate, label_bottom, bus, bus_cuts, to_left):
-        """2 pF DC block: bottom plate bridged on Metal5 to the bypass bus, top plate out to the core edge."""
+    def dc_block(x_mim, label_plate, label_inner, to_left):
+        """2 pF DC block: top plate out to the core edge, bottom plate bridged on Metal5 to its island pin."""
         block = cap(top, 36.5, x_mim, -3.0)
         if to_left:
-            box(top, "Metal5", block["mim"].right, bus.bottom, bus.left + 0.5, -2.9)
             edge = 0.0
             cuts = stack(top, (edge, -25.25, edge + 10.0, -17.25), "TopMetal1", "TopMetal2")
             pin(label_plate, edge, -25.25, edge + 2.0, -17.25)
             gap = block["plate"].left - edge
+            x_pad = block["mim"].right + 4.4
+            box(top, "Metal5", block["mim"].right, -12.0, x_pad + 0.5, -2.9)
         else:
-            box(top, "Metal5", bus.right - 0.5, bus.bottom, block["mim"].left, -2.9)
             edge = block["mim"].right + 0.6 + 1.4
             cuts = stack(top, (edge - 10.0, -25.25, edge, -17.25), "TopMetal1", "TopMetal2")
             pin(label_plate, edge - 2.0, -25.25, edge, -17.25)
             gap = edge - block["plate"].right
+            x_pad = block["mim"].left - 4.4 - 3.0
+            box(top, "Metal5", x_pad + 2.5, -12.0, block["mim"].left, -2.9)
+        pad_cuts = stack(top, (x_pad, -12.0, x_pad + 3.0, 0.0), "Metal2", "TopMetal2")
+        pin(label_inner, x_pad, -2.0, x_pad + 3.0, 0.0)
+        hang(feed_pad(top, x_pad + 1.5, -11.6), "mid", width="1u", length="10u")
         tracks.append(track_row(label_plate, f"pin {label_plate}", f"{label_plate} DC block top plate", "TopMetal2",
                                 gap, 8.0, cuts))
-        tracks.append(track_row(label_bottom, f"{label_bottom} DC block bottom plate", f"pin {label_bottom}",
-                                "Metal5", 2.5, bus.height(), {via: bus_cuts[via] for via in ("TopVia1", "TopVia2")}))
-        return edge
-
-    # RF PATH, LEFT TO RIGHT
-    dc_in_right = 38.5
-    bit22, x = tee_bit("b22", dc_in_right + 2.6, (32.5, 13), (25.0, 10), 5.03, "sel_hp0", "sel_lp0", True,
-                       ("n_in", "n1", "b22_c", "b22_t"))
-    dc_block(dc_in_right - 36.5, "rf_in", "n_in", bit22["bypass"]["upper"], bit22["bypass"]["cuts_upper"], True)
-    n1_bus = bit22["bypass"]["lower"]
-    hang(feed_pad(top, n1_bus.right - 0.6, n1_bus.top - 0.6), "mid", width="1u", length="10u")
+        tracks.append(track_row(label_inner, f"{label_inner} DC block bottom plate", f"pin {label_inner}",
+                                "Metal5", 4.4, 9.1, {via: pad_cuts[via] for via in ("TopVia1", "TopVia2")}))
+        return x_pad, x_pad + 3.0
 
     def left_reach(hp, lp, c_mid):
         return 3.5 + hp[1] * 0.51 + 0.3 + 2.4 + lp[1] * 0.51 + 0.3 + 7.8 + TRIM_WIDTH + (c_mid + 1.6 if c_mid else 0.0)
+
+    # RF PATH, LEFT TO RIGHT
+    _, x = dc_block(2.0, "rf_in", "n_in", True)
 
     centre = x + 2.4 + left_reach((95.0, 38), (100.0, 40), 6.81)
     _, x = two_path(centre, "b180", (95.0, 38), (100.0, 40), 12.25, 3.66, 6.81, "20u",
                     "sel_hp3", "sel_lp3", ("trim180_2", "trim180_1", "trim180_0"))
 
-    # island feed and ground between bits 180 and 90
+    # island feed and ground between bit180 and the tees
     x += 2.4
     stack(top, (x, -3.0, x + 3.0, 0.0), "Metal2", "TopMetal2")
-    pin("n2", x, -2.0, x + 3.0, 0.0)
+    pin("n1", x, -2.0, x + 3.0, 0.0)
     hang(feed_pad(top, x + 1.5, -2.6), "mid", length="20u")
     x += 5.4
     stack(top, (x, -3.0, x + 3.0, 0.0), "Metal1", "TopMetal2")
@@ -500,15 +500,15 @@ if __name__ == "__main__":
     pin("vss", x, -2.0, x + 3.0, 0.0)
     x += 3.0
 
+    _, x = tee_bit("b22", x + 4.0, (32.5, 13), (25.0, 10), 5.03, "sel_hp0", "sel_lp0", True,
+                   ("b22_a", "b22_b", "b22_c", "b22_t"))
+    _, x = tee_bit("b45", x + 4.0, (102.5, 41), (37.5, 15), 3.28, "sel_hp1", "sel_lp1", True,
+                   ("b45_a", "b45_b", "b45_c", "b45_t"))
+
     centre = x + 2.4 + left_reach((40.0, 16), (90.0, 36), None)
     _, x = two_path(centre, "b90", (40.0, 16), (90.0, 36), 21.0, 1.36, None, "10u",
                     "sel_hp2", "sel_lp2", ("trim90_2", "trim90_1", "trim90_0"))
-
-    bit45, x = tee_bit("b45", x + 4.0, (102.5, 41), (37.5, 15), 3.28, "sel_hp1", "sel_lp1", False,
-                       ("n3", "n_out", "b45_c", "b45_t"))
-    n3_bus = bit45["bypass"]["upper"]
-    hang(db.DPoint(n3_bus.left + 0.6, n3_bus.bottom), "mid", width="1u", length="10u")
-    dc_block(x + 2.0, "rf_out", "n_out", bit45["bypass"]["lower"], bit45["bypass"]["cuts_lower"], False)
+    dc_block(x + 4.4 + 3.0 + 2.4, "rf_out", "n_out", False)
 
     # MID-BIAS
     # Both strings run top to bottom as serpentines, units side by side in one orientation,

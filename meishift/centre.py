@@ -1,7 +1,7 @@
 """Inductors of meishift_rf re-solved against the core's own admittance.
 
 The core (schematic or extracted) is simulated once per corner, state and trim
-code as a 23-port: every RF pin is held by a voltage source and driven in turn,
+code as a 25-port: every RF pin is held by a voltage source and driven in turn,
 so each AC run gives one column of its admittance matrix. The inductors, their
 leads and the track branches outside the core are then added by nodal analysis,
 which is fast enough for a search over the inductances.
@@ -34,18 +34,18 @@ F0 = 16.8e9
 Z0 = 50.0
 NOMINAL = 4
 
-PINS = ["rf_in", "rf_out", "n_in", "n1", "b22_c", "b22_t", "b180_ca", "b180_cb", "b180_hpm", "b180_lpa",
-        "b180_lpm", "b180_lpb", "n2", "b90_ca", "b90_cb", "b90_hpm", "b90_lpa", "b90_lpm", "b90_lpb", "n3",
-        "n_out", "b45_c", "b45_t"]
+PINS = ["rf_in", "rf_out", "n_in", "b180_ca", "b180_cb", "b180_hpm", "b180_lpa", "b180_lpm", "b180_lpb", "n1",
+        "b22_a", "b22_b", "b22_c", "b22_t", "b45_a", "b45_b", "b45_c", "b45_t",
+        "b90_ca", "b90_cb", "b90_hpm", "b90_lpa", "b90_lpm", "b90_lpb", "n_out"]
 CONTROLS = ["sel_hp3", "sel_hp2", "sel_hp1", "sel_hp0", "sel_lp3", "sel_lp2", "sel_lp1", "sel_lp0",
             "trim180_2", "trim180_1", "trim180_0", "trim90_2", "trim90_1", "trim90_0", "steady_n", "boost_n", "sink"]
 
 # core pins of each bit, by state bit; a switch or trim bank of a bit changes
 # the admittance among these pins alone
-BIT_PINS = {0: ["n_in", "n1", "b22_c", "b22_t"],
-            3: ["b180_ca", "b180_cb", "b180_hpm", "b180_lpa", "b180_lpm", "b180_lpb"],
-            2: ["b90_ca", "b90_cb", "b90_hpm", "b90_lpa", "b90_lpm", "b90_lpb"],
-            1: ["n3", "n_out", "b45_c", "b45_t"]}
+BIT_PINS = {3: ["b180_ca", "b180_cb", "b180_hpm", "b180_lpa", "b180_lpm", "b180_lpb"],
+            0: ["b22_a", "b22_b", "b22_c", "b22_t"],
+            1: ["b45_a", "b45_b", "b45_c", "b45_t"],
+            2: ["b90_ca", "b90_cb", "b90_hpm", "b90_lpa", "b90_lpm", "b90_lpb"]}
 TRIM_PINS = {"trim180": BIT_PINS[3], "trim90": BIT_PINS[2]}
 
 # pins with no DC path inside the core: the ports outside the DC blocks and the
@@ -116,7 +116,7 @@ def outside_elements(rf, values=None):
 
 
 def macro_sparams(y_core, outside):
-    """S (..., nfreq, 2, 2) at rf_in and rf_out of core admittances (..., nfreq, 23, 23) and the outside network."""
+    """S (..., nfreq, 2, 2) at rf_in and rf_out of core admittances (..., nfreq, 25, 25) and the outside network."""
     return nodal_sparams(y_core, outside["pins"], outside["elements"], ("rf_in", "rf_out"))
 
 
@@ -231,7 +231,7 @@ def core_deck(header, netlist, vdd, runs):
 
 
 def read_admittance(workdir, tag, driven=PINS):
-    """Y (nfreq, 23, 23) from the current files of one run; columns of pins not driven are NaN."""
+    """Y (nfreq, 25, 25) from the current files of one run; columns of pins not driven are NaN."""
     n = len(PINS)
     y = np.full((len(FREQS), n, n), np.nan, dtype=complex)
     for column in [PINS.index(pin) for pin in driven]:

@@ -19,7 +19,7 @@ from meishift import centre, measure, network
 ROOT = Path(__file__).resolve().parent.parent
 CIR = ROOT / "cir"
 OSDI = ROOT / "build" / "model"
-MODULES = ["bit22", "bit180", "bit90", "bit45", "dcblock"]
+MODULES = ["bit180", "bit22", "bit45", "bit90", "dcblock"]
 FREQS = centre.FREQS
 F0_INDEX = int(np.argmin(np.abs(FREQS - centre.F0)))
 SWEEP = f"sp lin {len(FREQS)} {FREQS[0] / 1e9:g}g {FREQS[-1] / 1e9:g}g"
@@ -44,32 +44,31 @@ def gates(bit):
     return {port: f"{bit}_{switch}_gate" for port, switch in names.items()}
 
 
-# model node of each core net, per module; outside nodes end in _o
+# model node of each core net, per module; outside nodes end in _o, and n1 to
+# n3 are the outside nodes between bits
 BITS = {
-    "bit22": dict(nodes=dict(a_o="n_in_o", a="n_in", b="n1", b_o="n1_o", c="b22_c", t="b22_t", sel="sel0",
-                             g_bypass="xb22_xm1_gate", g_tank="xb22_xm2_gate"),
-                  core=["rf_in", "n_in", "n1", "b22_c", "b22_t"], ports=("rf_in_o", "n1_o"), inductors="l22_",
-                  blocks=["dcblock_in"]),
-    "bit180": dict(nodes=dict(a="n1_o", b="n2", ca="b180_ca", cb="b180_cb", hpa="xb180_hp_a", hpb="xb180_hp_b",
+    "bit180": dict(nodes=dict(a="n_in_o", b="n1", ca="b180_ca", cb="b180_cb", hpa="xb180_hp_a", hpb="xb180_hp_b",
                               hpm="b180_hpm", lpa="b180_lpa", lpm="b180_lpm", lpb="b180_lpb",
                               t0="xb180_xtrim_n0", t1="xb180_xtrim_n1", t2="xb180_xtrim_n2", sel="sel3",
                               **gates("xb180"),
                               trim2="trim180_2", trim1="trim180_1", trim0="trim180_0"),
-                   core=["b180_ca", "b180_cb", "xb180_hp_a", "xb180_hp_b", "b180_hpm", "b180_lpa", "b180_lpm",
-                         "b180_lpb", "xb180_xtrim_n0", "xb180_xtrim_n1", "xb180_xtrim_n2", "n2"],
-                   ports=("n1_o", "n2"), inductors="l180_"),
-    "bit90": dict(nodes=dict(a="n2", b="n3_o", ca="b90_ca", cb="b90_cb", hpa="xb90_hp_a", hpb="xb90_hp_b",
+                   core=["rf_in", "n_in", "b180_ca", "b180_cb", "xb180_hp_a", "xb180_hp_b", "b180_hpm", "b180_lpa",
+                         "b180_lpm", "b180_lpb", "xb180_xtrim_n0", "xb180_xtrim_n1", "xb180_xtrim_n2", "n1"],
+                   ports=("rf_in_o", "n1"), inductors="l180_", blocks=["dcblock_in"]),
+    "bit22": dict(nodes=dict(a_o="n1", a="b22_a", b="b22_b", b_o="n2", c="b22_c", t="b22_t", sel="sel0",
+                             g_bypass="xb22_xm1_gate", g_tank="xb22_xm2_gate"),
+                  core=["b22_a", "b22_b", "b22_c", "b22_t"], ports=("n1", "n2"), inductors="l22_"),
+    "bit45": dict(nodes=dict(a_o="n2", a="b45_a", b="b45_b", b_o="n3", c="b45_c", t="b45_t", sel="sel1",
+                             g_bypass="xb45_xm1_gate", g_tank="xb45_xm2_gate"),
+                  core=["b45_a", "b45_b", "b45_c", "b45_t"], ports=("n2", "n3"), inductors="l45_"),
+    "bit90": dict(nodes=dict(a="n3", b="n_out_o", ca="b90_ca", cb="b90_cb", hpa="xb90_hp_a", hpb="xb90_hp_b",
                              hpm="b90_hpm", lpa="b90_lpa", lpm="b90_lpm", lpb="b90_lpb",
                              t0="xb90_xtrim_n0", t1="xb90_xtrim_n1", t2="xb90_xtrim_n2", sel="sel2",
                              **gates("xb90"),
                              trim2="trim90_2", trim1="trim90_1", trim0="trim90_0"),
                   core=["b90_ca", "b90_cb", "xb90_hp_a", "xb90_hp_b", "b90_hpm", "b90_lpa", "b90_lpm", "b90_lpb",
-                        "xb90_xtrim_n0", "xb90_xtrim_n1", "xb90_xtrim_n2"],
-                  ports=("n2", "n3_o"), inductors="l90_"),
-    "bit45": dict(nodes=dict(a_o="n3_o", a="n3", b="n_out", b_o="n_out_o", c="b45_c", t="b45_t", sel="sel1",
-                             g_bypass="xb45_xm1_gate", g_tank="xb45_xm2_gate"),
-                  core=["n3", "n_out", "b45_c", "b45_t", "rf_out"], ports=("n3_o", "rf_out_o"), inductors="l45_",
-                  blocks=["dcblock_out"]),
+                        "xb90_xtrim_n0", "xb90_xtrim_n1", "xb90_xtrim_n2", "n_out", "rf_out"],
+                  ports=("n3", "rf_out_o"), inductors="l90_", blocks=["dcblock_out"]),
 }
 PORT_ORDER = {
     "bit22": ["a_o", "a", "b", "b_o", "c", "t", "g_bypass", "g_tank", "sel"],
@@ -78,7 +77,8 @@ PORT_ORDER = {
                "g_hpa", "g_hpb", "g_lpa", "g_lpb", "g_t0", "g_t1", "g_t2", "sel", "trim2", "trim1", "trim0"],
 }
 PORT_ORDER["bit90"] = PORT_ORDER["bit180"]
-DC_BLOCKS = {"in": dict(o="rf_in_o", p="rf_in", n="n_in"), "out": dict(o="rf_out_o", p="rf_out", n="n_out")}
+DC_BLOCKS = {"in": dict(o="rf_in_o", p="rf_in", n="n_in", n_o="n_in_o"),
+             "out": dict(o="rf_out_o", p="rf_out", n="n_out", n_o="n_out_o")}
 # state bit of each bit's select line, as in meishift_core
 SELECT = {"sel0": 0, "sel1": 1, "sel2": 2, "sel3": 3}
 
@@ -191,7 +191,7 @@ def design_parameters(cir=CIR, rf_netlist=centre.RF_NETLIST):
                  **trim_sizes(cir))
         if name == "bit180":
             p["side_lpm"] = square_side(bit["xc_lpm"])
-            p["island_squares"] = squares(core["xri_2"])
+            p["island_squares"] = squares(core["xri_1"])
             p["feed_squares"] = same([squares(bit[n]) for n in ("xr_hpa", "xr_hpb", "xr_lp")] + [p["feed_squares"]],
                                      "bit180 feeds")
         else:
@@ -200,25 +200,22 @@ def design_parameters(cir=CIR, rf_netlist=centre.RF_NETLIST):
         for pin in ("ca", "cb", "hpm", "lpa", "lpm", "lpb"):
             p.update(track(f"b{prefix}_{pin}", pin))
         params[name] = p
-    for name, island, (pin_a, pin_b) in (("bit22", "xri_in", ("n_in", "n1")), ("bit45", "xri_out", ("n3", "n_out"))):
+    for name in ("bit22", "bit45"):
         bit = subckt_instances(cir / f"{name}.sp", name)
         prefix = name[3:]
         p = dict(w_bypass=width(bit["xm1"]), w_tank=width(bit["xm2"]), side_shunt=square_side(bit["xc1"]),
-                 island_squares=squares(core[island]), l_series=values[f"l{prefix}_1"], l_tank=values[f"l{prefix}_2"])
-        # bit22's port inductor on its b side is in its module, the one on rf_in in the DC block; bit45 mirrors it
-        inner = "pb" if name == "bit22" else "pa"
-        if f"l{prefix}_{inner}" not in values:
-            raise ModelError(f"{rf_netlist}: port inductor l{prefix}_{inner} of {name} is not set")
-        p[f"l_port_{inner[1]}"] = values[f"l{prefix}_{inner}"]
-        p.update(track(pin_a, "a"))
-        p.update(track(pin_b, "b"))
-        p.update(track(f"b{prefix}_c", "c"))
-        p.update(track(f"b{prefix}_t", "t"))
+                 l_series=values[f"l{prefix}_1"], l_tank=values[f"l{prefix}_2"])
+        for side in ("a", "b"):
+            coil = f"l{prefix}_p{side}"
+            if coil not in values:
+                raise ModelError(f"{rf_netlist}: port inductor {coil} of {name} is not set")
+            p[f"l_port_{side}"] = values[coil]
+        for pin in ("a", "b", "c", "t"):
+            p.update(track(f"b{prefix}_{pin}", pin))
         params[name] = p
-    for end, instance, pin, coil in (("in", "xcb_in", "rf_in", "l22_pa"), ("out", "xcb_out", "rf_out", "l45_pb")):
-        if coil not in values:
-            raise ModelError(f"{rf_netlist}: port inductor {coil} is not set")
-        params[f"dcblock_{end}"] = dict(side=square_side(core[instance]), l_port=values[coil], **track(pin, "o"))
+    for end, instance, island in (("in", "xcb_in", "xri_in"), ("out", "xcb_out", "xri_out")):
+        params[f"dcblock_{end}"] = dict(side=square_side(core[instance]), island_squares=squares(core[island]),
+                                        **track(f"rf_{end}", "o"), **track(f"n_{end}", "n"))
     for p in params.values():
         p.update(leads)
     return params
@@ -464,7 +461,7 @@ def model_card(name, instance, design, primitives, scales=None):
 def instance_line(name, instance, model_name, rename=lambda node: node):
     if instance.startswith("dcblock"):
         nodes = DC_BLOCKS[instance.split("_")[1]]
-        order = [nodes["o"], nodes["p"], nodes["n"]]
+        order = [nodes["o"], nodes["p"], nodes["n"], nodes["n_o"]]
     else:
         nodes = BITS[instance]["nodes"]
         order = [nodes[port] for port in PORT_ORDER[instance]]
@@ -491,7 +488,7 @@ def levels(state, trim180, trim90, vdd=1.2):
 
 def macro_deck(design, primitives, layout, scales, runs, output, sweep=SWEEP):
     """One deck that sweeps the macro model at each (state, trim180, trim90), appending to one file."""
-    instances = ["dcblock_in", "bit22", "bit180", "bit90", "bit45", "dcblock_out"]
+    instances = ["dcblock_in", "bit180", "bit22", "bit45", "bit90", "dcblock_out"]
     lines = ["meishift model", "vss vss 0 0"]
     for instance in instances:
         lines.append(model_card(f"m_{instance}", instance, design, primitives, scales))
@@ -586,12 +583,12 @@ def bits_alone(workdir, design, primitives, layout, variants, name="bits", jobs=
 
 # TRANSISTORS ALONE
 
-RF_PORTS = {"bit22": ("rf_in", "n1"), "bit180": ("n1", "n2"), "bit90": ("n2", "n3"), "bit45": ("n3", "rf_out")}
-STATE_BIT = {"bit22": 0, "bit45": 1, "bit90": 2, "bit180": 3}
+RF_PORTS = {"bit180": ("rf_in", "n1"), "bit22": ("n1", "n2"), "bit45": ("n2", "n3"), "bit90": ("n3", "rf_out")}
+STATE_BIT = {"bit180": 3, "bit22": 0, "bit45": 1, "bit90": 2}
 
 
 def bit_sparams(states, rf, bit, values=None, extra=()):
-    """S (2 states, nfreq, 2, 2) of one bit alone from core admittances (2 states, nfreq, 23, 23).
+    """S (2 states, nfreq, 2, 2) of one bit alone from core admittances (2 states, nfreq, 25, 25).
 
     The bit keeps its own core pins, track branches and inductors, and every
     other core pin is shorted. values overrides inductor parameters of
@@ -626,7 +623,7 @@ def transistor_bits(core, rf, trims=(NOMINAL, NOMINAL)):
 def cascade_alone(bits, order=tuple(BITS)):
     """S (16, nfreq, 2, 2) of the bits alone in cascade, from S (4 bits in the macro's order, 2 states, ...).
 
-    order names the bits from rf_in to rf_out. bit22 and bit45 alone carry
+    order names the bits from rf_in to rf_out. bit180 and bit90 alone carry
     the DC blocks at the macro's ports, which stay with them in another order.
     """
     bits = np.asarray(bits)

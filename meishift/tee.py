@@ -1,7 +1,7 @@
 """Bits 45 and 22.5 solved alone on the extracted core.
 
 Each tee bit is taken between 50 ohm ports with its own core pins from the
-extracted netlist, its DC block, tracks, inductors and their leads, as
+extracted netlist, its tracks, its inductors and their leads, as
 model.transistor_bits cuts it. Sizes inside the core are tried by
 superposition on the core admittance of the drawn bits and of a copy with
 wider switches, so that sizes and inductors can be searched in numpy.
@@ -27,9 +27,9 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 FINGER_UM = 2.5
 
 # core pins of each tee: ports, the tank node c and the shunt node t
-TEE_NETS = {"bit22": dict(a="n_in", b="n1", c="b22_c", t="b22_t", gate="xb22_xm{}_gate"),
-            "bit45": dict(a="n3", b="n_out", c="b45_c", t="b45_t", gate="xb45_xm{}_gate")}
-PINS = ["rf_in", "rf_out"] + [TEE_NETS[bit][k] for bit in TEE_NETS for k in "abct"]
+TEE_NETS = {"bit22": dict(a="b22_a", b="b22_b", c="b22_c", t="b22_t", gate="xb22_xm{}_gate"),
+            "bit45": dict(a="b45_a", b="b45_b", c="b45_c", t="b45_t", gate="xb45_xm{}_gate")}
+PINS = [TEE_NETS[bit][k] for bit in TEE_NETS for k in "abct"]
 
 
 class TeeError(RuntimeError):
@@ -99,7 +99,7 @@ def resized(text, sizes):
 # CORE ADMITTANCE AT THE TEE PINS
 
 def tee_set(workdir, corner, netlist, limits=centre.LIMITS):
-    """Core admittance (2 states, nfreq, 23, 23) of each tee, the other pins held, at one corner."""
+    """Core admittance (2 states, nfreq, 25, 25) of each tee, the other pins held, at one corner."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     text, vdd = centre.corner_header(corner, limits)
@@ -200,7 +200,7 @@ def sensitivities(workdir, netlist, corners=CORNERS, step=4):
 
 
 def sized(sens, m1, m2, side):
-    """Core admittance (2, nfreq, 23, 23) and the C1 change (F) of one tee at new sizes."""
+    """Core admittance (2, nfreq, 25, 25) and the C1 change (F) of one tee at new sizes."""
     drawn = sens["drawn"]
     y = sens["y"] + (m1 - drawn["m1"]) * sens["m1"] + (m2 - drawn["m2"]) * sens["m2"]
     return y, cmim_farad(side, sens["corner"]) - sens["c1"]

@@ -89,7 +89,7 @@ def test_rf_netlist_is_read():
     assert len(rf["inductors"]) == 20
     assert all(name in rf["values"] for _, _, name in rf["inductors"])
     assert 50e-12 < rf["values"]["l22_1"] < 300e-12
-    assert len(rf["pins"]) == len(centre.PINS) and rf["pins"][12] in ("n2", "n2_pin")
+    assert len(rf["pins"]) == len(centre.PINS) and rf["pins"][9] == "n1"
 
 
 def test_track_between_pin_and_port():
@@ -120,7 +120,7 @@ def test_inductor_leads_come_from_the_netlist(tmp_path):
 def test_garbled_rf_netlist_fails(tmp_path):
     path = tmp_path / "rf.sp"
     path.write_text(".param l22_1=143p\nxcore " + " ".join(centre.PINS) + " meishift_core\n"
-                    "xl22a n_in b22_c vss ind_wired l={l22_9} wire={wire}\n")
+                    "xl22a b22_a b22_c vss ind_wired l={l22_9} wire={wire}\n")
     with pytest.raises(centre.CentreError):
         centre.read_rf_netlist(path)
     path.write_text("* nothing here\n")
