@@ -13,7 +13,7 @@ DRAWN = {
                   l_lp=190e-12, w_hp=117.5, w_lp=122.5, c_unit=4.87e-15, w_trim=4.0),
     "bit45": dict(l1=168e-12, c1=70e-15, l2=1648e-12, c2=0.0, w_m1=47.5, w_m2=52.5),
 }
-ORDER = [("bit22", 0), ("bit180", 3), ("bit90", 2), ("bit45", 1)]
+ORDER = [("bit180", 3), ("bit22", 0), ("bit45", 1), ("bit90", 2)]
 
 
 def states_phase(corner):

@@ -91,7 +91,7 @@ def test_cascade_order_moves_a_reflection():
     bits[1, :, :, 0, 0] = bits[1, :, :, 1, 1] = 0.3
     bits[2, :, :, 0, 0] = bits[2, :, :, 1, 1] = 0.3
     together = model.phases(model.cascade_alone(bits))
-    apart = model.phases(model.cascade_alone(bits, ("bit180", "bit22", "bit45", "bit90")))
+    apart = model.phases(model.cascade_alone(bits, ("bit22", "bit180", "bit45", "bit90")))
     assert np.abs(measure.wrap_deg(together - apart)).max() > 1.0
     with pytest.raises(model.ModelError):
         model.cascade_alone(bits, ("bit22", "bit22", "bit90", "bit45"))
@@ -191,11 +191,14 @@ def test_design_parameters_read_the_netlists():
     assert design["bit90"]["w_unit"] == pytest.approx(4.0)
     assert design["bit90"]["hp_feed_squares"] == pytest.approx(20.0)
     assert design["bit22"]["w_tank"] == pytest.approx(25.0)
-    assert design["bit45"]["l_tank"] == pytest.approx(2322e-12)
-    assert design["bit45"]["l_port_a"] == pytest.approx(302e-12)
-    assert design["dcblock_out"]["l_port"] == pytest.approx(397e-12)
+    assert design["bit45"]["l_tank"] == pytest.approx(2264e-12)
+    assert design["bit45"]["l_port_a"] == pytest.approx(200e-12)
+    assert design["bit45"]["l_port_b"] == pytest.approx(197e-12)
     assert design["bit22"]["r_a"] == pytest.approx(1.1)
     assert design["dcblock_in"]["side"] == pytest.approx(36.5)
+    assert design["dcblock_out"]["island_squares"] == pytest.approx(10.0)
+    assert design["dcblock_in"]["r_n"] == pytest.approx(0.3)
+    assert design["bit180"]["island_squares"] == pytest.approx(40.0)
     assert design["bit180"]["c_lead"] == pytest.approx(15e-15)
 
 
@@ -261,18 +264,19 @@ def test_bit22_module_against_its_spice_network(tmp_path):
              f"cm1 a b {figures['coff_w'] * bypass}", f"cga a g1 {figures['cgoff_w'] * bypass}",
              f"cgb b g1 {figures['cgoff_w'] * bypass}", f"cg1 g1 0 {figures['cboff_w'] * bypass}",
              f"rg1 g1 0 {1 / gate}", f"cja a 0 {figures['cjoff_w'] * bypass}",
-             f"cjb b 0 {figures['cjoff_w'] * bypass}", f"rfeed b 0 {257.0 * design['island_squares']}",
+             f"cjb b 0 {figures['cjoff_w'] * bypass}",
              f"rm2 c t {figures['ron_w'] / tank}", f"cgc c g2 {figures['cgon_w'] * tank}",
              f"cgt t g2 {figures['cgon_w'] * tank}", f"cg2 g2 0 {figures['cbon_w'] * tank}",
              f"rg2 g2 0 {1 / gate}", f"cjc c 0 {figures['cjon_w'] * tank}",
              f"cjt t 0 {figures['cjon_w'] * tank + shunt}",
-             *coil("1", "a_o", "c_o", design["l_series"]), *coil("2", "c_o", "b_p", design["l_series"]),
-             *coil("3", "c_o", "t_o", design["l_tank"]), *coil("4", "b_p", "b_o", design["l_port_b"]),
-             *track("a", "a_o", "a"), *track("b", "b", "b_p"), *track("c", "c", "c_o"), *track("t", "t", "t_o")]
+             *coil("0", "a_o", "a_p", design["l_port_a"]), *coil("1", "a_p", "c_o", design["l_series"]),
+             *coil("2", "c_o", "b_p", design["l_series"]), *coil("3", "c_o", "t_o", design["l_tank"]),
+             *coil("4", "b_p", "b_o", design["l_port_b"]),
+             *track("a", "a_p", "a"), *track("b", "b", "b_p"), *track("c", "c", "c_o"), *track("t", "t", "t_o")]
     deck = ["bit22 check", "vss vss 0 0", "vsel sel 0 0", f".model mbit bit22 {card}",
             "n1 a2_o a2 b2 b2_o c2 t2 g12 g22 sel vss mbit", *spice,
-            "vp1 a 0 dc 0 ac 1 portnum=1 z0=50", "vp2 b_o 0 dc 0 ac 1 portnum=2 z0=50",
-            "vp3 a2 0 dc 0 ac 1 portnum=3 z0=50", "vp4 b2_o 0 dc 0 ac 1 portnum=4 z0=50",
+            "vp1 a_o 0 dc 0 ac 1 portnum=1 z0=50", "vp2 b_o 0 dc 0 ac 1 portnum=2 z0=50",
+            "vp3 a2_o 0 dc 0 ac 1 portnum=3 z0=50", "vp4 b2_o 0 dc 0 ac 1 portnum=4 z0=50",
             ".control", f"pre_osdi {model.OSDI / 'bit22.osdi'}", model.SWEEP,
             "wrdata check.txt " + model.s_vectors(4), ".endc", ".end"]
     s = run_sp("\n".join(deck) + "\n", tmp_path, 4)
