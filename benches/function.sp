@@ -43,13 +43,13 @@ rc1 c1_src code1 100
 rc0 c0_src code0 100
 
 * TRIMS
-* the nominal part's codes, 100 and 100, as the rf bench chooses them on the model at tt
+* the nominal part's codes, 100 and 011, as the rf bench chooses them on the model at tt
 rt180_2 vio t180_2 100
 rt180_1 0 t180_1 100
 rt180_0 0 t180_0 100
-rt90_2 vio t90_2 100
-rt90_1 0 t90_1 100
-rt90_0 0 t90_0 100
+rt90_2 0 t90_2 100
+rt90_1 vio t90_1 100
+rt90_0 vio t90_0 100
 
 * RF PORTS
 * on only inside the windows and never in power-down
