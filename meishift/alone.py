@@ -5,7 +5,8 @@ pins, with its own inductors, leads and track branches outside and every
 other core pin shorted, as in model.transistor_bits. Its inductors can be
 re-solved for that bit alone at the five corners.
 
-Run as ``python3 -m meishift.alone NETLIST [--solve l180_port,l180_hp,l180_lp]``.
+Run as ``python3 -m meishift.alone NETLIST [--bit BIT --solve l180_port,l180_hp,l180_lp]``,
+with ``--output-match`` for the bit at rf_out.
 """
 
 import argparse
@@ -15,7 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, minimize
 
 from meishift import centre, measure, model, network
 
@@ -107,6 +108,40 @@ def search(cores, rf, bit, names, iterations=60):
     return values(result.x)
 
 
+def search_output(cores, rf, bit, names, step_deg=2.0, balance_db=0.35, evaluations=120):
+    """Inductors of the bit at rf_out re-solved for the macro's output match, the bit's own step held at tt.
+
+    Nelder-Mead on the nodal figures at nominal trims. The cost is the worst
+    S22 of the macro over the corners (dB) plus 0.3 of its worst RMS phase
+    error (deg), with steep penalties for the bit's step error at tt past
+    step_deg at any frequency and for its loss balance at tt past balance_db.
+    """
+    if model.RF_PORTS[bit][1] != "rf_out":
+        raise AloneError(f"{bit} is not the bit at rf_out")
+    unknown = [n for n in names if n not in rf["values"] or not n.startswith(model.BITS[bit]["inductors"])]
+    if unknown:
+        raise AloneError(f"not inductors of {bit}: {', '.join(unknown)}")
+
+    def values(x):
+        return dict(rf["values"], **{n: float(v) * 1e-12 for n, v in zip(names, x)})
+
+    def cost(x):
+        outside = centre.outside_elements(rf, values(x))
+        s22 = rms = -np.inf
+        for core in cores.values():
+            s = centre.sweeps(core, outside)
+            s22 = max(s22, 20 * np.log10(np.abs(s[:, :, 1, 1]).max()))
+            rms = max(rms, centre.figures(s)["rms"])
+        f = bit_figures(model.transistor_bit(cores["tt"], rf, bit, values=values(x)), network.BIT_STEP_DEG[bit])
+        penalty = 3 * max(0.0, np.abs(f["error"]).max() - step_deg)
+        penalty += 20 * max(0.0, abs(f["loss"][0] - f["loss"][1]) - balance_db)
+        return s22 + 0.3 * rms + penalty
+
+    start = [rf["values"][n] * 1e12 for n in names]
+    result = minimize(cost, start, method="Nelder-Mead", options=dict(maxfev=evaluations))
+    return values(np.round(result.x))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("netlist", help="core netlist (an extracted one, with its fingers merged)")
@@ -115,6 +150,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--bit", default="bit180", help="bit whose inductors --solve re-solves")
     parser.add_argument("--solve", default="", help="comma-separated inductor parameters of that bit")
+    parser.add_argument("--output-match", action="store_true",
+                        help="solve the bit at rf_out for the macro's output match instead (search_output)")
     args = parser.parse_args(argv)
 
     netlist = Path(args.netlist).resolve()
@@ -126,7 +163,8 @@ def main(argv=None):
         cores = dict(zip(names, pool.map(lambda c: centre.corner_set(Path(args.workdir) / c, netlist, c), names)))
     print_table(corner_table(cores, rf))
     if args.solve:
-        values = search(cores, rf, args.bit, args.solve.split(","))
+        names = args.solve.split(",")
+        values = (search_output if args.output_match else search)(cores, rf, args.bit, names)
         print("re-solved for the bit alone:")
         print_table(corner_table(cores, rf, values), (args.bit,))
         print(json.dumps({n: round(values[n] * 1e12, 1) for n in args.solve.split(",")}))

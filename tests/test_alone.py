@@ -48,4 +48,16 @@ def test_garbled_bit_fails(s):
 
 def test_unknown_bit_fails():
     with pytest.raises(model.ModelError, match="unknown bit"):
-        model.bit_sparams(np.zeros((2, len(centre.FREQS), 23, 23), dtype=complex), {}, "bit11")
+        model.bit_sparams(np.zeros((2, len(centre.FREQS), 25, 25), dtype=complex), {}, "bit11")
+
+
+# OUTPUT MATCH SEARCH
+
+def test_output_search_takes_only_the_bit_at_rf_out():
+    rf = centre.read_rf_netlist()
+    with pytest.raises(alone.AloneError, match="not the bit at rf_out"):
+        alone.search_output({}, rf, "bit45", ["l45_pb"])
+    with pytest.raises(alone.AloneError, match="not inductors of bit90"):
+        alone.search_output({}, rf, "bit90", ["l90_port", "l45_pb"])
+    with pytest.raises(alone.AloneError, match="not inductors of bit90"):
+        alone.search_output({}, rf, "bit90", ["l90_gap"])

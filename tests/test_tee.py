@@ -76,7 +76,7 @@ def test_cmim_known_answers():
 
 
 def test_sized_adds_the_change_per_finger_and_the_capacitor():
-    shape = (2, len(tee.FREQS), 23, 23)
+    shape = (2, len(tee.FREQS), 25, 25)
     y = np.full(shape, 1.0 + 0j)
     per_m1 = np.full(shape, 0.1 + 0j)
     per_m2 = np.full(shape, 0.01j)
