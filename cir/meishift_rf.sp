@@ -2,10 +2,10 @@
 .include cir/ind_q12.sp
 
 * INDUCTANCES
-.param l22_1=96p l22_2=2662p l22_pa=91p l22_pb=78p
+.param l22_1=79p l22_2=2556p l22_pa=107p l22_pb=104p
 .param l180_port=403p l180_hp=456p l180_lp=553p
-.param l90_port=593p l90_hp=1267p l90_lp=563p
-.param l45_1=188p l45_2=2264p l45_pa=200p l45_pb=197p
+.param l90_port=588p l90_hp=1302p l90_lp=567p
+.param l45_1=209p l45_2=2510p l45_pa=275p l45_pb=267p
 
 .subckt meishift_rf rf_in rf_out sel_hp3 sel_hp2 sel_hp1 sel_hp0 sel_lp3 sel_lp2 sel_lp1 sel_lp0
 + trim180_2 trim180_1 trim180_0 trim90_2 trim90_1 trim90_0 steady_n boost_n sink vdd vss wire=1

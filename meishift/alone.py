@@ -73,13 +73,13 @@ def print_table(table, bits=tuple(model.BITS)):
 
 # SEARCH
 
-def search(cores, rf, bit, names, iterations=60):
+def search(cores, rf, bit, names, iterations=60, balance_weight=5.0):
     """Inductors of one bit re-solved for that bit alone, by least squares over the five corners.
 
     Residuals: match past its target in both states at every frequency and
     corner, the step error at every frequency at tt and at the band edges
     and centre at the other corners (at a third of the weight), and the
-    loss balance past 0.3 dB at tt.
+    loss balance past 0.3 dB at tt, times balance_weight.
     """
     unknown = [n for n in names if n not in rf["values"] or not n.startswith(model.BITS[bit]["inductors"])]
     if unknown:
@@ -98,7 +98,7 @@ def search(cores, rf, bit, names, iterations=60):
             target = MATCH_TT_DB if corner == "tt" else MATCH_DB - 0.5
             parts.append(np.maximum(0.0, 20 * np.log10(np.abs(s[:, :, [0, 1], [0, 1]])) - target).ravel())
             if corner == "tt":
-                parts += [f["error"] / 0.5, [5 * max(0.0, abs(f["loss"][0] - f["loss"][1]) - 0.3)]]
+                parts += [f["error"] / 0.5, [balance_weight * max(0.0, abs(f["loss"][0] - f["loss"][1]) - 0.3)]]
             else:
                 parts.append(f["error"][list(EDGES)] / 1.5)
         return np.concatenate([np.ravel(p) for p in parts])
