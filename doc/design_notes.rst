@@ -61,12 +61,12 @@ Drawn core
 
 ``layout/meishift_core.py`` draws meishift_core from the kit's PCells, placed
 one at a time, and ``make layout`` writes ``build/gds/meishift_core.gds`` and
-the track report ``build/meishift_core_tracks.csv``. The core is 480 by
-182 um (87,618 um2). The RF path runs left to right in macro order on the
-upper half: the input DC block, bit22, bit180, bit90, bit45 and the output
-DC block. Every inductor pin, the n2 island and the single vss pin sit on
-the top edge, rf_in and rf_out on the side edges, and the controls, vdd and
-the mid-bias block on the bottom edge.
+the track report ``build/meishift_core_tracks.csv``. The core is 427.5 by
+182 um (77,807 um2). The RF path runs left to right in macro order on the
+upper half: the input DC block, bit180, bit22, bit45, bit90 and the output
+DC block (see Bit order). Every inductor pin, the island pins n_in, n1 and
+n_out and the single vss pin sit on the top edge, rf_in and rf_out on the
+side edges, and the controls, vdd and the mid-bias block on the bottom edge.
 
 - Each high-pass switch's bus lies on its capacitor's top plate, and the two
   high-pass capacitors of a two-path bit share one Metal5 bottom plate, which
@@ -1093,9 +1093,9 @@ tt, ss_cold, ss_hot, ff_cold and ff_hot, against the budget of 5.0 deg. The
 model bench prints it for every order of the four bits. In the drawn order
 (22.5, 180, 90, 45) the worst corner gives 5.18 deg. The best orders were
 180, 22.5, 45, 90 (4.33 deg at worst, 1.86 at tt) and 90, 22.5, 45, 180
-(4.35 deg at worst), and the worst 45, 90, 22.5, 180 (6.40 deg). The order
-has not been changed in the core yet, and bits 22.5 and 45 carry the DC
-blocks with them in these figures.
+(4.35 deg at worst), and the worst 45, 90, 22.5, 180 (6.40 deg). Bits 22.5
+and 45 carry the DC blocks with them in these figures. The core was then
+re-ordered (see Bit order).
 
 The macro in the same run (rf bench, six samples a corner):
 
@@ -1143,6 +1143,497 @@ The loss at the slow corners is 12.25 dB for the nominal part, above the
 10.8 dB allocated to rev B, because bit90's narrow pair loses 4.5 dB at ss
 and bit180 3.8 dB. The trims chosen at tt make the slow corners about
 0.5 deg worse than no trim, as the held codes follow the tt part.
+
+Bit order
+---------
+
+The core now runs, from rf_in: the input DC block, bit180, bit22, bit45,
+bit90 and the output DC block. The order was chosen from the cascade of the
+bits alone, with the nominal part's trims held, which the model bench prints
+for all 24 orders. The table gives it at the five corners from ``signoff sim
+signoff/meishift.toml model --corner CORNER`` on commit a0bf071 (extracted
+layout of the old order, trims 011 and 011), which reproduces the
+clean-clone run of cd14d93 at every corner. The last column is the worst
+corner of the same order in the model runs of the re-ordered core (commit
+16aa11e). Orders run from rf_in to rf_out, and in both runs the DC blocks
+travel with the bits that carry them (bits 22.5 and 45 in the first, bits
+180 and 90 in the second).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Order
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Worst
+     - Worst, re-ordered core
+   * - 180, 22.5, 45, 90
+     - 1.86
+     - 4.33
+     - 3.93
+     - 4.29
+     - 3.94
+     - 4.33
+     - 4.54
+   * - 90, 22.5, 45, 180
+     - 2.13
+     - 4.01
+     - 3.61
+     - 4.35
+     - 4.09
+     - 4.35
+     - 4.19
+   * - 180, 45, 22.5, 90
+     - 2.40
+     - 4.10
+     - 3.68
+     - 4.40
+     - 3.97
+     - 4.40
+     - 3.46
+   * - 90, 180, 22.5, 45
+     - 2.16
+     - 4.41
+     - 3.95
+     - 4.25
+     - 3.98
+     - 4.41
+     - 4.37
+   * - 45, 22.5, 180, 90
+     - 2.14
+     - 4.58
+     - 4.13
+     - 4.17
+     - 3.83
+     - 4.58
+     - 6.03
+   * - 90, 45, 22.5, 180
+     - 1.64
+     - 4.62
+     - 4.21
+     - 3.79
+     - 3.42
+     - 4.62
+     - 4.55
+   * - 180, 90, 45, 22.5
+     - 3.18
+     - 3.36
+     - 2.88
+     - 4.69
+     - 4.39
+     - 4.69
+     - 3.90
+   * - 45, 22.5, 90, 180
+     - 3.32
+     - 4.16
+     - 3.69
+     - 4.91
+     - 4.39
+     - 4.91
+     - 5.28
+   * - 22.5, 90, 180, 45
+     - 2.75
+     - 4.47
+     - 4.02
+     - 4.99
+     - 4.66
+     - 4.99
+     - 5.44
+   * - 22.5, 45, 90, 180
+     - 3.01
+     - 3.30
+     - 2.85
+     - 5.05
+     - 4.76
+     - 5.05
+     - 4.75
+   * - 45, 90, 180, 22.5
+     - 2.03
+     - 5.09
+     - 4.65
+     - 4.75
+     - 4.36
+     - 5.09
+     - 4.83
+   * - 22.5, 180, 90, 45
+     - 2.02
+     - 5.18
+     - 4.73
+     - 4.25
+     - 3.87
+     - 5.18
+     - 6.08
+   * - 90, 180, 45, 22.5
+     - 2.65
+     - 3.20
+     - 2.77
+     - 5.21
+     - 4.92
+     - 5.21
+     - 4.27
+   * - 45, 180, 90, 22.5
+     - 3.30
+     - 4.20
+     - 3.75
+     - 5.30
+     - 4.95
+     - 5.30
+     - 4.79
+   * - 180, 90, 22.5, 45
+     - 3.79
+     - 4.10
+     - 3.64
+     - 5.39
+     - 4.91
+     - 5.39
+     - 4.86
+   * - 90, 45, 180, 22.5
+     - 1.66
+     - 5.54
+     - 5.18
+     - 3.63
+     - 3.24
+     - 5.54
+     - 5.34
+   * - 22.5, 45, 180, 90
+     - 3.02
+     - 2.99
+     - 2.58
+     - 5.57
+     - 5.28
+     - 5.57
+     - 4.44
+   * - 22.5, 90, 45, 180
+     - 1.74
+     - 5.57
+     - 5.11
+     - 3.39
+     - 3.08
+     - 5.57
+     - 5.10
+   * - 45, 180, 22.5, 90
+     - 1.52
+     - 5.62
+     - 5.28
+     - 3.65
+     - 3.30
+     - 5.62
+     - 4.39
+   * - 90, 22.5, 180, 45
+     - 1.58
+     - 5.68
+     - 5.31
+     - 3.41
+     - 3.03
+     - 5.68
+     - 6.82
+   * - 22.5, 180, 45, 90
+     - 1.86
+     - 5.77
+     - 5.44
+     - 3.65
+     - 3.23
+     - 5.77
+     - 5.77
+   * - 180, 45, 90, 22.5
+     - 1.96
+     - 5.83
+     - 5.40
+     - 3.62
+     - 3.27
+     - 5.83
+     - 5.77
+   * - 180, 22.5, 90, 45
+     - 2.11
+     - 6.30
+     - 5.90
+     - 3.25
+     - 2.86
+     - 6.30
+     - 5.02
+   * - 45, 90, 22.5, 180
+     - 2.25
+     - 6.40
+     - 6.04
+     - 3.45
+     - 3.00
+     - 6.40
+     - 7.35
+
+The drawn order (22.5, 180, 90, 45) gave 5.18 deg at ss_cold against the
+budget of 5.0 deg at every corner. 180, 22.5, 45, 90 has the best worst
+corner of the 24 (4.33 deg), and it was drawn. The next two, 90, 22.5, 45,
+180 and 180, 45, 22.5, 90, are within 0.07 deg of it. The two-path and
+resonant bits no longer alternate, as section 6 of the Ku-band paper
+advises, but the tees sit together in the middle, between the two bits with
+an SPDT at each end. The second run ranks the orders on bits whose
+inductors were solved for this order's ports, so it only shows that the
+chosen one stays under the budget.
+
+Drawing
+~~~~~~~
+
+Each DC block stays at its side edge with its top plate on rf_in or
+rf_out. Its bottom plate is bridged on Metal5 to its own island pin, n_in or
+n_out, 4.4 um beside it on the top edge, which carries the 2.6 kohm feed of
+that island, and the two-path bit's port inductor runs from that pin to the
+bit's common node outside the core. The tees have a pin at each port
+(b22_a, b22_b, b45_a and b45_b) and no feed of their own. The RF path from
+bit180's cb to bit90's ca is one island, joined by the inductors outside,
+and is fed through 10 kohm at the n1 pin, which sits with the vss pin
+between bit180 and bit22. The core is 427.5 by 182 um, 16.6 um wider than
+the old order, and passes ``signoff run signoff/meishift_core.toml`` (DRC,
+LVS, extraction, the core's loss row and the fault ``hpm_stub_open``). The
+new stubs of n_in and n_out are 0.28 ohm and 2.2 pH each in the track
+report, entered as 0.3 ohm and 3 pH.
+
+We also tried the DC block between the port inductor and the common node,
+as at the tees' ports before. On the nodal figures (``centre.sweeps`` on
+the core sets of the five corners, the bits' inductors re-solved alone) it
+left bit180 at -13.3 dB and bit90 at -9.1 dB alone at worst and the
+macro's S22 at -8.7 dB (ss_hot), against -15.1, -10.1 and -9.1 dB with the
+block at the port, so it was not drawn.
+
+Inductors
+~~~~~~~~~
+
+Every bit alone moved, because the DC block, its island pin and their
+capacitance left the tees' outer ports for the two-path bits' (see
+Failures and fixes). Each bit's inductors were solved again alone on the
+extraction of commit e2cc513 with meishift.alone's search (``python3 -m
+meishift.alone build/extracted/meishift_core_merged.spice --bit BIT --solve
+NAMES``, the core sets of the five corners computed once for the four
+bits): bit180 with its three inductors, and each tee with its four and
+``--balance-weight 200``, which holds its two states' loss at tt within
+0.33 dB. bit90 cannot reach -16 dB alone (signoff/pending), and at the
+output its own match is the macro's S22, so after its solve alone its three
+inductors were solved for the macro's output match with its step at tt held
+within 2 deg (``--bit bit90 --solve l90_port,l90_hp,l90_lp
+--output-match``, Nelder-Mead, 120 evaluations, nominal trims).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Inductor (pH)
+     - Old order
+     - Re-ordered
+   * - l180_port, l180_hp, l180_lp
+     - 300, 429, 517
+     - 403, 456, 553
+   * - l22_pa, l22_pb, l22_1, l22_2
+     - 183, 142, 99, 2887
+     - 107, 104, 79, 2556
+   * - l45_pa, l45_pb, l45_1, l45_2
+     - 302, 397, 212, 2322
+     - 275, 267, 209, 2510
+   * - l90_port, l90_hp, l90_lp
+     - 499, 1225, 533
+     - 588, 1302, 567
+
+Each bit alone, from the model bench at each corner (worst match of both
+states and ports over the band, worst step error over the band, loss
+balance at 16.8 GHz; trims of the nominal part held), old order (a0bf071)
+against the re-ordered core (16aa11e):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Corner
+     - Match (dB)
+     - Step error (deg)
+     - Balance (dB)
+   * - bit180
+     - tt
+     - -18.06 / -17.09
+     - 0.83 / 0.34
+     - 0.01 / 0.04
+   * -
+     - ss_cold
+     - -16.55 / -16.44
+     - 2.40 / 1.77
+     - 0.07 / 0.14
+   * -
+     - ss_hot
+     - -15.94 / -16.21
+     - 2.17 / 1.53
+     - 0.08 / 0.14
+   * -
+     - ff_cold
+     - -16.23 / -15.08
+     - 3.26 / 2.53
+     - 0.12 / 0.09
+   * -
+     - ff_hot
+     - -16.75 / -15.52
+     - 3.32 / 2.63
+     - 0.12 / 0.09
+   * - bit22
+     - tt
+     - -16.73 / -16.69
+     - 0.67 / 1.29
+     - 0.32 / 0.33
+   * -
+     - ss_cold
+     - -16.71 / -16.15
+     - 2.70 / 4.15
+     - 0.02 / 0.03
+   * -
+     - ss_hot
+     - -16.55 / -16.29
+     - 2.55 / 4.02
+     - 0.02 / 0.03
+   * -
+     - ff_cold
+     - -17.23 / -17.14
+     - 2.63 / 1.14
+     - 0.52 / 0.57
+   * -
+     - ff_hot
+     - -17.14 / -16.84
+     - 1.70 / 0.54
+     - 0.47 / 0.51
+   * - bit45
+     - tt
+     - -17.73 / -17.18
+     - 0.99 / 1.30
+     - 0.33 / 0.32
+   * -
+     - ss_cold
+     - -16.91 / -16.48
+     - 0.76 / 1.58
+     - 0.37 / 0.38
+   * -
+     - ss_hot
+     - -16.54 / -16.88
+     - 0.65 / 1.45
+     - 0.36 / 0.38
+   * -
+     - ff_cold
+     - -16.91 / -16.16
+     - 1.29 / 1.28
+     - 0.31 / 0.27
+   * -
+     - ff_hot
+     - -17.27 / -16.57
+     - 1.30 / 1.23
+     - 0.33 / 0.30
+   * - bit90
+     - tt
+     - -14.13 / -12.02
+     - 1.60 / 1.31
+     - 0.12 / 0.20
+   * -
+     - ss_cold
+     - -12.48 / -10.70
+     - 2.04 / 1.37
+     - 0.04 / 0.06
+   * -
+     - ss_hot
+     - -12.29 / -10.84
+     - 1.92 / 1.21
+     - 0.09 / 0.00
+   * -
+     - ff_cold
+     - -14.10 / -11.78
+     - 1.60 / 2.23
+     - 0.26 / 0.31
+   * -
+     - ff_hot
+     - -14.30 / -11.91
+     - 1.41 / 1.99
+     - 0.18 / 0.25
+
+Every row of the bits alone is met at tt. bit22 now moves further from tt
+to the slow corners (-3.61 deg at 16.8 GHz and -4.15 deg at 18.3 GHz at
+ss_cold, against -2.65 and -2.69 deg), and bit45 by up to 1.58 deg. bit180
+matches better at ss_hot (-16.21 dB) and worse at ff (-15.08 dB at
+ff_cold), and bit90 1.8 dB worse at ss_cold (-10.70 dB), with the DC block
+at its port.
+
+Macro
+~~~~~
+
+The nominal part now chooses trims 100 and 011 on the model at tt (011 and
+011 before), so ``benches/function.sp`` and ``benches/compress.sp`` drive
+those codes. The macro on the extracted core, nominal part (``signoff sim
+signoff/meishift.toml rf --corner CORNER --samples 0``), on commit a0bf071
+(old order) and 16aa11e (re-ordered):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - RMS after trim (deg)
+     - Before trim (deg)
+     - Loss, worst state (dB)
+     - Gain error (dB)
+     - S11 (dB)
+     - S22 (dB)
+   * - tt
+     - 2.13 / 1.94
+     - 2.53 / 2.28
+     - 10.64 / 10.25
+     - 0.28 / 0.21
+     - -13.65 / -13.16
+     - -13.31 / -10.31
+   * - ss_cold
+     - 5.00 / 4.55
+     - 4.30 / 4.21
+     - 12.25 / 11.77
+     - 0.29 / 0.24
+     - -13.19 / -12.92
+     - -11.84 / -10.05
+   * - ss_hot
+     - 4.55 / 4.20
+     - 3.87 / 3.88
+     - 12.21 / 11.73
+     - 0.29 / 0.24
+     - -13.12 / -12.83
+     - -11.98 / -10.22
+   * - ff_cold
+     - 4.34 / 2.83
+     - 4.52 / 3.06
+     - 9.76 / 9.56
+     - 0.33 / 0.28
+     - -12.66 / -13.34
+     - -14.06 / -10.02
+   * - ff_hot
+     - 3.95 / 2.44
+     - 4.16 / 2.71
+     - 10.10 / 9.86
+     - 0.33 / 0.26
+     - -12.89 / -13.42
+     - -13.89 / -10.15
+
+The RMS phase error after trim falls at every corner, by 0.2 to 1.5 deg,
+the worst loss by 0.5 dB and the worst gain error by 0.05 dB, while S22
+rises by 1.8 to 4.0 dB, to -10.02 dB at ff_cold, because bit90 now sits at
+rf_out. The cascade of the bits alone (cascade_alone_rms_deg) is 1.81,
+4.54, 4.18, 2.69 and 2.30 deg at tt, ss_cold, ss_hot, ff_cold and ff_hot
+(2.02, 5.18, 4.73, 4.25 and 3.87 deg in the old order), under the budget of
+5.0 deg at every corner.
+
+With the six mismatch samples at tt (``signoff sim signoff/meishift.toml rf
+--corner tt -j 2``, commit 16aa11e) the RMS phase error after trim is 1.89
+to 2.06 deg, the trim gains 0.31 to 0.39 deg on every sample (trim_gain
+-0.308 deg at worst), the loss is 10.26 dB at worst, the gain error
+0.21 dB, S11 -13.12 dB and S22 -10.26 dB at worst. The model bench at tt
+gives 0.24 deg of model against transistors, and each bit's own model
+against its transistors 0.09 to 0.25 deg.
+
+The function bench at tt (``signoff sim signoff/meishift.toml function
+--corner tt``, same commit, trims 100 and 011) gives 0.90 deg of phase
+error at worst (code 1111) against 11.25 deg (1.80 deg at tt in the
+clean-clone run of cd14d93),
+wake-up in 98.9 ns, 25.1 ns of ready margin, 22.8 uA in Active and
+0.025 uA in power-down. The compress bench at tt gives 0.30 deg from -30 to
+0 dBm (state 0011) against 1 deg. Both simulate the whole path with the
+extracted core. The other corners of these two benches and the samples at
+the other corners were not run on the re-ordered core.
 
 Bit models
 ----------
@@ -2739,3 +3230,35 @@ bit45's inductors solved alone moved the trim off its gain
    signoff/meishift.toml rf --corner tt``). Moving the two inductors a fifth
    of the way (302 and 397 pH) gives -16.5 dB at every corner, keeps the
    codes at 011 and 100 with trim_gain -0.20 to 0 deg at tt, and was kept.
+
+Bits alone moved with the DC blocks
+   After the re-order, with the old order's inductors, the model bench at tt
+   (commit e2cc513) gave bit180 -12.61 dB alone and 3.68 deg of step error,
+   bit22 -13.65 dB and a 0.42 dB loss balance, bit45 -11.87 dB and 2.99 deg,
+   bit90 -10.85 dB and 3.41 deg, and the nominal part chose trim180 000, at
+   the end of its bank. The DC block, its island pin and the pin's feed had
+   moved from the tees' outer ports to the two-path bits', so every bit's
+   port sections saw a different load. Each bit's inductors were solved
+   again alone (see Bit order).
+
+Tees solved alone lost their loss balance
+   The first solve of the tees alone (meishift.alone's search with its
+   default weights) matched bit22 -16.9 dB and bit45 -18.1 dB at worst, but
+   left their two states 0.49 and 0.53 dB apart at tt, against 0.4 dB (model
+   bench at tt on commit f6c4496). Their reference states lost 0.96 and
+   0.99 dB against 1.33 and 1.42 dB in the old order, while the shifted
+   states barely moved, and the balance past 0.3 dB weighed little against
+   the match in the residuals. ``--balance-weight 200`` holds it at 0.33 and
+   0.32 dB, for a match of -16.15 dB (bit22, ss_cold) and -16.16 dB (bit45,
+   ff_cold) at worst, and was kept.
+
+bit90's output match at rf_out
+   With bit90's inductors solved alone (commit eb79f3b) the macro's S22 was
+   -9.16 dB at ss_cold (rf bench), 0.16 dB inside the -9 dB limit, because
+   bit90 alone matched only -10.05 dB in its high-pass state on the side of
+   the DC block. Holding its step more loosely in the same search (0.5, 2
+   and 5 deg of weight) moved the nodal S22 by under 0.1 dB, and bit45's port
+   and series inductors searched for the macro's S22 left it at -9.17 dB.
+   bit90's three inductors solved for the macro's output match with its own
+   step held within 2 deg at tt (``--output-match``) give -10.02 dB at worst
+   (ff_cold) in the rf bench, and bit90 alone -10.70 dB at worst.

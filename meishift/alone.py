@@ -150,6 +150,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--bit", default="bit180", help="bit whose inductors --solve re-solves")
     parser.add_argument("--solve", default="", help="comma-separated inductor parameters of that bit")
+    parser.add_argument("--balance-weight", type=float, default=5.0,
+                        help="weight of the loss balance at tt past 0.3 dB in the search of a bit alone")
     parser.add_argument("--output-match", action="store_true",
                         help="solve the bit at rf_out for the macro's output match instead (search_output)")
     args = parser.parse_args(argv)
@@ -164,7 +166,10 @@ def main(argv=None):
     print_table(corner_table(cores, rf))
     if args.solve:
         names = args.solve.split(",")
-        values = (search_output if args.output_match else search)(cores, rf, args.bit, names)
+        if args.output_match:
+            values = search_output(cores, rf, args.bit, names)
+        else:
+            values = search(cores, rf, args.bit, names, balance_weight=args.balance_weight)
         print("re-solved for the bit alone:")
         print_table(corner_table(cores, rf, values), (args.bit,))
         print(json.dumps({n: round(values[n] * 1e12, 1) for n in args.solve.split(",")}))
