@@ -1635,6 +1635,14 @@ wake-up in 98.9 ns, 25.1 ns of ready margin, 22.8 uA in Active and
 extracted core. The other corners of these two benches and the samples at
 the other corners were not run on the re-ordered core.
 
+Both circuit faults were run on patched copies of commit 16aa11e with
+``signoff sim signoff/meishift.toml rf --samples 0``. port_inductor_slip
+(bit90's port inductors at 58.8 pH) takes S22 to -3.09 dB at tt.
+lead_cap_slip takes S11 to -8.69 dB at ss_cold and -8.54 dB at ss_hot, but
+leaves it at -9.27, -9.77 and -9.62 dB at tt, ff_cold and ff_hot, because
+the first lead of bit180's port inductor now sits behind the DC block. It
+takes S22 to -6.1 to -6.7 dB at every corner.
+
 Bit models
 ----------
 
