@@ -1639,9 +1639,9 @@ Both circuit faults were run on patched copies of commit 16aa11e with
 ``signoff sim signoff/meishift.toml rf --samples 0``. port_inductor_slip
 (bit90's port inductors at 58.8 pH) takes S22 to -3.09 dB at tt.
 lead_cap_slip takes S11 to -8.69 dB at ss_cold and -8.54 dB at ss_hot, but
-leaves it at -9.27, -9.77 and -9.62 dB at tt, ff_cold and ff_hot, because
-the first lead of bit180's port inductor now sits behind the DC block. It
-takes S22 to -6.1 to -6.7 dB at every corner.
+leaves it at -9.27, -9.77 and -9.62 dB at tt, ff_cold and ff_hot. It takes
+S22 to -6.1 to -6.7 dB at every corner, so the fault's row could move from
+s11 to s22.
 
 Bit models
 ----------
