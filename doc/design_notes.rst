@@ -1632,8 +1632,12 @@ clean-clone run of cd14d93),
 wake-up in 98.9 ns, 25.1 ns of ready margin, 22.8 uA in Active and
 0.025 uA in power-down. The compress bench at tt gives 0.30 deg from -30 to
 0 dBm (state 0011) against 1 deg. Both simulate the whole path with the
-extracted core. The other corners of these two benches and the samples at
-the other corners were not run on the re-ordered core.
+extracted core. Because the island fed at n1 now holds both tees, the
+function bench was also run at ss_cold and ss_hot (same command and commit):
+wake-up in 100.4 and 100.9 ns, ready margin 21.4 and 21.1 ns, and 6.39 and
+5.63 deg of phase error at worst (code 1111), against 100.2 ns, 21.2 ns
+(ss_hot) and 6.21 deg (ss_cold) in the clean-clone run of cd14d93. The
+compress bench was run at tt only.
 
 Both circuit faults were run on patched copies of commit 16aa11e with
 ``signoff sim signoff/meishift.toml rf --samples 0``. port_inductor_slip
