@@ -1623,7 +1623,10 @@ to 2.06 deg, the trim gains 0.31 to 0.39 deg on every sample (trim_gain
 -0.308 deg at worst), the loss is 10.26 dB at worst, the gain error
 0.21 dB, S11 -13.12 dB and S22 -10.26 dB at worst. The model bench at tt
 gives 0.24 deg of model against transistors, and each bit's own model
-against its transistors 0.09 to 0.25 deg.
+against its transistors 0.09 to 0.25 deg. With six samples at ss_cold and
+ff_cold (``-j 2``, same commit) the RMS phase error after trim is 4.67 and
+3.00 deg at worst, and S22 -9.98 dB at worst at both corners. The other
+corners were run for the nominal part only.
 
 The function bench at tt (``signoff sim signoff/meishift.toml function
 --corner tt``, same commit, trims 100 and 011) gives 0.90 deg of phase
