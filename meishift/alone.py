@@ -5,7 +5,8 @@ pins, with its own inductors, leads and track branches outside and every
 other core pin shorted, as in model.transistor_bits. Its inductors can be
 re-solved for that bit alone at the five corners.
 
-Run as ``python3 -m meishift.alone NETLIST [--solve l180_port,l180_hp,l180_lp]``.
+Run as ``python3 -m meishift.alone NETLIST [--bit BIT --solve l180_port,l180_hp,l180_lp]``,
+with ``--output-match`` for the bit at rf_out.
 """
 
 import argparse
@@ -15,7 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import least_squares, minimize
 
 from meishift import centre, measure, model, network
 
@@ -72,13 +73,13 @@ def print_table(table, bits=tuple(model.BITS)):
 
 # SEARCH
 
-def search(cores, rf, bit, names, iterations=60):
+def search(cores, rf, bit, names, iterations=60, balance_weight=5.0):
     """Inductors of one bit re-solved for that bit alone, by least squares over the five corners.
 
     Residuals: match past its target in both states at every frequency and
     corner, the step error at every frequency at tt and at the band edges
     and centre at the other corners (at a third of the weight), and the
-    loss balance past 0.3 dB at tt.
+    loss balance past 0.3 dB at tt, times balance_weight.
     """
     unknown = [n for n in names if n not in rf["values"] or not n.startswith(model.BITS[bit]["inductors"])]
     if unknown:
@@ -97,7 +98,7 @@ def search(cores, rf, bit, names, iterations=60):
             target = MATCH_TT_DB if corner == "tt" else MATCH_DB - 0.5
             parts.append(np.maximum(0.0, 20 * np.log10(np.abs(s[:, :, [0, 1], [0, 1]])) - target).ravel())
             if corner == "tt":
-                parts += [f["error"] / 0.5, [5 * max(0.0, abs(f["loss"][0] - f["loss"][1]) - 0.3)]]
+                parts += [f["error"] / 0.5, [balance_weight * max(0.0, abs(f["loss"][0] - f["loss"][1]) - 0.3)]]
             else:
                 parts.append(f["error"][list(EDGES)] / 1.5)
         return np.concatenate([np.ravel(p) for p in parts])
@@ -105,6 +106,40 @@ def search(cores, rf, bit, names, iterations=60):
     result = least_squares(residuals, np.zeros(len(names)), bounds=(-0.7, 0.7), diff_step=1e-3,
                            max_nfev=iterations)
     return values(result.x)
+
+
+def search_output(cores, rf, bit, names, step_deg=2.0, balance_db=0.35, evaluations=120):
+    """Inductors of the bit at rf_out re-solved for the macro's output match, the bit's own step held at tt.
+
+    Nelder-Mead on the nodal figures at nominal trims. The cost is the worst
+    S22 of the macro over the corners (dB) plus 0.3 of its worst RMS phase
+    error (deg), with steep penalties for the bit's step error at tt past
+    step_deg at any frequency and for its loss balance at tt past balance_db.
+    """
+    if model.RF_PORTS[bit][1] != "rf_out":
+        raise AloneError(f"{bit} is not the bit at rf_out")
+    unknown = [n for n in names if n not in rf["values"] or not n.startswith(model.BITS[bit]["inductors"])]
+    if unknown:
+        raise AloneError(f"not inductors of {bit}: {', '.join(unknown)}")
+
+    def values(x):
+        return dict(rf["values"], **{n: float(v) * 1e-12 for n, v in zip(names, x)})
+
+    def cost(x):
+        outside = centre.outside_elements(rf, values(x))
+        s22 = rms = -np.inf
+        for core in cores.values():
+            s = centre.sweeps(core, outside)
+            s22 = max(s22, 20 * np.log10(np.abs(s[:, :, 1, 1]).max()))
+            rms = max(rms, centre.figures(s)["rms"])
+        f = bit_figures(model.transistor_bit(cores["tt"], rf, bit, values=values(x)), network.BIT_STEP_DEG[bit])
+        penalty = 3 * max(0.0, np.abs(f["error"]).max() - step_deg)
+        penalty += 20 * max(0.0, abs(f["loss"][0] - f["loss"][1]) - balance_db)
+        return s22 + 0.3 * rms + penalty
+
+    start = [rf["values"][n] * 1e12 for n in names]
+    result = minimize(cost, start, method="Nelder-Mead", options=dict(maxfev=evaluations))
+    return values(np.round(result.x))
 
 
 def main(argv=None):
@@ -115,6 +150,10 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--bit", default="bit180", help="bit whose inductors --solve re-solves")
     parser.add_argument("--solve", default="", help="comma-separated inductor parameters of that bit")
+    parser.add_argument("--balance-weight", type=float, default=5.0,
+                        help="weight of the loss balance at tt past 0.3 dB in the search of a bit alone")
+    parser.add_argument("--output-match", action="store_true",
+                        help="solve the bit at rf_out for the macro's output match instead (search_output)")
     args = parser.parse_args(argv)
 
     netlist = Path(args.netlist).resolve()
@@ -126,7 +165,11 @@ def main(argv=None):
         cores = dict(zip(names, pool.map(lambda c: centre.corner_set(Path(args.workdir) / c, netlist, c), names)))
     print_table(corner_table(cores, rf))
     if args.solve:
-        values = search(cores, rf, args.bit, args.solve.split(","))
+        names = args.solve.split(",")
+        if args.output_match:
+            values = search_output(cores, rf, args.bit, names)
+        else:
+            values = search(cores, rf, args.bit, names, balance_weight=args.balance_weight)
         print("re-solved for the bit alone:")
         print_table(corner_table(cores, rf, values), (args.bit,))
         print(json.dumps({n: round(values[n] * 1e12, 1) for n in args.solve.split(",")}))
