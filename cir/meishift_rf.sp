@@ -26,16 +26,16 @@ xt_b22_c b22_c_pin b22_c track r=1.3 l=2p
 xt_b22_t b22_t_pin b22_t track r=1.3 l=4p
 xt_b180_ca b180_ca_pin b180_ca track r=0.3 l=1p
 xt_b180_cb b180_cb_pin b180_cb track r=0.3 l=1p
-xt_b180_hpm b180_hpm_pin b180_hpm track r=0.4 l=7p
-xt_b180_lpa b180_lpa_pin b180_lpa track r=0.5 l=7p
+xt_b180_hpm b180_hpm_pin b180_hpm track r=0.4 l=9p
+xt_b180_lpa b180_lpa_pin b180_lpa track r=0.5 l=9p
 xt_b180_lpm b180_lpm_pin b180_lpm track r=0.4 l=1p
-xt_b180_lpb b180_lpb_pin b180_lpb track r=0.5 l=7p
+xt_b180_lpb b180_lpb_pin b180_lpb track r=0.5 l=9p
 xt_b90_ca b90_ca_pin b90_ca track r=0.3 l=1p
 xt_b90_cb b90_cb_pin b90_cb track r=0.3 l=1p
-xt_b90_hpm b90_hpm_pin b90_hpm track r=0.4 l=7p
-xt_b90_lpa b90_lpa_pin b90_lpa track r=0.4 l=7p
+xt_b90_hpm b90_hpm_pin b90_hpm track r=0.4 l=9p
+xt_b90_lpa b90_lpa_pin b90_lpa track r=0.5 l=9p
 xt_b90_lpm b90_lpm_pin b90_lpm track r=0.4 l=1p
-xt_b90_lpb b90_lpb_pin b90_lpb track r=0.4 l=7p
+xt_b90_lpb b90_lpb_pin b90_lpb track r=0.5 l=9p
 xt_n3 n3_pin n3_i track r=0.4 l=6p
 xt_n_out n_out_pin n_out track r=0.5 l=6p
 xt_b45_c b45_c_pin b45_c track r=1.0 l=3p

@@ -45,14 +45,18 @@ def comb_ohm(layer, length_um, width_um, stripes):
     return strip_ohm(layer, length_um, width_um) / stripes
 
 
-def track_row(net, start, end, layer, length_um, width_um, cuts, comb=None):
-    """One series track; comb is (layer, length, width, stripes) of the switch terminal it lands on."""
+def track_row(net, start, end, layer, length_um, width_um, cuts, comb=None, lead=None):
+    """One series track; comb is (layer, length, width, stripes) of the switch terminal it lands on,
+    lead (layer, length, width) the collector plate from those stripes to the terminal's via stack."""
     ohm = track_ohm(layer, length_um, width_um, cuts) + (comb_ohm(*comb) if comb else 0.0)
+    text = f"{comb[0]} {comb[3]} x {comb[1]:.2f}/{comb[2]:.2f} um" if comb else "-"
+    if lead:
+        ohm += strip_ohm(*lead)
+        text += f" + {lead[0]} {lead[1]:.2f}/{lead[2]:.2f} um"
     return {"net": net, "from": start, "to": end, "layer": layer, "length_um": round(length_um, 2),
             "width_um": round(width_um, 2),
             "cuts": " ".join(f"{via}:{count}" for via, count in cuts.items()) or "-",
-            "comb": f"{comb[0]} {comb[3]} x {comb[1]:.2f}/{comb[2]:.2f} um" if comb else "-",
-            "ohm": round(ohm, 4), "ph": round(track_ph(length_um), 2)}
+            "comb": text, "ohm": round(ohm, 4), "ph": round(track_ph(length_um), 2)}
 
 
 def write_report(rows, path):
@@ -151,48 +155,86 @@ if __name__ == "__main__":
     # Odd S/D stripes stay on the PCell's narrow Metal1 and run straight up into the upper bus; even
     # ones carry Via1 along their length to Metal2 stripes that cross the strap to the lower bus.
     # No Metal2 of the upper terminal lies over the fingers, which keeps the comb's S/D coupling low.
+    # With collectors, every stripe stays on Metal1 and ends in a Metal1 collector beyond its edge of
+    # the active area, and both via stacks stand clear of it, because Metal2 over the fingers and
+    # stacks beside them carry a third of the comb's S/D capacitance. The poly bar is then
+    # contacted at its end only, so the even stripes can cross it on Metal1.
     def mos(cell, trans, model, width, fingers, bus=4.0, high="TopMetal2", low_high=None, bus_min=2.4,
-            stacked=("upper", "lower"), span=None):
+            stacked=("upper", "lower"), span=None, collectors=False, clear=2.5):
         finger = width / fingers
         active = fingers * 0.51 + 0.3
         device = "pmos" if "pmos" in model else "nmos"
         variant = layout.create_cell(device, "SG13_dev", {"model": model, "w": f"{width:g}u", "l": "0.13u",
                                                           "ng": str(fingers)})
         cell.insert(db.DCellInstArray(variant.cell_index(), trans))
-        via_rows = int((finger - 0.1 + 0.22) // 0.41)  # one column a stripe, so the plain 0.22 um space holds
-        up, down = finger + 0.3, -0.8
-        for k in range(fingers + 1):
-            x = 0.07 + 0.51 * k
-            if k % 2:
-                box(cell, "Metal1", x, 0, x + 0.16, up + 0.5, trans)
-                continue
-            box(cell, "Metal1", x - 0.025, 0, x + 0.185, finger, trans)
-            y0 = snap((finger - (via_rows * 0.19 + (via_rows - 1) * 0.22)) / 2)
-            for j in range(via_rows):
-                box(cell, "Via1", x - 0.015, y0 + j * 0.41, x + 0.175, y0 + j * 0.41 + 0.19, trans)
-            box(cell, "Metal2", x - 0.025, down - 0.5, x + 0.185, finger, trans)
         reach = max(active, bus_min)
         left, right = span or (active / 2 - reach / 2, active / 2 + reach / 2)
-        upper = (left, up, right, up + bus)
-        lower = (left, down - bus, right, down)
-        cuts_upper = stack(cell, upper, "Metal1", high, trans) if "upper" in stacked else None
-        cuts_lower = stack(cell, lower, "Metal2", low_high or high, trans) if "lower" in stacked else None
-        # gate strap
-        box(cell, "GatPoly", 0.24, -0.5, active - 0.24, -0.18, trans)
-        for k in range(fingers):
-            x = 0.405 + 0.51 * k
-            box(cell, "Cont", x - 0.08, -0.42, x + 0.08, -0.26, trans)
-        box(cell, "Metal1", -0.6, -0.47, active - 0.275, -0.21, trans)
+        if collectors:
+            up, down = finger + clear, -clear
+            edge_up, edge_down = finger + 0.6, -0.7  # inner edges of the collectors
+            plate_left, plate_right = 0.045, active - 0.045
+            for k in range(fingers + 1):
+                x = 0.07 + 0.51 * k
+                if k % 2:
+                    box(cell, "Metal1", x, 0, x + 0.16, edge_up + 0.1, trans)
+                else:
+                    # the PCell's own width over the active area, wider only beyond it
+                    box(cell, "Metal1", x - 0.025, edge_down - 0.1, x + 0.185, 0.0, trans)
+            box(cell, "Metal1", plate_left, edge_up, plate_right, up + 0.5, trans)
+            box(cell, "Metal1", plate_left, down - 0.5, plate_right, edge_down, trans)
+            via_rows = 0
+            upper = (left, up, right, up + bus)
+            lower = (left, down - bus, right, down)
+            cuts_upper = stack(cell, upper, "Metal1", high, trans) if "upper" in stacked else None
+            cuts_lower = stack(cell, lower, "Metal1", low_high or high, trans) if "lower" in stacked else None
+            lead = {"upper": ("Metal1", up - edge_up, plate_right - plate_left),
+                    "lower": ("Metal1", edge_down - down, plate_right - plate_left)}
+            combs = {"upper": ("Metal1", finger / 2 + 0.3, 0.16), "lower": ("Metal1", finger / 2 + 0.7, 0.16)}
+            tap_at = (active / 2, down - bus - 1.3)  # outside the bus, which is Metal1 throughout
+            box(cell, "GatPoly", -0.62, -0.5, active - 0.24, -0.18, trans)
+            box(cell, "Cont", -0.55, -0.42, -0.39, -0.26, trans)
+            box(cell, "Metal1", -0.7, -0.47, -0.34, -0.21, trans)
+        else:
+            via_rows = int((finger - 0.1 + 0.22) // 0.41)  # one column a stripe, so the plain 0.22 um space holds
+            up, down = finger + 0.3, -0.8
+            for k in range(fingers + 1):
+                x = 0.07 + 0.51 * k
+                if k % 2:
+                    box(cell, "Metal1", x, 0, x + 0.16, up + 0.5, trans)
+                    continue
+                box(cell, "Metal1", x - 0.025, 0, x + 0.185, finger, trans)
+                y0 = snap((finger - (via_rows * 0.19 + (via_rows - 1) * 0.22)) / 2)
+                for j in range(via_rows):
+                    box(cell, "Via1", x - 0.015, y0 + j * 0.41, x + 0.175, y0 + j * 0.41 + 0.19, trans)
+                box(cell, "Metal2", x - 0.025, down - 0.5, x + 0.185, finger, trans)
+            upper = (left, up, right, up + bus)
+            lower = (left, down - bus, right, down)
+            cuts_upper = stack(cell, upper, "Metal1", high, trans) if "upper" in stacked else None
+            cuts_lower = stack(cell, lower, "Metal2", low_high or high, trans) if "lower" in stacked else None
+            lead = {"upper": None, "lower": None}
+            combs = {"upper": ("Metal1", finger / 2 + 0.8, 0.16), "lower": ("Metal2", finger / 2 + 1.3, 0.21)}
+            tap_at = (active / 2, down - bus / 2)
+            # gate strap
+            box(cell, "GatPoly", 0.24, -0.5, active - 0.24, -0.18, trans)
+            for k in range(fingers):
+                x = 0.405 + 0.51 * k
+                box(cell, "Cont", x - 0.08, -0.42, x + 0.08, -0.26, trans)
+            box(cell, "Metal1", -0.6, -0.47, active - 0.275, -0.21, trans)
         gate = trans * db.DPoint(-0.47, -0.34) if trans else None
         contacts = 0
         iterator = variant.begin_shapes_rec(layer_index["Cont"])
         while not iterator.at_end():
             contacts += iterator.shape().dbox.transformed(iterator.dtrans()).left < 0.1
             iterator.next()
+        stripes = (fingers // 2 + fingers % 2, fingers // 2 + 1)
         return {"upper": db.DBox(*upper).transformed(trans), "lower": db.DBox(*lower).transformed(trans),
                 "gate": gate, "cuts_upper": cuts_upper, "cuts_lower": cuts_lower,
-                "stripes": (fingers // 2 + fingers % 2, fingers // 2 + 1), "via1_rows": via_rows,
-                "active": active, "finger": finger, "contacts": contacts}
+                "stripes": stripes, "via1_rows": via_rows,
+                "comb_upper": combs["upper"] + (stripes[0],), "comb_lower": combs["lower"] + (stripes[1],),
+                "lead_upper": lead["upper"], "lead_lower": lead["lower"],
+                "tap": trans * db.DPoint(*tap_at), "reach_up": up + bus,
+                "active": active, "finger": finger, "contacts": contacts,
+                "active_box": db.DBox(0, 0, active, finger).transformed(trans)}
 
     def tap(cell, x, y):
         place(cell, "ptap1", {"w": "1u", "l": "1u"}, x - 0.5, y - 0.5)
@@ -244,15 +286,13 @@ if __name__ == "__main__":
         box(top, "Via2", x - 0.095, track_y[net] - 0.095, x + 0.095, track_y[net] + 0.095)
 
     def comb(device, side):
-        # mean path from a finger's middle to its bus: up the bare Metal1 stripe, or down the Metal2 one
-        finger, stripes = device["finger"], device["stripes"][0 if side == "upper" else 1]
-        if side == "upper":
-            return ("Metal1", finger / 2 + 0.8, 0.16, stripes)
-        return ("Metal2", finger / 2 + 1.3, 0.21, stripes)
+        # mean path from a finger's middle to its bus or collector
+        return device["comb_" + side]
 
     def device_tracks(net, where, cuts, pin_name, length, width, layer="TopMetal2", device=None, side=None):
         tracks.append(track_row(net, f"pin {pin_name}", where, layer, length, width, cuts,
-                                comb(device, side) if device else None))
+                                comb(device, side) if device else None,
+                                device["lead_" + side] if device else None))
 
     def terminal_cuts(device, side, stack_cuts=None):
         """Cuts that carry one terminal of a switch from its fingers up its bus."""
@@ -265,8 +305,7 @@ if __name__ == "__main__":
         trans = db.DCplxTrans(1.0, 180, True, x, y) if mirror else db.DCplxTrans(1.0, 0, False, x, y)
         device = mos(top, trans, "sg13_lv_nmos", width, fingers, **options)
         # substrate tap under the lower bus, for latch-up
-        centre = trans * db.DPoint(device["active"] / 2, -0.8 - options.get("bus", 4.0) / 2)
-        tap(top, centre.x, centre.y)
+        tap(top, device["tap"].x, device["tap"].y)
         return device, trans
 
     def cap(cell, side, x, y_top):
@@ -324,6 +363,10 @@ if __name__ == "__main__":
     # SPDT pairs mirrored about the bit's axis x = centre: upper buses are the common nodes at the core
     # edge, lower buses the arm nodes. Each high-pass switch's lower bus sits on its cap's top plate and
     # the two caps share one bottom plate, the centre node, whose stub rises between the pairs.
+    Y_SWITCH = -9.0  # origin of every SPDT switch, so that its upper stack ends at the core edge
+    Y_ARM = Y_SWITCH - 6.5  # bottom of the arm buses
+    Y_CAPS = Y_ARM - 2.6
+
     def two_path(centre, name, hp, lp, c_hp, c_end, c_mid, hp_feed, sel_hp, sel_lp, trims):
         width_hp, width_lp = hp[1] * 0.51 + 0.3, lp[1] * 0.51 + 0.3
         x_hp = centre - 3.5 - width_hp
@@ -332,8 +375,8 @@ if __name__ == "__main__":
             mirror = sign > 0
             sx_hp = 2 * centre - x_hp if mirror else x_hp
             sx_lp = 2 * centre - x_lp if mirror else x_lp
-            s_hp, _ = switch_at(sx_hp, -6.8, hp[0], hp[1], mirror=mirror, stacked=("lower",))
-            s_lp, _ = switch_at(sx_lp, -6.8, lp[0], lp[1], mirror=mirror, stacked=("lower",))
+            s_hp, _ = switch_at(sx_hp, Y_SWITCH, hp[0], hp[1], mirror=mirror, stacked=("lower",), collectors=True)
+            s_lp, _ = switch_at(sx_lp, Y_SWITCH, lp[0], lp[1], mirror=mirror, stacked=("lower",), collectors=True)
             common = "ca" if side == "a" else "cb"
             outer = min(s_lp["upper"].left, s_lp["upper"].right) if not mirror else max(s_lp["upper"].left, s_lp["upper"].right)
             inner = x_hp + width_hp if not mirror else 2 * centre - x_hp - width_hp
@@ -346,15 +389,16 @@ if __name__ == "__main__":
                               device=device, side="upper")
             # high-pass arm onto its cap
             x_cap = centre - 0.9 - c_hp if not mirror else centre + 0.9
-            plates = cap(top, c_hp, x_cap, -14.2)
+            plates = cap(top, c_hp, x_cap, Y_CAPS)
             lower = s_hp["lower"]
             joint_left, joint_right = max(lower.left, plates["plate"].left) + 0.5, min(lower.right, plates["plate"].right) - 0.5
             box(top, "TopMetal1", joint_left, plates["plate"].top - 1.0, joint_right, lower.top)
             hp_node = f"x{name[1:]}.hp_{side}"
             tracks.append(track_row(hp_node, f"xs_hp{side} lower bus", f"xc_hp{side} top plate", "TopMetal1",
                                     lower.bottom - plates["plate"].top, joint_right - joint_left,
-                                    terminal_cuts(s_hp, "lower"), comb(s_hp, "lower")))
-            hang(feed_pad(top, lower.right - 0.6 if not mirror else lower.left + 0.6, lower.bottom + 0.3), "mid",
+                                    terminal_cuts(s_hp, "lower"), comb(s_hp, "lower"), s_hp["lead_lower"]))
+            # the bus is Metal1 throughout, so the feed line lands on it without a via
+            hang(db.DPoint(lower.right - 0.6 if not mirror else lower.left + 0.6, lower.bottom + 0.3), "mid",
                  length=hp_feed)
             hang(s_hp["gate"], sel_hp)
             hang(s_lp["gate"], sel_lp)
@@ -364,26 +408,26 @@ if __name__ == "__main__":
                 a, b, reach = lower.right + 2.4, lower.right + 5.4, lower.right - 1.0
             else:
                 a, b, reach = lower.left - 5.4, lower.left - 2.4, lower.left + 1.0
-            stack(top, (a, -11.6, b, 0.0), "TopMetal1", "TopMetal2")
+            stack(top, (a, Y_ARM, b, 0.0), "TopMetal1", "TopMetal2")
             for level in ("TopMetal1", "TopMetal2"):
                 box(top, level, min(a, reach), lower.bottom, max(b, reach), lower.top)
             arm = f"{name}_lp{side}"
             pin(arm, a, -2.0, b, 0.0)
             device_tracks(arm, f"x{name[1:]}.xs_lp{side} lower bus", terminal_cuts(s_lp, "lower"), arm,
-                          11.6 + 2.4, 3.0, device=s_lp, side="lower")
+                          -Y_ARM + 2.4, 3.0, device=s_lp, side="lower")
             if c_end:
-                end = cap(top, c_end, a, -14.2)
+                end = cap(top, c_end, a, Y_CAPS)
                 # a small end cap's top plate is narrower than TopMetal1's minimum width, so the strap covers it whole
                 half = max(end["plate"].width(), 1.7) / 2
                 middle = end["plate"].center().x
-                box(top, "TopMetal1", middle - half, end["plate"].bottom, middle + half, -11.0)
+                box(top, "TopMetal1", middle - half, end["plate"].bottom, middle + half, Y_ARM + 0.6)
                 ground_cap(top, end["mim"])
         # centre node: shared bottom plate up to its pin
-        centre_cuts = stack(top, (centre - 1.2, -12.4, centre + 1.2, 0.0), "Metal5", "TopMetal2")
-        box(top, "Metal5", centre - 1.2, -14.2, centre + 1.2, -12.0)
+        centre_cuts = stack(top, (centre - 1.2, Y_CAPS + 1.8, centre + 1.2, 0.0), "Metal5", "TopMetal2")
+        box(top, "Metal5", centre - 1.2, Y_CAPS, centre + 1.2, Y_CAPS + 2.2)
         pin(f"{name}_hpm", centre - 1.2, -2.0, centre + 1.2, 0.0)
         tracks.append(track_row(f"{name}_hpm", f"pin {name}_hpm", f"x{name[1:]}.xc_hpa/xc_hpb bottom plate",
-                                "TopMetal2", 13.6, 2.4, centre_cuts))
+                                "TopMetal2", -Y_CAPS - 0.6, 2.4, centre_cuts))
         # low-pass centre node: trim bank, its cap and feed, left of the bit
         x_trim = x_lp - 2.4 - 3.0 - 2.4 - TRIM_WIDTH
         top.insert(db.DCellInstArray(trim.cell_index(), db.DCplxTrans(1.0, 0, False, x_trim, 0.0)))
@@ -408,12 +452,12 @@ if __name__ == "__main__":
     def rotated(x_left_bus, width, fingers, bus_length, **options):
         """Switch turned by 90 degrees: upper bus on the left, lower on the right, both up to the core edge."""
         active = fingers * 0.51 + 0.3
-        tx, ty = x_left_bus + 2.8 + options.get("bus", 4.0), -1.5 - active
+        tx, ty = x_left_bus + width / fingers + 2.5 + options.get("bus", 4.0), -1.5 - active
         span_right = 1.5 + active
         trans = db.DCplxTrans(1.0, 90, False, tx, ty)
-        device = mos(top, trans, "sg13_lv_nmos", width, fingers, span=(span_right - bus_length, span_right), **options)
-        centre = trans * db.DPoint(active / 2, -2.8)
-        tap(top, centre.x, centre.y)
+        device = mos(top, trans, "sg13_lv_nmos", width, fingers, span=(span_right - bus_length, span_right),
+                     collectors=True, **options)
+        tap(top, device["tap"].x, device["tap"].y)
         device["trans"], device["span"] = trans, (span_right - bus_length, span_right)
         return device
 
@@ -479,7 +523,7 @@ if __name__ == "__main__":
                        ("n_in", "n1", "b22_c", "b22_t"))
     dc_block(dc_in_right - 36.5, "rf_in", "n_in", bit22["bypass"]["upper"], bit22["bypass"]["cuts_upper"], True)
     n1_bus = bit22["bypass"]["lower"]
-    hang(feed_pad(top, n1_bus.right - 0.6, n1_bus.top - 0.6), "mid", width="1u", length="10u")
+    hang(db.DPoint(n1_bus.right - 0.6, n1_bus.top - 0.6), "mid", width="1u", length="10u")
 
     def left_reach(hp, lp, c_mid):
         return 3.5 + hp[1] * 0.51 + 0.3 + 2.4 + lp[1] * 0.51 + 0.3 + 7.8 + TRIM_WIDTH + (c_mid + 1.6 if c_mid else 0.0)
