@@ -52,3 +52,64 @@ def test_report_rows(tmp_path):
 def test_garbled_input_fails(call):
     with pytest.raises((ValueError, TypeError)):
         call()
+
+
+def test_collector_lead_adds_its_strip():
+    comb = ("Metal1", 1.85, 0.16, 10)
+    bare = layout.track_row("n1", "pin n1", "xm1 lower bus", "TopMetal2", 4.0, 4.0, {"TopVia2": 8}, comb)
+    led = layout.track_row("n1", "pin n1", "xm1 lower bus", "TopMetal2", 4.0, 4.0, {"TopVia2": 8}, comb,
+                           ("Metal1", 2.2, 11.0))
+    assert led["ohm"] - bare["ohm"] == pytest.approx(0.022, abs=1e-4)
+    assert "Metal1 2.20/11.00 um" in led["comb"]
+    with pytest.raises(ValueError):
+        layout.track_row("n1", "a", "b", "TopMetal2", 4.0, 4.0, {}, comb, ("Metal1", 2.2, 0.0))
+
+
+# DRAWN CORE
+GDS = SCRIPT.parent.parent / "build" / "gds" / "meishift_core.gds"
+RF_FINGER_UM = 2.5  # every RF switch, and no other device, has 2.5 um fingers
+RF_SWITCHES = 12  # two a tee bit, four a two-path bit
+CUTS = {"Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0), "TopVia1": (125, 0),
+        "TopVia2": (133, 0)}
+
+
+def rf_active_areas(cell, layout_db):
+    import klayout.db as db
+
+    active = db.Region(cell.begin_shapes_rec(layout_db.layer(1, 0))).merged()
+    poly = db.Region(cell.begin_shapes_rec(layout_db.layer(5, 0)))
+    finger = round(RF_FINGER_UM / layout_db.dbu)
+    return db.Region([p for p in active.interacting(poly).each()
+                      if min(p.bbox().width(), p.bbox().height()) == finger])
+
+
+def test_no_cut_over_an_rf_switch():
+    import klayout.db as db
+
+    if not GDS.is_file():
+        pytest.fail(f"{GDS} is missing; make layout draws it")
+    layout_db = db.Layout()
+    layout_db.read(str(GDS))
+    top = layout_db.top_cell()
+    areas = rf_active_areas(top, layout_db)
+    assert areas.count() == RF_SWITCHES
+    over = {name: db.Region(top.begin_shapes_rec(layout_db.layer(*number))).interacting(areas).count()
+            for name, number in CUTS.items()}
+    assert over == {name: 0 for name in CUTS}
+
+
+def test_cut_over_an_rf_switch_is_found():
+    import klayout.db as db
+
+    layout_db = db.Layout()
+    layout_db.dbu = 0.001
+    cell = layout_db.create_cell("switch")
+    cell.shapes(layout_db.layer(1, 0)).insert(db.DBox(0, 0, 10.5, 2.5))
+    cell.shapes(layout_db.layer(5, 0)).insert(db.DBox(0.34, -0.18, 0.47, 2.68))
+    cell.shapes(layout_db.layer(1, 0)).insert(db.DBox(20, 0, 30.5, 2.0))  # a trim switch's fingers
+    cell.shapes(layout_db.layer(5, 0)).insert(db.DBox(20.34, -0.18, 20.47, 2.18))
+    cell.shapes(layout_db.layer(19, 0)).insert(db.DBox(5.0, 1.0, 5.19, 1.19))
+    cell.shapes(layout_db.layer(19, 0)).insert(db.DBox(25.0, 1.0, 25.19, 1.19))
+    areas = rf_active_areas(cell, layout_db)
+    assert areas.count() == 1
+    assert db.Region(cell.begin_shapes_rec(layout_db.layer(19, 0))).interacting(areas).count() == 1
