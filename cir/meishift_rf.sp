@@ -2,10 +2,10 @@
 .include cir/ind_q12.sp
 
 * INDUCTANCES
-.param l22_1=99p l22_2=2887p l22_pa=183p l22_pb=142p
-.param l180_port=300p l180_hp=429p l180_lp=517p
-.param l90_port=499p l90_hp=1225p l90_lp=533p
-.param l45_1=212p l45_2=2322p l45_pa=302p l45_pb=397p
+.param l22_1=104p l22_2=3309p l22_pa=202p l22_pb=141p
+.param l180_port=402p l180_hp=493p l180_lp=610p
+.param l90_port=499p l90_hp=1203p l90_lp=511p
+.param l45_1=205p l45_2=2344p l45_pa=300p l45_pb=352p
 
 .subckt meishift_rf rf_in rf_out sel_hp3 sel_hp2 sel_hp1 sel_hp0 sel_lp3 sel_lp2 sel_lp1 sel_lp0
 + trim180_2 trim180_1 trim180_0 trim90_2 trim90_1 trim90_0 steady_n boost_n sink vdd vss wire=1
