@@ -98,6 +98,9 @@ gives the total capacitance that Magic extracts on each core pin's net
 vss. The largest terms are the switch combs: about 0.16 fF per um of switch
 width between drain and source, mostly Metal1 sidewall between the kit
 cell's contact stripes, as much again as the switch's own off capacitance.
+The table is from the drawing before the switch collectors were taken off
+the active area, which cut the combs by about a fifth (see Switch collectors
+off the active area).
 
 .. list-table::
    :header-rows: 1
@@ -179,7 +182,7 @@ stub at that pin rounded up to 0.1 ohm and 1 pH.
    * - b180_ca, b180_cb, b90_ca, b90_cb
      - 0.3 ohm, 1 pH
    * - b180_lpa, b180_lpb, b180_hpm, b90_lpa, b90_lpb, b90_hpm
-     - 0.4 ohm, 7 pH
+     - 0.4 to 0.5 ohm, 9 pH
    * - b180_lpm, b90_lpm
      - 0.4 ohm, 1 pH
    * - n3, n_out, b45_c, b45_t
@@ -194,6 +197,331 @@ core and have no pin, so no branch carries them.
 A star pin such as n_in joins two stubs (the DC block and bit22's bypass
 switch). Its branch sits between the pin and the inductor, so the current
 that passes from one stub to the other inside the core does not see it.
+
+Switch collectors off the active area
+-------------------------------------
+
+Every RF switch (the bypass and tank switches of bits 22.5 and 45, and the
+high-pass and low-pass switches of bits 180 and 90) is now drawn by ``mos``
+with ``collectors=True``. Its S/D stripes stay on Metal1 over the active
+area and end in a Metal1 collector beyond the fingers, 0.6 um past the top
+edge for the odd stripes and 0.7 um past the bottom edge for the even ones.
+The even stripes cross the gate's poly bar on Metal1, so the bar is
+contacted once, at its end, instead of at every finger. Each collector
+widens into a Metal1 plate that meets its via stack, and both stacks start
+2.5 um out from the active area. Metal1 now runs through the whole stack,
+so the substrate tap of each switch sits 1.3 um beyond its lower bus and
+the bias feeds land on the bus without a via. The trim and mid-bias
+switches keep the former drawing, with Metal2 stripes over the even
+fingers.
+
+The drain-source capacitance of the drawing is the sum of the coupling
+capacitors that Magic extracts between the switch's two terminal nets in
+``build/extracted/meishift_core.spice``, divided by the switch's gate width.
+The merged netlist carries the same capacitors. The device's own off
+capacitance (0.16 fF/um at tt, see Switch figures) is in the PSP model and
+is not counted here. The two nets of a two-path switch also carry other
+shapes, so their coupling includes a little of the neighbouring bus and
+strap. Before is commit a0bf071 and after is commit 8949264, each extracted
+by ``make merged``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Width (um)
+     - Before (fF/um)
+     - After (fF/um)
+     - Change
+   * - bit22 bypass (n_in to n1)
+     - 32.5
+     - 0.176
+     - 0.139
+     - -21.1%
+   * - bit22 tank (b22_c to b22_t)
+     - 25.0
+     - 0.185
+     - 0.143
+     - -22.7%
+   * - bit180 high-pass, each
+     - 95.0
+     - 0.168
+     - 0.134
+     - -20.0%
+   * - bit180 low-pass, each
+     - 100.0
+     - 0.173
+     - 0.140
+     - -19.1%
+   * - bit90 high-pass, each
+     - 40.0
+     - 0.169
+     - 0.135
+     - -20.4%
+   * - bit90 low-pass, each
+     - 90.0
+     - 0.174
+     - 0.141
+     - -19.0%
+   * - bit45 bypass (n3 to n_out)
+     - 102.5
+     - 0.169
+     - 0.135
+     - -20.2%
+   * - bit45 tank (b45_c to b45_t)
+     - 37.5
+     - 0.174
+     - 0.138
+     - -20.9%
+
+With the device's own 0.16 fF/um added, the total drain-source capacitance
+falls by about a tenth. Two steps of the drawing gave most of the cut. With
+the collectors 0.3 um from the fingers and the even stripes widened to
+0.21 um over the active area, the cut was only 12 to 16%. Keeping the even
+stripes at the PCell's 0.16 um over the active area brought it to 17 to
+21%, and moving the upper collector from 0.3 to 0.6 um added the rest.
+
+The series resistance of each terminal, from the track report
+(``build/meishift_core_tracks.csv``, typical sheet and via figures, comb
+and collector plate included), fell slightly at every pin, because the
+lower buses now carry Via1 over their whole area.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin, terminal
+     - Before (ohm)
+     - After (ohm)
+   * - n_in, n1 (bit22 bypass)
+     - 1.023, 1.123
+     - 1.005, 1.042
+   * - b22_c, b22_t (bit22 tank)
+     - 1.242, 1.241
+     - 1.213, 1.140
+   * - b180_ca or cb, low-pass and high-pass upper buses
+     - 0.283, 0.293
+     - 0.276, 0.286
+   * - bit180 high-pass lower bus to its cap, b180_lpa or lpb
+     - 0.419, 0.446
+     - 0.395, 0.437
+   * - b90_ca or cb, low-pass and high-pass upper buses
+     - 0.343, 0.610
+     - 0.335, 0.592
+   * - bit90 high-pass lower bus to its cap, b90_lpa or lpb
+     - 0.949, 0.488
+     - 0.898, 0.477
+   * - n3, n_out (bit45 bypass)
+     - 0.381, 0.412
+     - 0.374, 0.387
+   * - b45_c, b45_t (bit45 tank)
+     - 0.910, 0.999
+     - 0.894, 0.927
+
+The stacks take room. Each turned switch of the tee bits is 3.9 um wider,
+so the core grows from 410.9 to 426.5 um by 182 um (77,625 um2). The SPDT
+switches of bits 180 and 90 sit 2.2 um lower, so that their common stacks
+still end at the core edge, and their arm buses and capacitors 3.9 um
+lower. The arm stubs (b180_lpa, b90_lpa and their mirrors) grow from 7.0 to
+8.95 pH and the centre stubs (b180_hpm, b90_hpm) from 6.8 to 8.75 pH, so
+their branches in ``cir/meishift_rf.sp`` are 9 pH. The b90_lpa and b90_lpb
+branches are 0.5 ohm, the report's 0.477 ohm rounded up. ``signoff run
+signoff/meishift_core.toml`` ends SIGNOFF PASS on commit e39788d (DRC, LVS,
+extraction, the hpm_stub_open fault, and the core's loss of 10.43, 11.92,
+11.89, 9.62 and 9.94 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot).
+
+Re-solve
+~~~~~~~~
+
+Each bit was re-solved alone on the new extraction with ``python3 -m
+meishift.alone build/extracted/meishift_core_merged.spice --bit BIT --solve
+NAMES``, with the names of its own inductors. bit90 was solved with
+l90_hp and l90_lp only, because the port inductor moved by 2% (to 490 pH)
+and the other two gave the same figures within 0.3 dB and 0.1 deg without
+it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Inductors
+     - Before (pH)
+     - After (pH)
+   * - l22_1, l22_2, l22_pa, l22_pb
+     - 99, 2887, 183, 142
+     - 104, 3309, 202, 141
+   * - l45_1, l45_2, l45_pa, l45_pb
+     - 212, 2322, 302, 397
+     - 205, 2344, 300, 352
+   * - l180_port, l180_hp, l180_lp
+     - 300, 429, 517
+     - 402, 493, 610
+   * - l90_port, l90_hp, l90_lp
+     - 499, 1225, 533
+     - 499, 1203, 511
+
+The solve gave 596 pH for l180_lp. With it, the trim180 axis of the
+transistors' table was flat between 011 and 100 (2.057 and 2.050 deg at
+tt), the model chose 011 and the transistors 100, and trim_gain was
+missed on all six samples at tt (+0.001 to +0.092 deg). At 610 pH the
+model and the transistors both choose 010 and 011 at tt, and the trim gains
+0.62 to 0.71 deg on every sample. At 600 pH the table had two valleys
+(010 and 100 on the model, 100 and 011 on the transistors). The nominal
+part's codes are therefore 010 and 011 (011 and 011 before), and
+``benches/function.sp`` and ``benches/compress.sp`` drive them.
+
+Without the re-solve, the redrawn core with the former inductors misses
+the tt step rows of the model bench (bit45 1.99 deg, bit90 3.31 deg), and
+the nominal part chooses 011 and 001.
+
+Bits alone
+~~~~~~~~~~
+
+Model bench (``signoff sim signoff/meishift.toml model --corner CORNER``,
+extracted layout, nominal part, tt trims held) on commit a0bf071 and on
+commit e39788d. Each cell gives before / after.
+
+.. list-table:: Worst match of both states over the band (dB)
+   :header-rows: 1
+
+   * - Corner
+     - bit22
+     - bit45
+     - bit180
+     - bit90
+     - Cascade of the bits alone (deg)
+   * - tt
+     - -16.73 / -17.12
+     - -17.73 / -18.22
+     - -18.06 / -18.79
+     - -14.13 / -13.92
+     - 2.02 / 2.15
+   * - ss_cold
+     - -16.71 / -17.22
+     - -16.91 / -17.77
+     - -16.55 / -17.08
+     - -12.48 / -12.34
+     - 5.18 / 5.53
+   * - ss_hot
+     - -16.55 / -17.13
+     - -16.54 / -17.27
+     - -15.94 / -15.77
+     - -12.29 / -12.17
+     - 4.73 / 5.07
+   * - ff_cold
+     - -17.23 / -17.51
+     - -16.91 / -19.39
+     - -16.23 / -16.26
+     - -14.10 / -13.74
+     - 4.25 / 2.70
+   * - ff_hot
+     - -17.14 / -17.47
+     - -17.27 / -18.92
+     - -16.75 / -16.91
+     - -14.30 / -13.97
+     - 3.87 / 2.25
+
+.. list-table:: Step error over the band (deg) and loss balance at 16.8 GHz (dB)
+   :header-rows: 1
+
+   * - Corner
+     - bit22
+     - bit45
+     - bit180
+     - bit90
+   * - tt
+     - 0.67 / 0.65, 0.32 / 0.27
+     - 0.99 / 0.70, 0.33 / 0.34
+     - 0.83 / 0.20, 0.01 / 0.01
+     - 1.60 / 0.92, 0.12 / 0.06
+   * - ss_cold
+     - 2.70 / 3.15, 0.02 / 0.06
+     - 0.76 / 1.36, 0.37 / 0.39
+     - 2.40 / 1.55, 0.07 / 0.08
+     - 2.04 / 1.60, 0.04 / 0.12
+   * - ss_hot
+     - 2.55 / 3.01, 0.02 / 0.06
+     - 0.65 / 1.26, 0.36 / 0.38
+     - 2.17 / 1.30, 0.08 / 0.09
+     - 1.92 / 1.50, 0.09 / 0.17
+   * - ff_cold
+     - 2.63 / 2.63, 0.52 / 0.47
+     - 1.29 / 1.15, 0.31 / 0.32
+     - 3.26 / 1.69, 0.12 / 0.10
+     - 1.60 / 1.74, 0.26 / 0.20
+   * - ff_hot
+     - 1.70 / 1.67, 0.47 / 0.42
+     - 1.30 / 1.11, 0.33 / 0.35
+     - 3.32 / 1.84, 0.12 / 0.10
+     - 1.41 / 1.48, 0.18 / 0.12
+
+Every tt row of the model bench is met, and bits 22.5 and 45 match -17.1 dB
+or better at every corner. The model row
+(model against transistors) is 0.25 to 0.47 deg, against 0.29 to 0.51 deg
+before. The solve centres each bit at tt, which moves
+the steps of bits 22.5 and 45 further off at ss. The cascade of the bits
+alone is therefore worse at ss_cold (5.53 deg) and better at ff. bit180
+alone matches -15.77 dB at ss_hot (-16.17 dB with l180_lp at 596 pH), and
+bit90 -12.17 dB.
+
+Macro
+~~~~~
+
+rf bench on the extracted core (``signoff sim signoff/meishift.toml rf
+--corner CORNER --samples 0``, nominal part), commit a0bf071 against
+commit e39788d, before / after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - RMS after trim (deg)
+     - Loss, worst state (dB)
+     - Gain RMS (dB)
+     - S11 (dB)
+     - S22 (dB)
+     - Edge excess (deg)
+   * - tt
+     - 2.14 / 2.03
+     - 10.64 / 10.43
+     - 0.28 / 0.26
+     - -13.65 / -14.81
+     - -13.31 / -12.67
+     - 1.08 / 0.81
+   * - ss_cold
+     - 5.00 / 5.36
+     - 12.25 / 11.92
+     - 0.29 / 0.29
+     - -13.19 / -14.19
+     - -11.84 / -12.87
+     - -0.12 / 1.07
+   * - ss_hot
+     - 4.55 / 4.90
+     - 12.22 / 11.89
+     - 0.29 / 0.28
+     - -13.12 / -14.22
+     - -11.98 / -13.01
+     - -0.03 / 1.17
+   * - ff_cold
+     - 4.34 / 2.90
+     - 9.76 / 9.62
+     - 0.33 / 0.30
+     - -12.66 / -13.26
+     - -14.06 / -12.62
+     - 2.46 / 1.54
+   * - ff_hot
+     - 3.95 / 2.44
+     - 10.10 / 9.94
+     - 0.33 / 0.30
+     - -12.89 / -13.65
+     - -13.89 / -12.64
+     - 2.49 / 1.39
+
+The six samples at tt (``signoff sim signoff/meishift.toml rf --corner tt
+-j 2``, commit e39788d) all choose 010 and 011 and give 2.00 to 2.08 deg
+after trim, trim_gain -0.71 to -0.62 deg, a loss of 10.41 to 10.44 dB,
+S11 -14.80 dB and S22 -12.62 dB or better. The loss at ss_cold is 0.33 dB
+lower and the worst match 0.8 dB better, while the RMS after trim at
+ss_cold rises by 0.36 deg, with the steps of the bits alone. The loss is
+still 1.1 dB over the 10.8 dB allocated to rev B.
 
 Re-centring on the extracted core
 ---------------------------------
@@ -2739,3 +3067,13 @@ bit45's inductors solved alone moved the trim off its gain
    signoff/meishift.toml rf --corner tt``). Moving the two inductors a fifth
    of the way (302 and 397 pH) gives -16.5 dB at every corner, keeps the
    codes at 011 and 100 with trim_gain -0.20 to 0 deg at tt, and was kept.
+
+The re-solve after the collector redraw left the trim on a tie
+   With the inductors of every bit solved alone on the core with the
+   collectors off the active area, l180_lp came out at 596 pH, and the
+   transistors' table at tt was flat along trim180 between 011 and 100. The
+   model chose 011 and the transistors 100, which is the untrimmed code, so
+   trim_gain was missed on all six samples at tt (+0.001 to +0.092 deg,
+   ``signoff sim signoff/meishift.toml rf --corner tt -j 2``). l180_lp at
+   610 pH moves the valley to 010 on both, and the trim then gains 0.62 to
+   0.71 deg on every sample. See Switch collectors off the active area.
