@@ -281,10 +281,14 @@ the collectors 0.3 um from the fingers and the even stripes widened to
 stripes at the PCell's 0.16 um over the active area brought it to 17 to
 21%, and moving the upper collector from 0.3 to 0.6 um added the rest.
 
-The series resistance of each terminal, from the track report
+The series resistance of each terminal comes from the track report
 (``build/meishift_core_tracks.csv``, typical sheet and via figures, comb
-and collector plate included), fell slightly at every pin, because the
-lower buses now carry Via1 over their whole area.
+and collector plate included). The upper terminals rise by 0.3 to 1.2%,
+because the odd stripes run 0.6 um past the fingers to their collector.
+The lower terminals fall by 2 to 8%, because their buses now carry Via1
+over their whole area. Both terminals of every switch together are lower
+than before, and every branch of ``cir/meishift_rf.sp`` still covers its
+pin's stub.
 
 .. list-table::
    :header-rows: 1
@@ -294,28 +298,28 @@ lower buses now carry Via1 over their whole area.
      - After (ohm)
    * - n_in, n1 (bit22 bypass)
      - 1.023, 1.123
-     - 1.005, 1.042
+     - 1.034, 1.042
    * - b22_c, b22_t (bit22 tank)
      - 1.242, 1.241
-     - 1.213, 1.140
+     - 1.254, 1.140
    * - b180_ca or cb, low-pass and high-pass upper buses
      - 0.283, 0.293
-     - 0.276, 0.286
+     - 0.286, 0.297
    * - bit180 high-pass lower bus to its cap, b180_lpa or lpb
      - 0.419, 0.446
      - 0.395, 0.437
    * - b90_ca or cb, low-pass and high-pass upper buses
      - 0.343, 0.610
-     - 0.335, 0.592
+     - 0.347, 0.617
    * - bit90 high-pass lower bus to its cap, b90_lpa or lpb
      - 0.949, 0.488
      - 0.898, 0.477
    * - n3, n_out (bit45 bypass)
      - 0.381, 0.412
-     - 0.374, 0.387
+     - 0.384, 0.387
    * - b45_c, b45_t (bit45 tank)
      - 0.910, 0.999
-     - 0.894, 0.927
+     - 0.920, 0.927
 
 The stacks take room. Each turned switch of the tee bits is 3.9 um wider,
 so the core grows from 410.9 to 426.5 um by 182 um (77,625 um2). The SPDT

@@ -189,7 +189,7 @@ if __name__ == "__main__":
             cuts_lower = stack(cell, lower, "Metal1", low_high or high, trans) if "lower" in stacked else None
             lead = {"upper": ("Metal1", up - edge_up, plate_right - plate_left),
                     "lower": ("Metal1", edge_down - down, plate_right - plate_left)}
-            combs = {"upper": ("Metal1", finger / 2 + 0.3, 0.16), "lower": ("Metal1", finger / 2 + 0.7, 0.16)}
+            combs = {"upper": ("Metal1", edge_up - finger / 2, 0.16), "lower": ("Metal1", finger / 2 - edge_down, 0.16)}
             tap_at = (active / 2, down - bus - 1.3)  # outside the bus, which is Metal1 throughout
             box(cell, "GatPoly", -0.62, -0.5, active - 0.24, -0.18, trans)
             box(cell, "Cont", -0.55, -0.42, -0.39, -0.26, trans)
@@ -232,9 +232,7 @@ if __name__ == "__main__":
                 "stripes": stripes, "via1_rows": via_rows,
                 "comb_upper": combs["upper"] + (stripes[0],), "comb_lower": combs["lower"] + (stripes[1],),
                 "lead_upper": lead["upper"], "lead_lower": lead["lower"],
-                "tap": trans * db.DPoint(*tap_at), "reach_up": up + bus,
-                "active": active, "finger": finger, "contacts": contacts,
-                "active_box": db.DBox(0, 0, active, finger).transformed(trans)}
+                "tap": trans * db.DPoint(*tap_at), "active": active, "finger": finger, "contacts": contacts}
 
     def tap(cell, x, y):
         place(cell, "ptap1", {"w": "1u", "l": "1u"}, x - 0.5, y - 0.5)
