@@ -527,6 +527,15 @@ lower and the worst match 0.8 dB better, while the RMS after trim at
 ss_cold rises by 0.36 deg, with the steps of the bits alone. The loss is
 still 1.1 dB over the 10.8 dB allocated to rev B.
 
+With the new trims in their decks, the function bench gives the worst phase
+of an applied code against 0000 as 1.91 deg at tt and 5.32 deg at ss_cold
+(1.80 and 6.21 deg in the clean-clone run of cd14d93), with wake-up, ready
+margin, currents and power-down level met, and the compress bench 0.61 deg
+at tt and 0.90 deg at ss_cold against 1 deg (``signoff sim
+signoff/meishift.toml function`` and ``compress``, commit e39788d, extracted
+core, sequencer cells as transistors). The other corners of these two
+benches were not run.
+
 Re-centring on the extracted core
 ---------------------------------
 
