@@ -287,8 +287,10 @@ and collector plate included). The upper terminals rise by 0.3 to 1.2%,
 because the odd stripes run 0.6 um past the fingers to their collector.
 The lower terminals fall by 2 to 8%, because their buses now carry Via1
 over their whole area. Both terminals of every switch together are lower
-than before, and every branch of ``cir/meishift_rf.sp`` still covers its
-pin's stub.
+than before. Every branch of ``cir/meishift_rf.sp`` still covers its pin's
+largest stub, except at b90_ca and b90_cb, whose 0.3 ohm branches were
+already below their low-pass and high-pass stubs (0.343 and 0.610 ohm
+before, 0.347 and 0.617 ohm after).
 
 .. list-table::
    :header-rows: 1
