@@ -275,7 +275,7 @@ by ``make merged``.
      - -20.9%
 
 With the device's own 0.16 fF/um added, the total drain-source capacitance
-falls by about a tenth. Two steps of the drawing gave most of the cut. With
+falls by about a tenth. The cut came in three steps of the drawing. With
 the collectors 0.3 um from the fingers and the even stripes widened to
 0.21 um over the active area, the cut was only 12 to 16%. Keeping the even
 stripes at the PCell's 0.16 um over the active area brought it to 17 to
@@ -341,9 +341,8 @@ Re-solve
 Each bit was re-solved alone on the new extraction with ``python3 -m
 meishift.alone build/extracted/meishift_core_merged.spice --bit BIT --solve
 NAMES``, with the names of its own inductors. bit90 was solved with
-l90_hp and l90_lp only, because the port inductor moved by 2% (to 490 pH)
-and the other two gave the same figures within 0.3 dB and 0.1 deg without
-it.
+l90_hp and l90_lp only. With all three, l90_port moved by 2% (to 490 pH),
+and the two alone gave the same figures within 0.3 dB and 0.1 deg.
 
 .. list-table::
    :header-rows: 1
@@ -460,10 +459,9 @@ commit e39788d. Each cell gives before / after.
      - 1.41 / 1.48, 0.18 / 0.12
 
 Every tt row of the model bench is met, and bits 22.5 and 45 match -17.1 dB
-or better at every corner. The model row
-(model against transistors) is 0.25 to 0.47 deg, against 0.29 to 0.51 deg
-before. The solve centres each bit at tt, which moves
-the steps of bits 22.5 and 45 further off at ss. The cascade of the bits
+or better at every corner. The model row (model against transistors) is
+0.25 to 0.47 deg, against 0.29 to 0.51 deg before. The solve centres each
+bit at tt, which moves the steps of bits 22.5 and 45 further off at ss. The cascade of the bits
 alone is therefore worse at ss_cold (5.53 deg) and better at ff. bit180
 alone matches -15.77 dB at ss_hot (-16.17 dB with l180_lp at 596 pH), and
 bit90 -12.17 dB.
