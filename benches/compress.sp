@@ -29,7 +29,7 @@ vlp1 in_lp1 0 {vdd}
 vlp0 in_lp0 0 {vdd}
 
 * BUFFERED MACRO
-* kit buffers on every control line, trims at the nominal part's codes 100 and 011
+* kit buffers on every control line, trims at the nominal part's codes 011 and 011
 * Each copy has its own buffers, because shared ones carry one copy's tone onto
 * the other's gates, which moved the -30 dBm phase by 0.14 deg at tt.
 .subckt buffered_rf rf_in rf_out in_hp3 in_hp2 in_hp1 in_hp0 in_lp3 in_lp2 in_lp1 in_lp0 vdd vss
@@ -41,14 +41,15 @@ xblp3 sel_lp3 in_lp3 vdd vss sg13g2_buf_1
 xblp2 sel_lp2 in_lp2 vdd vss sg13g2_buf_1
 xblp1 sel_lp1 in_lp1 vdd vss sg13g2_buf_1
 xblp0 sel_lp0 in_lp0 vdd vss sg13g2_buf_1
-xbt180_2 trim180_2 vdd vdd vss sg13g2_buf_1
+xbt180_1 trim180_1 vdd vdd vss sg13g2_buf_1
+xbt180_0 trim180_0 vdd vdd vss sg13g2_buf_1
 xbt90_1 trim90_1 vdd vdd vss sg13g2_buf_1
 xbt90_0 trim90_0 vdd vdd vss sg13g2_buf_1
 xbsteady steady_n vss vdd vss sg13g2_buf_1
 xbboost boost_n vdd vdd vss sg13g2_buf_1
 xbsink sink vss vdd vss sg13g2_buf_1
 xdut rf_in rf_out sel_hp3 sel_hp2 sel_hp1 sel_hp0 sel_lp3 sel_lp2 sel_lp1 sel_lp0
-+ trim180_2 vss vss vss trim90_1 trim90_0 steady_n boost_n sink vdd vss meishift_rf
++ vss trim180_1 trim180_0 vss trim90_1 trim90_0 steady_n boost_n sink vdd vss meishift_rf
 .ends buffered_rf
 
 * RF PATHS

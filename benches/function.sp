@@ -43,10 +43,10 @@ rc1 c1_src code1 100
 rc0 c0_src code0 100
 
 * TRIMS
-* the nominal part's codes, 100 and 011, as the rf bench chooses them on the model at tt
-rt180_2 vio t180_2 100
-rt180_1 0 t180_1 100
-rt180_0 0 t180_0 100
+* the nominal part's codes, 011 and 011, as the rf bench chooses them on the model at tt
+rt180_2 0 t180_2 100
+rt180_1 vio t180_1 100
+rt180_0 vio t180_0 100
 rt90_2 0 t90_2 100
 rt90_1 vio t90_1 100
 rt90_0 vio t90_0 100

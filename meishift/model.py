@@ -19,7 +19,7 @@ from meishift import centre, measure, network
 ROOT = Path(__file__).resolve().parent.parent
 CIR = ROOT / "cir"
 OSDI = ROOT / "build" / "model"
-MODULES = ["bit180", "bit22", "bit45", "bit90", "dcblock"]
+MODULES = ["bit180", "bit45", "bit22", "bit90", "dcblock"]
 FREQS = centre.FREQS
 F0_INDEX = int(np.argmin(np.abs(FREQS - centre.F0)))
 SWEEP = f"sp lin {len(FREQS)} {FREQS[0] / 1e9:g}g {FREQS[-1] / 1e9:g}g"
@@ -55,12 +55,12 @@ BITS = {
                    core=["rf_in", "n_in", "b180_ca", "b180_cb", "xb180_hp_a", "xb180_hp_b", "b180_hpm", "b180_lpa",
                          "b180_lpm", "b180_lpb", "xb180_xtrim_n0", "xb180_xtrim_n1", "xb180_xtrim_n2", "n1"],
                    ports=("rf_in_o", "n1"), inductors="l180_", blocks=["dcblock_in"]),
-    "bit22": dict(nodes=dict(a_o="n1", a="b22_a", b="b22_b", b_o="n2", c="b22_c", t="b22_t", sel="sel0",
-                             g_bypass="xb22_xm1_gate", g_tank="xb22_xm2_gate"),
-                  core=["b22_a", "b22_b", "b22_c", "b22_t"], ports=("n1", "n2"), inductors="l22_"),
-    "bit45": dict(nodes=dict(a_o="n2", a="b45_a", b="b45_b", b_o="n3", c="b45_c", t="b45_t", sel="sel1",
+    "bit45": dict(nodes=dict(a_o="n1", a="b45_a", b="b45_b", b_o="n2", c="b45_c", t="b45_t", sel="sel1",
                              g_bypass="xb45_xm1_gate", g_tank="xb45_xm2_gate"),
-                  core=["b45_a", "b45_b", "b45_c", "b45_t"], ports=("n2", "n3"), inductors="l45_"),
+                  core=["b45_a", "b45_b", "b45_c", "b45_t"], ports=("n1", "n2"), inductors="l45_"),
+    "bit22": dict(nodes=dict(a_o="n2", a="b22_a", b="b22_b", b_o="n3", c="b22_c", t="b22_t", sel="sel0",
+                             g_bypass="xb22_xm1_gate", g_tank="xb22_xm2_gate"),
+                  core=["b22_a", "b22_b", "b22_c", "b22_t"], ports=("n2", "n3"), inductors="l22_"),
     "bit90": dict(nodes=dict(a="n3", b="n_out_o", ca="b90_ca", cb="b90_cb", hpa="xb90_hp_a", hpb="xb90_hp_b",
                              hpm="b90_hpm", lpa="b90_lpa", lpm="b90_lpm", lpb="b90_lpb",
                              t0="xb90_xtrim_n0", t1="xb90_xtrim_n1", t2="xb90_xtrim_n2", sel="sel2",
@@ -488,7 +488,7 @@ def levels(state, trim180, trim90, vdd=1.2):
 
 def macro_deck(design, primitives, layout, scales, runs, output, sweep=SWEEP):
     """One deck that sweeps the macro model at each (state, trim180, trim90), appending to one file."""
-    instances = ["dcblock_in", "bit180", "bit22", "bit45", "bit90", "dcblock_out"]
+    instances = ["dcblock_in", "bit180", "bit45", "bit22", "bit90", "dcblock_out"]
     lines = ["meishift model", "vss vss 0 0"]
     for instance in instances:
         lines.append(model_card(f"m_{instance}", instance, design, primitives, scales))
@@ -583,7 +583,7 @@ def bits_alone(workdir, design, primitives, layout, variants, name="bits", jobs=
 
 # TRANSISTORS ALONE
 
-RF_PORTS = {"bit180": ("rf_in", "n1"), "bit22": ("n1", "n2"), "bit45": ("n2", "n3"), "bit90": ("n3", "rf_out")}
+RF_PORTS = {"bit180": ("rf_in", "n1"), "bit45": ("n1", "n2"), "bit22": ("n2", "n3"), "bit90": ("n3", "rf_out")}
 STATE_BIT = {"bit180": 3, "bit22": 0, "bit45": 1, "bit90": 2}
 
 

@@ -160,7 +160,7 @@ Each configuration plants faults in a copy of the project, as patches in
 
 | Fault | Where | Slip | Caught by |
 |---|---|---|---|
-| port_inductor_slip | cir/meishift_rf.sp | bit90's port inductors entered as 58.8 pH for 588 pH | s22 |
+| port_inductor_slip | cir/meishift_rf.sp | bit90's port inductors entered as 59.3 pH for 593 pH | s22 |
 | lead_cap_slip | cir/meishift_rf.sp | every inductor's first lead capacitance entered as 51 fF for 15 fF; the bit models read the same line | s11 |
 | centre_cap_copy | model/bit180.va | the low-pass centre capacitor of the bit180 model given the end capacitors' size | model |
 | ready_unmasked | rtl/meishift_ctrl.sv | ready not masked while the code register moves | logic |
