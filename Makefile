@@ -100,7 +100,7 @@ mismatch: ctrl model merged
 
 crossed: ctrl model merged
 	@status=0; \
-	signoff sim crossed/crossed.toml rfsw midbias rf --corner $(CROSSINGS) --samples 0 -j $(RECORD_JOBS) \
+	signoff sim crossed/crossed.toml rfsw midbias rf model --corner $(CROSSINGS) --samples 0 -j $(RECORD_JOBS) \
 	  --out build/crossed/benches || status=1; \
 	$(PYTHON) benches/run_summary.py crossed --corners $(CROSSINGS) build/crossed/benches \
 	  > build/crossed/benches.txt || status=1; \

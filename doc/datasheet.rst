@@ -14,7 +14,7 @@ from vdd in Active.
 .. code-block:: text
 
              Cblk                                                   Cblk
-   rf_in ---||--- bit180 --- bit22 --- bit45 --- bit90 ---||--- rf_out
+   rf_in ---||--- bit180 --- bit45 --- bit22 --- bit90 ---||--- rf_out
                     |         |          |         |
                     +---------+----------+---------+---- mid-bias, through rppd
                                                             |

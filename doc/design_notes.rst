@@ -1991,6 +1991,255 @@ leaves it at -9.27, -9.77 and -9.62 dB at tt, ff_cold and ff_hot. It takes
 S22 to -6.1 to -6.7 dB at every corner, so the fault's row could move from
 s11 to s22.
 
+
+Merged core and the tees swapped
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The re-order and the switch collectors (Switch collectors off the active
+area) were drawn on separate copies of commit a0bf071, each with its own
+inductor solve. Merged (commit ab828de), the core passes DRC and LVS
+(``signoff run signoff/meishift_core.toml``), and is 443 by 182 um. The
+inductors of each bit were then solved again alone on the merged extraction
+with the searches of ``meishift.alone``: the tees with their loss balance
+weighted (``--balance-weight 200``), bit180 alone, and bit90 for the macro's
+output match (``--output-match``). The tee track rows follow the new track
+report. The values are in ``cir/meishift_rf.sp``.
+
+With those values the order 180, 22.5, 45, 90 missed the cascade budget by a
+little. The model bench (``signoff sim signoff/meishift.toml model --corner
+CORNER`` on the merged core, trims 100 and 011) gave 1.86, 5.02 and 3.25 deg
+at tt, ss_cold and ff_cold, because bit22 alone now loses 3.5 deg at ss_cold
+and sits next to bit180, which loses 1.6 deg. In the same runs 180, 45,
+22.5, 90 gave 1.78, 3.98 and 3.60 deg. Only the two tees change places for
+it, so they were swapped (commit 8dab0d4). The 24 orders on the swapped core
+(same command at the five corners, trims 011 and 011) rank as follows, the
+first five and the order drawn before the swap:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Order
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 22.5, 45, 180, 90
+     - 1.59
+     - 3.79
+     - 3.41
+     - 3.42
+     - 3.16
+   * - 180, 45, 22.5, 90 (drawn)
+     - 1.71
+     - 4.18
+     - 3.80
+     - 3.54
+     - 2.78
+   * - 90, 180, 45, 22.5
+     - 2.89
+     - 3.60
+     - 3.17
+     - 4.47
+     - 3.90
+   * - 90, 22.5, 45, 180
+     - 2.29
+     - 4.52
+     - 4.15
+     - 4.20
+     - 3.37
+   * - 180, 90, 45, 22.5
+     - 2.28
+     - 5.02
+     - 4.56
+     - 3.93
+     - 3.26
+   * - 180, 22.5, 45, 90
+     - 1.98
+     - 5.32
+     - 4.95
+     - 3.17
+     - 2.59
+
+22.5, 45, 180, 90 would gain another 0.4 deg at the slow corners, but it
+moves bit180 off the input DC block and needs the floorplan again. The
+cascade of the bits alone in the drawn order is now a row of
+signoff/meishift.toml (cascade_alone, at most 5.0 deg at every corner).
+
+Each bit alone on the swapped core, at the trims of the nominal part (model
+bench, same runs). The step error is at 15.3 / 16.8 / 18.3 GHz and the loss
+is that of the reference and the shifted state at 16.8 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Corner
+     - Match (dB)
+     - Step error (deg)
+     - Loss (dB)
+   * - bit180
+     - tt
+     - -17.02
+     - -0.23 / -0.64 / -0.34
+     - 3.53 / 3.41
+   * - bit180
+     - ss_cold
+     - -16.31
+     - -2.34 / -2.00 / -0.81
+     - 4.01 / 3.83
+   * - bit180
+     - ss_hot
+     - -16.01
+     - -2.07 / -1.79 / -0.63
+     - 3.99 / 3.81
+   * - bit180
+     - ff_cold
+     - -15.06
+     - +2.02 / +0.78 / +0.20
+     - 3.22 / 3.22
+   * - bit180
+     - ff_hot
+     - -15.52
+     - +2.09 / +0.80 / +0.17
+     - 3.33 / 3.34
+   * - bit45
+     - tt
+     - -18.14
+     - -0.59 / -0.32 / +1.29
+     - 1.14 / 1.45
+   * - bit45
+     - ss_cold
+     - -17.30
+     - -1.46 / -1.16 / +0.33
+     - 1.31 / 1.68
+   * - bit45
+     - ss_hot
+     - -17.73
+     - -1.34 / -1.03 / +0.44
+     - 1.30 / 1.67
+   * - bit45
+     - ff_cold
+     - -17.71
+     - -0.36 / -0.24 / +1.38
+     - 1.05 / 1.32
+   * - bit45
+     - ff_hot
+     - -17.85
+     - -0.37 / -0.28 / +1.29
+     - 1.08 / 1.38
+   * - bit22
+     - tt
+     - -16.97
+     - -0.39 / -0.87 / -0.74
+     - 1.02 / 1.35
+   * - bit22
+     - ss_cold
+     - -16.38
+     - -2.61 / -3.47 / -3.82
+     - 1.27 / 1.24
+   * - bit22
+     - ss_hot
+     - -16.51
+     - -2.50 / -3.35 / -3.68
+     - 1.27 / 1.24
+   * - bit22
+     - ff_cold
+     - -17.50
+     - +1.14 / +0.77 / +1.13
+     - 0.84 / 1.39
+   * - bit22
+     - ff_hot
+     - -17.19
+     - +0.50 / +0.03 / +0.28
+     - 0.88 / 1.39
+   * - bit90
+     - tt
+     - -12.06
+     - -1.22 / +0.29 / +1.28
+     - 3.99 / 4.09
+   * - bit90
+     - ss_cold
+     - -10.81
+     - -2.32 / -1.31 / -0.17
+     - 4.54 / 4.85
+   * - bit90
+     - ss_hot
+     - -10.93
+     - -2.16 / -1.18 / +0.13
+     - 4.49 / 4.86
+   * - bit90
+     - ff_cold
+     - -11.85
+     - -0.72 / +1.29 / +2.23
+     - 3.66 / 3.61
+   * - bit90
+     - ff_hot
+     - -12.02
+     - -0.69 / +1.07 / +1.97
+     - 3.78 / 3.82
+
+bit45 now moves by at most 1.0 deg from tt at any corner, and bit90 by
+1.6 deg. bit22 loses 2.6 deg at the slow corners and bit180 1.4 deg, with
+Ron and the MIM corner moving them the same way, and at ff bit180 gains
+1.4 deg and bit22 1.6 deg. bits 22.5 and 45 meet -16 dB alone at every
+corner. bit180 misses it at ss_hot, ff_cold and ff_hot (-15.06 dB at
+worst), and bit90, solved for the macro's output match, stays at -10.8 to
+-12.1 dB. Both stay on signoff/pending.
+
+The macro on the swapped core (``signoff sim signoff/meishift.toml rf
+--corner CORNER --samples 0``, commit 8dab0d4, nominal part):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - RMS after trim (deg)
+     - Edge excess (deg)
+     - Loss, worst state (dB)
+     - S11 (dB)
+     - S22 (dB)
+   * - tt
+     - 1.76
+     - 0.86
+     - 10.42
+     - -12.39
+     - -10.92
+   * - ss_cold
+     - 4.24
+     - 0.34
+     - 11.81
+     - -12.50
+     - -10.58
+   * - ss_hot
+     - 3.85
+     - 0.31
+     - 11.82
+     - -12.31
+     - -10.67
+   * - ff_cold
+     - 3.66
+     - 1.05
+     - 9.50
+     - -12.26
+     - -10.70
+   * - ff_hot
+     - 2.87
+     - 0.73
+     - 9.89
+     - -12.24
+     - -10.83
+
+With the six mismatch samples at tt (``-j 3``, same commit) the RMS phase
+error after trim is 1.59 to 1.74 deg, the trim gains 0.47 to 0.75 deg on
+every sample, and the edge excess is 0.52 to 0.86 deg, so the band centre
+at tt is now within 1 deg. It is a row of signoff/meishift.toml
+(band_centre). The samples choose trim180 010 or 011 and trim90 011. The
+worst loss at the slow corners is 11.8 dB, 0.4 dB lower than on a0bf071
+but still 1.0 dB over the 10.8 dB allocation (il_allocation on
+signoff/pending). S22 is now -10.6 dB at worst, short of the -12 dB aimed
+at for rev B, because bit90 at rf_out matches -10.8 dB alone at ss.
+
 Bit models
 ----------
 
@@ -2195,6 +2444,44 @@ codes from 14 to 20 GHz:
 
 Past 18.3 GHz the 180 and 90 degree bits leave their flat region quickly,
 so the usable band ends near 18.5 GHz at tt.
+
+
+Trim span
+~~~~~~~~~
+
+Each bank must reach at least two of its own steps either way of the code
+that nulls its bit's error at tt, so that the trim can follow mismatch and
+the tt residue both ways. The model bench takes the bank's bit alone from
+the tt core at each of the eight codes, the other bank held at the nominal
+part's code, and prints its step error at 16.8 GHz. ``measure.trim_span_steps``
+checks that the bank moves the step one way at every code and returns the
+nearer of the two reaches from zero error to the bank's ends, in mean steps
+of the bank (a seventh of its whole range). Rows trim180_span and
+trim90_span hold it at two steps or more.
+
+On the swapped core (``signoff sim signoff/meishift.toml model --corner tt``,
+commit 8dab0d4, extracted layout):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bank
+     - Step error at codes 0 to 7 (deg)
+     - Mean step (deg)
+     - Span either way (steps)
+   * - trim180 (bit180)
+     - -3.39 -2.34 -1.63 -0.64 -0.27 +0.66 +1.33 +2.19
+     - 0.80
+     - 2.75
+   * - trim90 (bit90)
+     - -4.79 -2.79 -1.45 +0.29 +0.99 +2.57 +3.70 +5.07
+     - 1.41
+     - 3.40
+
+The steps are not equal, because each code's weight is a binary capacitor
+whose switch adds its own off capacitance, but every code moves the step
+the same way. The nominal part chooses 011 and 011 on the model, next to
+the middle of each bank.
 
 Mismatch record
 ---------------

@@ -10,7 +10,7 @@ latched code and raises `ready`.
 
 ```
           Cblk                                                   Cblk
-rf_in ---||--- bit180 --- bit22 --- bit45 --- bit90 ---||--- rf_out
+rf_in ---||--- bit180 --- bit45 --- bit22 --- bit90 ---||--- rf_out
                  |         |          |         |
                  +---------+----------+---------+---- mid-bias (0.3 V), through rppd
                                                          |
