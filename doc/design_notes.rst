@@ -2240,6 +2240,10 @@ but still 1.0 dB over the 10.8 dB allocation (il_allocation on
 signoff/pending). S22 is now -10.6 dB at worst, short of the -12 dB aimed
 at for rev B, because bit90 at rf_out matches -10.8 dB alone at ss.
 
+lead_cap_slip on a patched copy of commit 8dab0d4 (``signoff sim
+signoff/meishift.toml rf --samples 0``) takes S11 to -7.37 dB at tt and
+-7.44 dB at ff_cold, and S22 to -6.65 and -7.04 dB, so its row stays s11.
+
 Bit models
 ----------
 
@@ -2710,6 +2714,95 @@ margin. The least margins are
 the loss at ss_bcs_hot (12.52 dB against 13 dB) and the gain error at
 ff_1v14_hot (0.91 dB against 1.0 dB). The mid-bias bench alone settles in
 127 to 130 ns at 1.26 V with wcs resistors, against 94 ns at 1.14 V.
+
+
+Crossed corners on rev B
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossed RECORD_JOBS=4`` on commit 4f9c6f5 (the swapped core with its
+collectors off the active area) runs the rfsw, midbias, rf and model benches
+at the six crossings, nominal part, trims 011 and 011 chosen at tt and held.
+The rf and model figures are from the extracted core, the midbias figures
+from the schematic. Where the two shifts add (ss with bcs passives, ff with
+wcs passives) the RMS phase error stays within 4.2 deg.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_bcs_cold
+     - ss_bcs_hot
+     - ff_wcs_cold
+     - ff_wcs_hot
+     - ff_1v14_hot
+     - ss_1v26_cold
+   * - RMS phase error after trim (deg)
+     - 2.77
+     - 2.54
+     - 4.16
+     - 3.26
+     - 2.05
+     - 2.05
+   * - before trim (deg)
+     - 2.63
+     - 2.69
+     - 4.66
+     - 3.77
+     - 2.38
+     - 2.55
+   * - loss, worst state, 16.8 GHz (dB)
+     - 11.95
+     - 11.96
+     - 9.47
+     - 9.82
+     - 10.54
+     - 10.43
+   * - S11 / S22 (dB)
+     - -12.16 / -10.49
+     - -11.99 / -10.57
+     - -12.48 / -10.32
+     - -12.51 / -10.47
+     - -12.27 / -11.09
+     - -12.47 / -10.81
+   * - cascade of the bits alone (deg)
+     - 2.87
+     - 2.62
+     - 4.05
+     - 3.17
+     - 2.04
+     - 1.99
+   * - bit180 / bit90 alone, match (dB)
+     - -15.88 / -10.62
+     - -15.56 / -10.73
+     - -16.39 / -11.56
+     - -17.04 / -11.76
+     - -16.09 / -11.94
+     - -17.02 / -11.70
+   * - bit22 / bit45 alone, match (dB)
+     - -16.05 / -17.02
+     - -16.19 / -17.46
+     - -17.29 / -18.24
+     - -17.25 / -18.34
+     - -16.64 / -17.50
+     - -17.13 / -18.67
+   * - model against transistors (deg)
+     - 0.34
+     - 0.34
+     - 0.59
+     - 0.50
+     - 0.42
+     - 0.36
+
+Every row of signoff/meishift.toml that applies at every corner is met at
+the six crossings, and so are bit22_match, bit45_match and cascade_alone.
+The target exits with an error all the same, because ``signoff sim`` also
+judges the rows that signoff/meishift.toml holds at tt alone (the step and
+balance of each bit alone) at the corners it is given. At the crossings
+bit22's step errs by up to 3.98 deg (ss_bcs_cold), bit45's by 2.03 deg and
+bit180's by 1.98 deg, and the tees' loss balance reaches 0.42 and 0.45 dB.
+These are the bits' corner shifts, not limits. The midbias figures of this
+run are in ``build/crossed/benches.txt`` and were not reviewed here.
+``make crossed-function`` was not run on rev B.
 
 Whole macro on the extracted core
 ---------------------------------
@@ -4055,3 +4148,11 @@ The re-solve after the collector redraw left the trim on a tie
    ``signoff sim signoff/meishift.toml rf --corner tt -j 2``). l180_lp at
    610 pH moves the valley to 010 on both, and the trim then gains 0.62 to
    0.71 deg on every sample. See Switch collectors off the active area.
+
+Cascade of the bits alone over budget on the merged core
+   On the merged core with its inductors solved again alone (model bench at
+   ss_cold, before commit 8dab0d4), the order 180, 22.5, 45, 90 gave 5.02 deg
+   against 5.0, because bit22 alone now loses 3.5 deg at ss_cold and sat
+   next to bit180, which loses 1.6 deg. Swapping the two tees gives 4.18 deg
+   at ss_cold, the worst of the five corners (Merged core and the tees
+   swapped).

@@ -10,7 +10,7 @@ read again from a clean-clone run (E1 to E5), and the plan for the next
 revision by hand calculation (F1 to F5). The function waveforms of a
 clean-clone run on the merged netlist were read against the settled bias
 (G1 to G4), and the fixes for G1 and G2 by hand calculation (H1 to H3).
-E1, E2 and E4 are taken in part, as their rows say. F2 and F5 belong to the
+E1 is taken in part, as its row says. F2 and F5 belong to the
 six-bit macro, which is not built yet, and G4, the spread of the CI cost,
 is recorded under Run cost in the design notes. Each finding below is stated as the failing case,
 with its severity, the fix and the run or test that covers it. Where a test is
@@ -230,22 +230,26 @@ still missing, the finding is on ``signoff/pending``.
        (``model.transistor_bit``, ``meishift/alone.py``, ``meishift/tee.py``).
        Bits 22.5 and 45 get a series inductor at each port, bit180 narrower
        switches and smaller capacitors, and bit90 a narrow high-pass pair
-       (40 and 90 um switches, 0.66 pF). Bits 22.5 and 45 match -16.5 dB or
-       better at every corner. bit180 misses -16 dB at ss_hot by 0.06 dB and
-       bit90 matches -12.3 dB at worst, both on ``signoff/pending``. The
-       macro's phase error at tt fell from 4.34 to 2.14 deg.
+       (40 and 90 um switches, 0.66 pF). The switches' collectors and via
+       stacks were moved off the active area (Cds 19 to 23% lower), and the
+       inductors solved again alone on that core. Bits 22.5 and 45 match
+       -16.3 dB or better at every corner. bit180 misses -16 dB at ss_hot,
+       ff_cold and ff_hot (-15.06 dB at worst), and bit90, solved for the
+       macro's output match, -10.8 dB, both on ``signoff/pending``. The
+       macro's phase error at tt fell from 4.34 to 1.76 deg.
      - model bench rows bit22_match, bit45_match and the step and balance
        rows of bits 22.5, 45 and 180 at tt; bit180_match and bit90_alone on
        ``signoff/pending``
    * - E2
      - At ss_cold every bit's step falls 3 to 5 deg short, with one sign.
      - sets the worst-corner phase error
-     - bit45 with its wide bypass switch now moves under 1 deg from tt to
-       ss. Bits 22.5 and 180 still move 2.2 to 2.7 deg with Ron and the MIM
-       corner together, so the cascade of the bits alone is 5.19 deg at
-       ss_cold against 5.0.
-     - cascade_alone_rms_deg of the model bench at every corner,
-       ``signoff/pending`` (cascade_alone)
+     - bit45 with its wide bypass switch now moves at most 1 deg from tt to
+       any corner. Bits 22.5 and 180 still move 2.6 and 1.4 deg with Ron and
+       the MIM corner together. The order was chosen from the cascade of the
+       bits alone over the five corners (180, 45, 22.5, 90), which is 1.71,
+       4.18, 3.80, 3.54 and 2.78 deg at tt, ss_cold, ss_hot, ff_cold and
+       ff_hot against 5.0.
+     - the cascade_alone row of the model bench at every corner
    * - E3
      - At ss_cold the worst state loses 13.9 dB at 18.3 GHz against 12.0 dB
        at 16.8 GHz, and the loss row looks at 16.8 GHz alone.
@@ -264,10 +268,11 @@ still missing, the finding is on ``signoff/pending``.
        typical part and cost about 1 deg held at ss.
      - trim per sample adds nothing
      - with each bit centred alone, the nominal part chooses 011 and 011,
-       next to the middle of each bank, and the trim gains 0.38 to 0.42 deg
-       on every tt sample. That each bank spans two steps either way of its
-       bit's error is not shown yet.
-     - the trim_gain row, ``signoff/pending`` (trim_span)
+       next to the middle of each bank, and the trim gains 0.47 to 0.75 deg
+       on every tt sample. trim180 reaches 2.75 of its steps either way of
+       bit180's error at tt and trim90 3.40 of its steps.
+     - the trim_gain row, the trim180_span and trim90_span rows of the model
+       bench at tt (``measure.trim_span_steps``, ``tests/test_measure.py``)
    * - E5
      - A clean-clone CI run took 38 minutes and 196 CPU-minutes on 8 cores,
        about 100 of CI's 120 minutes on a 2-core machine.
@@ -330,7 +335,9 @@ still missing, the finding is on ``signoff/pending``.
        and the bottom half alone pulled 43 fC out of mid. The divider now
        meets mid through a pass switch on sink that opens before either
        rail switch, whose gates are behind about 1 ns of RC, with a
-       half-size dummy and 1 kohm units. The step is 0.50 to 0.65 mV (0.2%).
+       half-size dummy and 1 kohm units. The step is 0.50 to 0.65 mV (0.2%),
+       and mid is 0.25% low after the hand-off at ss_cold on the merged core
+       (``benches/handoff.py``).
      - function bench at tt, ss_cold and ss_hot: hand-off step, wakeup_ns and
        ready_margin_ns against the settled value (Start-up hand-off in the
        design notes); ``tests/test_function_post.py`` (a 6 mV tail at the end

@@ -30,9 +30,14 @@ are lumped models with a Q of 12, placed outside the drawn core.
 Each bit is designed alone, as a two-port between 50 ohm ports cut from the
 extracted core with its own inductors, leads and tracks, so that the
 cascade's error is close to the sum of the bits' own errors rather than a
-cancellation between them (rev B). Bits 22.5 and 45 match -16.5 dB or better
-alone at every corner. bit180 matches -16 dB but at ss_hot, and bit90, drawn
-as a narrow high-pass pair, -12.3 dB; both are on `signoff/pending`. The
+cancellation between them (rev B). Bits 22.5 and 45 match -16.3 dB or better
+alone at every corner. bit180 matches -16 dB but at ss_hot, ff_cold and
+ff_hot (-15.1 dB at worst), and bit90, drawn as a narrow high-pass pair and
+matched for the macro's output at rf_out, -10.8 dB; both are on
+`signoff/pending`. The bits run 180, 45, 22.5, 90 from rf_in, the order with
+the lowest cascade of the bits alone over the five corners that keeps
+bit180 on the input DC block. Each switch has its drain and source
+collectors and their via stacks off the active area. The
 start-up divider of the mid-bias block meets the mid-bias through a pass
 switch, so its hand-off leaves no charge kick, and the function bench reads
 every settling time against the settled bias.
