@@ -26,7 +26,7 @@ end. The 45 and 22.5 degree bits are tees whose shunt branch holds an L2-C2
 tank in series with C1. Every bit has a series inductor at each port. The
 fourteen inductors are lumped models with a Q of 12, placed outside the
 drawn core, which holds every switch, capacitor and rppd and the mid-bias
-block on 428 by 182 um.
+block on 443 by 182 um.
 
 .. image:: meishift_core_layout.png
 

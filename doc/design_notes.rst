@@ -61,9 +61,9 @@ Drawn core
 
 ``layout/meishift_core.py`` draws meishift_core from the kit's PCells, placed
 one at a time, and ``make layout`` writes ``build/gds/meishift_core.gds`` and
-the track report ``build/meishift_core_tracks.csv``. The core is 427.5 by
-182 um (77,807 um2). The RF path runs left to right in macro order on the
-upper half: the input DC block, bit180, bit22, bit45, bit90 and the output
+the track report ``build/meishift_core_tracks.csv``. The core is 443 by
+182 um (80,646 um2). The RF path runs left to right in macro order on the
+upper half: the input DC block, bit180, bit45, bit22, bit90 and the output
 DC block (see Bit order). Every inductor pin, the island pins n_in, n1 and
 n_out and the single vss pin sit on the top edge, rf_in and rf_out on the
 side edges, and the controls, vdd and the mid-bias block on the bottom edge.
@@ -3602,8 +3602,12 @@ the runs of a0bf071:
      - 16,312 / 16,230
      - 371 / 340
 
-No circuit, layout or RTL file has changed since cd14d93, so the wake-up
-plot above still shows this design and was not regenerated.
+On the merged core with its tees swapped, in the function runs of the
+clean-clone CI of commit 9dc6a77 (``python3 benches/handoff.py --vdd 1.14
+RUN``), mid is 0.18% and 0.16% low before the hand-off at ss_cold and
+ss_hot and 0.25% low after it, and the lowest island 0.27% low, so the aim
+of about 0.5% holds. The wake-up plot above is from the cd14d93 run and was
+not regenerated for this core.
 
 Run cost
 --------
@@ -3702,6 +3706,13 @@ runs above, which ran beside other work. A second clean-clone run, of commit a0e
 (documents and plots changed only), gave the same figures in every row and
 took 907 s in all and 68.2 CPU-minutes for the two sign-off runs (64.7 and
 3.4), so the spread of G4 is still there, within the budget.
+
+The clean-clone run of commit 9dc6a77 (the merged core with its tees
+swapped, 8 cores, little other load) took 578 s in all. Its sign-off runs
+took 53.8 CPU-minutes (52.2 for meishift and 1.6 for meishift_core), and
+the unit tests 1.1. The function runs took 15,813 to 16,501 points and 352
+to 395 s of analysis a corner, and the compress runs 19,328 to 19,331
+points and 65 to 78 s.
 
 Failures and fixes
 ------------------

@@ -73,6 +73,12 @@ def print_table(table, bits=tuple(model.BITS)):
 
 # SEARCH
 
+def check_inductors(rf, bit, names):
+    unknown = [n for n in names if n not in rf["values"] or not n.startswith(model.BITS[bit]["inductors"])]
+    if unknown:
+        raise AloneError(f"not inductors of {bit}: {', '.join(unknown)}")
+
+
 def search(cores, rf, bit, names, iterations=60, balance_weight=5.0):
     """Inductors of one bit re-solved for that bit alone, by least squares over the five corners.
 
@@ -81,9 +87,7 @@ def search(cores, rf, bit, names, iterations=60, balance_weight=5.0):
     and centre at the other corners (at a third of the weight), and the
     loss balance past 0.3 dB at tt, times balance_weight.
     """
-    unknown = [n for n in names if n not in rf["values"] or not n.startswith(model.BITS[bit]["inductors"])]
-    if unknown:
-        raise AloneError(f"not inductors of {bit}: {', '.join(unknown)}")
+    check_inductors(rf, bit, names)
 
     def values(x):
         out = dict(rf["values"])
@@ -118,9 +122,7 @@ def search_output(cores, rf, bit, names, step_deg=2.0, balance_db=0.35, evaluati
     """
     if model.RF_PORTS[bit][1] != "rf_out":
         raise AloneError(f"{bit} is not the bit at rf_out")
-    unknown = [n for n in names if n not in rf["values"] or not n.startswith(model.BITS[bit]["inductors"])]
-    if unknown:
-        raise AloneError(f"not inductors of {bit}: {', '.join(unknown)}")
+    check_inductors(rf, bit, names)
 
     def values(x):
         return dict(rf["values"], **{n: float(v) * 1e-12 for n, v in zip(names, x)})

@@ -68,8 +68,9 @@ finger at a fraction of the cost.
 ## Results
 
 Every figure below comes from one `signoff run` of each configuration in
-`bash .ci/run` on a clean clone of commit cd14d93, rev B's first cut. The
-rf, function, compress and model figures are simulated on the extracted
+`bash .ci/run` on a clean clone of commit 9dc6a77, rev B with its bits in
+the order 180, 45, 22.5, 90 and its switch collectors off the active area.
+The rf, function, compress and model figures are simulated on the extracted
 layout of meishift_core, with each switch's fingers merged, and with the
 inductors, their estimated leads and the core's series tracks outside it,
 at the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot, and the rf rows
@@ -77,49 +78,48 @@ with six fixed-seed mismatch samples a corner. signoff labels the function
 and compress runs "schematic" because the sequencer's standard cells are
 the kit's transistor netlists, while the core in them is the extracted one.
 The trim codes are chosen on the bit models at tt for each part (011 and 011
-on the nominal part and five of the six samples, 100 and 011 on the other)
-and held at every corner. The worst case is given with where it occurred.
-The datasheet is `doc/datasheet.rst`, whose performance section still holds
-rev A's figures.
+on the nominal part, 010 or 011 and 011 on the samples) and held at every
+corner. The worst case is given with where it occurred. The datasheet is
+`doc/datasheet.rst`, whose performance section still holds rev A's figures.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| RMS phase error, 16 states, 15.3 to 18.3 GHz, after trim | 9 deg | 5.11 deg | ss_cold sample 4 | met |
-| RMS phase error before trim (reported) | none | 4.58 deg | ff_cold sample 5 | measured |
-| Insertion loss, worst state, 16.8 GHz | 13 dB | 12.25 dB (12.29 dB on a sample) | ss_cold | met |
-| Insertion loss, worst state, 15.3 to 18.3 GHz (reported) | none | 13.01 dB | ss_cold | measured |
-| RMS gain error across states, 16.8 GHz | 1.0 dB | 0.33 dB (0.34 dB on a sample) | ff_cold | met |
-| S11, all states, band | -9 dB | -12.66 dB (-12.64 dB on a sample) | ff_cold | met |
-| S22, all states, band | -9 dB | -11.84 dB (-11.79 dB on a sample) | ss_cold | met |
-| Wake-up to 2% of the settled value (row at ss_cold) | 200 ns | 100.2 ns | ss_cold | met |
+| RMS phase error, 16 states, 15.3 to 18.3 GHz, after trim | 9 deg | 4.48 deg | ss_cold sample 6 | met |
+| RMS phase error before trim (reported) | none | 4.18 deg | ff_cold sample 4 | measured |
+| Insertion loss, worst state, 16.8 GHz | 13 dB | 11.82 dB (11.84 dB on a sample) | ss_hot | met |
+| Insertion loss, worst state, 15.3 to 18.3 GHz (reported) | none | 12.44 dB | ss_cold | measured |
+| RMS gain error across states, 16.8 GHz | 1.0 dB | 0.33 dB (0.34 dB on a sample) | ss_hot | met |
+| S11, all states, band | -9 dB | -12.24 dB (-12.13 dB on a sample) | ff_hot | met |
+| S22, all states, band | -9 dB | -10.58 dB (-10.57 dB on a sample) | ss_cold | met |
+| Wake-up to 2% of the settled value (row at ss_cold) | 200 ns | 99.9 ns | ss_cold | met |
 | Active supply current (row at tt) | 40 uA | 22.8 uA | tt | met |
 | Power-down current, code latched, clock running (row at ff_hot) | 2 uA | 0.76 uA | ff_hot | met |
-| Whole macro, phase of each applied code against an applied 0000 | 11.25 deg | 6.21 deg (1.80 deg at tt) | ss_cold | met |
-| Ready after bias, islands and gates settle, against their settled values (margin) | 0 ns | 21.2 ns | ss_hot | met |
-| Power-down level on gates and channels | 10 mV | 0.13 mV | ff_hot | met |
-| Model against transistors, per-state phase | 1.5 deg | 0.51 deg | ff_cold | met |
-| RMS phase error after trim at tt (stretch) | 5.6 deg | 2.14 deg | tt | met |
-| Phase shift from -30 to 0 dBm (stretch) | 1 deg | 0.91 deg | ss_cold | met |
+| Whole macro, phase of each applied code against an applied 0000 | 11.25 deg | 7.49 deg (1.19 deg at tt) | ss_cold | met |
+| Ready after bias, islands and gates settle, against their settled values (margin) | 0 ns | 21.5 ns | ss_hot | met |
+| Power-down level on gates and channels | 10 mV | 0.18 mV | ss_hot | met |
+| Model against transistors, per-state phase | 1.5 deg | 0.65 deg | ff_cold | met |
+| RMS phase error after trim at tt (stretch) | 5.6 deg | 1.76 deg | tt | met |
+| Phase shift from -30 to 0 dBm (stretch) | 1 deg | 0.45 deg | ss_cold | met |
 | Sequencer bench on RTL (two count sets) and flow netlist: failures, reset unknowns | 0 | 0 | Icarus | met |
 | Sequencer flow: setup and hold slack, slow and fast Liberty, 5% derate | 0 ns | 5.40 and 0.11 ns | OpenROAD | met |
 | Sequencer flow: detailed-route violations | 0 | 0 | OpenROAD | met |
-| Trim never worse than no trim at tt (project row, six samples) | 0 deg | -0.38 deg | tt sample 2 | met |
-| bit22 and bit45 alone, worst match (project rows) | -16 dB | -16.55 and -16.54 dB | ss_hot | met |
-| bit22, bit45 and bit180 alone at tt: step error, loss balance (project rows) | 1.5 deg, 0.4 dB | 0.99 deg, 0.33 dB | tt | met |
-| Drawn core: DRC, LVS, extraction, loss on the extracted core | 13 dB | 12.25 dB | ss_cold | SIGNOFF PASS |
+| Trim never worse than no trim at tt (project row, six samples) | 0 deg | -0.47 deg | tt sample 5 | met |
+| bit22 and bit45 alone, worst match (project rows) | -16 dB | -16.38 and -17.30 dB | ss_cold | met |
+| bit22, bit45 and bit180 alone at tt: step error, loss balance (project rows) | 1.5 deg, 0.4 dB | 1.29 deg, 0.33 dB | tt | met |
+| Cascade of the bits alone, tt trims held (project row) | 5.0 deg | 4.18 deg | ss_cold | met |
+| Band edge over band centre, RMS phase error at tt (project row, six samples) | 1.0 deg | 0.86 deg | tt sample 2 | met |
+| Trim span either way of the bit's error at tt (project rows) | 2 steps | 2.75 steps (trim180) | tt | met |
+| Drawn core: DRC, LVS, extraction, loss on the extracted core | 13 dB | 11.82 dB | ss_hot | SIGNOFF PASS |
 
 Both configurations end SIGNOFF PASS, and both planted circuit faults, the
 model fault, the layout fault and the logic fault are caught. Rev B's own
 design targets that are not met yet are on `signoff/pending`: bit180 alone
-(-15.94 dB at ss_hot) and bit90 alone (-12.3 dB) against -16 dB, the
-cascade of the bits alone (5.19 deg at ss_cold against 5.0), the loss at ss
-(12.25 dB against the 10.8 dB allocated for six bits), the band centring
-(1.08 deg against 1), the mid-bias after the hand-off at ss, the switch
-drawing, the bit order, the trim span, the records and the six-bit macro.
-That CI run took 618 s on 8 cores, and the two sign-off runs 59.0
-CPU-minutes together, against a budget of 90. A second run of the same
-design (commit a0e6813) gave the same figures in 907 s and 68.2
-CPU-minutes.
+(-15.06 dB at ff_cold) and bit90 alone (-10.8 dB) against -16 dB, the loss
+at ss (11.82 dB against the 10.8 dB allocated for six bits), the records
+other than `make crossed`, and the six-bit macro. S22 (-10.58 dB at worst)
+is short of the -12 dB aimed at for rev B, because bit90 sits at rf_out.
+That CI run took 578 s on 8 cores, and the two sign-off runs 53.8
+CPU-minutes together, against a budget of 90.
 
 ## Set-up
 
