@@ -3458,12 +3458,14 @@ A node that is still outside its band 2 ns before the next event fails the
 run with its name. The drift over those 40 ns was 0.08 to 0.12 mV at the
 five corners, against 0.14 to 0.16 mV allowed.
 
-Wake-up at ss_cold in the clean-clone run of commit cd14d93, the design with
-every bit as now drawn (``benches/wakeup_plot.py`` on the function run of
-that CI). The mid-bias settles at 284.2 mV, and its 2% band is shaded. The
-dip at about 85 ns is the Apply kick, and the hand-off at about 125 ns no
-longer moves it. The last island (b180_lpm) enters its band 99.4 ns after
-en, and ready rises at 144.1 ns.
+Wake-up at ss_cold in the clean-clone run of commit 9dc6a77, the merged
+core with its tees swapped (``benches/wakeup_plot.py`` on the function run
+of that CI). The mid-bias settles at 284.2 mV, and its 2% band is shaded.
+The dip at about 85 ns is the Apply kick, and the hand-off at about 125 ns
+no longer moves it. The last island is now n1, the island of both tees,
+which the Apply kick throws up to about 300 mV and which enters its band
+102.1 ns after en, and ready rises at 144.1 ns. In the cd14d93 run the last
+island was b180_lpm, in its band at 99.4 ns.
 
 .. image:: wakeup.png
 
@@ -3606,8 +3608,7 @@ On the merged core with its tees swapped, in the function runs of the
 clean-clone CI of commit 9dc6a77 (``python3 benches/handoff.py --vdd 1.14
 RUN``), mid is 0.18% and 0.16% low before the hand-off at ss_cold and
 ss_hot and 0.25% low after it, and the lowest island 0.27% low, so the aim
-of about 0.5% holds. The wake-up plot above is from the cd14d93 run and was
-not regenerated for this core.
+of about 0.5% holds. The wake-up plot above is from this run.
 
 Run cost
 --------
