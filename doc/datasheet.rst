@@ -162,7 +162,10 @@ run of ``bash .ci/run`` on a clean clone of commit 1c78a68, at the five
 corners of the table after it, with six fixed-seed mismatch samples a corner
 where the row names samples. "Extracted" means the drawn core's extraction,
 with each switch's fingers merged into one device by m, and the inductors,
-their leads and the core's series tracks outside it. The
+their leads and the core's series tracks outside it. Every transistor
+figure uses the kit's default form of the sg13_lv_nmos model (rfmode=0).
+With its RF form (rfmode=1) on the switches, the worst-state loss at
+16.8 GHz exceeds the specification's 13 dB at the slow corners. The
 function, wake-up and current rows simulate that core with the sequencer
 mapped to the kit's cells as transistors. The trim codes are 011 and 010,
 chosen at tt and held.

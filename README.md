@@ -77,6 +77,10 @@ at the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot, and the rf rows
 with six fixed-seed mismatch samples a corner. signoff labels the function
 and compress runs "schematic" because the sequencer's standard cells are
 the kit's transistor netlists, while the core in them is the extracted one.
+Every transistor figure uses the kit's default form of the sg13_lv_nmos
+model (rfmode=0). With its RF form (rfmode=1) on the switches, the
+worst-state loss at 16.8 GHz exceeds the specification's 13 dB at the slow
+corners.
 The trim codes are chosen on the bit models at tt for each part (011 and 011
 on the nominal part, 010 or 011 and 011 on the samples) and held at every
 corner. The worst case is given with where it occurred. The datasheet is
